@@ -1,0 +1,7 @@
+"""Entry point for python -m suvira."""
+
+import sys
+
+from suvira.cli import main
+
+sys.exit(main())

@@ -1,0 +1,84 @@
+"""suvira command line."""
+
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from suvira.config import load_config, parse_layers, parse_vary
+from suvira.errors import SuviraError
+
+
+def _stack(args):
+    from suvira.stack import print_summary, run_stack
+
+    config = load_config(args.config)
+    if args.pdk is not None:
+        config.pdk = args.pdk
+    if args.layers is not None:
+        config.layers = parse_layers(args.layers)
+    if args.vary is not None:
+        config.vary = parse_vary(args.vary)
+    unknown = [layer for layer in config.left_out if layer not in config.layers]
+    for layer in unknown:
+        print(f"stack: {layer} is named in left_out but not asked for; it is not measured", file=sys.stderr)
+    command = "suvira " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    context = run_stack(config, Path(args.out), command)
+    print_summary(context)
+    return 0
+
+
+def _layouts(args):
+    from suvira.kit import open_kit
+    from suvira.layout import structures_for, write_layouts
+    from suvira.stack import layer_geometry
+
+    config = load_config(args.config)
+    kit = open_kit(config.pdk, config.kit_files)
+    geometry = layer_geometry(kit, config.layers)
+    structures = []
+    for layer in config.layers:
+        row = geometry[layer]
+        structures += structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"])
+    write_layouts(structures, Path(args.out))
+    print(f"layouts: wrote {2 * len(structures)} files to {args.out}")
+    return 0
+
+
+def _speed(args):
+    from suvira.speed import run_speed
+
+    return run_speed(load_config(args.config), Path(args.out))
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="suvira", description="Wire models of the sky130A stack.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    stack = commands.add_parser("stack", help="read the kit, extract and solve the test wires, gate against Magic")
+    stack.add_argument("--pdk", help="kit name under $PDK_ROOT (default: the configuration's)")
+    stack.add_argument("--layers", help="comma-separated layers, e.g. li1,met1,met2,met3")
+    stack.add_argument("--vary", help="varied parameters and range, e.g. w,tm,tox=-20%%..+20%%")
+    stack.add_argument("--out", default="stack", help="output folder (default: stack)")
+    stack.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    stack.set_defaults(handler=_stack)
+
+    layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
+    layouts.add_argument("--out", default="tests/cases/stack")
+    layouts.add_argument("--config", default="suvira.toml")
+    layouts.set_defaults(handler=_layouts)
+
+    speed = commands.add_parser("speed", help="time the solver per structure on one core")
+    speed.add_argument("--out", default="build/speed")
+    speed.add_argument("--config", default="suvira.toml")
+    speed.set_defaults(handler=_speed)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        return args.handler(args)
+    except SuviraError as error:
+        print(f"suvira {args.command}: error: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,284 @@
+"""The stack step: kit, test wires, extraction, solves and the Magic gate."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from suvira import gate, samples
+from suvira.dielectric import derive_stack, resistance_per_um, varied_slabs
+from suvira.errors import SuviraError
+from suvira.kit import open_kit
+from suvira.kit.lef import read_tech_lef
+from suvira.kit.magic_tech import read_magic_tech
+from suvira.kit.tracks import read_tracks, routing_pitch
+from suvira.layout import calibration_pattern, structures_for
+from suvira.report import write_report
+from suvira.solver import Conductor, Domain, Region, ground_and_coupling, maxwell_matrix
+
+# Bracket of the lateral permittivity search
+LATERAL_RANGE = (1.0, 40.0)
+
+
+def layer_geometry(kit, layers):
+    """Least width, least spacing and routing pitch of each layer, from the LEF and tracks.info."""
+    lef = read_tech_lef(kit.path("tech_lef"))
+    tracks = read_tracks(kit.path("tracks"))
+    geometry = {}
+    for layer in layers:
+        if layer not in lef:
+            raise SuviraError(f"the technology LEF has no routing layer {layer}")
+        row = lef[layer]
+        geometry[layer] = {
+            "min_width": row.width,
+            "min_spacing": row.spacing,
+            "pitch": routing_pitch(tracks, layer, row.direction),
+            "direction": row.direction,
+        }
+    return geometry
+
+
+def domain_from(config):
+    solver = config.solver
+    return Domain(half_width=float(solver.get("half_width_um", 30.0)),
+                  height=float(solver.get("height_um", 12.0)),
+                  finest=float(solver.get("finest_um", 0.01)),
+                  coarsest=float(solver.get("coarsest_um", 0.5)))
+
+
+def solve(stack, structure, point, domain):
+    """Per-unit-length caps of STRUCTURE at one sample point."""
+    slabs, (bottom, top) = varied_slabs(stack, structure.layer, point.dtm, point.dtox)
+    regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
+    conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(point.dw)]
+    return ground_and_coupling(maxwell_matrix(conductors, regions, domain))
+
+
+def solve_rows(stack, structure, points, domain):
+    """Solve one structure at every point; one task of the worker pool."""
+    rows = []
+    for point in points:
+        caps = solve(stack, structure, point, domain)
+        rows.append({
+            "structure": structure.name, "layer": structure.layer, "kind": structure.kind,
+            "set": point.set, "index": point.index,
+            "dw": point.dw, "dtm": point.dtm, "dtox": point.dtox,
+            "r_ohm_per_um": resistance_per_um(stack, structure.layer, structure.width, point.dw, point.dtm),
+            "cg_af_per_um": caps.cg(structure),
+            "cp_af_per_um": caps.cp(structure),
+            "c_af_per_um": caps.total(structure),
+        })
+    return rows
+
+
+def fit_lateral(stack, pattern, target, domain):
+    """Lateral permittivity of the pattern's band that gives the target coupling."""
+    nominal = samples.nominal()
+
+    def mismatch(eps_x):
+        trial = stack.with_lateral(pattern.layer, eps_x, "trial")
+        return solve(trial, pattern, nominal, domain).cp(pattern) - target
+
+    low, high = LATERAL_RANGE
+    below, above = mismatch(low), mismatch(high)
+    if below * above > 0:
+        raise SuviraError(
+            f"no lateral permittivity of the {pattern.layer} band in {low}..{high} gives the OpenRCX "
+            f"coupling {target:.2f} aF/um (solver gives {below + target:.2f} to {above + target:.2f})")
+    return brentq(mismatch, low, high, xtol=1e-4, rtol=1e-6)
+
+
+def calibrate(stack, patterns, targets, domain, sweeps, pool):
+    """Fit every modelled band's lateral permittivity, all layers at once per sweep."""
+    for sweep in range(sweeps):
+        print(f"stack: lateral sweep {sweep + 1} of {sweeps}", flush=True)
+        futures = {layer: pool.submit(fit_lateral, stack, patterns[layer], targets[layer], domain)
+                   for layer in patterns}
+        for layer, future in futures.items():
+            rule = (f"OpenRCX coupling of {patterns[layer].name} "
+                    f"({targets[layer]:.2f} aF/um, nominal rules), sweep {sweep + 1}")
+            stack = stack.with_lateral(layer, future.result(), rule)
+    return stack
+
+
+def git_commit(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def _layout_folder(out):
+    return out / "layouts"
+
+
+def run_stack(config, out, command_line):
+    """Run the whole stack step into OUT; the folder appears only when every part succeeded."""
+    from suvira.layout import write_layouts
+    from suvira.magic import extract_structure
+    from suvira.openrcx import extract_structures
+
+    started = time.monotonic()
+    out = Path(out)
+    kit = open_kit(config.pdk, config.kit_files)
+    tech = read_magic_tech(kit.path("magic_tech"))
+    geometry = layer_geometry(kit, config.layers)
+    stack = derive_stack(tech, top=float(config.solver.get("height_um", 12.0)))
+    domain = domain_from(config)
+    fit_points = samples.fit_set(config.vary)
+    held_points = samples.held_out_set(config.vary, config.held_out_points, config.held_out_seed,
+                                       config.held_out_clearance)
+    points = [samples.nominal()] + fit_points + held_points
+
+    structures, patterns = [], {}
+    for layer in config.layers:
+        row = geometry[layer]
+        structures += structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"])
+        patterns[layer] = calibration_pattern(layer, row["min_width"], row["min_spacing"])
+
+    partial = out.with_name(out.name + ".partial")
+    shutil.rmtree(partial, ignore_errors=True)
+    partial.mkdir(parents=True)
+    try:
+        layouts = _layout_folder(partial)
+        write_layouts(structures, layouts)
+        runs = partial / "runs"
+        workers = config.workers or os.cpu_count() or 1
+        print(f"stack: {len(structures)} structures, {len(points)} points, {workers} workers", flush=True)
+
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            # Start the extractions; OpenRCX first, because the solves wait for it
+            rcx_jobs = {layer: pool.submit(extract_structures,
+                                           [s for s in structures if s.layer == layer] + [patterns[layer]],
+                                           kit, runs / f"openrcx_{layer}")
+                        for layer in config.layers}
+            magic_jobs = {s.name: pool.submit(extract_structure, s, layouts, kit, runs / f"magic_{s.name}")
+                          for s in structures}
+
+            openrcx = {}
+            for layer, job in rcx_jobs.items():
+                openrcx.update(job.result())
+            print("stack: OpenRCX done", flush=True)
+
+            targets = {layer: openrcx[patterns[layer].name].cp(patterns[layer]) for layer in config.layers}
+            stack = calibrate(stack, patterns, targets, domain,
+                              int(config.solver.get("lateral_sweeps", 3)), pool)
+            lateral = {}
+            for layer in config.layers:
+                achieved = solve(stack, patterns[layer], samples.nominal(), domain).cp(patterns[layer])
+                lateral[layer] = {"pattern": patterns[layer].name, "openrcx": targets[layer],
+                                  "solver": achieved, "eps_x": stack.band(layer).eps_x,
+                                  "eps_z": stack.band(layer).eps_z,
+                                  "mismatch_pct": gate.error_pct(achieved, targets[layer])}
+
+            solve_jobs = [pool.submit(solve_rows, stack, s, points, domain) for s in structures]
+            magic = {name: job.result() for name, job in magic_jobs.items()}
+            print("stack: Magic done", flush=True)
+            rows = [row for job in solve_jobs for row in job.result()]
+            print("stack: solves done", flush=True)
+
+        by_name = {s.name: s for s in structures}
+        nominal = {row["structure"]: row for row in rows if row["set"] == "nominal"}
+        items = []
+        for s in structures:
+            solved = nominal[s.name]
+            quantities = [("Cg", solved["cg_af_per_um"], magic[s.name].cg(s))]
+            if s.kind == "pair":
+                quantities.append(("Cp", solved["cp_af_per_um"], magic[s.name].cp(s)))
+            if s.kind == "bus":
+                quantities = [("C", solved["c_af_per_um"], magic[s.name].total(s))]
+            for quantity, model, reference in quantities:
+                items.append(gate.Item(s.layer, s.name, s.kind, quantity, model, reference))
+
+        verdicts = []
+        for layer in config.layers:
+            verdicts.append(gate.layer_verdict(layer, items, left_out=layer in config.left_out,
+                                               min_pair=f"{layer}_pair_w1_s1"))
+        limits = gate.Limits(median=float(config.gate["magic_median_max_pct"]),
+                             min_spacing=float(config.gate["magic_min_spacing_max_pct"]),
+                             bus=float(config.gate["magic_bus_max_pct"]))
+        result = gate.judge(verdicts, limits)
+
+        elapsed = time.monotonic() - started
+        context = {
+            "command": command_line, "config": config.source, "commit": git_commit(Path.cwd()),
+            "seed": config.held_out_seed, "elapsed_s": elapsed, "workers": workers,
+            "kit": kit.manifest(), "stack": stack, "geometry": geometry, "lateral": lateral,
+            "structures": structures, "by_name": by_name, "points": points, "rows": rows,
+            "magic": magic, "openrcx": openrcx, "items": items, "result": result,
+            "limits": limits, "left_out": config.left_out, "vary": config.vary, "domain": domain,
+        }
+        write_outputs(partial, context)
+    except BaseException:
+        shutil.rmtree(partial, ignore_errors=True)
+        raise
+
+    shutil.rmtree(out, ignore_errors=True)
+    partial.rename(out)
+    return context
+
+
+def write_outputs(folder, context):
+    """Tables, the derived stack and the report."""
+    import pandas
+
+    pandas.DataFrame(context["rows"]).to_csv(folder / "samples.csv", index=False, float_format="%.6g")
+    for source in ("magic", "openrcx"):
+        table = []
+        for name, caps in sorted(context[source].items()):
+            structure = context["by_name"].get(name)
+            if structure is None:
+                continue
+            table.append({"structure": name, "layer": structure.layer, "kind": structure.kind,
+                          "cg_af_per_um": caps.cg(structure), "cp_af_per_um": caps.cp(structure),
+                          "c_af_per_um": caps.total(structure)})
+        pandas.DataFrame(table).to_csv(folder / f"{source}.csv", index=False, float_format="%.6g")
+    pandas.DataFrame([{**asdict(item), "error_pct": item.error_pct} for item in context["items"]]).to_csv(
+        folder / "items.csv", index=False, float_format="%.6g")
+    stack = context["stack"]
+    (folder / "stack.json").write_text(json.dumps({
+        "slabs": [asdict(slab) for slab in stack.slabs],
+        "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res,
+        "geometry": context["geometry"], "lateral": context["lateral"],
+        "kit": [{"role": role, "path": path, "sha256": digest} for role, path, digest in context["kit"]],
+    }, indent=1) + "\n")
+    figures = figure_lines(context["result"])
+    (folder / "figures.txt").write_text("".join(line + "\n" for line in figures))
+    write_report(folder / "report.md", context)
+
+
+def figure_lines(result):
+    """The bench's figures, as 'name = value' lines for sign-off."""
+    return [
+        f"magic_median_error_pct = {result.magic_median[1]:.3f}",
+        f"magic_min_spacing_error_pct = {result.min_spacing[1]:.3f}",
+        f"magic_bus_error_pct = {result.bus[1]:.3f}",
+        f"left_out_stale_layers = {len(result.stale)}",
+    ]
+
+
+def print_summary(context, stream=sys.stdout):
+    result = context["result"]
+    for verdict in result.verdicts:
+        state = "left out" if verdict.left_out else "kept"
+        print(f"stack: {verdict.layer:5s} Cg median {verdict.cg_median:5.2f} %  Cp median {verdict.cp_median:5.2f} %  "
+              f"min pair {verdict.min_spacing:5.2f} %  bus {verdict.bus:5.2f} %  ({state})", file=stream)
+    for layer in result.unlisted:
+        print(f"stack: {layer} misses the Magic median and is not named in left_out", file=stream)
+    for layer in result.stale:
+        print(f"stack: {layer} is named in left_out but now passes; remove it from left_out", file=stream)
+    print(f"stack: worst median {result.magic_median[1]:.2f} % on {result.magic_median[0]}, "
+          f"{context['elapsed_s']:.0f} s", file=stream)
+    for line in figure_lines(result):
+        print(line, file=stream)

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< locali >>
+rect -68 0 -34 40000
+rect 34 0 68 40000
+<< labels >>
+rlabel locali -51 20000 -51 20000 0 w0
+rlabel locali 51 20000 51 20000 0 w1
+<< end >>

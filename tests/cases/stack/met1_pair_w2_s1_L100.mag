@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal1 >>
+rect -70 0 -14 20000
+rect 14 0 70 20000
+<< labels >>
+rlabel metal1 -42 10000 -42 10000 0 w0
+rlabel metal1 42 10000 42 10000 0 w1
+<< end >>

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal1 >>
+rect -112 0 -56 20000
+rect 56 0 112 20000
+<< labels >>
+rlabel metal1 -84 10000 -84 10000 0 w0
+rlabel metal1 84 10000 84 10000 0 w1
+<< end >>

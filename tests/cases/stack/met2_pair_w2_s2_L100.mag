@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal2 >>
+rect -84 0 -28 20000
+rect 28 0 84 20000
+<< labels >>
+rlabel metal2 -56 10000 -56 10000 0 w0
+rlabel metal2 56 10000 56 10000 0 w1
+<< end >>

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal3 >>
+rect -240 0 -120 20000
+rect 120 0 240 20000
+<< labels >>
+rlabel metal3 -180 10000 -180 10000 0 w0
+rlabel metal3 180 10000 180 10000 0 w1
+<< end >>

@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal3 >>
+rect -240 0 -120 40000
+rect 120 0 240 40000
+<< labels >>
+rlabel metal3 -180 20000 -180 20000 0 w0
+rlabel metal3 180 20000 180 20000 0 w1
+<< end >>

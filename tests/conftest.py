@@ -1,0 +1,33 @@
+"""Shared test fixtures."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "sky130A").is_dir():
+        pytest.fail("PDK_ROOT must point at the folder that holds sky130A")
+    return Path(root)
+
+
+@pytest.fixture(scope="session")
+def kit(pdk_root):
+    from suvira.config import load_config
+    from suvira.kit import open_kit
+
+    config = load_config(ROOT / "suvira.toml")
+    return open_kit(config.pdk, config.kit_files, root=pdk_root)
+
+
+@pytest.fixture(scope="session")
+def tech(kit):
+    from suvira.kit.magic_tech import read_magic_tech
+
+    return read_magic_tech(kit.path("magic_tech"))

@@ -1,0 +1,450 @@
+"""OpenRCX runner tests."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from suvira.errors import ExtractionError, KitError
+from suvira.kit import Kit, open_kit
+from suvira.kit.lef import RoutingLayer, read_tech_lef
+from suvira.layout import Structure, calibration_pattern, structures_for
+from suvira.openrcx import (KIT_FILES, caps_of, extract_structures, net_name, parse_spef,
+                            run_openrcx, write_def)
+
+CASES = Path(__file__).parent / "cases" / "openrcx"
+SPEF_CASE = CASES / "three_nets.spef.txt"
+
+LAYERS = {
+    "li1": RoutingLayer("li1", "VERTICAL", 0.17, 0.17, None),
+    "met1": RoutingLayer("met1", "HORIZONTAL", 0.14, 0.14, None),
+    "met2": RoutingLayer("met2", "VERTICAL", 0.14, 0.14, None),
+}
+
+
+def spef_text():
+    return SPEF_CASE.read_text()
+
+
+def edited(old, new):
+    text = spef_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+# SPEF reader
+
+def test_spef_sums_ground_and_coupling_in_af():
+    nets = parse_spef(spef_text())
+    assert set(nets) == {"left", "middle", "right"}
+    assert nets["left"].ground == pytest.approx(4000.0)
+    assert nets["middle"].ground == pytest.approx(2000.0)
+    assert nets["right"].ground == pytest.approx(3000.0)
+    assert nets["left"].coupling == pytest.approx({"middle": 8000.0})
+    assert nets["middle"].resistance == pytest.approx(120.5)
+
+
+def test_spef_coupling_is_read_in_both_node_orders():
+    nets = parse_spef(spef_text())
+
+    # Check left and middle, written other net first in middle's section
+    assert nets["middle"].coupling["left"] == pytest.approx(8000.0)
+
+    # Check middle and right, written own net first in both sections
+    assert nets["middle"].coupling["right"] == pytest.approx(500.0)
+    assert nets["right"].coupling["middle"] == pytest.approx(500.0)
+    assert "right" not in nets["left"].coupling
+
+
+def test_spef_coupling_written_once_is_mirrored():
+    text = edited("*D_NET *1 0.012", "*D_NET *1 0.004")
+    text = text.replace("3 *1:3 *2:3 0.008\n*RES\n1 *1:2", "*RES\n1 *1:2", 1)
+    nets = parse_spef(text)
+    assert nets["left"].coupling["middle"] == pytest.approx(8000.0)
+    assert nets["middle"].coupling["left"] == pytest.approx(8000.0)
+
+
+def test_spef_femtofarad_unit_scales_values():
+    nets = parse_spef(edited("*C_UNIT 1 PF", "*C_UNIT 10 FF"))
+    assert nets["left"].ground == pytest.approx(40.0)
+    assert nets["left"].coupling["middle"] == pytest.approx(80.0)
+
+
+def test_spef_kilohm_unit_scales_resistance():
+    nets = parse_spef(edited("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM"))
+    assert nets["right"].resistance == pytest.approx(99000.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("2 *1:2 0.002", "2 *1:2 0.0O2"),
+    ("2 *1:2 0.002", "2 *1:2"),
+    ("3 *1:3 *2:3 0.008", "3 *1:3 *2:3 0.008 extra"),
+    ("1 *3:3 0.003", "1 *3:3 0.003:0.003:0.003"),
+    ("1 *1:2 *1:3 120.5", "1 *1:2 *1:3"),
+])
+def test_spef_garbled_line_fails(old, new):
+    with pytest.raises(ExtractionError, match="can't be read|triplet"):
+        parse_spef(edited(old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("*C_UNIT 1 PF", "*C_UNIT 1 XF"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 MOHM"),
+])
+def test_spef_unknown_unit_fails(old, new):
+    with pytest.raises(ExtractionError, match="unknown unit"):
+        parse_spef(edited(old, new))
+
+
+def test_spef_without_capacitance_unit_fails():
+    with pytest.raises(ExtractionError, match="no \\*C_UNIT"):
+        parse_spef(edited("*C_UNIT 1 PF\n", ""))
+
+
+def test_spef_total_that_disagrees_fails():
+    with pytest.raises(ExtractionError, match="totals"):
+        parse_spef(edited("*D_NET *3 0.0035", "*D_NET *3 0.0045"))
+
+
+def test_spef_total_just_inside_rounding_passes():
+    nets = parse_spef(edited("*D_NET *3 0.0035", "*D_NET *3 0.0035030"))
+    assert nets["right"].ground == pytest.approx(3000.0)
+
+
+def test_spef_coupling_that_differs_between_sections_fails():
+    text = edited("*D_NET *2 0.0105", "*D_NET *2 0.0115")
+    text = text.replace("3 *1:3 *2:3 0.008\n4 *2:3", "3 *1:3 *2:3 0.009\n4 *2:3", 1)
+    with pytest.raises(ExtractionError, match="differs"):
+        parse_spef(text)
+
+
+def test_spef_node_missing_from_name_map_fails():
+    with pytest.raises(ExtractionError, match="name map"):
+        parse_spef(edited("4 *2:3 *3:3 0.0005", "4 *2:3 *4:3 0.0005"))
+
+
+def test_spef_coupling_of_a_net_to_itself_fails():
+    with pytest.raises(ExtractionError, match="itself"):
+        parse_spef(edited("4 *2:3 *3:3 0.0005", "4 *2:3 *2:2 0.0005"))
+
+
+def test_spef_cut_short_fails():
+    text = spef_text().rstrip()
+    assert text.endswith("*END")
+    with pytest.raises(ExtractionError, match="ends inside"):
+        parse_spef(text[:-len("*END")])
+
+
+def test_spef_without_nets_fails():
+    header = spef_text().split("*NAME_MAP")[0]
+    with pytest.raises(ExtractionError, match="no \\*D_NET"):
+        parse_spef(header)
+
+
+# Caps of one structure
+
+def three_wires():
+    return Structure("trio", "met2", "pattern", 0.14, 0.28, (-0.42, 0.0, 0.42), 1)
+
+
+def test_caps_of_builds_the_matrix():
+    caps = caps_of(three_wires(), parse_spef(spef_text()), ["left", "middle", "right"])
+    assert caps.ground == pytest.approx((4000.0, 2000.0, 3000.0))
+    assert caps.coupling[0][1] == pytest.approx(8000.0)
+    assert caps.coupling[2][1] == pytest.approx(500.0)
+    assert caps.coupling[0][2] == 0.0
+
+
+def test_caps_of_coupling_outside_the_structure_fails():
+    pair = Structure("duo", "met2", "pair", 0.14, 0.28, (-0.21, 0.21), 0)
+    with pytest.raises(ExtractionError, match="outside its structure"):
+        caps_of(pair, parse_spef(spef_text()), ["left", "middle"])
+
+
+def test_caps_of_missing_net_fails():
+    with pytest.raises(ExtractionError, match="no net"):
+        caps_of(three_wires(), parse_spef(spef_text()), ["left", "middle", "other"])
+
+
+# DEF writer
+
+NET_LINE = re.compile(
+    r"^- (\S+)(?: \+ NONDEFAULTRULE (\S+))? \+ ROUTED (\S+) \( (\d+) (\d+) \) \( (\S+) (\S+) \) ;$")
+
+
+def read_def_nets(text):
+    """Return nets {name: (rule, layer, x0, y0, x1, y1)}, rules and the die area."""
+    nets = {}
+    rules = {}
+    rule = None
+    for line in text.splitlines():
+        match = NET_LINE.match(line)
+        if match:
+            name, rule_name, layer, x0, y0, x1, y1 = match.groups()
+            x1 = x0 if x1 == "*" else x1
+            y1 = y0 if y1 == "*" else y1
+            nets[name] = (rule_name, layer, int(x0), int(y0), int(x1), int(y1))
+        elif re.match(r"^- \S+$", line):
+            rule = line.split()[1]
+            rules[rule] = {}
+        elif line.strip().startswith("+ LAYER"):
+            words = line.split()
+            rules[rule][words[2]] = int(words[4])
+    die = [int(value) for value in re.search(r"DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)", text).groups()]
+    count = int(re.search(r"^NETS (\d+) ;", text, re.M).group(1))
+    assert count == len(nets)
+    return nets, rules, die
+
+
+def wire_box(net, width):
+    _, _, x0, y0, x1, y1 = net
+    half = width // 2
+    return (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def test_def_draws_every_wire_at_every_length(tmp_path):
+    met2 = structures_for("met2", 0.14, 0.14, 0.46)
+    chosen = [met2[0], met2[6]]   # single w1 and pair w2 s1
+    path = tmp_path / "wires.def"
+    names = write_def(chosen, (100.0, 200.0), path, LAYERS)
+    nets, rules, die = read_def_nets(path.read_text())
+
+    # Check names and count
+    assert len(nets) == 6
+    assert names["met2_pair_w2_s1"][200.0] == ["met2_pair_w2_s1__L200__w0", "met2_pair_w2_s1__L200__w1"]
+    assert net_name(chosen[0], 100.0, 0) == "met2_single_w1__L100__w0"
+
+    # Check widths
+    assert nets["met2_single_w1__L100__w0"][0] is None
+    rule = nets["met2_pair_w2_s1__L100__w0"][0]
+    assert rules[rule] == {"li1": 170, "met1": 140, "met2": 280}
+
+    # Check coordinates of the vertical pair
+    left = nets["met2_pair_w2_s1__L100__w0"]
+    right = nets["met2_pair_w2_s1__L100__w1"]
+    assert left[1] == "met2"
+    assert right[2] - left[2] == 420
+    assert left[2] == left[4]
+    assert (left[3], left[5]) == (50000, 150000)
+    long = nets["met2_pair_w2_s1__L200__w0"]
+    assert (long[3], long[5]) == (50000, 250000)
+
+    # Check that groups are apart and inside the die
+    boxes = {}
+    for name, net in nets.items():
+        width = 280 if net[0] else 140
+        boxes[name] = wire_box(net, width)
+        box = boxes[name]
+        assert 0 <= box[0] and 0 <= box[1] and box[2] <= die[2] and box[3] <= die[3]
+    groups = {}
+    for name, box in boxes.items():
+        groups.setdefault(name.rsplit("__", 1)[0], []).append(box)
+    spans = sorted((min(b[0] for b in group), max(b[2] for b in group)) for group in groups.values())
+    assert len(spans) == 4
+    for (_, right_edge), (left_edge, _) in zip(spans, spans[1:]):
+        assert left_edge - right_edge >= 50000
+
+
+def test_def_runs_horizontal_layers_along_x(tmp_path):
+    bus = structures_for("met1", 0.14, 0.14, 0.34)[-1]
+    path = tmp_path / "wires.def"
+    write_def([bus], (100.0,), path, LAYERS)
+    nets, rules, _ = read_def_nets(path.read_text())
+    rows = [nets[f"met1_bus__L100__w{index}"] for index in range(3)]
+    assert not rules
+    assert [(row[2], row[4]) for row in rows] == [(50000, 150000)] * 3
+    assert [row[3] - rows[0][3] for row in rows] == [0, 340, 680]
+    assert all(row[3] == row[5] for row in rows)
+
+
+def single(width, centre=0.0, layer="met2", name="probe"):
+    return Structure(name, layer, "single", width, None, (centre,), 0)
+
+
+def test_def_width_on_an_even_nanometre_passes(tmp_path):
+    write_def([single(0.142)], (100.0,), tmp_path / "a.def", LAYERS)
+
+
+@pytest.mark.parametrize("width", [0.141, 0.1405, 0.0])
+def test_def_width_off_the_grid_fails(tmp_path, width):
+    with pytest.raises(ExtractionError, match="width"):
+        write_def([single(width)], (100.0,), tmp_path / "a.def", LAYERS)
+
+
+def test_def_centre_off_the_grid_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="centre"):
+        write_def([single(0.14, centre=0.0005)], (100.0,), tmp_path / "a.def", LAYERS)
+
+
+def test_def_unknown_layer_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="met9"):
+        write_def([single(0.14, layer="met9")], (100.0,), tmp_path / "a.def", LAYERS)
+
+
+def test_def_mixed_directions_fail(tmp_path):
+    mixed = [single(0.14, layer="met2", name="up"), single(0.14, layer="met1", name="across")]
+    with pytest.raises(ExtractionError, match="mix"):
+        write_def(mixed, (100.0,), tmp_path / "a.def", LAYERS)
+
+
+def test_def_empty_or_repeated_input_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="no structures"):
+        write_def([], (100.0,), tmp_path / "a.def", LAYERS)
+    with pytest.raises(ExtractionError, match="no wire lengths"):
+        write_def([single(0.14)], (), tmp_path / "a.def", LAYERS)
+    with pytest.raises(ExtractionError, match="repeat"):
+        write_def([single(0.14), single(0.28)], (100.0,), tmp_path / "a.def", LAYERS)
+
+
+def test_extract_needs_two_increasing_lengths(tmp_path):
+    kit = Kit(root=tmp_path, pdk="nokit", files={})
+    with pytest.raises(ExtractionError, match="two increasing lengths"):
+        extract_structures([single(0.14)], kit, tmp_path, lengths=(200.0, 100.0))
+
+
+# OpenROAD runner, with a stand-in program
+
+def fake_kit(tmp_path):
+    files = {"tech_lef": tmp_path / "tech.lef", "openrcx_rules": tmp_path / "rules"}
+    return Kit(root=tmp_path, pdk="nokit", files=files)
+
+
+def fake_openroad(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "openroad"
+    program.write_text(f"#!{sys.executable}\nimport shutil, sys, time\n{body}\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+COPY_SPEF = f"shutil.copy({str(SPEF_CASE)!r}, 'wires.spef')"
+NO_TERMINAL = "print('[WARNING RCX-0114] Net 1 left does not start from an iterm or a bterm.')"
+
+
+def test_runner_accepts_a_clean_run(tmp_path, monkeypatch):
+    fake_openroad(tmp_path, monkeypatch, f"{NO_TERMINAL}\n{COPY_SPEF}")
+    run = tmp_path / "run"
+    spef = run_openrcx(tmp_path / "wires.def", fake_kit(tmp_path), run)
+    assert spef == run / "wires.spef"
+    assert "write_spef" in (run / "extract.tcl").read_text()
+    assert "RCX-0114" in (run / "openrcx.log").read_text()
+
+
+@pytest.mark.parametrize("body, message", [
+    (f"print('[ERROR ODB-0421] DEF parser returns an error!')\n{COPY_SPEF}", "ODB-0421"),
+    (f"print('Error: extract.tcl, 2 ODB-0421')\n{COPY_SPEF}", "Error:"),
+    (f"print('[WARNING ODB-0387] error: rule has no layer')\n{COPY_SPEF}", "ODB-0387"),
+    (f"{COPY_SPEF}\nsys.exit(1)", "status 1"),
+    (NO_TERMINAL, "no SPEF"),
+])
+def test_runner_failures_raise(tmp_path, monkeypatch, body, message):
+    fake_openroad(tmp_path, monkeypatch, body)
+    with pytest.raises(ExtractionError, match=message):
+        run_openrcx(tmp_path / "wires.def", fake_kit(tmp_path), tmp_path / "run")
+
+
+def test_runner_time_out_raises(tmp_path, monkeypatch):
+    fake_openroad(tmp_path, monkeypatch, "time.sleep(60)")
+    with pytest.raises(ExtractionError, match="more than 1 s"):
+        run_openrcx(tmp_path / "wires.def", fake_kit(tmp_path), tmp_path / "run", timeout=1)
+
+
+def test_runner_without_openroad_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExtractionError, match="not on PATH"):
+        run_openrcx(tmp_path / "wires.def", fake_kit(tmp_path), tmp_path / "run")
+
+
+def test_runner_without_rules_in_the_kit_fails(tmp_path):
+    kit = Kit(root=tmp_path, pdk="nokit", files={"tech_lef": tmp_path / "tech.lef"})
+    with pytest.raises(KitError, match="openrcx_rules"):
+        run_openrcx(tmp_path / "wires.def", kit, tmp_path / "run")
+
+
+def test_wrong_kit_name_fails():
+    with pytest.raises(KitError, match="nokit"):
+        open_kit("nokit", KIT_FILES)
+
+
+# Real extraction of metal2
+
+def rule_row(path, level, distance):
+    """Coupling and fringe (aF/um) of one row of 'Metal LEVEL OVER 0'."""
+    lines = Path(path).read_text().splitlines()
+    start = lines.index(f"Metal {level} OVER 0")
+    for line in lines[start + 2:]:
+        if line.startswith("END DIST"):
+            break
+        words = line.split()
+        if abs(float(words[0]) - distance) < 1e-9:
+            # Rule values are pF/um
+            return float(words[1]) * 1e6, float(words[2]) * 1e6
+    raise AssertionError(f"no row at {distance} um under Metal {level} OVER 0")
+
+
+@pytest.fixture(scope="module")
+def met2_run(tmp_path_factory):
+    kit = open_kit("sky130A", KIT_FILES)
+    layer = read_tech_lef(kit.path("tech_lef"))["met2"]
+    assert (layer.width, layer.spacing) == (0.14, 0.14)
+    structures = structures_for("met2", 0.14, 0.14, 0.46) + [calibration_pattern("met2", 0.14, 0.14)]
+    workdir = tmp_path_factory.mktemp("openrcx_met2")
+    caps = extract_structures(structures, kit, workdir)
+    for structure in structures:
+        value = caps[structure.name]
+        coupling = value.cp(structure)
+        shown = "none" if coupling is None else f"{coupling:.3f}"
+        print(f"{structure.name}: Cg {value.cg(structure):.3f} Cp {shown} aF/um")
+    return kit, {structure.name: structure for structure in structures}, caps, workdir
+
+
+# Rule files number conductors from li1 up, so metal2 is Metal 3
+MET2_RULE_LEVEL = 3
+TOLERANCE = 0.005
+
+
+@pytest.mark.tools
+def test_met2_pattern_coupling_matches_the_rule_file(met2_run):
+    kit, structures, caps, _ = met2_run
+    pattern = structures["met2_pattern"]
+    assert (pattern.width, pattern.spacing) == (0.14, 0.28)
+    coupling, fringe = rule_row(kit.path("openrcx_rules"), MET2_RULE_LEVEL, 0.28)
+    assert coupling == pytest.approx(80.1056, abs=1e-3)
+
+    # Check the victim's coupling to each neighbour
+    value = caps["met2_pattern"]
+    assert value.cp(pattern) == pytest.approx(coupling, rel=TOLERANCE)
+    assert value.coupling[1][2] == pytest.approx(coupling, rel=TOLERANCE)
+
+    # Check the victim's ground, one fringe term for each side
+    assert value.cg(pattern) == pytest.approx(2 * fringe, rel=TOLERANCE)
+
+
+@pytest.mark.tools
+def test_met2_wide_pair_is_spaced_by_its_drawn_width(met2_run):
+    kit, structures, caps, _ = met2_run
+    pair = structures["met2_pair_w2_s1"]
+    assert (pair.width, pair.spacing) == (0.28, 0.14)
+
+    # A pair drawn at the default width would be 0.28 um apart and read the 0.28 row
+    near, _ = rule_row(kit.path("openrcx_rules"), MET2_RULE_LEVEL, 0.14)
+    far, _ = rule_row(kit.path("openrcx_rules"), MET2_RULE_LEVEL, 0.28)
+    assert caps["met2_pair_w2_s1"].cp(pair) == pytest.approx(near, rel=TOLERANCE)
+    assert abs(near - far) > 0.2 * near
+
+
+@pytest.mark.tools
+def test_met2_singles_carry_their_drawn_width(met2_run):
+    _, structures, _, workdir = met2_run
+    nets = parse_spef((workdir / "wires.spef").read_text())
+
+    # OpenRCX extends a wire by half its width at each end, so R grows by r*w
+    for factor in (1, 2, 4):
+        name = f"met2_single_w{factor}"
+        short = nets[f"{name}__L100__w0"].resistance
+        long = nets[f"{name}__L200__w0"].resistance
+        per_um = (long - short) / 100.0
+        drawn = short / per_um - 100.0
+        assert drawn == pytest.approx(structures[name].width, abs=0.005)

@@ -1,0 +1,330 @@
+"""Field solver tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from suvira.errors import SolverError
+from suvira.solver import (
+    Conductor,
+    Domain,
+    Region,
+    _symmetrised,
+    grid_lines,
+    grid_size,
+    ground_and_coupling,
+    maxwell_matrix,
+)
+
+EPS0 = 8.8541878128      # aF/um
+OXIDE = 3.9
+
+# A metal2 stack in the shape of the sky130A one, with made-up permittivities
+METAL2_BOTTOM = 2.0061
+METAL2_THICKNESS = 0.36
+METAL2_STACK = [
+    Region(0.0, 0.9361, 3.91, 3.91),
+    Region(0.9361, 1.0361, 8.5, 3.77),
+    Region(1.0361, 1.3761, 4.0, 4.0),
+    Region(1.3761, 1.7361, 8.0, 3.9),
+    Region(1.7361, 2.0061, 4.08, 4.08),
+    Region(2.0061, 2.3661, 8.0, 3.9),
+    Region(2.3661, 2.7861, 4.1, 4.1),
+    Region(2.7861, 3.6311, 7.0, 4.0),
+    Region(3.6311, 30.0, 4.0, 4.0),
+]
+
+
+def uniform(eps_x, eps_z=None, top=60.0):
+    return [Region(0.0, top, eps_x, eps_x if eps_z is None else eps_z)]
+
+
+def self_cap(conductor, regions, domain=Domain()):
+    return maxwell_matrix([conductor], regions, domain)[0, 0]
+
+
+def plate_slope(regions, height, domain, thickness=0.01):
+    """Return (C(20 um) - C(10 um)) / 10 um of a thin plate, aF/um per um."""
+    narrow = self_cap(Conductor(-5.0, 5.0, height, height + thickness), regions, domain)
+    wide = self_cap(Conductor(-10.0, 10.0, height, height + thickness), regions, domain)
+    return (wide - narrow) / 10.0
+
+
+def metal2_wire(centre=0.0, width=0.14):
+    return Conductor(centre - width / 2, centre + width / 2, METAL2_BOTTOM, METAL2_BOTTOM + METAL2_THICKNESS)
+
+
+def round_wire(radius, centre, slices):
+    """Stack rectangles into a circle, each as wide as the chord at its mid-height."""
+    parts = []
+    for index in range(slices):
+        bottom = centre - radius + 2 * radius * index / slices
+        top = centre - radius + 2 * radius * (index + 1) / slices
+        middle = 0.5 * (bottom + top) - centre
+        half = math.sqrt(radius * radius - middle * middle)
+        parts.append(Conductor(-half, half, bottom, top))
+    return tuple(parts)
+
+
+# Hand calculations
+
+
+def test_thin_plate_matches_palmer_fringe():
+    # Palmer's strip over a plane: C = eps (w/h + (2/pi)(1 + ln(pi w/h))).
+    # The walls are moved to 60 um, because at 30 um they take about 1 % off C.
+    width, height = 20.0, 1.0
+    domain = Domain(half_width=60.0, height=24.0)
+    solved = self_cap(Conductor(-width / 2, width / 2, height, height + 0.01), uniform(OXIDE), domain)
+    closed = EPS0 * OXIDE * (width / height + 2 / math.pi * (1 + math.log(math.pi * width / height)))
+    area = EPS0 * OXIDE * width / height
+    print(f"plate {solved:.2f} aF/um, Palmer {closed:.2f}, area term alone {area:.2f}")
+    assert solved == pytest.approx(closed, rel=0.02)
+    assert solved > 1.1 * area
+
+
+def test_plate_slope_is_the_area_term():
+    # Put the top wall 2 um over the plate so its top-side charge stays at the edges and
+    # the fringe does not grow with width as ln(w) would in open space.
+    height = 1.0
+    slope = plate_slope(uniform(OXIDE), height, Domain(height=3.0))
+    print(f"slope {slope:.4f}, eps/h {EPS0 * OXIDE / height:.4f} aF/um2")
+    assert slope == pytest.approx(EPS0 * OXIDE / height, rel=0.01)
+
+
+def test_round_wire_over_plane():
+    # A staircase of 40 slices in a 60 um domain came out 0.3 % high and the
+    # default domain 0.5 % low, so 1.5 % is allowed.
+    radius, centre = 0.5, 2.0
+    domain = Domain(half_width=60.0, height=24.0)
+    solved = self_cap(round_wire(radius, centre, 40), uniform(OXIDE), domain)
+    closed = 2 * math.pi * EPS0 * OXIDE / math.acosh(centre / radius)
+    print(f"round wire {solved:.3f} aF/um, closed form {closed:.3f}")
+    assert solved == pytest.approx(closed, rel=0.015)
+
+
+def test_two_layer_series_plate():
+    lower, lower_eps = 0.5, 3.9
+    upper, upper_eps = 0.7, 7.0
+    regions = [Region(0.0, lower, lower_eps, lower_eps), Region(lower, 3.0, upper_eps, upper_eps)]
+    slope = plate_slope(regions, lower + upper, Domain(height=3.0))
+    series = EPS0 / (lower / lower_eps + upper / upper_eps)
+    print(f"series slope {slope:.4f}, closed form {series:.4f} aF/um2")
+    assert slope == pytest.approx(series, rel=0.01)
+
+
+def test_plate_slope_follows_vertical_permittivity():
+    height, domain = 1.0, Domain(height=3.0)
+    base = plate_slope(uniform(4.0, 4.0), height, domain)
+    vertical = plate_slope(uniform(4.0, 8.0), height, domain)
+    lateral = plate_slope(uniform(8.0, 4.0), height, domain)
+    print(f"slopes {base:.4f}, eps_z doubled {vertical:.4f}, eps_x doubled {lateral:.4f}")
+    assert vertical == pytest.approx(2 * base, rel=0.01)
+    assert lateral == pytest.approx(base, rel=0.01)
+
+
+def test_facing_plates_couple_through_lateral_permittivity():
+    plates = [Conductor(-0.4, -0.2, 2.0, 6.0), Conductor(0.2, 0.4, 2.0, 6.0)]
+
+    def coupling(eps_x, eps_z):
+        return ground_and_coupling(maxwell_matrix(plates, uniform(eps_x, eps_z))).coupling[0][1]
+
+    base = coupling(4.0, 4.0)
+    lateral = coupling(8.0, 4.0) / base
+    vertical = coupling(4.0, 8.0) / base
+    print(f"coupling ratio with eps_x doubled {lateral:.3f}, with eps_z doubled {vertical:.3f}")
+    assert 1.9 < lateral < 2.0
+    assert 1.0 < vertical < 1.05
+
+
+def test_anisotropy_equals_stretched_isotropic_problem():
+    # eps (8, 2) is eps 4 with z stretched by sqrt(8 / 2) = 2, substrate and walls included.
+    short = [Conductor(-0.4, -0.2, 1.0, 3.0), Conductor(0.2, 0.4, 1.0, 3.0)]
+    tall = [Conductor(-0.4, -0.2, 2.0, 6.0), Conductor(0.2, 0.4, 2.0, 6.0)]
+    anisotropic = maxwell_matrix(short, uniform(8.0, 2.0), Domain(height=12.0))
+    stretched = maxwell_matrix(tall, uniform(4.0), Domain(height=24.0))
+    print(f"anisotropic {anisotropic.round(2).tolist()}, stretched {stretched.round(2).tolist()}")
+    np.testing.assert_allclose(anisotropic, stretched, rtol=0.005)
+
+
+# Second solves
+
+
+def test_metal2_wire_under_finer_grid_and_larger_domain():
+    # Found: the finer grid moved C by -0.1 % and the larger domain by +0.7 %.
+    wire = [metal2_wire()]
+    base = maxwell_matrix(wire, METAL2_STACK)[0, 0]
+    finer = maxwell_matrix(wire, METAL2_STACK, Domain(finest=0.005, coarsest=0.25))[0, 0]
+    larger = maxwell_matrix(wire, METAL2_STACK, Domain(half_width=60.0, height=24.0))[0, 0]
+    print(f"metal2 C {base:.3f}, finer grid {finer / base - 1:+.2%}, larger domain {larger / base - 1:+.2%}")
+    assert finer == pytest.approx(base, rel=0.01)
+    assert larger == pytest.approx(base, rel=0.01)
+
+
+def test_wire_order_permutes_the_matrix():
+    narrow = metal2_wire(-0.2, 0.14)
+    wide = metal2_wire(0.34, 0.4)
+    forward = maxwell_matrix([narrow, wide], METAL2_STACK)
+    backward = maxwell_matrix([wide, narrow], METAL2_STACK)
+    np.testing.assert_allclose(backward, forward[::-1, ::-1], rtol=1e-9)
+
+    caps = ground_and_coupling(forward)
+    print(f"narrow Cg {caps.ground[0]:.2f}, wide Cg {caps.ground[1]:.2f}, Cp {caps.coupling[0][1]:.2f}")
+    assert caps.ground[1] > caps.ground[0] > 0.0
+    assert caps.coupling[0][1] == caps.coupling[1][0] > 0.0
+
+
+def test_metal2_bus_matrix_is_symmetric_with_negative_couplings():
+    bus = [metal2_wire(-0.46), metal2_wire(0.0), metal2_wire(0.46)]
+    matrix = maxwell_matrix(bus, METAL2_STACK)
+    assert np.array_equal(matrix, matrix.T)
+    assert np.all(np.diag(matrix) > 0.0)
+    assert np.all(matrix[~np.eye(3, dtype=bool)] < 0.0)
+    caps = ground_and_coupling(matrix)
+    assert caps.ground[1] < caps.ground[0]
+    assert caps.coupling[0][1] > caps.coupling[0][2] > 0.0
+
+
+def test_grid_lines_hold_every_edge_and_interface():
+    domain = Domain()
+    wires = [metal2_wire(-0.14), metal2_wire(0.14)]
+    xs, zs = grid_lines(wires, METAL2_STACK, domain)
+    assert grid_size(wires, METAL2_STACK, domain) == (len(xs), len(zs))
+    for edge in (-30.0, -0.21, -0.07, 0.07, 0.21, 30.0):
+        assert np.min(np.abs(xs - edge)) < 1e-9
+    for edge in [0.0, 12.0, METAL2_BOTTOM + METAL2_THICKNESS] + [region.bottom for region in METAL2_STACK]:
+        assert np.min(np.abs(zs - edge)) < 1e-9
+    for lines in (xs, zs):
+        steps = np.diff(lines)
+        assert np.all(steps > 0.0)
+        assert steps.max() <= domain.coarsest + 1e-12
+    assert np.diff(xs)[0] <= domain.finest + 1e-12
+
+
+# Maxwell matrix to ground and coupling
+
+
+def test_two_wire_split_in_both_orders():
+    caps = ground_and_coupling([[5.0, -2.0], [-2.0, 7.0]])
+    assert caps.ground == pytest.approx((3.0, 5.0))
+    assert caps.coupling == ((0.0, 2.0), (2.0, 0.0))
+
+    caps = ground_and_coupling([[7.0, -2.0], [-2.0, 5.0]])
+    assert caps.ground == pytest.approx((5.0, 3.0))
+
+
+def test_three_wire_split_in_both_orders():
+    matrix = np.array([[10.0, -3.0, -1.0], [-3.0, 12.0, -4.0], [-1.0, -4.0, 8.0]])
+    caps = ground_and_coupling(matrix)
+    assert caps.ground == pytest.approx((6.0, 5.0, 3.0))
+    assert caps.coupling == ((0.0, 3.0, 1.0), (3.0, 0.0, 4.0), (1.0, 4.0, 0.0))
+
+    caps = ground_and_coupling(matrix[::-1, ::-1])
+    assert caps.ground == pytest.approx((3.0, 5.0, 6.0))
+    assert caps.coupling == ((0.0, 4.0, 1.0), (4.0, 0.0, 3.0), (1.0, 3.0, 0.0))
+
+
+@pytest.mark.parametrize("matrix", [
+    [[5.0, 2.0], [2.0, 7.0]],
+    [[5.0, 2e-8], [2e-8, 7.0]],
+    [[5.0, -2.0, 0.0], [-2.0, 7.0, 0.0]],
+    [[5.0, -2.0], [-2.5, 7.0]],
+    [[5.0, -6.0], [-6.0, 7.0]],
+    [[0.0]],
+    [[5.0, float("nan")], [-2.0, 7.0]],
+    [],
+], ids=["positive", "just-positive", "not-square", "asymmetric", "negative-ground", "zero-diagonal",
+        "nan", "empty"])
+def test_bad_maxwell_matrix_fails(matrix):
+    with pytest.raises(SolverError):
+        ground_and_coupling(matrix)
+
+
+def test_rounding_level_positive_coupling_reads_as_zero():
+    caps = ground_and_coupling([[5.0, 2e-9], [2e-9, 7.0]])
+    assert caps.coupling == ((0.0, 0.0), (0.0, 0.0))
+    assert caps.ground == pytest.approx((5.0, 7.0))
+
+
+def test_symmetry_limit():
+    inside = np.array([[5.0, -2.0], [-2.0 + 4e-9, 7.0]])
+    assert _symmetrised(inside)[0, 1] == pytest.approx(-2.0 + 2e-9, abs=1e-15)
+    outside = np.array([[5.0, -2.0], [-2.0 + 1e-7, 7.0]])
+    with pytest.raises(SolverError, match="not symmetric"):
+        _symmetrised(outside)
+
+
+# Bad input
+
+
+WIRE = Conductor(-0.1, 0.1, 1.0, 1.2)
+
+
+@pytest.mark.parametrize("regions, reason", [
+    ([], "no dielectric regions"),
+    ([Region(0.0, 1.0, 4.0, 4.0), Region(1.001, 20.0, 4.0, 4.0)], "gap at z = 1.0"),
+    ([Region(0.0, 1.0, 4.0, 4.0), Region(0.999, 20.0, 4.0, 4.0)], "overlap at z = 1.0"),
+    ([Region(0.001, 20.0, 4.0, 4.0)], "gap at z = 0.0"),
+    ([Region(0.0, 11.99, 4.0, 4.0)], "below the domain top"),
+    ([Region(0.0, 20.0, 0.0, 4.0)], "permittivity"),
+    ([Region(0.0, 20.0, 4.0, -1.0)], "permittivity"),
+    ([Region(0.0, 20.0, float("nan"), 4.0)], "finite"),
+    ([Region(0.0, 1.0, 4.0, 4.0), Region(1.0, 1.0, 4.0, 4.0), Region(1.0, 20.0, 4.0, 4.0)], "no thickness"),
+    (["oxide"], "not a Region"),
+], ids=["none", "gap", "overlap", "raised", "short", "zero-eps-x", "negative-eps-z", "nan-eps",
+        "zero-thickness", "garbled"])
+def test_bad_regions_fail(regions, reason):
+    with pytest.raises(SolverError, match=reason):
+        maxwell_matrix([WIRE], regions)
+
+
+def test_regions_in_any_order_past_the_top_are_accepted():
+    stack = [Region(1.0, 50.0, 4.0, 4.0), Region(50.0, 80.0, 2.0, 2.0), Region(0.0, 1.0 + 5e-7, 3.0, 3.0)]
+    assert maxwell_matrix([WIRE], stack)[0, 0] > 0.0
+
+
+@pytest.mark.parametrize("conductors, reason", [
+    ([], "no conductors"),
+    ([Conductor(0.1, 0.1, 1.0, 1.2)], "no width"),
+    ([Conductor(0.1, -0.1, 1.0, 1.2)], "no width"),
+    ([Conductor(-0.1, 0.1, 1.2, 1.2)], "no thickness"),
+    ([Conductor(-30.01, -29.0, 1.0, 1.2)], "outside the domain"),
+    ([Conductor(29.0, 30.01, 1.0, 1.2)], "outside the domain"),
+    ([Conductor(-0.1, 0.1, 11.0, 12.01)], "outside the domain"),
+    ([Conductor(-0.1, 0.1, 0.0, 0.2)], "substrate"),
+    ([Conductor(-0.1, 0.1, -0.1, 0.2)], "substrate"),
+    ([WIRE, Conductor(0.05, 0.3, 1.1, 1.3)], "overlap or touch"),
+    ([WIRE, Conductor(0.1, 0.3, 1.0, 1.2)], "overlap or touch"),
+    ([WIRE, (Conductor(0.3, 0.5, 1.0, 1.2), Conductor(-0.05, 0.05, 1.1, 1.4))], "overlap or touch"),
+    ([WIRE, ()], "not a Conductor"),
+    ([WIRE, "metal2"], "not a Conductor"),
+    ([Conductor(-0.1, 0.1, float("inf"), 1.2)], "finite"),
+], ids=["none", "zero-width", "negative-width", "zero-thickness", "past-left", "past-right",
+        "past-top", "on-substrate", "below-substrate", "overlap", "touching", "group-overlap",
+        "empty-group", "garbled", "infinite"])
+def test_bad_conductors_fail(conductors, reason):
+    with pytest.raises(SolverError, match=reason):
+        maxwell_matrix(conductors, uniform(OXIDE))
+
+
+def test_conductors_just_inside_the_limits_are_accepted():
+    domain = Domain(half_width=2.0, height=3.0)
+    conductors = [
+        Conductor(-2.0, -1.9, 0.002, 0.2),
+        Conductor(-1.89, -1.7, 0.5, 0.7),
+        Conductor(1.9, 2.0, 2.8, 3.0),
+    ]
+    matrix = maxwell_matrix(conductors, uniform(OXIDE), domain)
+    assert np.all(np.diag(matrix) > 0.0)
+
+
+@pytest.mark.parametrize("domain", [
+    Domain(finest=0.0),
+    Domain(coarsest=0.005),
+    Domain(growth=1.0),
+    Domain(half_width=-1.0),
+    Domain(height=float("nan")),
+], ids=["zero-finest", "coarsest-below-finest", "no-growth", "negative-width", "nan-height"])
+def test_bad_domain_fails(domain):
+    with pytest.raises(SolverError, match="domain"):
+        maxwell_matrix([WIRE], uniform(OXIDE), domain)
