@@ -19,6 +19,10 @@ def _stack(args):
         config.layers = parse_layers(args.layers)
     if args.vary is not None:
         config.vary = parse_vary(args.vary)
+    if args.workers is not None:
+        if args.workers < 1:
+            raise SuviraError(f"--workers must be at least 1, not {args.workers}")
+        config.workers = args.workers
     unknown = [layer for layer in config.left_out if layer not in config.layers]
     for layer in unknown:
         print(f"stack: {layer} is named in left_out but not asked for; it is not measured", file=sys.stderr)
@@ -61,6 +65,7 @@ def build_parser():
     stack.add_argument("--vary", help="varied parameters and range, e.g. w,tm,tox=-20%%..+20%%")
     stack.add_argument("--out", default="stack", help="output folder (default: stack)")
     stack.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    stack.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
     stack.set_defaults(handler=_stack)
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")

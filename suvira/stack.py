@@ -78,13 +78,20 @@ def solve_rows(stack, structure, points, domain):
     return rows
 
 
+def pattern_coupling(stack, pattern, domain):
+    """Coupling of the pattern's victim to its neighbour, the negated Maxwell term."""
+    slabs, (bottom, top) = varied_slabs(stack, pattern.layer)
+    regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
+    conductors = [Conductor(left, right, bottom, top) for left, right in pattern.wires()]
+    return -maxwell_matrix(conductors, regions, domain)[pattern.victim, pattern.neighbour]
+
+
 def fit_lateral(stack, pattern, target, domain):
     """Lateral permittivity of the pattern's band that gives the target coupling."""
-    nominal = samples.nominal()
 
     def mismatch(eps_x):
         trial = stack.with_lateral(pattern.layer, eps_x, "trial")
-        return solve(trial, pattern, nominal, domain).cp(pattern) - target
+        return pattern_coupling(trial, pattern, domain) - target
 
     low, high = LATERAL_RANGE
     below, above = mismatch(low), mismatch(high)
@@ -176,7 +183,7 @@ def run_stack(config, out, command_line):
                               int(config.solver.get("lateral_sweeps", 3)), pool)
             lateral = {}
             for layer in config.layers:
-                achieved = solve(stack, patterns[layer], samples.nominal(), domain).cp(patterns[layer])
+                achieved = pattern_coupling(stack, patterns[layer], domain)
                 lateral[layer] = {"pattern": patterns[layer].name, "openrcx": targets[layer],
                                   "solver": achieved, "eps_x": stack.band(layer).eps_x,
                                   "eps_z": stack.band(layer).eps_z,
@@ -188,7 +195,7 @@ def run_stack(config, out, command_line):
             rows = [row for job in solve_jobs for row in job.result()]
             print("stack: solves done", flush=True)
 
-        by_name = {s.name: s for s in structures}
+        by_name = {s.name: s for s in structures + list(patterns.values())}
         nominal = {row["structure"]: row for row in rows if row["set"] == "nominal"}
         items = []
         for s in structures:
@@ -274,8 +281,11 @@ def print_summary(context, stream=sys.stdout):
         state = "left out" if verdict.left_out else "kept"
         print(f"stack: {verdict.layer:5s} Cg median {verdict.cg_median:5.2f} %  Cp median {verdict.cp_median:5.2f} %  "
               f"min pair {verdict.min_spacing:5.2f} %  bus {verdict.bus:5.2f} %  ({state})", file=stream)
-    for layer in result.unlisted:
-        print(f"stack: {layer} misses the Magic median and is not named in left_out", file=stream)
+    limits = context["limits"]
+    for verdict in result.verdicts:
+        if verdict.layer in result.unlisted:
+            print(f"stack: {verdict.layer} misses {', '.join(gate.misses(verdict, limits))} against Magic "
+                  f"and is not named in left_out", file=stream)
     for layer in result.stale:
         print(f"stack: {layer} is named in left_out but now passes; remove it from left_out", file=stream)
     print(f"stack: worst median {result.magic_median[1]:.2f} % on {result.magic_median[0]}, "

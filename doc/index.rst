@@ -1,0 +1,85 @@
+suvira
+======
+
+suvira models the wires of the sky130A back-end stack for early timing
+estimates. For each routing layer it gives the resistance R, the ground
+capacitance Cg and the coupling capacitance Cp per unit length, with
+expansions in drawn width (dw), metal thickness (dtm) and oxide thickness
+(dtox). The values come from the project's own 2-D Laplace solver on a
+dielectric stack derived from the PDK's rules, and they are checked against
+Magic and OpenRCX extractions of the same test wires.
+
+The work is split into steps. Each step is a command that reads the folders
+written by earlier steps and writes a folder of its own, so you can rerun any
+step alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Step
+     - Result
+     - State
+   * - stack
+     - derived stack, test wires, solves at every sample point, Magic gate
+     - built (:doc:`stack`)
+   * - fit
+     - order-1 and order-2 variation coefficients
+     - not built, ``plan:fit``
+   * - mc
+     - Monte Carlo spread of the polynomial against direct solves
+     - not built, ``plan:mc``
+   * - drive
+     - delay and slew of driven RC lines in ngspice
+     - not built, ``plan:drive``
+   * - wlm
+     - wire-load models and ``set_layer_rc`` files per corner
+     - not built, ``plan:wlm``
+
+Every part that is not built yet stands as a row in ``signoff/pending``, with
+what it must do when it is built.
+
+Tools
+-----
+
+The tools must be on your ``PATH``, and ``PDK_ROOT`` must point at the folder
+that holds ``sky130A``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Tool
+     - Used for
+   * - Magic
+     - extraction of the test wires, with the PDK's ``.magicrc``
+   * - OpenROAD
+     - OpenRCX extraction (``extract_parasitics``) with the PDK's nominal rules
+   * - ngspice
+     - the drive step, once it is built
+   * - signoff
+     - the project's sign-off
+   * - Python 3.11
+     - the package and its dependencies from ``pyproject.toml`` (numpy,
+       scipy, scikit-learn, pandas, matplotlib, liberty-parser), and pytest
+       for the tests
+
+Install the package with its test extras into a virtual environment::
+
+   pip install -e '.[test]'
+
+Checking your work
+------------------
+
+``scripts/check`` runs the unit tests and then
+``signoff run signoff/suvira.toml``. Tests marked ``tools`` run Magic or
+OpenROAD and are run by default, so a missing tool fails them. The project is
+signed off only when the last line of the signoff output reads
+``SIGNOFF PASS``. ``SIGNOFF OPEN`` means that every failure stands in
+``signoff/pending``, and it is not a sign-off.
+
+.. toctree::
+   :maxdepth: 2
+
+   stack
+   design_review

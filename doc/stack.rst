@@ -1,0 +1,245 @@
+The stack step
+==============
+
+The stack step derives a dielectric stack for the solver from the sky130A
+rules, draws a fixed set of test wires on each layer and solves them at every
+sample point of the variation. It also extracts the same wires with Magic and
+OpenRCX, and it gates the solver's nominal values against Magic, layer by
+layer. Later steps read its output folder.
+
+Running the step
+----------------
+
+Set ``PDK_ROOT`` and run, from the project's root::
+
+   suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack
+
+This is the command of the sign-off bench ``stack``. An option that you leave
+out takes the default in the table.
+
+============  ================================================  ===================
+Option        Meaning                                           Default
+============  ================================================  ===================
+``--pdk``     PDK name under ``$PDK_ROOT``                      ``[kit] pdk``
+``--layers``  layers to model, from li1, met1, met2 and met3    ``[stack] layers``
+``--vary``    varied parameters (w, tm, tox) and their range    ``[stack] vary``
+``--out``     output folder                                     ``stack``
+``--config``  team configuration                                ``suvira.toml``
+============  ================================================  ===================
+
+Extractions and solves run in a pool of worker processes, one per core unless
+``[run] workers`` sets a count. The step reports its progress as it runs, and
+it ends with one line per layer and the sign-off figures.
+
+PDK files
+---------
+
+The files are named by role under ``[kit.files]`` in ``suvira.toml``, relative
+to ``$PDK_ROOT/sky130A``. The report lists each one with its SHA-256.
+
+=================  ==============================================================  ==================================================
+Role               File                                                            Read for
+=================  ==============================================================  ==================================================
+``magic_tech``     ``libs.tech/magic/sky130A.tech``                                heights, area and overlap caps, sheet resistance
+``magicrc``        ``libs.tech/magic/sky130A.magicrc``                             Magic's start-up file
+``tech_lef``       ``libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``  minimum width and spacing, preferred direction
+``tracks``         ``libs.tech/openlane/sky130_fd_sc_hd/tracks.info``              routing pitch
+``openrcx_rules``  ``libs.tech/openlane/rules.openrcx.sky130A.nom.calibre``        OpenRCX's nominal rules
+=================  ==============================================================  ==================================================
+
+Dielectric stack
+----------------
+
+The PDK ships no permittivity table for sky130A, so the stack is derived from
+the Magic capacitance rules. It is a pile of horizontal slabs across the whole
+domain. Each conductor has a band at its own height, and a gap slab lies
+between one conductor's top and the next one's bottom. A plate of area cap C
+across a height d gives ε = C·d/ε0.
+
+============================  ==================================================================
+Slab                          Value
+============================  ==================================================================
+substrate (``sub_li1``)       li1 area cap to substrate over the li1 bottom height
+gap (``met1_met2``)           overlap cap of the upper conductor over the lower, across the gap
+band, vertical (``eps_z``)    area cap to substrate of the next conductor up, less the series
+                              terms of every other slab below that conductor
+band, lateral (``eps_x``)     fitted to OpenRCX, as described below
+``met5_band``                 the ``met4_met5`` value, kept up to the top of the domain
+============================  ==================================================================
+
+When the series terms already reach the area cap, the band's remainder is zero
+or negative and the step stops with an error that names the band.
+
+A band also holds the liners around its conductors, so its lateral value
+differs from its vertical one. For each layer asked for, OpenRCX extracts the
+layer's calibration pattern (three minimum-width wires at twice minimum
+spacing) with the nominal rules. The solver's ``eps_x`` of that band is then
+searched between 1 and 40 until the solver gives the same coupling of the
+middle wire to a neighbour, and a value outside that range is an error. One
+band's value moves the coupling of the other patterns a little, so every band
+is fitted in each pass and the pass is repeated ``[solver] lateral_sweeps``
+times. The metal4 and metal5 bands, and the band of a layer that ``--layers``
+does not ask for, keep their vertical value as lateral value because no
+pattern calibrates them.
+
+The pattern is not one of the Magic test structures, so the Magic gate does
+not compare the solver with the values it was fitted to. Every slab, with its
+value and the rule it came from, is printed in ``report.md`` and written to
+``stack.json``. The solver's box and grid steps are set under ``[solver]``.
+
+Resistance per unit length is the sheet resistance from Magic's ``resist``
+lines over the wire's cross-section, R = Rs/(w·(1 + dw)·(1 + dtm)). It has no
+dtox term.
+
+Variation and samples
+---------------------
+
+A sample point is (dw, dtm, dtox), each a fraction of nominal.
+
+- dw scales each wire's width about its own centre. The centres stay where
+  they are, so a pair or bus keeps its pitch and its spacing shrinks as the
+  width grows.
+- dtm scales the wire's thickness with its bottom fixed. The wire's own band
+  is scaled with it, and every slab above moves.
+- dtox scales every slab below the wire's bottom, so the wire and everything
+  above it move up or down.
+
+Every structure is solved at every point of three sets.
+
+================  ===============================  ============================================
+Set               Points                           Rule
+================  ===============================  ============================================
+``nominal``       1                                (0, 0, 0)
+``fit``           27                               full factorial on the low end, 0 and the
+                                                   high end of ``--vary`` (3 to the power of
+                                                   the number of varied parameters)
+``held_out``      ``[samples] held_out_points``    Latin hypercube in the box, seeded from
+                                                   ``[samples] held_out_seed``
+================  ===============================  ============================================
+
+A held-out plan is accepted only when every point lies at least
+``held_out_clearance`` (0.01) from every fit point in the largest of its
+coordinate differences. A point is therefore rejected only when it is within
+1 % of one fit point in every varied coordinate. When the plan drawn from the
+seed fails, the next seed is tried, and after 50 draws the step stops with an
+error. The plan depends only on ``suvira.toml`` and ``--vary``, so every run
+draws the same points.
+
+Test structures
+---------------
+
+Minimum width and spacing come from the technology LEF, and the pitch from
+``tracks.info`` in the layer's preferred direction. Every structure lies over
+bare substrate with no metal below.
+
+==========================  =====  ===========  ===========  ======================================
+Name                        Wires  Width        Spacing      Compared
+==========================  =====  ===========  ===========  ======================================
+``LAYER_single_wN``         1      N × minimum               Cg
+``LAYER_pair_wN_sM``        2      N × minimum  M × minimum  Cg and Cp of the left wire
+``LAYER_bus``               3      minimum      pitch less   total C of the middle wire
+                                                minimum      (Cg + 2 Cp)
+                                                width
+``LAYER_pattern``           3      minimum      2 × minimum  OpenRCX only, for the lateral fit
+==========================  =====  ===========  ===========  ======================================
+
+N is 1, 2 or 4 for singles and 1 or 2 for pairs, and M is 1, 2 or 4.
+
+Each structure is drawn at 100 um and 200 um. The per-unit-length value is the
+difference of the two extractions over 100 um, which cancels the end caps, and
+a ground value that does not grow with length fails the step. Magic runs in
+batch, one layout per run folder, with ``extract all`` and
+``ext2spice cthresh 0``. A netlist line that cannot be read, a missing wire or
+a run of more than 120 s fails the step. OpenRCX reads one DEF per layer that
+holds every structure of the layer as routed nets with no pins. Warning
+RCX-0114 (a net with no terminal) is expected on every net, and any other
+warning fails the step.
+
+Output folder
+-------------
+
+The step writes into ``OUT.partial`` and renames it to ``OUT`` only when every
+extraction, solve and table has succeeded. A failed run removes
+``OUT.partial`` and leaves an earlier ``OUT`` as it was.
+
+=================================  ===================================================================
+Entry                              Contents
+=================================  ===================================================================
+``layouts/``                       the Magic layouts that were extracted
+``runs/``                          one run folder per Magic structure and per OpenRCX layer, with logs
+``samples.csv``                    R, Cg, Cp and total C of every structure at every sample point
+``magic.csv``, ``openrcx.csv``     per-unit-length values of each structure from each extractor
+``items.csv``                      every value compared with Magic, with its error
+``stack.json``                     slabs, heights, sheet resistance, geometry, PDK files, and the
+                                   lateral fit with each pattern's OpenRCX coupling
+``figures.txt``                    the sign-off figures as ``name = value`` lines
+``report.md``                      the command, commit and seed, the gate, every item and the stack
+=================================  ===================================================================
+
+Magic gate
+----------
+
+The gate is held per layer, because each layer is a class of model. The error
+of a value is \|solver − Magic\| / Magic at nominal. The step prints the
+figures in the table last and writes them to ``figures.txt``. The first
+three are the worst over the layers that are kept. Every row is judged at
+``tt_025C_1v80`` only, because the stack is solved at nominal process.
+
+===============================  =====================  =====  ==========================================
+Figure                           Sign-off row           Limit  Per layer
+===============================  =====================  =====  ==========================================
+``magic_median_error_pct``       ``magic_median``       10 %   the worse of the Cg median and the Cp
+                                                               median over singles and pairs
+``magic_min_spacing_error_pct``  ``magic_min_spacing``  25 %   the worse of Cg and Cp of
+                                                               ``LAYER_pair_w1_s1``
+``magic_bus_error_pct``          ``magic_bus``          10 %   the bus total Cg + 2 Cp of the middle wire
+``left_out_stale_layers``        ``left_out_current``   0      count of left-out layers that now pass
+                                                               every figure
+===============================  =====================  =====  ==========================================
+
+The Cg and Cp medians are taken apart because a layer has nine Cg values and
+six Cp values, so a pooled median can pass with every coupling value wrong.
+The step's limits are set under ``[gate]`` in ``suvira.toml``. The planted
+fault ``swap_ground_coupling`` exchanges Cg and Cp in the solver and must fail
+``magic_min_spacing``.
+
+A layer that misses any figure can be left out. You name it under
+``[[stack.left_out]]`` in ``suvira.toml`` with its measured figures
+(``median_pct``, ``min_spacing_pct``, ``bus_pct``) and a reason, and you list
+it in ``signoff/pending`` as ``plan:layer_LAYER``. The step does not read
+``signoff/pending``, so you must keep the two lists in step. A left-out layer
+is still extracted, solved and reported, but it counts toward no figure and
+no later step may write a model for it.
+
+A layer that misses and is not named stays in the figures, so its row fails.
+A named layer that now passes every figure fails ``left_out_current`` until
+you remove it from the list. A named layer that ``--layers`` does not ask for
+is not measured, and the step prints a warning. When every layer asked for is left out,
+the step stops with an error, because no model remains to gate.
+
+With ``suvira.toml`` as it stands, li1 is kept and met1, met2 and met3 are
+left out. All three miss on the minimum pair, where the solver's coupling is
+above Magic's. Their figures and reasons are in ``suvira.toml`` and
+``signoff/pending``, and ``reports/stack.md`` holds the run that measured
+them.
+
+OpenRCX column
+--------------
+
+OpenRCX values for every structure are printed beside Magic's in
+``report.md``, with the solver's error against them. They gate nothing. Note
+that OpenRCX's rule file tabulates capacitance against spacing for one width
+per layer, so its Cg and Cp do not change with the drawn width. The three
+singles of a layer read the same value.
+
+Layouts and solver speed
+------------------------
+
+``suvira layouts`` writes the Magic layouts of every structure of the layers
+in ``suvira.toml`` into ``tests/cases/stack/``, two files per structure and a
+README. A unit test compares the committed files with fresh ones, so run it
+after any change to the structures or to ``[stack] layers``.
+
+``suvira speed`` solves every structure at nominal in one process, three times
+each, and reports the best time and the grid size per structure. It writes
+``build/speed/speed.md``. Both commands take ``--out`` and ``--config``.

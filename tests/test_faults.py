@@ -1,0 +1,65 @@
+"""Planted-fault patches."""
+
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+SOLVE_MIN_PAIR = """
+import json
+from suvira.dielectric import derive_stack
+from suvira.kit.magic_tech import read_magic_tech
+from suvira.layout import structures_for
+from suvira.samples import nominal
+from suvira.solver import Domain
+from suvira.stack import solve
+import os
+tech = read_magic_tech(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech"))
+pair = [s for s in structures_for("met2", 0.14, 0.14, 0.46) if s.name == "met2_pair_w1_s1"][0]
+caps = solve(derive_stack(tech), pair, nominal(), Domain())
+print(json.dumps([caps.cg(pair), caps.cp(pair)]))
+"""
+
+
+def _copy(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "suvira", copy / "suvira", ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def _solve_in(folder, pdk_root):
+    result = subprocess.run([sys.executable, "-c", SOLVE_MIN_PAIR], cwd=folder, capture_output=True, text=True,
+                            env={"PDK_ROOT": str(pdk_root), "PATH": "/usr/bin:/bin", "PYTHONPATH": str(folder)},
+                            timeout=300)
+    assert result.returncode == 0, result.stderr
+    return tuple(float(value) for value in result.stdout.split("[")[1].split("]")[0].split(","))
+
+
+def test_there_are_faults():
+    assert FAULTS
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
+def test_patch_says_it_is_a_test_bug_and_applies(tmp_path, patch):
+    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+    copy = _copy(tmp_path)
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_swap_patch_changes_the_solve(tmp_path, pdk_root):
+    clean = _solve_in(_copy(tmp_path / "clean"), pdk_root)
+    faulty_copy = _copy(tmp_path / "faulty")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/swap_ground_coupling.patch")],
+                   cwd=faulty_copy, check=True, capture_output=True)
+    faulty = _solve_in(faulty_copy, pdk_root)
+    print(f"met2 minimum pair Cg, Cp: clean {clean[0]:.2f}, {clean[1]:.2f}; patched {faulty[0]:.2f}, {faulty[1]:.2f}")
+    # The patched copy solves afresh and reports the two values exchanged
+    assert faulty[0] == pytest.approx(clean[1], rel=1e-6)
+    assert faulty[1] == pytest.approx(clean[0], rel=1e-6)
+    assert clean[1] > 2 * clean[0]
