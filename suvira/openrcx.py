@@ -11,11 +11,6 @@ from suvira.kit.lef import read_tech_lef
 from suvira.layout import LENGTHS_UM
 from suvira.values import WireCaps, per_length
 
-KIT_FILES = {
-    "tech_lef": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
-    "openrcx_rules": "libs.tech/openlane/rules.openrcx.sky130A.nom.calibre",
-}
-
 DBU_PER_UM = 1000
 GAP_UM = 50.0
 TIMEOUT_S = 900

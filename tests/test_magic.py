@@ -15,22 +15,11 @@ from suvira.values import WireCaps
 CASES = Path(__file__).parent / "cases" / "magic"
 STACK = Path(__file__).parent / "cases" / "stack"
 
-KIT_FILES = {
-    "magicrc": "libs.tech/magic/sky130A.magicrc",
-    "tech_lef": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
-    "tracks": "libs.tech/openlane/sky130_fd_sc_hd/tracks.info",
-}
-
 # Metal2 rules of the nominal extract style in sky130A.tech
 MET2_AREA = 17.5        # aF/um2
 MET2_FRINGE = 37.76     # aF/um per edge
 MET2_SIDEWALL = 50.0    # aF/um, divided by (spacing + offset)
 MET2_OFFSET = 0.3       # um
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit("sky130A", KIT_FILES)
 
 
 def kit_structures(kit):

@@ -10,7 +10,7 @@ from suvira.errors import ExtractionError, KitError
 from suvira.kit import Kit, open_kit
 from suvira.kit.lef import RoutingLayer, read_tech_lef
 from suvira.layout import Structure, calibration_pattern, structures_for
-from suvira.openrcx import (KIT_FILES, caps_of, extract_structures, net_name, parse_spef,
+from suvira.openrcx import (caps_of, extract_structures, net_name, parse_spef,
                             run_openrcx, write_def)
 
 CASES = Path(__file__).parent / "cases" / "openrcx"
@@ -363,9 +363,9 @@ def test_runner_without_rules_in_the_kit_fails(tmp_path):
         run_openrcx(tmp_path / "wires.def", kit, tmp_path / "run")
 
 
-def test_wrong_kit_name_fails():
+def test_wrong_kit_name_fails(kit):
     with pytest.raises(KitError, match="nokit"):
-        open_kit("nokit", KIT_FILES)
+        open_kit("nokit", {role: kit.relative(path).split("/", 1)[1] for role, path in kit.files.items()})
 
 
 # Real extraction of metal2
@@ -385,8 +385,7 @@ def rule_row(path, level, distance):
 
 
 @pytest.fixture(scope="module")
-def met2_run(tmp_path_factory):
-    kit = open_kit("sky130A", KIT_FILES)
+def met2_run(tmp_path_factory, kit):
     layer = read_tech_lef(kit.path("tech_lef"))["met2"]
     assert (layer.width, layer.spacing) == (0.14, 0.14)
     structures = structures_for("met2", 0.14, 0.14, 0.46) + [calibration_pattern("met2", 0.14, 0.14)]
