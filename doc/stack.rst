@@ -17,15 +17,16 @@ Set ``PDK_ROOT`` and run, from the project's root::
 This is the command of the sign-off bench ``stack``. An option that you leave
 out takes the default in the table.
 
-============  ================================================  ===================
-Option        Meaning                                           Default
-============  ================================================  ===================
-``--pdk``     PDK name under ``$PDK_ROOT``                      ``[kit] pdk``
-``--layers``  layers to model, from li1, met1, met2 and met3    ``[stack] layers``
-``--vary``    varied parameters (w, tm, tox) and their range    ``[stack] vary``
-``--out``     output folder                                     ``stack``
-``--config``  team configuration                                ``suvira.toml``
-============  ================================================  ===================
+=============  ================================================  ===================
+Option         Meaning                                           Default
+=============  ================================================  ===================
+``--pdk``      PDK name under ``$PDK_ROOT``                      ``[kit] pdk``
+``--layers``   layers to model, from li1, met1, met2 and met3    ``[stack] layers``
+``--vary``     varied parameters (w, tm, tox) and their range    ``[stack] vary``
+``--out``      output folder                                     ``stack``
+``--config``   team configuration                                ``suvira.toml``
+``--workers``  worker processes                                  ``[run] workers``
+=============  ================================================  ===================
 
 Extractions and solves run in a pool of worker processes, one per core unless
 ``[run] workers`` sets a count. The step reports its progress as it runs, and

@@ -61,6 +61,14 @@ class Kit:
         return rows
 
 
+def read_text(path, what):
+    """Text of a kit file, or a KitError that names it."""
+    try:
+        return open(path, encoding="utf-8", errors="replace").read()
+    except OSError as error:
+        raise KitError(f"can't read {what} {path}: {error.strerror}") from None
+
+
 def sha256(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:

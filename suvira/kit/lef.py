@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from suvira.errors import KitError
+from suvira.kit import read_text
 
 
 @dataclass(frozen=True)
@@ -66,8 +67,4 @@ def parse_tech_lef(text):
 
 
 def read_tech_lef(path):
-    try:
-        text = open(path, encoding="utf-8", errors="replace").read()
-    except OSError as error:
-        raise KitError(f"can't read the technology LEF {path}: {error.strerror}") from None
-    return parse_tech_lef(text)
+    return parse_tech_lef(read_text(path, "the technology LEF"))

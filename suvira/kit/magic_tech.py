@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from suvira.errors import KitError
-from suvira.kit import MAGIC_TYPES
+from suvira.kit import MAGIC_TYPES, read_text
 
 TYPE_TO_LAYER = {value: key for key, value in MAGIC_TYPES.items()}
 
@@ -95,8 +95,4 @@ def parse_magic_tech(text):
 
 
 def read_magic_tech(path):
-    try:
-        text = open(path, encoding="utf-8", errors="replace").read()
-    except OSError as error:
-        raise KitError(f"can't read the Magic technology file {path}: {error.strerror}") from None
-    return parse_magic_tech(text)
+    return parse_magic_tech(read_text(path, "the Magic technology file"))

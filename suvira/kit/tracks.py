@@ -1,6 +1,7 @@
 """Routing track reader (tracks.info)."""
 
 from suvira.errors import KitError
+from suvira.kit import read_text
 
 
 def parse_tracks(text):
@@ -30,8 +31,4 @@ def routing_pitch(tracks, layer, direction):
 
 
 def read_tracks(path):
-    try:
-        text = open(path, encoding="utf-8").read()
-    except OSError as error:
-        raise KitError(f"can't read tracks.info {path}: {error.strerror}") from None
-    return parse_tracks(text)
+    return parse_tracks(read_text(path, "tracks.info"))
