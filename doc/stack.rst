@@ -46,6 +46,7 @@ Role               File                                                         
 ``tech_lef``       ``libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``  minimum width and spacing, preferred direction
 ``tracks``         ``libs.tech/openlane/sky130_fd_sc_hd/tracks.info``              routing pitch
 ``openrcx_rules``  ``libs.tech/openlane/rules.openrcx.sky130A.nom.calibre``        OpenRCX's nominal rules
+``rc_models``      ``libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice``      electrical width of each metal (``m1_dw`` and so on)
 =================  ==============================================================  ==================================================
 
 Dielectric stack
@@ -88,9 +89,19 @@ not compare the solver with the values it was fitted to. Every slab, with its
 value and the rule it came from, is printed in ``report.md`` and written to
 ``stack.json``. The solver's box and grid steps are set under ``[solver]``.
 
+The solver draws each wire at its electrical width, the drawn width plus the
+difference that the r+c models give for the layer (``li_dw``, ``m1_dw``,
+``m2_dw``, ``m3_dw``: li1 is 0.017 um wider than drawn, met1 and met2 are
+0.039 um narrower and met3 0.025 um narrower). The width is scaled by dw first
+and the difference is added after. The Magic layouts and the OpenRCX DEF keep
+the drawn widths, because both tools apply their own rules to drawn shapes.
+
 Resistance per unit length is the sheet resistance from Magic's ``resist``
-lines over the wire's cross-section, R = Rs/(w·(1 + dw)·(1 + dtm)). It has no
-dtox term.
+lines over the drawn cross-section, R = Rs/(w·(1 + dw)·(1 + dtm)). It has no
+dtox term. Note that the r+c resistor models divide the same sheet resistance
+by the electrical width, which gives a minimum met1 or met2 wire 39 % more
+resistance. That choice stays open until the drive step compares both with
+ngspice (``plan:r_width`` in ``signoff/pending``).
 
 Variation and samples
 ---------------------
@@ -218,9 +229,10 @@ you remove it from the list. A named layer that ``--layers`` does not ask for
 is not measured, and the step prints a warning. When every layer asked for is left out,
 the step stops with an error, because no model remains to gate.
 
-With ``suvira.toml`` as it stands, li1 is kept and met1, met2 and met3 are
-left out. All three miss on the minimum pair, where the solver's coupling is
-above Magic's. Their figures and reasons are in ``suvira.toml`` and
+With ``suvira.toml`` as it stands, li1 and met2 are kept and met1 and met3
+are left out. Both miss on the Cp median, the minimum pair and the bus total,
+because the solver's coupling falls off with spacing faster than Magic's and
+OpenRCX's. Their figures and reasons are in ``suvira.toml`` and
 ``signoff/pending``, and ``reports/stack.md`` holds the run that measured
 them.
 

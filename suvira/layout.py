@@ -24,9 +24,9 @@ class Structure:
     centres: tuple        # wire centres, um
     victim: int           # the wire whose Cg and Cp are reported
 
-    def wires(self, dw=0.0):
-        """Return (left, right) of each wire with the width scaled about its centre."""
-        half = 0.5 * self.width * (1.0 + dw)
+    def wires(self, dw=0.0, bias=0.0):
+        """Return (left, right) of each wire, the width scaled about its centre and then biased."""
+        half = 0.5 * (self.width * (1.0 + dw) + bias)
         return [(centre - half, centre + half) for centre in self.centres]
 
     @property

@@ -83,10 +83,12 @@ def write_report(path, context):
     rows = []
     for layer, row in context["geometry"].items():
         bottom, thickness = stack.heights[layer]
-        rows.append([layer, row["min_width"], row["min_spacing"], row["pitch"], f"{bottom:.4f}", thickness,
-                     stack.sheet_res[layer]])
-    out.append(_table(["layer", "min width um", "min spacing um", "pitch um", "bottom um", "thickness um",
-                       "Rs ohm/sq"], rows))
+        rows.append([layer, row["min_width"], row["min_spacing"], row["pitch"],
+                     f"{stack.width_bias.get(layer, 0.0):+.4f}", f"{bottom:.4f}", thickness, stack.sheet_res[layer]])
+    out.append(_table(["layer", "min width um", "min spacing um", "pitch um", "electrical width bias um",
+                       "bottom um", "thickness um", "Rs ohm/sq"], rows))
+    out.append("\nThe solver draws each wire at its drawn width plus the electrical width bias of the kit's "
+               "r+c models. Magic, OpenRCX and R use the drawn width.\n")
 
     out.append("\n## Samples\n")
     counts = {}

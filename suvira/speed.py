@@ -7,6 +7,7 @@ from suvira import samples
 from suvira.dielectric import derive_stack
 from suvira.kit import open_kit
 from suvira.kit.magic_tech import read_magic_tech
+from suvira.kit.rc_models import read_width_bias
 from suvira.layout import structures_for
 from suvira.solver import grid_size
 from suvira.stack import domain_from, layer_geometry, solve, varied_slabs
@@ -18,6 +19,7 @@ REPEATS = 3
 def run_speed(config, out):
     kit = open_kit(config.pdk, config.kit_files)
     stack = derive_stack(read_magic_tech(kit.path("magic_tech")), top=float(config.solver.get("height_um", 12.0)))
+    stack.width_bias = read_width_bias(kit.path("rc_models"), config.layers)
     geometry = layer_geometry(kit, config.layers)
     domain = domain_from(config)
     nominal = samples.nominal()
@@ -27,7 +29,8 @@ def run_speed(config, out):
         row = geometry[layer]
         for structure in structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"]):
             slabs, (bottom, top) = varied_slabs(stack, layer)
-            size = grid_size([Conductor(left, right, bottom, top) for left, right in structure.wires()],
+            wires = structure.wires(0.0, stack.width_bias[layer])
+            size = grid_size([Conductor(left, right, bottom, top) for left, right in wires],
                              [Region(s.bottom, s.top, s.eps_x, s.eps_z) for s in slabs], domain)
 
             # Take the best of a few runs to keep other load out of the figure

@@ -18,6 +18,7 @@ from suvira.errors import SuviraError
 from suvira.kit import open_kit
 from suvira.kit.lef import read_tech_lef
 from suvira.kit.magic_tech import read_magic_tech
+from suvira.kit.rc_models import read_width_bias
 from suvira.kit.tracks import read_tracks, routing_pitch
 from suvira.layout import calibration_pattern, structures_for
 from suvira.report import write_report
@@ -57,7 +58,8 @@ def solve(stack, structure, point, domain):
     """Per-unit-length caps of STRUCTURE at one sample point."""
     slabs, (bottom, top) = varied_slabs(stack, structure.layer, point.dtm, point.dtox)
     regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
-    conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(point.dw)]
+    bias = stack.width_bias.get(structure.layer, 0.0)
+    conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(point.dw, bias)]
     return ground_and_coupling(maxwell_matrix(conductors, regions, domain))
 
 
@@ -82,7 +84,8 @@ def pattern_coupling(stack, pattern, domain):
     """Coupling of the pattern's victim to its neighbour, the negated Maxwell term."""
     slabs, (bottom, top) = varied_slabs(stack, pattern.layer)
     regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
-    conductors = [Conductor(left, right, bottom, top) for left, right in pattern.wires()]
+    bias = stack.width_bias.get(pattern.layer, 0.0)
+    conductors = [Conductor(left, right, bottom, top) for left, right in pattern.wires(0.0, bias)]
     return -maxwell_matrix(conductors, regions, domain)[pattern.victim, pattern.neighbour]
 
 
@@ -142,6 +145,7 @@ def run_stack(config, out, command_line):
     tech = read_magic_tech(kit.path("magic_tech"))
     geometry = layer_geometry(kit, config.layers)
     stack = derive_stack(tech, top=float(config.solver.get("height_um", 12.0)))
+    stack.width_bias = read_width_bias(kit.path("rc_models"), config.layers)
     domain = domain_from(config)
     fit_points = samples.fit_set(config.vary)
     held_points = samples.held_out_set(config.vary, config.held_out_points, config.held_out_seed,
@@ -256,7 +260,7 @@ def write_outputs(folder, context):
     stack = context["stack"]
     (folder / "stack.json").write_text(json.dumps({
         "slabs": [asdict(slab) for slab in stack.slabs],
-        "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res,
+        "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res, "width_bias_um": stack.width_bias,
         "geometry": context["geometry"], "lateral": context["lateral"],
         "kit": [{"role": role, "path": path, "sha256": digest} for role, path, digest in context["kit"]],
     }, indent=1) + "\n")

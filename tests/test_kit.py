@@ -88,3 +88,23 @@ def test_manifest_is_relative_with_hash(kit):
     for _, path, digest in rows:
         assert path.startswith("sky130A/")
         assert len(digest) == 64
+
+
+def test_width_bias_of_the_kit(kit):
+    from suvira.kit.rc_models import read_width_bias
+
+    bias = read_width_bias(kit.path("rc_models"), ["li1", "met1", "met2", "met3"])
+    assert bias == {"li1": pytest.approx(0.017), "met1": pytest.approx(-0.039),
+                    "met2": pytest.approx(-0.039), "met3": pytest.approx(-0.025)}
+
+
+def test_width_bias_units_and_errors():
+    from suvira.kit.rc_models import parse_width_bias
+
+    text = (CASES / "kit" / "width_bias.spice").read_text()
+    bias = parse_width_bias(text, ["li1", "met1", "met2"])
+    assert bias == {"li1": pytest.approx(0.017), "met1": pytest.approx(-0.039), "met2": pytest.approx(-0.025)}
+    with pytest.raises(KitError, match="met3"):
+        parse_width_bias(text, ["met3"])
+    with pytest.raises(KitError, match="not a length"):
+        parse_width_bias(text.replace("-39n", "-39q"), ["met1"])

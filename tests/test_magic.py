@@ -271,3 +271,13 @@ def test_extract_all_runs_two_workers(kit, tmp_path):
     single = caps["met2_single_w1"].cg(structures[0])
     assert single == pytest.approx(MET2_AREA * 0.14 + 2 * MET2_FRINGE, rel=0.01)
     assert (tmp_path / "met2_pair_w1_s1" / "met2_pair_w1_s1_L200" / "met2_pair_w1_s1_L200.spice").is_file()
+
+
+def test_bias_widens_each_wire_about_its_centre():
+    from suvira.layout import structures_for
+
+    pair = [s for s in structures_for("met2", 0.14, 0.14, 0.46) if s.name == "met2_pair_w1_s1"][0]
+    (left0, right0), (left1, right1) = pair.wires(0.1, -0.039)
+    assert right0 - left0 == pytest.approx(0.14 * 1.1 - 0.039)
+    assert 0.5 * (left1 + right1) == pytest.approx(pair.centres[1])
+    assert left1 - right0 == pytest.approx(0.28 - 0.14 * 1.1 + 0.039)
