@@ -168,7 +168,8 @@ def run_stack(config, out, command_line):
         workers = config.workers or os.cpu_count() or 1
         print(f"stack: {len(structures)} structures, {len(points)} points, {workers} workers", flush=True)
 
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+        pool = ProcessPoolExecutor(max_workers=workers)
+        try:
             # Start the extractions; OpenRCX first, because the solves wait for it
             rcx_jobs = {layer: pool.submit(extract_structures,
                                            [s for s in structures if s.layer == layer] + [patterns[layer]],
@@ -193,11 +194,14 @@ def run_stack(config, out, command_line):
                                   "eps_z": stack.band(layer).eps_z,
                                   "mismatch_pct": gate.error_pct(achieved, targets[layer])}
 
-            solve_jobs = [pool.submit(solve_rows, stack, s, points, domain) for s in structures]
             magic = {name: job.result() for name, job in magic_jobs.items()}
             print("stack: Magic done", flush=True)
+            solve_jobs = [pool.submit(solve_rows, stack, s, points, domain) for s in structures]
             rows = [row for job in solve_jobs for row in job.result()]
             print("stack: solves done", flush=True)
+        finally:
+            # Drop queued work, so that a failed part stops the run at once
+            pool.shutdown(wait=True, cancel_futures=True)
 
         by_name = {s.name: s for s in structures + list(patterns.values())}
         nominal = {row["structure"]: row for row in rows if row["set"] == "nominal"}

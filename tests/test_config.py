@@ -69,3 +69,36 @@ def test_stack_bad_input_writes_nothing(tmp_path, capsys, arguments, message):
     assert message in capsys.readouterr().err
     assert not out.exists()
     assert not (tmp_path / "stack.partial").exists()
+
+
+def test_missing_kit_file_writes_nothing(tmp_path, capsys):
+    config = tmp_path / "suvira.toml"
+    text = (ROOT / "suvira.toml").read_text().replace("sky130A.magicrc", "absent.magicrc")
+    config.write_text(text)
+    out = tmp_path / "stack"
+    assert main(["stack", "--config", str(config), "--out", str(out)]) == 1
+    assert "absent.magicrc" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.tools
+def test_garbled_magic_output_stops_the_run(tmp_path, capsys, monkeypatch):
+    # A stand-in for Magic that writes a netlist with a garbled capacitor line
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "magic"
+    from suvira.magic import DONE_MARKER
+    fake.write_text("#!/bin/sh\nfor layout in *.mag; do\n"
+                    "  printf 'C0 w0 VSUBS 1.2f\\nC1 w0 VSUBS twelve\\n' > \"${layout%.mag}.spice\"\n"
+                    f"done\necho '{DONE_MARKER}'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    out = tmp_path / "stack"
+    code = main(["stack", "--config", str(ROOT / "suvira.toml"), "--layers", "li1", "--workers", "2",
+                 "--out", str(out)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert "twelve" in error or "line 2" in error
+    assert not out.exists()
+    assert not (tmp_path / "stack.partial").exists()
