@@ -46,6 +46,14 @@ def layer_geometry(kit, layers):
     return geometry
 
 
+def usable_cores():
+    """Cores this process may run on, which taskset or a container can limit."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def domain_from(config):
     solver = config.solver
     return Domain(half_width=float(solver.get("half_width_um", 30.0)),
@@ -165,7 +173,7 @@ def run_stack(config, out, command_line):
         layouts = _layout_folder(partial)
         write_layouts(structures, layouts)
         runs = partial / "runs"
-        workers = config.workers or os.cpu_count() or 1
+        workers = config.workers or usable_cores()
         print(f"stack: {len(structures)} structures, {len(points)} points, {workers} workers", flush=True)
 
         pool = ProcessPoolExecutor(max_workers=workers)
