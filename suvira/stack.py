@@ -20,7 +20,9 @@ from suvira.kit.lef import read_tech_lef
 from suvira.kit.magic_tech import read_magic_tech
 from suvira.kit.rc_models import read_width_bias
 from suvira.kit.tracks import read_tracks, routing_pitch
-from suvira.layout import calibration_pattern, structures_for
+from suvira.layout import calibration_pattern, structures_for, write_layouts
+from suvira.magic import extract_structure
+from suvira.openrcx import extract_structures
 from suvira.report import write_report
 from suvira.solver import Conductor, Domain, Region, ground_and_coupling, maxwell_matrix
 
@@ -137,110 +139,120 @@ def git_commit(root):
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def _layout_folder(out):
-    return out / "layouts"
+def gate_items(structures, nominal_rows, magic):
+    """Solver against Magic at nominal: Cg of every structure, Cp of pairs, the bus total."""
+    items = []
+    for structure in structures:
+        solved = nominal_rows[structure.name]
+        caps = magic[structure.name]
+        if structure.kind == "bus":
+            quantities = [("C", solved["c_af_per_um"], caps.total(structure))]
+        else:
+            quantities = [("Cg", solved["cg_af_per_um"], caps.cg(structure))]
+        if structure.kind == "pair":
+            quantities.append(("Cp", solved["cp_af_per_um"], caps.cp(structure)))
+        items += [gate.Item(structure.layer, structure.name, structure.kind, quantity, model, reference)
+                  for quantity, model, reference in quantities]
+    return items
+
+
+def lateral_table(stack, patterns, targets, domain):
+    """The fitted lateral values and how closely each pattern's coupling is met."""
+    table = {}
+    for layer, pattern in patterns.items():
+        achieved = pattern_coupling(stack, pattern, domain)
+        table[layer] = {"pattern": pattern.name, "openrcx": targets[layer], "solver": achieved,
+                        "eps_x": stack.band(layer).eps_x, "eps_z": stack.band(layer).eps_z,
+                        "mismatch_pct": gate.error_pct(achieved, targets[layer])}
+    return table
+
+
+def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, domain, sweeps, workers):
+    """Run Magic, OpenRCX, the lateral fit and every solve in one pool of workers."""
+    pool = ProcessPoolExecutor(max_workers=workers)
+    try:
+        # Queue OpenRCX first, because the lateral fit waits for it
+        rcx_jobs = [pool.submit(extract_structures, [s for s in structures if s.layer == layer] + [pattern],
+                                kit, runs / f"openrcx_{layer}")
+                    for layer, pattern in patterns.items()]
+        magic_jobs = {s.name: pool.submit(extract_structure, s, layouts, kit, runs / f"magic_{s.name}")
+                      for s in structures}
+
+        openrcx = {}
+        for job in rcx_jobs:
+            openrcx.update(job.result())
+        print("stack: OpenRCX done", flush=True)
+
+        # Fit the lateral values to OpenRCX's pattern couplings
+        targets = {layer: openrcx[pattern.name].cp(pattern) for layer, pattern in patterns.items()}
+        stack = calibrate(stack, patterns, targets, domain, sweeps, pool)
+        lateral = lateral_table(stack, patterns, targets, domain)
+
+        magic = {name: job.result() for name, job in magic_jobs.items()}
+        print("stack: Magic done", flush=True)
+
+        solve_jobs = [pool.submit(solve_rows, stack, s, points, domain) for s in structures]
+        rows = [row for job in solve_jobs for row in job.result()]
+        print("stack: solves done", flush=True)
+    finally:
+        # Drop queued work, so that a failed part stops the run at once
+        pool.shutdown(wait=True, cancel_futures=True)
+    return stack, lateral, openrcx, magic, rows
 
 
 def run_stack(config, out, command_line):
     """Run the whole stack step into OUT; the folder appears only when every part succeeded."""
-    from suvira.layout import write_layouts
-    from suvira.magic import extract_structure
-    from suvira.openrcx import extract_structures
-
     started = time.monotonic()
     out = Path(out)
+
+    # Read the kit and derive the vertical stack
     kit = open_kit(config.pdk, config.kit_files)
-    tech = read_magic_tech(kit.path("magic_tech"))
     geometry = layer_geometry(kit, config.layers)
-    stack = derive_stack(tech, top=float(config.solver.get("height_um", 12.0)))
+    stack = derive_stack(read_magic_tech(kit.path("magic_tech")), top=float(config.solver.get("height_um", 12.0)))
     stack.width_bias = read_width_bias(kit.path("rc_models"), config.layers)
     domain = domain_from(config)
-    fit_points = samples.fit_set(config.vary)
+
+    # Build the sample points and the structures
     held_points = samples.held_out_set(config.vary, config.held_out_points, config.held_out_seed,
                                        config.held_out_clearance)
-    points = [samples.nominal()] + fit_points + held_points
-
+    points = [samples.nominal()] + samples.fit_set(config.vary) + held_points
     structures, patterns = [], {}
     for layer in config.layers:
         row = geometry[layer]
         structures += structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"])
         patterns[layer] = calibration_pattern(layer, row["min_width"], row["min_spacing"])
+    limits = gate.Limits(median=config.gate["magic_median_max_pct"],
+                         min_spacing=config.gate["magic_min_spacing_max_pct"],
+                         bus=config.gate["magic_bus_max_pct"])
 
     partial = out.with_name(out.name + ".partial")
     shutil.rmtree(partial, ignore_errors=True)
     partial.mkdir(parents=True)
     try:
-        layouts = _layout_folder(partial)
+        layouts = partial / "layouts"
         write_layouts(structures, layouts)
-        runs = partial / "runs"
         workers = config.workers or usable_cores()
         print(f"stack: {len(structures)} structures, {len(points)} points, {workers} workers", flush=True)
+        stack, lateral, openrcx, magic, rows = extract_and_solve(
+            stack, structures, patterns, points, kit, layouts, partial / "runs", domain,
+            int(config.solver.get("lateral_sweeps", 3)), workers)
 
-        pool = ProcessPoolExecutor(max_workers=workers)
-        try:
-            # Start the extractions; OpenRCX first, because the solves wait for it
-            rcx_jobs = {layer: pool.submit(extract_structures,
-                                           [s for s in structures if s.layer == layer] + [patterns[layer]],
-                                           kit, runs / f"openrcx_{layer}")
-                        for layer in config.layers}
-            magic_jobs = {s.name: pool.submit(extract_structure, s, layouts, kit, runs / f"magic_{s.name}")
-                          for s in structures}
-
-            openrcx = {}
-            for layer, job in rcx_jobs.items():
-                openrcx.update(job.result())
-            print("stack: OpenRCX done", flush=True)
-
-            targets = {layer: openrcx[patterns[layer].name].cp(patterns[layer]) for layer in config.layers}
-            stack = calibrate(stack, patterns, targets, domain,
-                              int(config.solver.get("lateral_sweeps", 3)), pool)
-            lateral = {}
-            for layer in config.layers:
-                achieved = pattern_coupling(stack, patterns[layer], domain)
-                lateral[layer] = {"pattern": patterns[layer].name, "openrcx": targets[layer],
-                                  "solver": achieved, "eps_x": stack.band(layer).eps_x,
-                                  "eps_z": stack.band(layer).eps_z,
-                                  "mismatch_pct": gate.error_pct(achieved, targets[layer])}
-
-            magic = {name: job.result() for name, job in magic_jobs.items()}
-            print("stack: Magic done", flush=True)
-            solve_jobs = [pool.submit(solve_rows, stack, s, points, domain) for s in structures]
-            rows = [row for job in solve_jobs for row in job.result()]
-            print("stack: solves done", flush=True)
-        finally:
-            # Drop queued work, so that a failed part stops the run at once
-            pool.shutdown(wait=True, cancel_futures=True)
-
-        by_name = {s.name: s for s in structures + list(patterns.values())}
-        nominal = {row["structure"]: row for row in rows if row["set"] == "nominal"}
-        items = []
-        for s in structures:
-            solved = nominal[s.name]
-            quantities = [("Cg", solved["cg_af_per_um"], magic[s.name].cg(s))]
-            if s.kind == "pair":
-                quantities.append(("Cp", solved["cp_af_per_um"], magic[s.name].cp(s)))
-            if s.kind == "bus":
-                quantities = [("C", solved["c_af_per_um"], magic[s.name].total(s))]
-            for quantity, model, reference in quantities:
-                items.append(gate.Item(s.layer, s.name, s.kind, quantity, model, reference))
-
-        verdicts = []
-        for layer in config.layers:
-            verdicts.append(gate.layer_verdict(layer, items, left_out=layer in config.left_out,
-                                               min_pair=f"{layer}_pair_w1_s1"))
-        limits = gate.Limits(median=float(config.gate["magic_median_max_pct"]),
-                             min_spacing=float(config.gate["magic_min_spacing_max_pct"]),
-                             bus=float(config.gate["magic_bus_max_pct"]))
+        # Gate each layer against Magic
+        nominal_rows = {row["structure"]: row for row in rows if row["set"] == "nominal"}
+        items = gate_items(structures, nominal_rows, magic)
+        verdicts = [gate.layer_verdict(layer, items, left_out=layer in config.left_out,
+                                       min_pair=f"{layer}_pair_w1_s1")
+                    for layer in config.layers]
         result = gate.judge(verdicts, limits)
 
-        elapsed = time.monotonic() - started
         context = {
             "command": command_line, "config": config.source, "commit": git_commit(Path.cwd()),
-            "seed": config.held_out_seed, "elapsed_s": elapsed, "workers": workers,
+            "seed": config.held_out_seed, "elapsed_s": time.monotonic() - started, "workers": workers,
             "kit": kit.manifest(), "stack": stack, "geometry": geometry, "lateral": lateral,
-            "structures": structures, "by_name": by_name, "points": points, "rows": rows,
-            "magic": magic, "openrcx": openrcx, "items": items, "result": result,
-            "limits": limits, "left_out": config.left_out, "vary": config.vary, "domain": domain,
+            "structures": structures, "by_name": {s.name: s for s in structures + list(patterns.values())},
+            "points": points, "rows": rows, "magic": magic, "openrcx": openrcx, "items": items,
+            "result": result, "limits": limits, "left_out": config.left_out, "vary": config.vary,
+            "domain": domain,
         }
         write_outputs(partial, context)
     except BaseException:

@@ -108,3 +108,17 @@ def test_width_bias_units_and_errors():
         parse_width_bias(text, ["met3"])
     with pytest.raises(KitError, match="not a length"):
         parse_width_bias(text.replace("-39n", "-39q"), ["met1"])
+
+
+def test_lef_spacing_table_and_plain_spacing():
+    text = (CASES / "kit" / "layers.lef").read_text()
+    layers = parse_tech_lef(text)
+    assert (layers["mtable"].width, layers["mtable"].spacing, layers["mtable"].thickness) == (0.14, 0.15, 0.35)
+    assert (layers["mplain"].width, layers["mplain"].spacing) == (0.3, 0.32)
+    assert "via" not in layers
+
+
+def test_lef_garbled_width_fails():
+    text = (CASES / "kit" / "layers.lef").read_text().replace("WIDTH 0.3 ;", "WIDTH wide ;")
+    with pytest.raises(KitError, match="mplain"):
+        parse_tech_lef(text)

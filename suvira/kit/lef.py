@@ -1,9 +1,12 @@
 """Technology LEF reader."""
 
+import re
 from dataclasses import dataclass
 
 from suvira.errors import KitError
 from suvira.kit import read_text
+
+LAYER_BLOCK = re.compile(r"^\s*LAYER\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.MULTILINE | re.DOTALL)
 
 
 @dataclass(frozen=True)
@@ -15,52 +18,45 @@ class RoutingLayer:
     thickness: float | None
 
 
+def _statements(body):
+    """The ';'-terminated statements of a LAYER block, comments removed, as word lists."""
+    text = "\n".join(line.split("#", 1)[0] for line in body.splitlines())
+    return [statement.split() for statement in text.split(";") if statement.strip()]
+
+
+def _routing_layer(name, body):
+    fields = {}
+    for words in _statements(body):
+        keyword = words[0]
+        if keyword in ("TYPE", "DIRECTION"):
+            fields[keyword.lower()] = words[1]
+        elif keyword in ("WIDTH", "THICKNESS") and len(words) == 2:
+            fields[keyword.lower()] = float(words[1])
+        elif keyword == "SPACING" and "spacing" not in fields:
+            fields["spacing"] = float(words[1])
+        elif keyword == "SPACINGTABLE":
+            # The first row's first entry is the spacing at the least width and zero run
+            first_row = words.index("WIDTH")
+            fields["spacing"] = float(words[first_row + 2])
+    if fields.get("type") != "ROUTING":
+        return None
+    missing = [key for key in ("direction", "width", "spacing") if key not in fields]
+    if missing:
+        raise KitError(f"LEF layer {name} has no {', '.join(missing)}")
+    return RoutingLayer(name, fields["direction"], fields["width"], fields["spacing"], fields.get("thickness"))
+
+
 def parse_tech_lef(text):
     """Return {name: RoutingLayer} for every routing layer."""
     layers = {}
-    current = None
-    spacing_table = False
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        words = line.rstrip(";").split()
+    for match in LAYER_BLOCK.finditer(text):
+        name = match.group(1)
         try:
-            if words[0] == "LAYER" and len(words) == 2:
-                current = {"name": words[1]}
-                spacing_table = False
-            elif current is None:
-                continue
-            elif words[0] == "END" and len(words) == 2 and words[1] == current["name"]:
-                if current.get("type") == "ROUTING":
-                    missing = [key for key in ("direction", "width", "spacing") if key not in current]
-                    if missing:
-                        raise KitError(f"LEF layer {current['name']} has no {', '.join(missing)}")
-                    layers[current["name"]] = RoutingLayer(
-                        current["name"], current["direction"], current["width"],
-                        current["spacing"], current.get("thickness"))
-                current = None
-            elif words[0] == "TYPE":
-                current["type"] = words[1]
-            elif words[0] == "DIRECTION":
-                current["direction"] = words[1]
-            elif words[0] == "WIDTH" and not spacing_table and "width" not in current:
-                current["width"] = float(words[1])
-            elif words[0] == "SPACING" and "spacing" not in current:
-                current["spacing"] = float(words[1])
-            elif words[0] == "SPACINGTABLE":
-                spacing_table = True
-            elif spacing_table and words[0] == "WIDTH" and "spacing" not in current:
-                # First row at width 0: its first entry is the least spacing
-                current["spacing"] = float(words[2])
-            elif words[0] == "THICKNESS":
-                current["thickness"] = float(words[1])
-            if line.endswith(";") and spacing_table and words[0] != "SPACINGTABLE" and words[0] not in ("PARALLELRUNLENGTH", "WIDTH"):
-                spacing_table = False
-            elif spacing_table and words[0] == "WIDTH" and raw.rstrip().endswith(";"):
-                spacing_table = False
+            layer = _routing_layer(name, match.group(2))
         except (IndexError, ValueError):
-            raise KitError(f"line {number} of the technology LEF can't be read: {raw.strip()}") from None
+            raise KitError(f"LEF layer {name} has a statement that can't be read") from None
+        if layer is not None:
+            layers[name] = layer
     if not layers:
         raise KitError("the technology LEF has no routing layer")
     return layers
