@@ -31,3 +31,14 @@ def tech(kit):
     from suvira.kit.magic_tech import read_magic_tech
 
     return read_magic_tech(kit.path("magic_tech"))
+
+
+def fake_tool(folder, name, text, monkeypatch, keep_path=False):
+    """Put a stand-in program NAME first on PATH (alone on it unless KEEP_PATH)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / name
+    program.write_text(text)
+    program.chmod(0o755)
+    path = f"{folder}:{os.environ['PATH']}" if keep_path else str(folder)
+    monkeypatch.setenv("PATH", path)
+    return program

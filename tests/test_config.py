@@ -5,7 +5,7 @@ import pytest
 from suvira.cli import main
 from suvira.config import load_config, parse_layers, parse_vary
 from suvira.errors import SuviraError
-from conftest import ROOT
+from conftest import ROOT, fake_tool
 
 
 def test_vary_default_range():
@@ -84,15 +84,11 @@ def test_missing_kit_file_writes_nothing(tmp_path, capsys):
 @pytest.mark.tools
 def test_garbled_magic_output_stops_the_run(tmp_path, capsys, monkeypatch):
     # A stand-in for Magic that writes a netlist with a garbled capacitor line
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "magic"
     from suvira.magic import DONE_MARKER
-    fake.write_text("#!/bin/sh\nfor layout in *.mag; do\n"
-                    "  printf 'C0 w0 VSUBS 1.2f\\nC1 w0 VSUBS twelve\\n' > \"${layout%.mag}.spice\"\n"
-                    f"done\necho '{DONE_MARKER}'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    fake_tool(tmp_path / "bin", "magic",
+              "#!/bin/sh\nfor layout in *.mag; do\n"
+              "  printf 'C0 w0 VSUBS 1.2f\\nC1 w0 VSUBS twelve\\n' > \"${layout%.mag}.spice\"\n"
+              f"done\necho '{DONE_MARKER}'\n", monkeypatch, keep_path=True)
     out = tmp_path / "stack"
     code = main(["stack", "--config", str(ROOT / "suvira.toml"), "--layers", "li1", "--workers", "2",
                  "--out", str(out)])

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from suvira import magic
+from conftest import fake_tool
 from suvira.errors import ExtractionError, SuviraError
 from suvira.kit import open_kit
 from suvira.kit.lef import read_tech_lef
@@ -235,12 +236,7 @@ def test_magic_run_fails_without_magic(kit, tmp_path, monkeypatch):
     (f"echo '{magic.DONE_MARKER}'", "Magic wrote no netlist"),
 ])
 def test_magic_run_fails_on_a_broken_tool(kit, tmp_path, monkeypatch, body, message):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "magic"
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", str(tools))
+    fake_tool(tmp_path / "bin", "magic", f"#!/bin/sh\n{body}\n", monkeypatch)
     with pytest.raises(ExtractionError, match=message):
         magic.run_magic(STACK / "met2_single_w1_L100.mag", kit, tmp_path / "run")
 

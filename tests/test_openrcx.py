@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import fake_tool
 from suvira.errors import ExtractionError, KitError
 from suvira.kit import Kit, open_kit
 from suvira.kit.lef import RoutingLayer, read_tech_lef
@@ -311,12 +312,7 @@ def fake_kit(tmp_path):
 
 
 def fake_openroad(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "openroad"
-    program.write_text(f"#!{sys.executable}\nimport shutil, sys, time\n{body}\n")
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", str(folder))
+    fake_tool(tmp_path / "bin", "openroad", f"#!{sys.executable}\nimport shutil, sys, time\n{body}\n", monkeypatch)
 
 
 COPY_SPEF = f"shutil.copy({str(SPEF_CASE)!r}, 'wires.spef')"
