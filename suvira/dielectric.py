@@ -32,7 +32,6 @@ class Stack:
     slabs: list
     heights: dict          # layer -> (bottom, thickness) um
     sheet_res: dict        # layer -> ohm/sq
-    notes: list = field(default_factory=list)
     width_bias: dict = field(default_factory=dict)   # layer -> electrical minus drawn width, um
 
     def slab(self, name):
@@ -48,7 +47,7 @@ class Stack:
         """Return a copy whose band of LAYER has the given lateral permittivity."""
         slabs = [replace(slab, eps_x=eps_x, rule=slab.rule.split(" | lateral")[0] + f" | lateral: {rule}")
                  if slab.band_of == layer else slab for slab in self.slabs]
-        return Stack(slabs, dict(self.heights), dict(self.sheet_res), list(self.notes), dict(self.width_bias))
+        return Stack(slabs, dict(self.heights), dict(self.sheet_res), dict(self.width_bias))
 
 
 def plate_eps(cap_af_per_um2, gap_um):

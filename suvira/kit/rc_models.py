@@ -21,8 +21,9 @@ def _microns(text, name):
 def parse_width_bias(text, layers):
     """Electrical minus drawn width of each layer, um, from the '+ m1_dw = -0.039u' lines."""
     found = {}
-    for raw in text.splitlines():
-        line = raw.split("*", 1)[0] if raw.lstrip().startswith("*") else raw
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
         match = re.match(r"\s*\+?\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match:
             found.setdefault(match.group(1), match.group(2))
