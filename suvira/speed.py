@@ -4,22 +4,17 @@ import platform
 import time
 
 from suvira import samples
-from suvira.dielectric import derive_stack
 from suvira.kit import open_kit
-from suvira.kit.magic_tech import read_magic_tech
-from suvira.kit.rc_models import read_width_bias
 from suvira.layout import structures_for
 from suvira.solver import grid_size
-from suvira.stack import domain_from, layer_geometry, solve, varied_slabs
-from suvira.solver import Conductor, Region
+from suvira.stack import cross_section, domain_from, layer_geometry, solve, vertical_stack
 
 REPEATS = 3
 
 
 def run_speed(config, out):
     kit = open_kit(config.pdk, config.kit_files)
-    stack = derive_stack(read_magic_tech(kit.path("magic_tech")), top=float(config.solver.get("height_um", 12.0)))
-    stack.width_bias = read_width_bias(kit.path("rc_models"), config.layers)
+    stack = vertical_stack(kit, config)
     geometry = layer_geometry(kit, config.layers)
     domain = domain_from(config)
     nominal = samples.nominal()
@@ -28,10 +23,7 @@ def run_speed(config, out):
     for layer in config.layers:
         row = geometry[layer]
         for structure in structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"]):
-            slabs, (bottom, top) = varied_slabs(stack, layer)
-            wires = structure.wires(0.0, stack.width_bias[layer])
-            size = grid_size([Conductor(left, right, bottom, top) for left, right in wires],
-                             [Region(s.bottom, s.top, s.eps_x, s.eps_z) for s in slabs], domain)
+            size = grid_size(*cross_section(stack, structure), domain)
 
             # Take the best of a few runs to keep other load out of the figure
             best = None

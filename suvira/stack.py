@@ -64,12 +64,25 @@ def domain_from(config):
                   coarsest=float(solver.get("coarsest_um", 0.5)))
 
 
-def solve(stack, structure, point, domain):
-    """Per-unit-length caps of STRUCTURE at one sample point."""
-    slabs, (bottom, top) = varied_slabs(stack, structure.layer, point.dtm, point.dtox)
+def vertical_stack(kit, config):
+    """The derived stack with the kit's electrical width differences, before any lateral fit."""
+    stack = derive_stack(read_magic_tech(kit.path("magic_tech")), top=float(config.solver.get("height_um", 12.0)))
+    stack.width_bias = read_width_bias(kit.path("rc_models"), config.layers)
+    return stack
+
+
+def cross_section(stack, structure, dw=0.0, dtm=0.0, dtox=0.0):
+    """Solver conductors and regions of STRUCTURE at one sample point."""
+    slabs, (bottom, top) = varied_slabs(stack, structure.layer, dtm, dtox)
     regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
     bias = stack.width_bias.get(structure.layer, 0.0)
-    conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(point.dw, bias)]
+    conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(dw, bias)]
+    return conductors, regions
+
+
+def solve(stack, structure, point, domain):
+    """Per-unit-length caps of STRUCTURE at one sample point."""
+    conductors, regions = cross_section(stack, structure, point.dw, point.dtm, point.dtox)
     return ground_and_coupling(maxwell_matrix(conductors, regions, domain))
 
 
@@ -92,10 +105,7 @@ def solve_rows(stack, structure, points, domain):
 
 def pattern_coupling(stack, pattern, domain):
     """Coupling of the pattern's victim to its neighbour, the negated Maxwell term."""
-    slabs, (bottom, top) = varied_slabs(stack, pattern.layer)
-    regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
-    bias = stack.width_bias.get(pattern.layer, 0.0)
-    conductors = [Conductor(left, right, bottom, top) for left, right in pattern.wires(0.0, bias)]
+    conductors, regions = cross_section(stack, pattern)
     return -maxwell_matrix(conductors, regions, domain)[pattern.victim, pattern.neighbour]
 
 
@@ -208,8 +218,7 @@ def run_stack(config, out, command_line):
     # Read the kit and derive the vertical stack
     kit = open_kit(config.pdk, config.kit_files)
     geometry = layer_geometry(kit, config.layers)
-    stack = derive_stack(read_magic_tech(kit.path("magic_tech")), top=float(config.solver.get("height_um", 12.0)))
-    stack.width_bias = read_width_bias(kit.path("rc_models"), config.layers)
+    stack = vertical_stack(kit, config)
     domain = domain_from(config)
 
     # Build the sample points and the structures
