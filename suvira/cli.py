@@ -20,8 +20,8 @@ def _stack(args):
     if args.vary is not None:
         config.vary = parse_vary(args.vary)
     if args.workers is not None:
-        if args.workers < 1:
-            raise SuviraError(f"--workers must be at least 1, not {args.workers}")
+        if args.workers < 0:
+            raise SuviraError(f"--workers must be 0 (one per core) or more, not {args.workers}")
         config.workers = args.workers
     unknown = [layer for layer in config.left_out if layer not in config.layers]
     for layer in unknown:

@@ -9,7 +9,9 @@ from suvira.errors import SuviraError
 from suvira.kit import MODELLED_LAYERS
 
 PARAMETERS = ("w", "tm", "tox")
-LEFT_OUT_FIGURES = ("median_pct", "min_spacing_pct", "bus_pct")
+# Gates that can leave a layer out, and the figures each records
+LEFT_OUT_GATES = ("stack", "fit", "mc")
+LEFT_OUT_FIGURES = {"stack": ("median_pct", "min_spacing_pct", "bus_pct")}
 GATE_KEYS = ("magic_median_max_pct", "magic_min_spacing_max_pct", "magic_bus_max_pct")
 
 
@@ -28,7 +30,7 @@ class Config:
     kit_files: dict
     layers: tuple
     vary: Vary
-    left_out: dict            # layer -> measured figures and reason
+    left_out: dict            # layer -> {gate: record of measured figures and reason}
     held_out_seed: int
     held_out_points: int
     held_out_clearance: float
@@ -37,6 +39,10 @@ class Config:
     workers: int
     source: str = ""
     raw: dict = field(default_factory=dict)
+
+    def records(self, gate):
+        """The left_out records of one gate, by layer."""
+        return {layer: by_gate[gate] for layer, by_gate in self.left_out.items() if gate in by_gate}
 
 
 def parse_vary(text):
@@ -91,11 +97,7 @@ def load_config(path):
     stack = _section(raw, "stack")
     samples = _section(raw, "samples")
     try:
-        left_out = {}
-        for entry in stack.get("left_out", []):
-            layer = entry["layer"]
-            left_out[layer] = {key: float(entry[key]) for key in LEFT_OUT_FIGURES}
-            left_out[layer]["reason"] = str(entry["reason"])
+        left_out = read_left_out(stack.get("left_out", []), path)
         config = Config(
             pdk=str(kit["pdk"]),
             kit_files=dict(kit["files"]),
@@ -115,7 +117,46 @@ def load_config(path):
         raise SuviraError(f"{path} has no key {error.args[0]}") from None
     except (TypeError, ValueError) as error:
         raise SuviraError(f"{path} has a bad value: {error}") from None
-    unknown = [layer for layer in config.left_out if layer not in MODELLED_LAYERS]
-    if unknown:
-        raise SuviraError(f"left_out names unknown layer {', '.join(unknown)}")
+    if config.workers < 0:
+        raise SuviraError(f"{path}: [run] workers must be 0 (one per core) or more, not {config.workers}")
     return config
+
+
+def read_left_out(entries, path):
+    """Check the left_out records and return them as {layer: {gate: record}}."""
+    if not isinstance(entries, list):
+        raise SuviraError(f"{path}: left_out must be a list of [[stack.left_out]] records")
+    left_out = {}
+    for number, entry in enumerate(entries, start=1):
+        where = f"{path}: left_out record {number}"
+        if not isinstance(entry, dict):
+            raise SuviraError(f"{where} is not a table")
+        for key in ("layer", "gate", "reason"):
+            if key not in entry:
+                raise SuviraError(f"{where} has no {key}")
+        layer, gate = str(entry["layer"]), str(entry["gate"])
+        if layer not in MODELLED_LAYERS:
+            raise SuviraError(f"{where} names unknown layer {layer}")
+        if gate not in LEFT_OUT_GATES:
+            raise SuviraError(f"{where} ({layer}) names gate {gate!r}; a layer is left out by one of "
+                              f"{', '.join(LEFT_OUT_GATES)}")
+        if gate not in LEFT_OUT_FIGURES:
+            # A record that no bench keeps true would stand unchecked, so it is refused
+            raise SuviraError(f"{where} ({layer}) names the {gate} gate, whose step is not built, "
+                              "so no bench can keep the record true")
+        figures = LEFT_OUT_FIGURES[gate]
+        unknown = sorted(set(entry) - set(figures) - {"layer", "gate", "reason"})
+        if unknown:
+            raise SuviraError(f"{where} ({layer}) has unknown keys {', '.join(unknown)}")
+        record = {"reason": str(entry["reason"])}
+        for key in figures:
+            if key not in entry:
+                raise SuviraError(f"{where} ({layer}) has no {key}")
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SuviraError(f"{where} ({layer}) has a {key} that is not a number: {value!r}")
+            record[key] = float(value)
+        if gate in left_out.get(layer, {}):
+            raise SuviraError(f"{where} names {layer} a second time for the {gate} gate")
+        left_out.setdefault(layer, {})[gate] = record
+    return left_out

@@ -43,6 +43,12 @@ class Stack:
     def band(self, layer):
         return self.slab(f"{layer}_band")
 
+    def bias(self, layer):
+        """Electrical minus drawn width of LAYER, um, as the kit's r+c models give it."""
+        if layer not in self.width_bias:
+            raise KitError(f"the stack has no electrical width bias for {layer}; read it from the r+c models")
+        return self.width_bias[layer]
+
     def with_lateral(self, layer, eps_x, rule):
         """Return a copy whose band of LAYER has the given lateral permittivity."""
         slabs = [replace(slab, eps_x=eps_x, rule=slab.rule.split(" | lateral")[0] + f" | lateral: {rule}")
@@ -153,5 +159,8 @@ def varied_slabs(stack, layer, dtm=0.0, dtox=0.0):
 
 
 def resistance_per_um(stack, layer, width, dw=0.0, dtm=0.0):
-    """Wire resistance per unit length, ohm/um: Rs over the drawn width, scaled by thickness."""
-    return stack.sheet_res[layer] / (width * (1.0 + dw) * (1.0 + dtm))
+    """Wire resistance per unit length, ohm/um: Rs over the electrical width, scaled by thickness."""
+    electrical = width * (1.0 + dw) + stack.bias(layer)
+    if electrical <= 0.0:
+        raise KitError(f"a {layer} wire of {width:g} um at dw {dw:+.0%} has no electrical width ({electrical:.4g} um)")
+    return stack.sheet_res[layer] / (electrical * (1.0 + dtm))

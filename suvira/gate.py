@@ -9,6 +9,9 @@ from suvira.errors import GateError
 GATED_KINDS = ("single", "pair")
 MIN_SPACING_KIND = "pair"
 
+# Largest difference, in percentage points, between a left_out record and the run
+RECORD_TOLERANCE = 0.05
+
 
 @dataclass(frozen=True)
 class Item:
@@ -99,6 +102,18 @@ def misses(verdict, limits):
     return missed
 
 
+def record_drift(verdict, record, tolerance=RECORD_TOLERANCE):
+    """(field, recorded, measured) for each figure of a left_out record that differs from the run."""
+    measured = {"median_pct": verdict.figure, "min_spacing_pct": verdict.min_spacing, "bus_pct": verdict.bus}
+    drift = []
+    for key, value in measured.items():
+        if key not in record:
+            raise GateError(f"the left_out record of {verdict.layer} has no {key}")
+        if abs(record[key] - value) > tolerance:
+            drift.append((key, record[key], value))
+    return drift
+
+
 @dataclass(frozen=True)
 class GateResult:
     verdicts: tuple
@@ -107,15 +122,32 @@ class GateResult:
     bus: tuple
     stale: tuple               # left-out layers that now pass every figure
     unlisted: tuple            # kept layers that miss a figure
+    drift: tuple = ()          # (layer, field, recorded, measured) of records that differ from the run
+
+    @property
+    def stale_layers(self):
+        """Left-out layers whose record is no longer true, because they pass or a figure moved."""
+        return tuple(sorted(set(self.stale) | {layer for layer, *_ in self.drift}))
 
 
-def judge(verdicts, limits):
-    """The worst figures over the kept layers, and the state of the left-out list."""
+def judge(verdicts, limits, records=None):
+    """The worst figures over the kept layers, and the state of the left-out records.
+
+    RECORDS maps each layer that this gate leaves out to its recorded figures.
+    """
+    records = records or {}
+    for verdict in verdicts:
+        if verdict.left_out and verdict.layer not in records:
+            raise GateError(f"{verdict.layer} is left out but has no left_out record")
+        if not verdict.left_out and verdict.layer in records:
+            raise GateError(f"{verdict.layer} has a left_out record but is judged as kept")
     kept = [verdict for verdict in verdicts if not verdict.left_out]
     if not kept:
         raise GateError("every layer is left out, so there is no model to gate")
     stale = tuple(verdict.layer for verdict in verdicts if verdict.left_out and not misses(verdict, limits))
     unlisted = tuple(verdict.layer for verdict in kept if misses(verdict, limits))
+    drift = tuple((verdict.layer, *entry) for verdict in verdicts if verdict.left_out
+                  for entry in record_drift(verdict, records[verdict.layer]))
     return GateResult(
         verdicts=tuple(verdicts),
         magic_median=greatest((verdict.layer, verdict.figure) for verdict in kept),
@@ -123,4 +155,5 @@ def judge(verdicts, limits):
         bus=greatest((verdict.layer, verdict.bus) for verdict in kept),
         stale=stale,
         unlisted=unlisted,
+        drift=drift,
     )

@@ -2,6 +2,7 @@
 
 import statistics
 
+from suvira.dielectric import resistance_per_um
 from suvira.gate import misses
 
 
@@ -44,6 +45,9 @@ def write_report(path, context):
         out.append(f"\nLayers that miss and are not named in left_out: {', '.join(result.unlisted)}.\n")
     if result.stale:
         out.append(f"\nLayers named in left_out that now pass: {', '.join(result.stale)}.\n")
+    for layer, key, recorded, measured in result.drift:
+        out.append(f"\nThe left_out record of {layer} gives {key} = {recorded:.2f}, but this run measured "
+                   f"{measured:.2f}.\n")
     for layer, entry in sorted(context["left_out"].items()):
         out.append(f"\nLeft out: {layer}, recorded median {entry['median_pct']:.2f} %, minimum pair "
                    f"{entry['min_spacing_pct']:.2f} %, bus {entry['bus_pct']:.2f} %. {entry['reason']}\n")
@@ -84,11 +88,12 @@ def write_report(path, context):
     for layer, row in context["geometry"].items():
         bottom, thickness = stack.heights[layer]
         rows.append([layer, row["min_width"], row["min_spacing"], row["pitch"],
-                     f"{stack.width_bias.get(layer, 0.0):+.4f}", f"{bottom:.4f}", thickness, stack.sheet_res[layer]])
+                     f"{stack.bias(layer):+.4f}", f"{bottom:.4f}", thickness, stack.sheet_res[layer],
+                     _num(resistance_per_um(stack, layer, row["min_width"]), 4)])
     out.append(_table(["layer", "min width um", "min spacing um", "pitch um", "electrical width bias um",
-                       "bottom um", "thickness um", "Rs ohm/sq"], rows))
+                       "bottom um", "thickness um", "Rs ohm/sq", "R of min width ohm/um"], rows))
     out.append("\nThe solver draws each wire at its drawn width plus the electrical width bias of the kit's "
-               "r+c models. Magic, OpenRCX and R use the drawn width.\n")
+               "r+c models, and R is Rs over that electrical width. Magic and OpenRCX read the drawn shapes.\n")
 
     out.append("\n## Samples\n")
     counts = {}

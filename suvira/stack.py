@@ -75,7 +75,7 @@ def cross_section(stack, structure, dw=0.0, dtm=0.0, dtox=0.0):
     """Solver conductors and regions of STRUCTURE at one sample point."""
     slabs, (bottom, top) = varied_slabs(stack, structure.layer, dtm, dtox)
     regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
-    bias = stack.width_bias.get(structure.layer, 0.0)
+    bias = stack.bias(structure.layer)
     conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(dw, bias)]
     return conductors, regions
 
@@ -249,10 +249,10 @@ def run_stack(config, out, command_line):
         # Gate each layer against Magic
         nominal_rows = {row["structure"]: row for row in rows if row["set"] == "nominal"}
         items = gate_items(structures, nominal_rows, magic)
-        verdicts = [gate.layer_verdict(layer, items, left_out=layer in config.left_out,
-                                       min_pair=f"{layer}_pair_w1_s1")
+        records = {layer: record for layer, record in config.records("stack").items() if layer in config.layers}
+        verdicts = [gate.layer_verdict(layer, items, left_out=layer in records, min_pair=f"{layer}_pair_w1_s1")
                     for layer in config.layers]
-        result = gate.judge(verdicts, limits)
+        result = gate.judge(verdicts, limits, records)
 
         context = {
             "command": command_line, "config": config.source, "commit": git_commit(Path.cwd()),
@@ -260,7 +260,7 @@ def run_stack(config, out, command_line):
             "kit": kit.manifest(), "stack": stack, "geometry": geometry, "lateral": lateral,
             "structures": structures, "by_name": {s.name: s for s in structures + list(patterns.values())},
             "points": points, "rows": rows, "magic": magic, "openrcx": openrcx, "items": items,
-            "result": result, "limits": limits, "left_out": config.left_out, "vary": config.vary,
+            "result": result, "limits": limits, "left_out": records, "vary": config.vary,
             "domain": domain,
         }
         write_outputs(partial, context)
@@ -308,7 +308,7 @@ def figure_lines(result):
         f"magic_median_error_pct = {result.magic_median[1]:.3f}",
         f"magic_min_spacing_error_pct = {result.min_spacing[1]:.3f}",
         f"magic_bus_error_pct = {result.bus[1]:.3f}",
-        f"left_out_stale_layers = {len(result.stale)}",
+        f"left_out_stale_layers = {len(result.stale_layers)}",
     ]
 
 
@@ -325,6 +325,9 @@ def print_summary(context, stream=sys.stdout):
                   f"and is not named in left_out", file=stream)
     for layer in result.stale:
         print(f"stack: {layer} is named in left_out but now passes; remove it from left_out", file=stream)
+    for layer, key, recorded, measured in result.drift:
+        print(f"stack: {layer} left_out record {key} is {recorded:.2f} but the run gives {measured:.2f}; "
+              f"correct the record", file=stream)
     print(f"stack: worst median {result.magic_median[1]:.2f} % on {result.magic_median[0]}, "
           f"{context['elapsed_s']:.0f} s", file=stream)
     for line in figure_lines(result):

@@ -98,3 +98,114 @@ def test_garbled_magic_output_stops_the_run(tmp_path, capsys, monkeypatch):
     assert "twelve" in error or "line 2" in error
     assert not out.exists()
     assert not (tmp_path / "stack.partial").exists()
+
+
+# Limits held to the locked specification
+
+LOCKED_ROWS = {
+    "magic_median": "magic_median_max_pct",
+    "magic_min_spacing": "magic_min_spacing_max_pct",
+    "magic_bus": "magic_bus_max_pct",
+}
+
+
+def test_gate_limits_equal_locked_rows():
+    import tomllib
+
+    rows = tomllib.loads((ROOT / "signoff" / "suvira.limits.toml").read_text())["spec"]
+    specified = {row["name"]: row for row in rows}
+    gate = load_config(ROOT / "suvira.toml").gate
+    for name, key in LOCKED_ROWS.items():
+        print(f"{name}: locked max {specified[name]['max']}, [gate] {key} = {gate[key]}")
+        assert specified[name]["unit"] == "%"
+        assert gate[key] == float(specified[name]["max"]), f"[gate] {key} differs from the locked row {name}"
+    assert set(LOCKED_ROWS.values()) == set(gate)
+
+
+@pytest.mark.parametrize("key", sorted(LOCKED_ROWS.values()))
+def test_missing_gate_limit_is_named(tmp_path, key):
+    text = (ROOT / "suvira.toml").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} ="))
+    path = tmp_path / "suvira.toml"
+    path.write_text(text.replace(line + "\n", ""))
+    with pytest.raises(SuviraError, match=f"has no key {key}"):
+        load_config(path)
+
+
+# Left-out records
+
+RECORD = '''
+[[stack.left_out]]
+layer = "met2"
+gate = "stack"
+median_pct = 12.0
+min_spacing_pct = 20.0
+bus_pct = 3.0
+reason = "test"
+'''
+
+
+def _with_record(tmp_path, record):
+    text = (ROOT / "suvira.toml").read_text()
+    path = tmp_path / "suvira.toml"
+    path.write_text(text.replace("\n[samples]", record + "\n[samples]", 1))
+    return path
+
+
+def test_left_out_record_is_read_by_gate(tmp_path):
+    config = load_config(_with_record(tmp_path, RECORD))
+    assert config.records("stack")["met2"] == {"median_pct": 12.0, "min_spacing_pct": 20.0, "bus_pct": 3.0,
+                                               "reason": "test"}
+    assert set(config.records("stack")) == {"met1", "met2", "met3"}
+    assert config.records("fit") == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('gate = "stack"\n', "", "has no gate"),
+    ('gate = "stack"', 'gate = "magic"', "names gate 'magic'"),
+    ('gate = "stack"', 'gate = "fit"', "whose step is not built"),
+    ('gate = "stack"', 'gate = "mc"', "whose step is not built"),
+    ("bus_pct = 3.0\n", "", "has no bus_pct"),
+    ("bus_pct = 3.0", 'bus_pct = "3"', "not a number"),
+    ("bus_pct = 3.0", "bus_pct = 3.0\ncp_pct = 1.0", "unknown keys cp_pct"),
+    ('layer = "met2"', 'layer = "met9"', "unknown layer met9"),
+    ('reason = "test"\n', "", "has no reason"),
+    ('layer = "met2"', 'layer = "met1"', "names met1 a second time"),
+])
+def test_left_out_record_needs_its_gate(tmp_path, old, new, message):
+    assert old in RECORD
+    with pytest.raises(SuviraError, match=message):
+        load_config(_with_record(tmp_path, RECORD.replace(old, new)))
+
+
+# Worker count
+
+def test_workers_in_the_configuration(tmp_path):
+    text = (ROOT / "suvira.toml").read_text()
+    path = tmp_path / "suvira.toml"
+    path.write_text(text.replace("workers = 0", "workers = -1"))
+    with pytest.raises(SuviraError, match="workers must be 0"):
+        load_config(path)
+    path.write_text(text.replace("workers = 0", "workers = 1"))
+    assert load_config(path).workers == 1
+
+
+@pytest.mark.parametrize("workers, accepted", [("-1", False), ("0", True), ("1", True)])
+def test_workers_option(tmp_path, capsys, monkeypatch, workers, accepted):
+    import suvira.stack
+
+    # Stand in for the run, so only the option is judged
+    seen = {}
+    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command: seen.setdefault("config", config))
+    monkeypatch.setattr(suvira.stack, "print_summary", lambda context: None)
+    code = main(["stack", "--config", str(ROOT / "suvira.toml"), "--out", str(tmp_path / "stack"),
+                 "--workers", workers])
+    error = capsys.readouterr().err
+    print(f"--workers {workers}: exit {code} {error.strip()}")
+    if accepted:
+        assert code == 0
+        assert seen["config"].workers == int(workers)
+    else:
+        assert code == 1
+        assert "--workers must be 0 (one per core) or more, not -1" in error
+        assert not seen

@@ -98,10 +98,138 @@ def test_variation_moves_the_wire(tech):
     assert raised == pytest.approx(2.0061 * 1.2)
 
 
-def test_resistance_hand_value(tech):
+def _biased(tech):
     stack = derive_stack(tech)
-    # Hand calculation: Rs/w, met1 0.125 ohm/sq over 0.14 um
-    assert resistance_per_um(stack, "met1", 0.14) == pytest.approx(0.125 / 0.14, rel=1e-9)
-    assert resistance_per_um(stack, "li1", 0.17) == pytest.approx(12.8 / 0.17, rel=1e-9)
-    # Width and thickness both divide
-    assert resistance_per_um(stack, "met1", 0.14, dw=0.2, dtm=-0.2) == pytest.approx(0.125 / (0.14 * 1.2 * 0.8))
+    stack.width_bias = {"li1": 0.017, "met1": -0.039, "met2": -0.039, "met3": -0.025}
+    return stack
+
+
+def test_resistance_hand_value(tech):
+    stack = _biased(tech)
+    # Hand calculation: Rs over the electrical width, met1 0.125 ohm/sq over 0.14 - 0.039 um
+    assert resistance_per_um(stack, "met1", 0.14) == pytest.approx(0.125 / 0.101, rel=1e-9)
+    assert resistance_per_um(stack, "li1", 0.17) == pytest.approx(12.8 / 0.187, rel=1e-9)
+    # Width scales before the bias is added, and thickness divides
+    assert resistance_per_um(stack, "met1", 0.14, dw=0.2, dtm=-0.2) == pytest.approx(
+        0.125 / ((0.14 * 1.2 - 0.039) * 0.8), rel=1e-9)
+
+
+def test_resistance_without_width_bias_fails(tech):
+    with pytest.raises(KitError, match="no electrical width bias for met1"):
+        resistance_per_um(derive_stack(tech), "met1", 0.14)
+
+
+def test_resistance_of_a_wire_with_no_electrical_width_fails(tech):
+    stack = _biased(tech)
+    assert resistance_per_um(stack, "met1", 0.04) > 0.0
+    with pytest.raises(KitError, match="no electrical width"):
+        resistance_per_um(stack, "met1", 0.039)
+
+
+# OpenRCX rule files number conductors from li1 up
+RULE_LEVELS = {"li1": 1, "met1": 2, "met3": 4}
+
+
+def rule_resistance(path, level):
+    """Drawn width and resistance (ohm/um) of the first row of 'Metal LEVEL RESOVER 0'."""
+    lines = open(path).read().splitlines()
+    start = lines.index(f"Metal {level} RESOVER 0")
+    width = float(lines[start + 1].split()[-1])
+    words = lines[start + 2].split()
+    # Rule values are kohm/um
+    return width, float(words[3]) * 1e3
+
+
+def test_resistance_at_electrical_width_matches_openrcx_rules(kit):
+    from suvira.config import load_config
+    from suvira.kit.lef import read_tech_lef
+    from suvira.stack import vertical_stack
+    from conftest import ROOT
+
+    stack = vertical_stack(kit, load_config(ROOT / "suvira.toml"))
+    lef = read_tech_lef(kit.path("tech_lef"))
+    hand = {"li1": 12.8 / 0.187, "met1": 0.125 / 0.101, "met3": 0.047 / 0.275}
+    for layer, level in RULE_LEVELS.items():
+        width, rule = rule_resistance(kit.path("openrcx_rules"), level)
+        solved = resistance_per_um(stack, layer, lef[layer].width)
+        drawn = stack.sheet_res[layer] / lef[layer].width
+        print(f"{layer}: rule {rule:.4f} ohm/um at {width} um, suvira {solved:.4f}, closed form "
+              f"{hand[layer]:.4f}, drawn width alone {drawn:.4f}")
+        assert width == lef[layer].width
+        assert solved == pytest.approx(hand[layer], rel=1e-9)
+        assert solved == pytest.approx(rule, rel=1e-4)
+    assert hand["met1"] == pytest.approx(1.2376, abs=1e-4)
+    assert hand["li1"] == pytest.approx(68.45, abs=0.01)
+    assert hand["met3"] == pytest.approx(0.1709, abs=1e-4)
+
+
+def test_layer_starting_inside_the_one_below_fails():
+    # li1 runs from 0.9361 to 1.0361 um
+    tech = _tech(36.99, 25.78)
+    tech.heights["met1"] = (1.0361 + 1e-4, 0.36)
+    assert derive_stack(tech).slab("li1_met1").thickness == pytest.approx(1e-4)
+    tech.heights["met1"] = (1.0361 - 1e-4, 0.36)
+    with pytest.raises(KitError, match="met1 starts at 1.036 um, inside li1"):
+        derive_stack(tech)
+    tech.heights["met1"] = (1.0361, 0.36)
+    with pytest.raises(KitError, match="inside li1"):
+        derive_stack(tech)
+
+
+# Varied points against a hand calculation
+
+PLATE_SLABS = [
+    # name, bottom, top, eps, band_of
+    ("sub_low", 0.0, 0.03, 3.0, None),
+    ("sub_high", 0.03, 0.05, 6.0, None),
+    ("met2_band", 0.05, 0.15, 4.0, "met2"),
+    ("above", 0.15, 12.0, 4.0, None),
+]
+
+
+def plate_stack():
+    """A thin two-slab oxide under met2, so a 50 um plate has under 1 % fringe."""
+    from suvira.dielectric import Slab, Stack
+
+    slabs = [Slab(name, bottom, top, eps, eps, "test", band_of) for name, bottom, top, eps, band_of in PLATE_SLABS]
+    return Stack(slabs, {"met2": (0.05, 0.10)}, {"met2": 0.125}, {"met2": 0.0})
+
+
+def test_varied_plate_against_hand_calculation():
+    from suvira.layout import Structure
+    from suvira.samples import Point
+    from suvira.solver import Domain
+    from suvira.stack import cross_section, solve
+
+    stack = plate_stack()
+    plate = Structure("plate", "met2", "single", 50.0, None, (0.0,), 0)
+    domain = Domain(half_width=40.0)
+
+    def cap(dw=0.0, dtm=0.0, dtox=0.0):
+        return solve(stack, plate, Point("test", 0, dw, dtm, dtox), domain).cg(plate)
+
+    # Hand calculation: a series plate over 0.03 um of 3.0 and 0.02 um of 6.0
+    area = 50.0 * EPS0_AF_PER_UM / (0.03 / 3.0 + 0.02 / 6.0)
+    nominal = cap()
+    print(f"plate {nominal:.1f} aF/um, area term {area:.1f}, fringe {nominal / area - 1:+.2%}")
+    assert area < nominal < 1.01 * area
+
+    # Thicker oxide lowers C by the slab thickness ratio
+    thicker = cap(dtox=0.2)
+    print(f"dtox +20 %: ratio {thicker / nominal:.4f}, hand {1 / 1.2:.4f}")
+    assert thicker / nominal == pytest.approx(1 / 1.2, rel=0.003)
+
+    # Thicker metal moves the top only, so C hardly moves
+    taller = cap(dtm=0.2)
+    print(f"dtm +20 %: ratio {taller / nominal:.4f}")
+    assert taller / nominal == pytest.approx(1.0, abs=0.003)
+
+    # Check the plate's edges in the cross-section
+    (nominal_plate,), _ = cross_section(stack, plate)
+    (raised,), _ = cross_section(stack, plate, dtox=0.2)
+    (thick,), _ = cross_section(stack, plate, dtm=0.2)
+    (wide,), _ = cross_section(stack, plate, dw=0.2)
+    assert (nominal_plate.bottom, nominal_plate.top) == pytest.approx((0.05, 0.15))
+    assert (raised.bottom, raised.top) == pytest.approx((0.06, 0.16))
+    assert (thick.bottom, thick.top) == pytest.approx((0.05, 0.17))
+    assert (wide.left, wide.right) == pytest.approx((-30.0, 30.0))

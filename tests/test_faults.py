@@ -1,5 +1,7 @@
 """Planted-fault patches."""
 
+import json
+import os
 import shutil
 import subprocess
 import sys
@@ -10,18 +12,18 @@ from conftest import ROOT
 
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
+# Solve the met2 minimum pair as the bench does, electrical width included
 SOLVE_MIN_PAIR = """
-import json
-from suvira.dielectric import derive_stack
-from suvira.kit.magic_tech import read_magic_tech
+import json, sys
+from suvira.config import load_config
+from suvira.kit import open_kit
 from suvira.layout import structures_for
 from suvira.samples import nominal
-from suvira.solver import Domain
-from suvira.stack import solve
-import os
-tech = read_magic_tech(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech"))
+from suvira.stack import domain_from, solve, vertical_stack
+config = load_config(sys.argv[1])
+stack = vertical_stack(open_kit(config.pdk, config.kit_files), config)
 pair = [s for s in structures_for("met2", 0.14, 0.14, 0.46) if s.name == "met2_pair_w1_s1"][0]
-caps = solve(derive_stack(tech), pair, nominal(), Domain())
+caps = solve(stack, pair, nominal(), domain_from(config))
 print(json.dumps([caps.cg(pair), caps.cp(pair)]))
 """
 
@@ -33,11 +35,11 @@ def _copy(tmp_path):
 
 
 def _solve_in(folder, pdk_root):
-    result = subprocess.run([sys.executable, "-c", SOLVE_MIN_PAIR], cwd=folder, capture_output=True, text=True,
-                            env={"PDK_ROOT": str(pdk_root), "PATH": "/usr/bin:/bin", "PYTHONPATH": str(folder)},
-                            timeout=300)
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PYTHONPATH=str(folder))
+    result = subprocess.run([sys.executable, "-c", SOLVE_MIN_PAIR, str(ROOT / "suvira.toml")], cwd=folder,
+                            capture_output=True, text=True, env=environment, timeout=300)
     assert result.returncode == 0, result.stderr
-    return tuple(float(value) for value in result.stdout.split("[")[1].split("]")[0].split(","))
+    return tuple(json.loads(result.stdout))
 
 
 def test_there_are_faults():

@@ -4,13 +4,14 @@ import pandas
 import pytest
 
 from suvira import gate
-from suvira.dielectric import derive_stack
+from suvira.config import load_config
+from suvira.errors import SuviraError
 from suvira.layout import calibration_pattern, structures_for
 from suvira.samples import nominal
 from suvira.solver import Domain
-from suvira.stack import fit_lateral, pattern_coupling, solve
+from suvira.stack import LATERAL_RANGE, fit_lateral, pattern_coupling, solve, vertical_stack
 from suvira.values import WireCaps
-from conftest import CASES
+from conftest import CASES, ROOT
 
 LI1 = {"min_width": 0.17, "min_spacing": 0.17, "pitch": 0.46}
 
@@ -35,8 +36,16 @@ def _verdict(stack, magic, structures):
 
 
 @pytest.fixture(scope="module")
-def stacks(tech):
-    vertical = derive_stack(tech)
+def bench_stack(kit):
+    """The vertical stack as the bench builds it, with the kit's electrical widths."""
+    stack = vertical_stack(kit, load_config(ROOT / "suvira.toml"))
+    assert stack.bias("li1") == pytest.approx(0.017)
+    return stack
+
+
+@pytest.fixture(scope="module")
+def stacks(bench_stack):
+    vertical = bench_stack
     pattern = calibration_pattern("li1", LI1["min_width"], LI1["min_spacing"])
     target = _reference("openrcx_nominal.csv").loc[pattern.name].cp_af_per_um
     eps_x = fit_lateral(vertical, pattern, target, Domain())
@@ -68,3 +77,20 @@ def test_pattern_coupling_matches_the_split(stacks):
     caps = solve(lateral, pattern, nominal(), Domain())
     assert isinstance(caps, WireCaps)
     assert pattern_coupling(lateral, pattern, Domain()) == pytest.approx(caps.cp(pattern), rel=1e-9)
+
+
+# Search range of the lateral permittivity
+
+COARSE = Domain(finest=0.02, coarsest=1.0)
+
+
+@pytest.mark.parametrize("eps_x, found", [(1.01, True), (0.99, False), (39.9, True), (40.1, False)])
+def test_lateral_search_range_just_inside_and_past(bench_stack, eps_x, found):
+    pattern = calibration_pattern("li1", LI1["min_width"], LI1["min_spacing"])
+    target = pattern_coupling(bench_stack.with_lateral("li1", eps_x, "test"), pattern, COARSE)
+    print(f"target {target:.3f} aF/um from eps_x {eps_x} (search {LATERAL_RANGE[0]} to {LATERAL_RANGE[1]})")
+    if found:
+        assert fit_lateral(bench_stack, pattern, target, COARSE) == pytest.approx(eps_x, rel=1e-3)
+    else:
+        with pytest.raises(SuviraError, match="no lateral permittivity of the li1 band in 1.0..40.0"):
+            fit_lateral(bench_stack, pattern, target, COARSE)

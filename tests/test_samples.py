@@ -43,3 +43,28 @@ def test_impossible_clearance_fails():
 def test_empty_held_out_fails():
     with pytest.raises(SuviraError):
         held_out_set(parse_vary("w=-20%..+20%"), 0, 11, 0.01)
+
+
+@pytest.mark.parametrize("offset, accepted", [(0.009, False), (0.011, True), (-0.009, False), (-0.011, True)])
+def test_held_out_clearance_just_past_and_under(monkeypatch, offset, accepted):
+    import numpy as np
+
+    from suvira import samples
+
+    # Draw the first plan at OFFSET from the fit point 0 and the second far from every fit point
+    draws = {}
+
+    class Sampler:
+        def __init__(self, d, seed):
+            draws[seed] = d
+
+        def random(self, count):
+            value = offset if len(draws) == 1 else 0.1
+            return np.full((count, 1), (value + 0.2) / 0.4)
+
+    monkeypatch.setattr(samples.qmc, "LatinHypercube", Sampler)
+    points = held_out_set(parse_vary("w=-20%..+20%"), 1, 11, 0.01)
+    print(f"point at {offset:+.3f} from a fit point: draws {sorted(draws)}, kept dw {points[0].dw:+.3f}")
+    expected = offset if accepted else 0.1
+    assert points[0].dw == pytest.approx(expected)
+    assert sorted(draws) == ([11] if accepted else [11, 12])

@@ -279,8 +279,14 @@ def test_bad_regions_fail(regions, reason):
 
 
 def test_regions_in_any_order_past_the_top_are_accepted():
-    stack = [Region(1.0, 50.0, 4.0, 4.0), Region(50.0, 80.0, 2.0, 2.0), Region(0.0, 1.0 + 5e-7, 3.0, 3.0)]
-    assert maxwell_matrix([WIRE], stack)[0, 0] > 0.0
+    # The shuffled stack snaps its 5e-7 um step and clips above the 12 um top, so it solves as the plain one
+    shuffled = [Region(1.0, 50.0, 4.0, 4.0), Region(50.0, 80.0, 2.0, 2.0), Region(0.0, 1.0 + 5e-7, 3.0, 3.0)]
+    plain = [Region(0.0, 1.0, 3.0, 3.0), Region(1.0, 12.0, 4.0, 4.0)]
+    solved = maxwell_matrix([WIRE], shuffled)[0, 0]
+    expected = maxwell_matrix([WIRE], plain)[0, 0]
+    print(f"shuffled stack {solved:.6f} aF/um, plain stack {expected:.6f}")
+    assert solved == pytest.approx(expected, rel=1e-6)
+    assert solved != pytest.approx(maxwell_matrix([WIRE], uniform(3.0))[0, 0], rel=0.01)
 
 
 @pytest.mark.parametrize("conductors, reason", [
