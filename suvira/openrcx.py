@@ -1,5 +1,6 @@
 """OpenRCX extraction of test wires."""
 
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,22 @@ EXPECTED_WARNINGS = ("RCX-0114",)
 
 C_UNITS_AF = {"FF": 1e3, "PF": 1e6, "NF": 1e9, "UF": 1e12}
 R_UNITS_OHM = {"OHM": 1.0, "KOHM": 1e3}
+T_UNITS_NS = {"NS": 1.0, "PS": 1e-3}
+L_UNITS_H = {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6}
+
+TEXT_KEYWORDS = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION")
+HEADER_KEYWORDS = TEXT_KEYWORDS + (
+    "*DESIGN_FLOW", "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT",
+    "*L_UNIT", "*NAME_MAP", "*POWER_NETS", "*GROUND_NETS", "*PORTS")
+NET_SECTIONS = ("*CONN", "*CAP", "*RES", "*INDUC")
+HIERARCHY_CHARACTERS = (".", "/", ":", "|")
+BUS_PREFIXES = "[{(<:."
+BUS_SUFFIXES = "]})>"
+DIRECTIONS = ("I", "O", "B")
+CONNECTION_ATTRIBUTES = {"*C": 2, "*L": 1, "*D": 1}
+QUOTED = re.compile(r'"[^"]*"')
+NAME_INDEX = re.compile(r"\*\d+")
+ENTRY_INDEX = re.compile(r"[1-9]\d*")
 
 
 def net_name(structure, length, index):
@@ -205,31 +222,102 @@ class NetParasitics:
     resistance: float = 0.0
 
 
-def _unit(words, table, keyword):
+def _unread(number, raw, reason="can't be read"):
+    return ExtractionError(f"SPEF line {number} {reason}: {raw.strip()}")
+
+
+def _unit(words, table, number, raw):
     if len(words) != 3:
-        raise ExtractionError(f"SPEF {keyword} line can't be read: {' '.join(words)}")
+        raise _unread(number, raw)
     try:
         scale = float(words[1])
     except ValueError:
-        raise ExtractionError(f"SPEF {keyword} line can't be read: {' '.join(words)}") from None
+        raise _unread(number, raw) from None
+    if not math.isfinite(scale) or scale <= 0:
+        raise _unread(number, raw, "has a unit scale that is not a positive number")
     unit = words[2].upper()
     if unit not in table:
-        raise ExtractionError(f"SPEF {keyword} has an unknown unit {words[2]}")
+        raise _unread(number, raw, f"has an unknown unit {words[2]}")
     return scale * table[unit]
 
 
 def _value(text, number, raw):
     if ":" in text:
-        raise ExtractionError(f"SPEF line {number} has a min:typ:max triplet, which is not read: {raw.strip()}")
+        raise _unread(number, raw, "has a min:typ:max triplet, which is not read")
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise ExtractionError(f"SPEF line {number} can't be read: {raw.strip()}") from None
+        raise _unread(number, raw) from None
+    if not math.isfinite(value):
+        raise _unread(number, raw)
+    return value
+
+
+def _quoted(line, keyword, number, raw, single):
+    rest = line[len(keyword):].strip()
+    strings = QUOTED.findall(rest)
+    if not strings or QUOTED.sub("", rest).strip() or (single and len(strings) != 1):
+        raise _unread(number, raw)
+
+
+def _character(words, number, raw):
+    if len(words) != 2 or words[1] not in HIERARCHY_CHARACTERS:
+        raise _unread(number, raw)
+    return words[1]
+
+
+def _bus_delimiter(words, number, raw):
+    text = "".join(words[1:])
+    if len(words) not in (2, 3) or len(text) not in (1, 2) or text[0] not in BUS_PREFIXES:
+        raise _unread(number, raw)
+    if len(text) == 2 and text[1] not in BUS_SUFFIXES:
+        raise _unread(number, raw)
+
+
+def _connection(words, number, raw, names, delimiter, pin):
+    if len(words) < 2 or words[1] not in DIRECTIONS:
+        raise _unread(number, raw, "has no I, O or B direction where one is needed")
+
+    # Check the port or instance pin name
+    name = words[0]
+    reference, _, terminal = name.rpartition(delimiter)
+    if pin and (not reference or not terminal):
+        raise _unread(number, raw, f"names no instance pin (instance{delimiter}pin)")
+    reference = reference or name
+    if reference.startswith("*") and reference not in names:
+        raise _unread(number, raw, f"names {reference}, which is not in the name map")
+
+    # Check the optional coordinates, load and driving cell
+    found = set()
+    index = 2
+    while index < len(words):
+        attribute = words[index]
+        count = CONNECTION_ATTRIBUTES.get(attribute)
+        if count is None:
+            raise _unread(number, raw, f"has {attribute} where only *C, *L or *D can follow")
+        if attribute in found:
+            raise _unread(number, raw, f"gives {attribute} twice")
+        found.add(attribute)
+        values = words[index + 1:index + 1 + count]
+        if len(values) != count:
+            raise _unread(number, raw)
+        if attribute == "*D":
+            if values[0].startswith("*"):
+                raise _unread(number, raw)
+        else:
+            for value in values:
+                _value(value, number, raw)
+        index += 1 + count
 
 
 def parse_spef(text):
-    """Return {net name: NetParasitics} from a SPEF of D_NET sections."""
+    """Return {net name: NetParasitics} from a SPEF of D_NET sections.
+
+    Every line must be read, so a line of any form that is not read here
+    raises ExtractionError with its number and text.
+    """
     names = {}
+    header = set()
     delimiter = ":"
     c_scale = None
     r_scale = None
@@ -243,13 +331,11 @@ def parse_spef(text):
         reference = node.rsplit(delimiter, 1)[0] if delimiter in node else node
         if reference.startswith("*"):
             if reference not in names:
-                raise ExtractionError(f"SPEF line {number} names {reference}, which is not in the name map")
+                raise _unread(number, raw, f"names {reference}, which is not in the name map")
             return names[reference]
         return reference
 
     def close(number):
-        if current is None:
-            return
         entry = nets[current]
         total = entry.ground + sum(value for _, value in seen[current])
         if abs(total - declared_total) > 1e-3 * abs(declared_total) + 1e-3:
@@ -264,68 +350,115 @@ def parse_spef(text):
         words = line.split()
         keyword = words[0]
 
-        if keyword == "*DELIMITER":
-            delimiter = words[1] if len(words) > 1 else delimiter
-        elif keyword == "*C_UNIT":
-            c_scale = _unit(words, C_UNITS_AF, "*C_UNIT")
-        elif keyword == "*R_UNIT":
-            r_scale = _unit(words, R_UNITS_OHM, "*R_UNIT")
-        elif keyword == "*NAME_MAP":
-            section = "names"
-        elif keyword == "*D_NET":
+        # Open and close nets and their sections
+        if keyword == "*D_NET":
             if c_scale is None:
                 raise ExtractionError(f"SPEF has no *C_UNIT before its first *D_NET (line {number})")
             if current is not None:
-                raise ExtractionError(f"SPEF line {number} opens a *D_NET inside another")
+                raise _unread(number, raw, "opens a *D_NET inside another")
             if len(words) != 3:
-                raise ExtractionError(f"SPEF line {number} can't be read: {raw.strip()}")
+                raise _unread(number, raw)
             current = net_of(words[1], number, raw)
             if current in nets:
-                raise ExtractionError(f"SPEF has two *D_NET sections for {current}")
+                raise ExtractionError(f"SPEF has two *D_NET sections for {current} (line {number})")
             declared_total = _value(words[2], number, raw) * c_scale
             nets[current] = NetParasitics()
             seen[current] = []
-            section = "net"
+            section = "*D_NET"
         elif keyword == "*END":
             if current is None:
-                raise ExtractionError(f"SPEF line {number} has *END outside a *D_NET")
+                raise _unread(number, raw, "has *END outside a *D_NET")
+            if len(words) != 1:
+                raise _unread(number, raw)
             close(number)
             current = None
             section = None
-        elif keyword in ("*CAP", "*RES", "*CONN", "*INDUC"):
+        elif keyword in NET_SECTIONS:
             if current is None:
-                raise ExtractionError(f"SPEF line {number} has {keyword} outside a *D_NET")
+                raise _unread(number, raw, f"has {keyword} outside a *D_NET")
+            if len(words) != 1:
+                raise _unread(number, raw)
             section = keyword
-        elif section == "names" and re.fullmatch(r"\*\d+", keyword):
-            if len(words) != 2:
-                raise ExtractionError(f"SPEF name map line {number} can't be read: {raw.strip()}")
-            names[keyword] = words[1]
-        elif current is None:
-            if not keyword.startswith("*"):
-                raise ExtractionError(f"SPEF line {number} can't be read: {raw.strip()}")
-            section = None
-        elif section == "*CAP":
-            if len(words) == 3:
-                if net_of(words[1], number, raw) != current:
-                    raise ExtractionError(f"SPEF line {number} puts a ground cap of another net in {current}")
-                nets[current].ground += _value(words[2], number, raw) * c_scale
-            elif len(words) == 4:
-                first = net_of(words[1], number, raw)
-                second = net_of(words[2], number, raw)
-                if first == second:
-                    raise ExtractionError(f"SPEF line {number} couples {first} to itself")
-                if current not in (first, second):
-                    raise ExtractionError(f"SPEF line {number} couples two nets other than {current}")
-                other = second if first == current else first
-                seen[current].append((other, _value(words[3], number, raw) * c_scale))
+
+        # Read the lines of one net
+        elif current is not None:
+            if section == "*D_NET":
+                raise _unread(number, raw, f"comes before the first section of net {current}")
+            if section == "*INDUC":
+                raise _unread(number, raw, "is an inductor, and inductance is not read")
+            if section == "*CONN":
+                if keyword not in ("*P", "*I"):
+                    raise _unread(number, raw, "is neither a *P port nor an *I pin connection")
+                _connection(words[1:], number, raw, names, delimiter, pin=keyword == "*I")
+                continue
+            if not ENTRY_INDEX.fullmatch(keyword):
+                raise _unread(number, raw)
+            if section == "*CAP":
+                if len(words) == 3:
+                    if net_of(words[1], number, raw) != current:
+                        raise _unread(number, raw, f"puts a ground cap of another net in {current}")
+                    nets[current].ground += _value(words[2], number, raw) * c_scale
+                elif len(words) == 4:
+                    first = net_of(words[1], number, raw)
+                    second = net_of(words[2], number, raw)
+                    if first == second:
+                        raise _unread(number, raw, f"couples {first} to itself")
+                    if current not in (first, second):
+                        raise _unread(number, raw, f"couples two nets other than {current}")
+                    other = second if first == current else first
+                    seen[current].append((other, _value(words[3], number, raw) * c_scale))
+                else:
+                    raise _unread(number, raw)
             else:
-                raise ExtractionError(f"SPEF line {number} can't be read: {raw.strip()}")
-        elif section == "*RES":
-            if len(words) != 4:
-                raise ExtractionError(f"SPEF line {number} can't be read: {raw.strip()}")
-            if r_scale is None:
-                raise ExtractionError(f"SPEF has no *R_UNIT before its first resistor (line {number})")
-            nets[current].resistance += _value(words[3], number, raw) * r_scale
+                if len(words) != 4:
+                    raise _unread(number, raw)
+                if r_scale is None:
+                    raise ExtractionError(f"SPEF has no *R_UNIT before its first resistor (line {number})")
+                nets[current].resistance += _value(words[3], number, raw) * r_scale
+
+        # Read the header, name map, power nets and ports
+        elif nets:
+            raise _unread(number, raw, "comes after the first *D_NET but is outside every net")
+        elif keyword in HEADER_KEYWORDS:
+            if keyword in header:
+                raise _unread(number, raw, f"gives {keyword} a second time")
+            header.add(keyword)
+            section = keyword
+            if keyword in TEXT_KEYWORDS:
+                _quoted(line, keyword, number, raw, single=True)
+            elif keyword == "*DESIGN_FLOW":
+                _quoted(line, keyword, number, raw, single=False)
+            elif keyword == "*DIVIDER":
+                _character(words, number, raw)
+            elif keyword == "*DELIMITER":
+                delimiter = _character(words, number, raw)
+            elif keyword == "*BUS_DELIMITER":
+                _bus_delimiter(words, number, raw)
+            elif keyword == "*T_UNIT":
+                _unit(words, T_UNITS_NS, number, raw)
+            elif keyword == "*C_UNIT":
+                c_scale = _unit(words, C_UNITS_AF, number, raw)
+            elif keyword == "*R_UNIT":
+                r_scale = _unit(words, R_UNITS_OHM, number, raw)
+            elif keyword == "*L_UNIT":
+                _unit(words, L_UNITS_H, number, raw)
+            elif keyword in ("*POWER_NETS", "*GROUND_NETS"):
+                if len(words) < 2 or any(word.startswith("*") and word not in names for word in words[1:]):
+                    raise _unread(number, raw)
+            elif len(words) != 1:
+                raise _unread(number, raw)
+        elif section == "*NAME_MAP" and NAME_INDEX.fullmatch(keyword):
+            if len(words) != 2:
+                raise _unread(number, raw)
+            if keyword in names:
+                raise _unread(number, raw, f"maps {keyword} a second time")
+            names[keyword] = words[1]
+        elif section == "*PORTS":
+            _connection(words, number, raw, names, delimiter, pin=False)
+        elif keyword.startswith("*"):
+            raise _unread(number, raw, f"has {keyword}, which is not read")
+        else:
+            raise _unread(number, raw)
 
     if current is not None:
         raise ExtractionError(f"SPEF ends inside the *D_NET of {current}")

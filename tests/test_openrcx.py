@@ -16,6 +16,7 @@ from suvira.openrcx import (caps_of, extract_structures, net_name, parse_spef,
 
 CASES = Path(__file__).parent / "cases" / "openrcx"
 SPEF_CASE = CASES / "three_nets.spef.txt"
+CONNECTIONS_CASE = CASES / "connections.spef.txt"
 
 LAYERS = {
     "li1": RoutingLayer("li1", "VERTICAL", 0.17, 0.17, None),
@@ -28,10 +29,25 @@ def spef_text():
     return SPEF_CASE.read_text()
 
 
-def edited(old, new):
-    text = spef_text()
+def edited(old, new, case=SPEF_CASE):
+    text = case.read_text()
     assert old in text
     return text.replace(old, new, 1)
+
+
+def fails_on(text, line, match=""):
+    """Parse TEXT, expect an error naming LINE and its number, and return the message."""
+    lines = text.splitlines()
+    assert lines.count(line) == 1
+    number = lines.index(line) + 1
+    with pytest.raises(ExtractionError) as caught:
+        parse_spef(text)
+    message = str(caught.value)
+    print(f"line {number}: {message}")
+    assert f"line {number} " in message
+    assert message.endswith(line.strip())
+    assert re.search(match, message)
+    return message
 
 
 # SPEF reader
@@ -79,6 +95,7 @@ def test_spef_kilohm_unit_scales_resistance():
 
 @pytest.mark.parametrize("old, new", [
     ("2 *1:2 0.002", "2 *1:2 0.0O2"),
+    ("2 *1:2 0.002", "2 *1:2 nan"),
     ("2 *1:2 0.002", "2 *1:2"),
     ("3 *1:3 *2:3 0.008", "3 *1:3 *2:3 0.008 extra"),
     ("1 *3:3 0.003", "1 *3:3 0.003:0.003:0.003"),
@@ -141,6 +158,132 @@ def test_spef_without_nets_fails():
     header = spef_text().split("*NAME_MAP")[0]
     with pytest.raises(ExtractionError, match="no \\*D_NET"):
         parse_spef(header)
+
+
+def test_spef_three_nets_case_reads_the_same_values():
+    nets = parse_spef(spef_text())
+    read = {name: (net.ground, net.coupling, net.resistance) for name, net in nets.items()}
+    print(read)
+    assert read == {
+        "left": (pytest.approx(4000.0), pytest.approx({"middle": 8000.0}), pytest.approx(120.5)),
+        "middle": (pytest.approx(2000.0), pytest.approx({"left": 8000.0, "right": 500.0}),
+                   pytest.approx(120.5)),
+        "right": (pytest.approx(3000.0), pytest.approx({"middle": 500.0}), pytest.approx(99.0)),
+    }
+
+
+def test_spef_connection_forms_pass():
+    nets = parse_spef(CONNECTIONS_CASE.read_text())
+    for name, net in nets.items():
+        print(f"{name}: ground {net.ground:g} aF, coupling {net.coupling}, {net.resistance:g} ohm")
+    assert set(nets) == {"feed", "tap"}
+    assert nets["feed"].ground == pytest.approx(1000.0)
+    assert nets["feed"].coupling == pytest.approx({"tap": 500.0})
+    assert nets["feed"].resistance == pytest.approx(250.0)
+    assert nets["tap"].ground == pytest.approx(500.0)
+    assert nets["tap"].resistance == pytest.approx(100.0)
+
+
+PORT = "*P feed I"
+PIN = "*I *3:A I *D sky130_fd_sc_hd__inv_1"
+
+
+@pytest.mark.parametrize("old, new", [
+    (PORT, "*P feed X"),
+    (PORT, "*P feed"),
+    (PORT, "*P"),
+    (PORT, "feed B"),
+    (PORT, "*P feed I *C 1"),
+    (PORT, "*P feed I *C 1 2 3"),
+    (PORT, "*P feed I *L"),
+    (PORT, "*P feed I *L 0.001:0.002:0.003"),
+    (PORT, "*P feed I *L 1 *L 1"),
+    (PORT, "*P feed I *C x 2"),
+    (PORT, "*N *1:1 *C 1 2"),
+    (PIN, "*I *3:A I *D"),
+    (PIN, "*I *3:A I *D *C"),
+    (PIN, "*I *3 I"),
+    (PIN, "*I *3: I"),
+    (PIN, "*I *9:A I"),
+    (PIN, "*I *3:A I *S 0.1 0.2"),
+    (PIN, "4 *1:1 0.25"),
+])
+def test_spef_garbled_connection_fails(old, new):
+    fails_on(edited(old, new, CONNECTIONS_CASE), new)
+
+
+def test_spef_port_list_entry_is_read():
+    fails_on(edited("feed I\n", "feed I *D\n", CONNECTIONS_CASE), "feed I *D")
+    fails_on(edited("feed I\n", "feed\n", CONNECTIONS_CASE), "feed", "direction")
+
+
+def test_spef_inductance_entry_fails():
+    text = edited("1 *1:2 *1:3 120.5\n*END", "1 *1:2 *1:3 120.5\n*INDUC\n1 *1:2 *1:3 1e-9\n*END")
+    fails_on(text, "1 *1:2 *1:3 1e-9", "inductance is not read")
+
+
+def test_spef_empty_inductance_section_passes():
+    nets = parse_spef(edited("1 *1:2 *1:3 120.5\n*END", "1 *1:2 *1:3 120.5\n*INDUC\n*END"))
+    print(f"left: {nets['left'].resistance:g} ohm")
+    assert nets["left"].resistance == pytest.approx(120.5)
+
+
+@pytest.mark.parametrize("line", ["*V 1", "9 *1:3 0.002", "*P left I", "left"])
+def test_spef_line_before_the_first_section_fails(line):
+    text = edited("*D_NET *1 0.012\n", f"*D_NET *1 0.012\n{line}\n")
+    fails_on(text, line, "before the first section of net left")
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ('*SPEF "ieee 1481-1999"', "*SPEF ieee", "*SPEF ieee"),
+    ('*DESIGN "wires"', '*DESIGN "wires" "more"', '*DESIGN "wires" "more"'),
+    ('*DATE "unset"', '*DATE "unset" x', '*DATE "unset" x'),
+    ('*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"', "*DESIGN_FLOW NAME_SCOPE", "*DESIGN_FLOW NAME_SCOPE"),
+    ("*DIVIDER /", "*DIVIDER -", "*DIVIDER -"),
+    ("*DELIMITER :", "*DELIMITER", "*DELIMITER"),
+    ("*DELIMITER :", "*DELIMITER ::", "*DELIMITER ::"),
+    ("*BUS_DELIMITER []", "*BUS_DELIMITER [)]", "*BUS_DELIMITER [)]"),
+    ("*BUS_DELIMITER []", "*BUS_DELIMITER ]", "*BUS_DELIMITER ]"),
+    ("*T_UNIT 1 NS", "*T_UNIT 1 SEC", "*T_UNIT 1 SEC"),
+    ("*L_UNIT 1 HENRY", "*L_UNIT 0 HENRY", "*L_UNIT 0 HENRY"),
+    ("*C_UNIT 1 PF", "*C_UNIT -1 PF", "*C_UNIT -1 PF"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 PF\n*C_UNIT 1 FF", "*C_UNIT 1 FF"),
+    ("*NAME_MAP", "*NAME_MAP *1", "*NAME_MAP *1"),
+    ("*1 left", "*1 left extra", "*1 left extra"),
+    ("*2 middle", "*2 middle\n*2 other", "*2 other"),
+    ("*NAME_MAP", "*POWER_NETS\n*NAME_MAP", "*POWER_NETS"),
+    ("*3 right\n", "*3 right\n*GROUND_NETS *7\n", "*GROUND_NETS *7"),
+    ("*NAME_MAP", '*DEFINE u1 "cell"\n*NAME_MAP', '*DEFINE u1 "cell"'),
+    ("*L_UNIT 1 HENRY", "*L_UNIT 1 HENRY\nloose words", "loose words"),
+])
+def test_spef_garbled_header_fails(old, new, line):
+    fails_on(edited(old, new), line)
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ("*END\n\n*D_NET *2", "*END\n*PORTS\n*D_NET *2", "*PORTS"),
+    ("*END\n\n*D_NET *2", "*END\n9 *1:3 0.002\n*D_NET *2", "9 *1:3 0.002"),
+    ("*END\n\n*D_NET *3", "*END\n*C_UNIT 1 FF\n*D_NET *3", "*C_UNIT 1 FF"),
+])
+def test_spef_line_between_nets_fails(old, new, line):
+    fails_on(edited(old, new), line, "after the first \\*D_NET")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("2 *1:2 0.002", "x *1:2 0.002"),
+    ("2 *1:2 0.002", "0 *1:2 0.002"),
+    ("1 *1:2 *1:3 120.5", "*1:2 *1:3 120.5 1"),
+    ("*CAP\n1 *1:3", "*CAP 1\n1 *1:3"),
+])
+def test_spef_entry_without_an_index_or_with_extra_words_fails(old, new):
+    fails_on(edited(old, new), new.split("\n")[0])
+
+
+def test_spef_end_with_extra_words_fails():
+    text = spef_text()
+    assert text.rstrip().endswith("*END")
+    text = text.rstrip() + " left\n"
+    fails_on(text, "*END left")
 
 
 # Caps of one structure
@@ -264,7 +407,15 @@ def single(width, centre=0.0, layer="met2", name="probe"):
 
 
 def test_def_width_on_an_even_nanometre_passes(tmp_path):
-    write_def([single(0.142)], (100.0,), tmp_path / "a.def", LAYERS)
+    path = tmp_path / "a.def"
+    names = write_def([single(0.142)], (100.0,), path, LAYERS)
+    nets, rules, _ = read_def_nets(path.read_text())
+    name = names["probe"][100.0][0]
+    rule, layer = nets[name][:2]
+    print(f"{name} on {layer} uses rule {rule}: {rules.get(rule)}")
+    assert layer == "met2"
+    assert rule is not None
+    assert rules[rule] == {"li1": 170, "met1": 140, "met2": 142}
 
 
 @pytest.mark.parametrize("width", [0.141, 0.1405, 0.0])
@@ -428,6 +579,19 @@ def test_met2_wide_pair_is_spaced_by_its_drawn_width(met2_run):
     far, _ = rule_row(kit.path("openrcx_rules"), MET2_RULE_LEVEL, 0.28)
     assert caps["met2_pair_w2_s1"].cp(pair) == pytest.approx(near, rel=TOLERANCE)
     assert abs(near - far) > 0.2 * near
+
+
+@pytest.mark.tools
+def test_met2_spef_is_read_whole(met2_run):
+    _, _, _, workdir = met2_run
+    text = (workdir / "wires.spef").read_text()
+    nets = parse_spef(text)
+    drawn, _, _ = read_def_nets((workdir / "wires.def").read_text())
+    keywords = sorted({line.split()[0] for line in text.splitlines()
+                       if line.startswith("*") and not re.match(r"\*\d", line)})
+    print(f"{len(nets)} nets read; keywords {' '.join(keywords)}")
+    assert set(nets) == set(drawn)
+    assert text.count("*D_NET") == len(nets)
 
 
 @pytest.mark.tools
