@@ -1,152 +1,263 @@
 Design review findings
 ======================
 
-The design review of the architecture raised seven serious findings (R1 to R7)
-and eight minor ones (m1 to m8), in its sections Serious and Minor. Every fix
-was taken into the design. The table gives the test or run that covers each
-one. A key of the form ``plan:PART`` is a row of ``signoff/pending`` and names
-a part that is not built yet. Figures in the failing cases are the review's
-own trial numbers.
+The table lists every finding of the design review of the architecture (its
+sections Serious, Minor and Second review, turn 2), and the three cases of the
+issue "Cases from a second review of the plan", with the case that failed,
+the fix, and whether that fix is built or planned. For a built fix you can run
+the test or bench named in the last column. For a planned one the column names
+its row in ``signoff/pending`` (``plan:PART``), which stays there until the
+part is built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 30 8 25 25
+   :widths: 9 27 7 27 8 22
 
    * - Finding
      - Failing case
      - Severity
      - Fix
+     - State
      - Covered by
    * - R1 band permittivity divides by zero
      - Taking the li1 band from li1's own area cap leaves a series remainder
-       of zero, and the error carried into the metal1 band (ε ≈ 13.6).
+       of zero, and the error carries into the metal1 band (ε ≈ 13.6, trial
+       figure of the design review).
      - serious
      - The vertical band value comes from the next conductor's area cap, and
        a remainder of zero or less is an error.
+     - built
      - ``tests/test_dielectric.py``: ``test_li1_band_hand_value``,
-       ``test_zero_remainder_fails``, ``test_negative_remainder_fails``
+       ``test_band_values_of_every_layer``, ``test_zero_remainder_fails``,
+       ``test_negative_remainder_fails``
    * - R2 upstream steps never rerun
      - With dR_tm flipped in the fit, drive read the clean model, hit its
        cache and passed.
      - serious
      - Each bench builds the folders it needs under ``build/``, and a fault
        that patches an upstream step has a build command that reruns it.
+     - built for the stack, planned for the fit
      - The stack bench reruns Magic, OpenRCX and every solve on each call,
-       with no cache. The fault ``swap_ground_coupling`` reruns the bench in
-       its copy, and ``tests/test_faults.py::test_swap_patch_changes_the_solve``
-       shows that the patched copy solves differently from the clean tree.
-       The fit part is ``plan:fault_dR_tm``.
+       with no cache.
+       ``tests/test_faults.py::test_swap_patch_changes_the_solve`` shows that
+       a patched copy solves afresh. The fit part is ``plan:fault_dR_tm``.
    * - R3 drive has no direct values
-     - ``fit/`` holds coefficients only, so drive had no solved lines to
+     - ``fit/`` holds coefficients only, so drive has no solved lines to
        compare with.
      - serious
      - drive reads the held-out solves from ``stack/``.
+     - planned
      - ``plan:drive``
    * - R4 wire-load comparison blind to C
      - Both sides of the comparison used suvira's own Tcl file, so a wrong
-       per-length C moved both alike. An isolated wire (about 66 aF/um on
-       met2) is far from a routed one.
+       per-length C moved both alike. An isolated met2 wire (about 66 aF/um)
+       is far from a routed one (136 aF/um in the platform's ``setRC.tcl``),
+       trial figures of the design review.
      - serious
-     - The comparison uses the platform's ``setRC.tcl``, and per-length C is
-       the bus total at the routing pitch.
-     - ``plan:wlm``. The bus structure is built, and its total is gated
-       against Magic by the row ``magic_bus``.
+     - Per-length C is the bus total Cg + 2 Cp at the routing pitch, gated
+       against Magic. The comparison uses the platform's ``setRC.tcl``.
+     - bus built, comparison planned
+     - Stack bench row ``magic_bus``, with
+       ``tests/test_gate.py::test_min_pair_and_bus_limits`` and
+       ``test_layer_without_bus_fails``. The committed stack report (run at
+       commit 6031ae6) gives bus errors of 3.79 % (li1) and 2.01 % (met2) on
+       the kept layers. The comparison is ``plan:wlm``, the order-2 bus row
+       ``plan:bus_order2``.
    * - R5 doubled length not caught
-     - Doubling L on one finger of inv_4 moves the median of kit_reference
-       by too little, and other drivers are not seen at all.
+     - Doubling L on one finger of inv_4 moves the median of
+       ``kit_reference`` by too little, and other drivers are not seen at
+       all.
      - serious
      - Each driver's on-current is checked against its bare fingers within
        1 %, and the fault doubles the whole g5 n device.
+     - planned
      - ``plan:fault_g5_length``, ``plan:drive``
    * - R6 order 1 misses at the box corners
      - First-order R is 17.7 % low at (+20 %, +20 %), which costs 4 to 7 % of
-       far-end delay.
+       far-end delay (trial figures of the design review).
      - serious
      - Timing models are order 2. Order 1 is run and printed beside them and
        gates nothing.
+     - planned
      - ``plan:fit``, ``plan:drive``
    * - R7 vertical permittivity misses Magic
-     - With vertical values only, the li1 and met2 medians were above 10 %
-       and li1 coupling was about 35 % low.
+     - With vertical values only, the medians against Magic were 16.3 % on
+       li1 and 11.3 % on met2, and li1 coupling was about 35 % low (trial
+       figures of the design review). A pooled median of Cg and Cp hides a
+       coupling miss, because Cg values outnumber Cp values.
      - serious
-     - The lateral band value is fitted to OpenRCX on a three-wire pattern.
-       The gate is per layer, and a layer that misses is left out by name.
-     - ``tests/test_lateral.py::test_lateral_term_lowers_the_median`` (li1,
-       vertical-only against calibrated, on the committed Magic and OpenRCX
-       values), and the stack bench's per-layer gate with ``left_out``
-   * - m1
+     - The lateral band value is fitted to OpenRCX on a three-wire pattern at
+       twice minimum spacing. The gate is held per layer on the Cg and Cp
+       medians apart, and a layer that misses is left out only when
+       ``suvira.toml`` records it with its figures.
+     - built, three-spacing fit planned
+     - ``tests/test_lateral.py``: ``test_lateral_value_reproduces_openrcx``,
+       ``test_lateral_term_lowers_the_median``;
+       ``tests/test_gate.py::test_coupling_median_is_gated_on_its_own``;
+       ``tests/test_pending.py::test_left_out_layers_stand_on_the_pending_list``;
+       stack bench rows ``magic_median`` and ``left_out_current``. In the
+       committed stack report (run at commit 6031ae6) met1 and met3 miss on
+       the Cp median (10.57 % and 19.99 %) where the pooled medians (2.89 %
+       and 8.36 %) pass. They stand as ``plan:layer_met1`` and
+       ``plan:layer_met3``, and the fit over three spacings as
+       ``plan:lateral_spacings``.
+   * - m1 no model above met3
      - Routing on met4 and met5 has no layer model.
      - minor
      - Signal routing is held to met1 to met3.
+     - planned
      - ``plan:wlm``
-   * - m2
-     - The hand value of dR_tm was −1, not the least-squares slope.
+   * - m2 hand value of dR_tm
+     - The hand value of dR_tm was −1, not the least-squares slope (−1.0706,
+       trial figure of the design review).
      - minor
-     - The check uses −1.0706 within 0.1 %.
+     - The check uses the least-squares slope of each wire, computed from its
+       width ratio, within 0.1 %.
+     - planned
      - ``plan:fit``
-   * - m3
+   * - m3 paper case on a fit point
      - The paper's dtm = −20 % case lies on a fit point.
      - minor
      - It is compared with the tangent expansion, and the residual is
        printed as a fit point.
+     - planned
      - ``plan:fit``
-   * - m4
+   * - m4 low supply unused
      - The low supply could match no corner, so no driver ran at it.
      - minor
      - The drive bench fails when no corner's vdd equals ``supply.low_v``.
+     - planned
      - ``plan:drive``
-   * - m5
+   * - m5 σ too wide
      - σ read as 8 % puts the 3σ corners outside the fitted box.
      - minor
      - σ is 4 %.
+     - planned
      - ``plan:mc``
-   * - m6
-     - Decks take about 20 s, and mixed decks lose the cache after a fit.
+   * - m6 slow and mixed decks
+     - A deck takes about 20 s (trial figure of the design review), and mixed
+       decks lose the cache after a fit change.
      - minor
      - Direct and polynomial lines go in separate decks, and ``minutes``
        comes from a timed deck.
+     - planned
      - ``plan:drive``
-   * - m7
+   * - m7 pF-for-fF window
      - The pF-for-fF check sized its window from the faulty deck.
      - minor
      - The window comes from the hand value, and a missing crossing is a
        mismatch.
+     - planned
      - ``plan:fault_pf_for_ff``
-   * - m8
+   * - m8 no bin for g5
      - The binned models have no bin for the g5 sizes.
      - minor
      - Every run uses ``libs.tech/combined``.
+     - planned
      - ``plan:drive``
-
-Second review of the plan
--------------------------
-
-Three more cases were found by reading the plan, and were raised in the issue
-"Cases from a second review of the plan".
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 46 46
-
-   * - Case
-     - Failing case
-     - State
-   * - 1
-     - The plan's written wire resistance ignores temperature, so at 125 C
-       it would be about 30 % low.
-     - Not built. The rule stands in ``plan:wlm``: a file per sign-off
-       temperature, R scaled by the PDK's tc1 and tc2, and the temperature in
-       the file name and header.
-   * - 2
-     - No row judges the bus capacitance that the wire-load files carry.
-     - The row ``magic_bus`` (bus total within 10 % of Magic at nominal, per
-       kept layer) is built. The order-2 half (within 5 % of direct solves at
-       the held-out points) needs the fit and stands as ``plan:bus_order2``.
-   * - 3
-     - A pooled median of Cg and Cp passes with every coupling value wrong,
-       because Cg values outnumber Cp values.
-     - Fixed. The gate takes the Cg and Cp medians apart and holds the worse
-       to 10 %. This is covered by
-       ``tests/test_gate.py::test_coupling_median_is_gated_on_its_own``.
-       On the stack run in ``reports/stack.md`` the separate medians showed
-       met1 and met3 missing on Cp where the pooled medians passed.
+   * - S1 no left-out record for fit or mc
+     - A layer that misses a fit or Monte Carlo figure needs a ``left_out``
+       record, but the record held only Magic figures, so the stack bench
+       called it stale, and without it the row failed.
+     - serious
+     - Each ``left_out`` record names its gate (``stack``, ``fit`` or
+       ``mc``) and holds that gate's figures. Each bench judges only its own
+       records.
+     - built for the stack, planned for fit and mc
+     - ``tests/test_config.py::test_left_out_record_needs_its_gate``,
+       ``tests/test_gate.py``: ``test_records_of_other_gates_are_not_judged``,
+       ``test_left_out_record_drift``; stack bench row
+       ``left_out_current``. The fit and mc records are ``plan:fit`` and
+       ``plan:mc``.
+   * - S2 R at the drawn width
+     - The kit's r+c models and OpenRCX use the electrical width, which moves
+       dR_tm of minimum met1 from −1.0706 to −1.0995 and σ of R by 1.7 times
+       (trial figures of the design review).
+     - serious
+     - R per unit length is Rs / (w_drawn (1 + dw) + bias) / (1 + dtm), with
+       the bias of the kit's r+c models. The fit's hand value of dR_tm is
+       computed per wire, and σ of R is restated.
+     - R built, hand value and σ planned
+     - ``tests/test_dielectric.py``: ``test_resistance_hand_value``,
+       ``test_resistance_at_electrical_width_matches_openrcx_rules`` (68.45,
+       1.2376 and 0.1709 Ω/um for minimum li1, met1 and met3, from the
+       OpenRCX nominal rule file). The hand value is ``plan:fit``, σ of R
+       ``plan:mc``.
+   * - S3 σ of R overstated
+     - A least-squares order-2 fit over the ±5σ box overstates σ of R by 6.4
+       to 9.8 % of σ, 8.4 mΩ/um on met1 against the planned 4.5 (trial
+       figures of the design review, 10\ :sup:`6` samples).
+     - serious
+     - Each class's figure is about 1 % of its nominal value (met1 R
+       12.4 mΩ/um), and the report prints σ_poly / σ_direct per class.
+     - planned
+     - ``plan:mc``
+   * - S4 OpenRCX floor on met3
+     - OpenRCX's couplings differ from Magic's sidewall rule by +4, +7 and
+       +15 % on met3 at 1, 2 and 4 times minimum spacing, and by −8 to −12 %
+       on met2 (trial figures of the design review), so a fit to OpenRCX
+       alone misses the gate on met3.
+     - serious
+     - The report states OpenRCX's floor against Magic per layer before any
+       fit. A weighting of the spacings needs a written reason, and met3 may
+       stay out.
+     - planned
+     - ``plan:lateral_spacings``, to bring back ``plan:layer_met1`` and
+       ``plan:layer_met3``
+   * - S5 lateral forms that cannot be fitted
+     - A thin liner's thickness and permittivity act only through one series
+       term, so they cannot both be fitted. A sloped wall reaches zero top
+       width at 8° on minimum met1.
+     - serious
+     - The liner has a stated thickness and a fitted permittivity. The sloped
+       form is dropped.
+     - planned
+     - ``plan:lateral_spacings``, to bring back ``plan:layer_met1`` and
+       ``plan:layer_met3``
+   * - Limits outside the repository
+     - The stack step read its limits from ``signoff/`` and failed outside
+       the repository.
+     - minor
+     - The limits stay in ``[gate]`` of ``suvira.toml``, held equal to the
+       locked rows ``magic_median``, ``magic_min_spacing`` and
+       ``magic_bus``. A missing entry is an error that names it.
+     - built
+     - ``tests/test_config.py``: ``test_gate_limits_equal_locked_rows``,
+       ``test_missing_gate_limit_is_named``
+   * - dR_tm fault in every order
+     - On the symmetric fit set, order 1 and order 2 share their linear
+       terms, so a patch of one order leaves the other unchanged.
+     - minor
+     - The dR_tm patch flips every order, and a test holds that the linear
+       terms are shared.
+     - planned
+     - ``plan:fault_dR_tm``, ``plan:fit``
+   * - Calibration and the swap fault
+     - The swap fault patches the split of the Maxwell matrix into ground
+       and coupling caps. A calibration read through that split would see
+       swapped values in the patched copy and could stop with an error
+       before the copy reaches the gate.
+     - minor
+     - The calibration reads coupling as the negated off-diagonal term of
+       the Maxwell matrix.
+     - built
+     - ``tests/test_lateral.py::test_pattern_coupling_matches_the_split``;
+       the sign-off fault run, where ``swap_ground_coupling`` is caught by
+       ``spec:magic_min_spacing``
+   * - Paper point at −10 %
+     - The paper's case with all three parameters at −10 % is in none of the
+       stack's sample sets.
+     - minor
+     - The point is added to the stack's sample sets.
+     - planned
+     - ``plan:fit``
+   * - Wire R at temperature
+     - The written wire resistance ignores temperature, so at 125 C it would
+       be about 30 % low (case 1 of the issue "Cases from a second review of
+       the plan"). Cases 2 and 3 of that issue are the bus row under R4 and
+       the separate Cg and Cp medians under R7.
+     - minor
+     - Each file is written per sign-off temperature, with R scaled by the
+       PDK's tc1 and tc2 and the temperature in its name and header.
+     - planned
+     - ``plan:wlm``

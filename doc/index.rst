@@ -6,8 +6,12 @@ estimates. For each routing layer it gives the resistance R, the ground
 capacitance Cg and the coupling capacitance Cp per unit length, with
 expansions in drawn width (dw), metal thickness (dtm) and oxide thickness
 (dtox). The values come from the project's own 2-D Laplace solver on a
-dielectric stack derived from the PDK's rules, and they are checked against
-Magic and OpenRCX extractions of the same test wires.
+dielectric stack derived from the PDK's rules. Each layer's nominal
+capacitances are gated against Magic's extraction of the same test wires.
+OpenRCX also extracts them with the PDK's nominal rules, and its values are
+printed beside Magic's and gate nothing. Nothing is written for a timer yet:
+the Liberty ``wire_load`` groups and ``set_layer_rc`` files come with the
+wlm step.
 
 The work is split into steps. Each step is a command that reads the folders
 written by earlier steps and writes a folder of its own, so you can rerun any
@@ -64,15 +68,18 @@ that holds ``sky130A``.
        scipy, scikit-learn, pandas, matplotlib, liberty-parser), and pytest
        for the tests
 
-Install the package with its test extras into a virtual environment::
-
-   pip install -e '.[test]'
+You need not install anything by hand. ``scripts/stack`` and
+``scripts/check`` create the project's virtual environment ``.venv`` with the
+package and its test extras when it is missing, and renew it when
+``pyproject.toml`` changes. ``scripts/stack`` runs the stack step on the
+default configuration and passes on any option you add.
 
 Checking your work
 ------------------
 
 ``scripts/check`` runs the unit tests and then
-``signoff run signoff/suvira.toml``. Tests marked ``tools`` run Magic or
+``signoff run signoff/suvira.toml``, and it fails when an accuracy row of the
+specification stands in ``signoff/pending``. Tests marked ``tools`` run Magic or
 OpenROAD and are run by default, so a missing tool fails them. The project is
 signed off only when the last line of the signoff output reads
 ``SIGNOFF PASS``. ``SIGNOFF OPEN`` means that every failure stands in

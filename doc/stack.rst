@@ -25,11 +25,12 @@ Option         Meaning                                           Default
 ``--vary``     varied parameters (w, tm, tox) and their range    ``[stack] vary``
 ``--out``      output folder                                     ``stack``
 ``--config``   team configuration                                ``suvira.toml``
-``--workers``  worker processes                                  ``[run] workers``
+``--workers``  worker processes, 0 for one per core              ``[run] workers``
 =============  ================================================  ===================
 
-Extractions and solves run in a pool of worker processes, one per core unless
-``[run] workers`` sets a count. The step reports its progress as it runs, and
+Extractions and solves run in a pool of worker processes, one per core that
+the process may use unless ``--workers`` or ``[run] workers`` sets a count. A
+negative count is an error. The step reports its progress as it runs, and
 it ends with one line per layer and the sign-off figures.
 
 PDK files
@@ -46,7 +47,7 @@ Role               File                                                         
 ``tech_lef``       ``libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``  minimum width and spacing, preferred direction
 ``tracks``         ``libs.tech/openlane/sky130_fd_sc_hd/tracks.info``              routing pitch
 ``openrcx_rules``  ``libs.tech/openlane/rules.openrcx.sky130A.nom.calibre``        OpenRCX's nominal rules
-``rc_models``      ``libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice``      electrical width of each metal (``m1_dw`` and so on)
+``rc_models``      ``libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice``      electrical width of each metal (``li_dw``, ``m1_dw`` and so on)
 =================  ==============================================================  ==================================================
 
 Dielectric stack
@@ -93,15 +94,34 @@ The solver draws each wire at its electrical width, the drawn width plus the
 difference that the r+c models give for the layer (``li_dw``, ``m1_dw``,
 ``m2_dw``, ``m3_dw``: li1 is 0.017 um wider than drawn, met1 and met2 are
 0.039 um narrower and met3 0.025 um narrower). The width is scaled by dw first
-and the difference is added after. The Magic layouts and the OpenRCX DEF keep
-the drawn widths, because both tools apply their own rules to drawn shapes.
+and the difference is added after. A layer whose difference the r+c model
+file does not give is an error, not a difference of zero. The Magic layouts
+and the OpenRCX DEF keep the drawn widths, because both tools apply their own
+rules to drawn shapes.
 
 Resistance per unit length is the sheet resistance from Magic's ``resist``
-lines over the drawn cross-section, R = Rs/(w·(1 + dw)·(1 + dtm)). It has no
-dtox term. Note that the r+c resistor models divide the same sheet resistance
-by the electrical width, which gives a minimum met1 or met2 wire 39 % more
-resistance. That choice stays open until the drive step compares both with
-ngspice (``plan:r_width`` in ``signoff/pending``).
+lines over the electrical cross-section::
+
+   R = Rs / ((w·(1 + dw) + Δw)·(1 + dtm))
+
+where Δw is the layer's width difference above. It has no dtox term. Two PDK
+files back the electrical width. The r+c resistor models in
+``rc_models`` apply the same difference to the drawn width, and the OpenRCX
+nominal rules (``openrcx_rules``, the ``RESOVER`` tables) give a minimum wire
+exactly Rs over its electrical width:
+
+=====  ==============  ==================  ================  =================
+Layer  Rs (ohm/sq)     electrical width    R (ohm/um)        drawn width alone
+=====  ==============  ==================  ================  =================
+li1    12.8            0.17 + 0.017 um     68.45             75.29
+met1   0.125           0.14 − 0.039 um     1.2376            0.8929
+met3   0.047           0.30 − 0.025 um     0.1709            0.1567
+=====  ==============  ==================  ================  =================
+
+The unit test ``test_resistance_at_electrical_width_matches_openrcx_rules``
+reads those three rule values from the PDK and holds the step's R to them.
+Magic's own extraction divides by the drawn width, so its R of a minimum met1
+wire is 28 % below the step's.
 
 Variation and samples
 ---------------------
@@ -205,27 +225,49 @@ Figure                           Sign-off row           Limit  Per layer
 ``magic_min_spacing_error_pct``  ``magic_min_spacing``  25 %   the worse of Cg and Cp of
                                                                ``LAYER_pair_w1_s1``
 ``magic_bus_error_pct``          ``magic_bus``          10 %   the bus total Cg + 2 Cp of the middle wire
-``left_out_stale_layers``        ``left_out_current``   0      count of left-out layers that now pass
-                                                               every figure
+``left_out_stale_layers``        ``left_out_current``   0      count of left-out layers whose record is
+                                                               no longer true (see below)
 ===============================  =====================  =====  ==========================================
 
 The Cg and Cp medians are taken apart because a layer has nine Cg values and
 six Cp values, so a pooled median can pass with every coupling value wrong.
-The step's limits are set under ``[gate]`` in ``suvira.toml``. The planted
+The step's limits are set under ``[gate]`` in ``suvira.toml``, so the step
+runs in any folder with a configuration. A unit test holds each one equal to
+its locked row in ``signoff/suvira.limits.toml``, and a missing entry is an
+error that names it. The planted
 fault ``swap_ground_coupling`` exchanges Cg and Cp in the solver and must fail
 ``magic_min_spacing``.
 
 A layer that misses any figure can be left out. You name it under
-``[[stack.left_out]]`` in ``suvira.toml`` with its measured figures
-(``median_pct``, ``min_spacing_pct``, ``bus_pct``) and a reason, and you list
-it in ``signoff/pending`` as ``plan:layer_LAYER``. The step does not read
+``[[stack.left_out]]`` in ``suvira.toml`` with ``gate = "stack"``, its
+measured figures (``median_pct``, ``min_spacing_pct``, ``bus_pct``, as the
+step prints them) and a reason, and you list it in ``signoff/pending`` as
+``plan:layer_LAYER``. For example::
+
+   [[stack.left_out]]
+   layer = "met3"
+   gate = "stack"
+   median_pct = 19.99
+   min_spacing_pct = 36.97
+   bus_pct = 23.00
+   reason = "..."
+
+The ``gate`` field names the step that left the layer out. Later steps (fit
+and Monte Carlo) will add records of their own, and each step judges only its
+records. Until those steps are built, a record with ``gate = "fit"`` or
+``gate = "mc"`` is an error, because no bench would keep it true. The step does not read
 ``signoff/pending``, so you must keep the two lists in step. A left-out layer
 is still extracted, solved and reported, but it counts toward no figure and
 no later step may write a model for it.
 
 A layer that misses and is not named stays in the figures, so its row fails.
-A named layer that now passes every figure fails ``left_out_current`` until
-you remove it from the list. A named layer that ``--layers`` does not ask for
+A record is no longer true when its layer now passes every figure, or when
+one of its recorded figures differs from the run by more than 0.05
+percentage points. The solver is deterministic, so a correct record matches
+to the printed digits. Each such layer counts once toward
+``left_out_stale_layers`` and fails ``left_out_current``, and the step prints
+and reports the field with both values, so you can correct or remove the
+record. A named layer that ``--layers`` does not ask for
 is not measured, and the step prints a warning. When every layer asked for is left out,
 the step stops with an error, because no model remains to gate.
 

@@ -1,29 +1,36 @@
 # suvira
 
-suvira turns the sky130A back-end stack into per-unit-length wire models (R, C and coupling Cp) for early timing. Each model is checked against Magic's extraction, against OpenRCX with the kit's rules, and against the project's own 2-D field solver, and will be written as Liberty `wire_load` groups and OpenROAD `set_layer_rc` files.
+suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first step, `suvira stack`, is built. It reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit and held-out sample points, and gates each layer against Magic. The later steps (fit, Monte Carlo, drive and wire-load models) are listed in `signoff/pending` until they are built.
+The first step, `suvira stack`, is built. It reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit and held-out sample points, and gates each layer against Magic. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, and that step and the fit, Monte Carlo and drive steps stand in `signoff/pending` until they are built.
 
 ## Tools you need
 
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | extraction of the test wires |
-| OpenROAD (OpenRCX, `extract_parasitics`) | the second reference and the lateral permittivity |
+| OpenROAD (OpenRCX, `extract_parasitics`) | the lateral permittivity fit and the OpenRCX column of the report |
 | ngspice | the drive step (not built yet) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| Python 3.11 with the packages in `pyproject.toml` | the package itself |
+| Python 3.11 with `venv` | the package and the packages in `pyproject.toml` |
 
-`PDK_ROOT` must point at the folder that holds `sky130A`. `.ci/run` installs the Python packages and the Debian packages it uses into a clean machine, and stops with a message when a tool above is missing.
+`PDK_ROOT` must point at the folder that holds `sky130A`.
 
 ## Running the stack step
 
+On a machine with the tools above, run from the project's root:
+
 ```
-pip install ".[test]"
+scripts/stack
+```
+
+It creates the project's virtual environment `.venv` when it is missing (and renews it when `pyproject.toml` changes), and then runs
+
+```
 suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack
 ```
 
-The command reads `suvira.toml`, writes `build/stack/` (report, tables, layouts and tool runs) and prints the sign-off figures last. The folder appears only when every part succeeded. The user guide in `doc/` explains each part, and `reports/stack.md` records the last committed run.
+on the default configuration `suvira.toml`. Options you add, such as `--workers 2`, are passed on. The command writes `build/stack/` (report, tables, layouts and tool runs) and prints the sign-off figures last. The folder appears only when every part succeeded. The user guide in `doc/` explains each part, and `reports/stack.md` records the last committed run.
 
 ## Tests and sign-off
 
@@ -31,4 +38,4 @@ The command reads `suvira.toml`, writes `build/stack/` (report, tables, layouts 
 scripts/check
 ```
 
-This runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS`. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` runs the same command on a clean clone and prints that list.
+This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
