@@ -120,8 +120,8 @@ met3   0.047           0.30 − 0.025 um     0.1709            0.1567
 
 The unit test ``test_resistance_at_electrical_width_matches_openrcx_rules``
 reads those three rule values from the PDK and holds the step's R to them.
-Magic's own extraction divides by the drawn width, so its R of a minimum met1
-wire is 28 % below the step's.
+Magic applies its ``resist`` value to the drawn shape, which would give a
+minimum met1 wire 28 % less R than the step gives (the last column).
 
 Variation and samples
 ---------------------
