@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 
 from suvira import gate, samples
 from suvira.dielectric import derive_stack, resistance_per_um, varied_slabs
-from suvira.errors import SuviraError
+from suvira.errors import GateError, SuviraError
 from suvira.kit import open_kit
 from suvira.kit.lef import read_tech_lef
 from suvira.kit.magic_tech import read_magic_tech
@@ -153,6 +153,9 @@ def gate_items(structures, nominal_rows, magic):
     """Solver against Magic at nominal: Cg of every structure, Cp of pairs, the bus total."""
     items = []
     for structure in structures:
+        if structure.name not in nominal_rows or structure.name not in magic:
+            missing = "nominal solve" if structure.name not in nominal_rows else "Magic extraction"
+            raise GateError(f"{structure.name} has no {missing} to compare")
         solved = nominal_rows[structure.name]
         caps = magic[structure.name]
         if structure.kind == "bus":

@@ -5,6 +5,7 @@ import tomllib
 import pytest
 
 from suvira import stack as bench
+from suvira.errors import GateError
 from suvira.gate import GateResult
 from suvira.layout import Structure, structures_for
 from suvira.samples import nominal
@@ -66,10 +67,13 @@ def test_gate_items_pair_each_value_with_its_own_reference(order):
                      (PAIR.name, "Cp"): (33.0, 36.0)}
 
 
-def test_gate_items_fail_on_a_structure_that_Magic_lacks():
+def test_gate_items_fail_on_a_missing_value():
     rows = {SINGLE.name: {"cg_af_per_um": 11.0, "cp_af_per_um": None, "c_af_per_um": 11.0}}
-    with pytest.raises(KeyError):
+    magic = {SINGLE.name: WireCaps.from_arrays([14.0], [[0.0]])}
+    with pytest.raises(GateError, match="met2_single_w1 has no Magic extraction"):
         bench.gate_items([SINGLE], rows, {})
+    with pytest.raises(GateError, match="met2_single_w1 has no nominal solve"):
+        bench.gate_items([SINGLE], {}, magic)
 
 
 def test_figures_carry_their_own_values():
