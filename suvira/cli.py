@@ -19,6 +19,8 @@ def _stack(args):
         config.layers = parse_layers(args.layers)
     if args.vary is not None:
         config.vary = parse_vary(args.vary)
+    if args.lateral_form is not None:
+        config.solver["lateral_form"] = args.lateral_form
     if args.workers is not None:
         if args.workers < 0:
             raise SuviraError(f"--workers must be 0 (one per core) or more, not {args.workers}")
@@ -65,6 +67,8 @@ def build_parser():
     stack.add_argument("--vary", help="varied parameters and range, e.g. w,tm,tox=-20%%..+20%%")
     stack.add_argument("--out", default="stack", help="output folder (default: stack)")
     stack.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    stack.add_argument("--lateral-form", choices=("band", "liner"),
+                       help="lateral model of the bands (default: the configuration's)")
     stack.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
     stack.set_defaults(handler=_stack)
 

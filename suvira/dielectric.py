@@ -33,6 +33,7 @@ class Stack:
     heights: dict          # layer -> (bottom, thickness) um
     sheet_res: dict        # layer -> ohm/sq
     width_bias: dict = field(default_factory=dict)   # layer -> electrical minus drawn width, um
+    liners: dict = field(default_factory=dict)       # layer -> (permittivity, thickness um) of sidewall liners
 
     def slab(self, name):
         for slab in self.slabs:
@@ -49,11 +50,22 @@ class Stack:
             raise KitError(f"the stack has no electrical width bias for {layer}; read it from the r+c models")
         return self.width_bias[layer]
 
-    def with_lateral(self, layer, eps_x, rule):
-        """Return a copy whose band of LAYER has the given lateral permittivity."""
+    def with_lateral(self, layer, eps_x, rule, liner=None):
+        """Return a copy whose band of LAYER has the given lateral permittivity.
+
+        LINER is (permittivity, thickness um) of an isotropic liner on both sides of every
+        LAYER wire, or None for no liner.
+        """
         slabs = [replace(slab, eps_x=eps_x, rule=slab.rule.split(" | lateral")[0] + f" | lateral: {rule}")
                  if slab.band_of == layer else slab for slab in self.slabs]
-        return Stack(slabs, dict(self.heights), dict(self.sheet_res), dict(self.width_bias))
+        liners = dict(self.liners)
+        liners.pop(layer, None)
+        if liner is not None:
+            eps, thickness = liner
+            if not eps > 0.0 or not thickness > 0.0:
+                raise KitError(f"a {layer} liner needs a positive permittivity and thickness, not {liner!r}")
+            liners[layer] = (float(eps), float(thickness))
+        return Stack(slabs, dict(self.heights), dict(self.sheet_res), dict(self.width_bias), liners)
 
 
 def plate_eps(cap_af_per_um2, gap_um):

@@ -9,6 +9,7 @@ from suvira.kit import MAGIC_PAINT
 SINGLE_WIDTHS = (1, 2, 4)
 PAIR_WIDTHS = (1, 2)
 PAIR_SPACINGS = (1, 2, 4)
+PATTERN_SPACINGS = (1, 2, 4)
 LENGTHS_UM = (100.0, 200.0)
 
 
@@ -57,9 +58,14 @@ def structures_for(layer, min_width, min_spacing, pitch):
     return rows
 
 
-def calibration_pattern(layer, min_width, min_spacing):
-    """Three minimum wires at twice minimum spacing, used to fit the lateral permittivity."""
-    return _row(layer, "pattern", f"{layer}_pattern", min_width, 2 * min_spacing, 3, 1)
+def calibration_pattern(layer, min_width, min_spacing, factor):
+    """Three minimum wires at FACTOR times minimum spacing, coupling of the middle one to the first."""
+    return _row(layer, "pattern", f"{layer}_pattern_s{factor}", min_width, factor * min_spacing, 3, 1)
+
+
+def calibration_patterns(layer, min_width, min_spacing, factors=PATTERN_SPACINGS):
+    """The patterns that the lateral model of LAYER is fitted to, one per spacing."""
+    return [calibration_pattern(layer, min_width, min_spacing, factor) for factor in factors]
 
 
 # Magic layout grid of sky130A (magscale 1 2), um per database unit

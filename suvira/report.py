@@ -25,7 +25,24 @@ def write_report(path, context):
                f"held-out seed {context['seed']}, at commit {context['commit']}, "
                f"in {context['elapsed_s']:.0f} s on {context['workers']} workers.\n")
 
-    out.append("## Magic gate\n")
+    out.append("## OpenRCX against Magic\n")
+    out.append("OpenRCX is the lateral fit's target and Magic is the gate, so where the two differ a solver that "
+               "met OpenRCX exactly would still differ from Magic by as much. At each pattern spacing the table "
+               "gives OpenRCX's coupling of the pattern's middle wire to one neighbour and Magic's coupling of the "
+               "minimum-width pair at that spacing. At the bus pitch both are the coupling of the bus middle wire "
+               "to one neighbour.\n\n")
+    rows = [[row["layer"], row["where"], _num(row["spacing_um"], 3), _num(row["openrcx"]), _num(row["magic"]),
+             row["magic_structure"], f"{row['difference_pct']:+.2f}"] for row in context["floor"]]
+    out.append(_table(["layer", "spacing", "spacing um", "OpenRCX Cp aF/um", "Magic Cp aF/um", "Magic structure",
+                       "OpenRCX - Magic %"], rows))
+    out.append("\n")
+    rows = []
+    for layer in dict.fromkeys(row["layer"] for row in context["floor"]):
+        values = [row["difference_pct"] for row in context["floor"] if row["layer"] == layer]
+        rows.append([layer, f"{min(values):+.2f}", f"{max(values):+.2f}", _num(max(abs(v) for v in values))])
+    out.append(_table(["layer", "least OpenRCX - Magic %", "greatest %", "floor (largest size) %"], rows))
+
+    out.append("\n## Magic gate\n")
     limits = context["limits"]
     out.append(f"A layer's gated median is the worse of its Cg median and its Cp median against Magic, "
                f"over its singles and pairs at nominal (limit {limits.median:g} %). The minimum pair's worse "
@@ -79,9 +96,17 @@ def write_report(path, context):
     out.append(_table(["slab", "bottom um", "top um", "eps_z", "eps_x", "rule"], rows))
 
     out.append("\n## Lateral permittivity\n")
-    rows = [[layer, entry["pattern"], _num(entry["openrcx"]), _num(entry["solver"]), _num(entry["eps_x"], 3),
-             _num(entry["mismatch_pct"], 3)] for layer, entry in context["lateral"].items()]
-    out.append(_table(["layer", "pattern", "OpenRCX Cp aF/um", "solver Cp aF/um", "eps_x", "mismatch %"], rows))
+    forms = sorted({entry["form"] for entry in context["lateral"].values()})
+    out.append(f"Lateral form: {', '.join(forms)}. Each band's parameters are the least-squares fit to OpenRCX's "
+               "couplings of its patterns, every pattern weighted by its relative mismatch.\n\n")
+    rows = [[layer, _num(entry["eps_x"], 3), _num(entry["eps_z"], 3), _num(entry["liner_eps"], 3),
+             _num(entry["liner_um"], 3)] for layer, entry in context["lateral"].items()]
+    out.append(_table(["layer", "band eps_x", "band eps_z", "liner eps", "liner um"], rows))
+    out.append("\n")
+    rows = [[layer, row["pattern"], _num(row["spacing_um"], 3), _num(row["openrcx"]), _num(row["solver"]),
+             f"{row['mismatch_pct']:+.3f}"]
+            for layer, entry in context["lateral"].items() for row in entry["patterns"]]
+    out.append(_table(["layer", "pattern", "spacing um", "OpenRCX Cp aF/um", "solver Cp aF/um", "mismatch %"], rows))
 
     out.append("\n## Geometry and resistance\n")
     rows = []

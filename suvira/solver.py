@@ -17,6 +17,7 @@ SNAP = 1e-6                     # um, lines closer than this are one line
 CLEARANCE = 4 * SNAP            # um, conductors closer than this touch
 SYMMETRY_TOLERANCE = 1e-9       # relative to the largest Maxwell term
 SIGN_TOLERANCE = 1e-9           # relative to the largest Maxwell term
+SIDEWALL_STEPS = 4              # finest steps from a conductor side to its sidewall line
 
 
 @dataclass(frozen=True)
@@ -40,6 +41,35 @@ class Conductor:
 
 
 @dataclass(frozen=True)
+class Liner:
+    """A dielectric rectangle, um, whose permittivity replaces the slab's in the cells it holds."""
+
+    left: float
+    right: float
+    bottom: float
+    top: float
+    eps_x: float        # relative, lateral
+    eps_z: float        # relative, vertical
+
+
+@dataclass(frozen=True, eq=False)
+class Sensitivities:
+    """A Maxwell matrix and its derivatives by each permittivity, aF/um.
+
+    region_x and region_z hold one matrix per region in the order given,
+    liner_x and liner_z one per liner. A region's derivative counts only
+    the cells it sets, not those under a liner. Where liners overlap, the
+    overlap cells count for the first liner that covers them.
+    """
+
+    matrix: np.ndarray
+    region_x: tuple
+    region_z: tuple
+    liner_x: tuple
+    liner_z: tuple
+
+
+@dataclass(frozen=True)
 class Domain:
     """The solved box and its grid steps, um."""
 
@@ -50,32 +80,63 @@ class Domain:
     growth: float = 1.25        # ratio of neighbouring steps
 
 
-def maxwell_matrix(conductors, regions, domain=Domain()):
+def maxwell_matrix(conductors, regions, domain=Domain(), liners=()):
     """Return the Maxwell capacitance matrix of the conductors, aF/um.
 
     Each item of conductors is a Conductor or a tuple or list of
-    Conductors that together form one electrode.
+    Conductors that together form one electrode. Liners are Liner
+    rectangles laid over the slabs.
     """
-    _check_domain(domain)
-    electrodes = _electrodes(conductors, domain)
-    slabs = _slabs(regions, domain)
-    xs, zs = _grid(electrodes, slabs, domain)
-    labels = _labels(xs, zs, electrodes)
-    operator = _operator(xs, zs, slabs)
-    return _reduce(operator, labels, len(electrodes))
+    model = _model(conductors, regions, domain, liners)
+    operator = _operator(model.xs, model.zs, model.eps_x, model.eps_z)
+    matrix, _ = _reduce(operator, model.labels, model.count)
+    return matrix
 
 
-def grid_lines(conductors, regions, domain=Domain()):
+def maxwell_sensitivities(conductors, regions, domain=Domain(), liners=()):
+    """Return the Maxwell matrix and its derivatives by every permittivity as Sensitivities.
+
+    The operator K is linear in the cell permittivities and the free-node
+    rows of K Phi vanish, so each derivative is exactly Phi^T (dK/dp) Phi
+    with the node potentials Phi of the one solve. dK/dp is the operator
+    with the parameter's cells at 1 and every other cell at 0.
+    """
+    model = _model(conductors, regions, domain, liners)
+    operator = _operator(model.xs, model.zs, model.eps_x, model.eps_z)
+    matrix, potentials = _reduce(operator, model.labels, model.count)
+
+    # take the potential drop over every link once
+    nodes = potentials.reshape(len(model.zs), len(model.xs), model.count)
+    drops = (nodes[:, 1:] - nodes[:, :-1], nodes[1:] - nodes[:-1])
+
+    # sum each parameter's links
+    blank = np.zeros_like(model.eps_x)
+    lateral, vertical = [], []
+    for parameter in range(model.parameters):
+        cells = model.owners == parameter
+        if not cells.any():
+            lateral.append(np.zeros_like(matrix))
+            vertical.append(np.zeros_like(matrix))
+            continue
+        mask = cells.astype(float)
+        name = model.names[parameter]
+        lateral.append(_derivative(model, drops, mask, blank, f"{name} eps_x"))
+        vertical.append(_derivative(model, drops, blank, mask, f"{name} eps_z"))
+
+    split = model.regions
+    return Sensitivities(matrix, tuple(lateral[:split]), tuple(vertical[:split]),
+                         tuple(lateral[split:]), tuple(vertical[split:]))
+
+
+def grid_lines(conductors, regions, domain=Domain(), liners=()):
     """Return the x and z grid lines that maxwell_matrix would use, um."""
-    _check_domain(domain)
-    electrodes = _electrodes(conductors, domain)
-    slabs = _slabs(regions, domain)
-    return _grid(electrodes, slabs, domain)
+    electrodes, slabs, _, rectangles = _checked(conductors, regions, domain, liners)
+    return _grid(electrodes, slabs, rectangles, domain)
 
 
-def grid_size(conductors, regions, domain=Domain()):
+def grid_size(conductors, regions, domain=Domain(), liners=()):
     """Return (nx, nz), the number of grid lines in x and z."""
-    xs, zs = grid_lines(conductors, regions, domain)
+    xs, zs = grid_lines(conductors, regions, domain, liners)
     return len(xs), len(zs)
 
 
@@ -114,6 +175,47 @@ def ground_and_coupling(maxwell):
     ground = np.maximum(ground, 0.0)
     coupling = np.maximum(coupling, 0.0)
     return WireCaps.from_arrays(ground, coupling)
+
+
+@dataclass(frozen=True, eq=False)
+class _Model:
+    """A checked problem on its grid, with the parameter that sets each cell."""
+
+    xs: np.ndarray
+    zs: np.ndarray
+    labels: np.ndarray      # per node, as _labels gives
+    count: int              # electrodes
+    owners: np.ndarray      # per cell, region index or regions + liner index
+    eps_x: np.ndarray       # per cell
+    eps_z: np.ndarray       # per cell
+    regions: int
+    parameters: int
+    names: tuple            # per parameter, for messages
+
+
+def _checked(conductors, regions, domain, liners):
+    """Check every input and return the electrodes, slabs, slab sources and liners."""
+    _check_domain(domain)
+    electrodes = _electrodes(conductors, domain)
+    slabs, sources = _slabs(regions, domain)
+    return electrodes, slabs, sources, _liners(liners, domain)
+
+
+def _model(conductors, regions, domain, liners):
+    """Check the inputs, place the grid and give every cell its owner and permittivity."""
+    regions = list(regions)
+    electrodes, slabs, sources, rectangles = _checked(conductors, regions, domain, liners)
+    xs, zs = _grid(electrodes, slabs, rectangles, domain)
+    owners = _owners(xs, zs, slabs, sources, rectangles, len(regions))
+
+    # look up each cell's permittivity through its owner
+    layers = regions + rectangles
+    eps_x = np.array([layer.eps_x for layer in layers])[owners]
+    eps_z = np.array([layer.eps_z for layer in layers])[owners]
+    names = tuple([f"region {index}" for index in range(len(regions))]
+                  + [f"liner {index}" for index in range(len(rectangles))])
+    return _Model(xs, zs, _labels(xs, zs, electrodes), len(electrodes), owners, eps_x, eps_z,
+                  len(regions), len(layers), names)
 
 
 def _electrodes(conductors, domain):
@@ -175,8 +277,44 @@ def _check_domain(domain):
         raise SolverError(f"domain growth must be above 1, not {domain.growth}")
 
 
+def _liners(liners, domain):
+    """Check the liners and return them as a list."""
+    try:
+        items = list(liners)
+    except TypeError:
+        raise SolverError(f"liners must be a sequence of Liners, not {liners!r}") from None
+    for index, liner in enumerate(items):
+        if not isinstance(liner, Liner):
+            raise SolverError(f"liner {index} is not a Liner: {liner!r}")
+        values = (liner.left, liner.right, liner.bottom, liner.top, liner.eps_x, liner.eps_z)
+        if not all(_is_number(value) for value in values):
+            raise SolverError(f"liner {index} has a value that is not a finite number: {liner}")
+        if liner.eps_x <= 0.0 or liner.eps_z <= 0.0:
+            raise SolverError(f"liner {index} has a permittivity that is not positive: {liner}")
+        if liner.right - liner.left < SNAP or liner.top - liner.bottom < SNAP:
+            raise SolverError(f"liner {index} has no width or no height: {liner}")
+        if (liner.left < -domain.half_width or liner.right > domain.half_width
+                or liner.bottom < 0.0 or liner.top > domain.height):
+            raise SolverError(f"liner {index} lies outside the domain "
+                              f"(x within +-{domain.half_width}, z from 0 to {domain.height}): {liner}")
+
+    # check that overlapping liners agree
+    for first in range(len(items)):
+        for second in range(first + 1, len(items)):
+            one, other = items[first], items[second]
+            if (one.left < other.right - SNAP and other.left < one.right - SNAP
+                    and one.bottom < other.top - SNAP and other.bottom < one.top - SNAP
+                    and (one.eps_x, one.eps_z) != (other.eps_x, other.eps_z)):
+                raise SolverError(f"liners {first} and {second} overlap with different permittivities: "
+                                  f"{one} and {other}")
+    return items
+
+
 def _slabs(regions, domain):
-    """Check that the regions tile [0, height] and return them clipped, bottom first."""
+    """Check that the regions tile [0, height] and return them clipped, bottom first.
+
+    Also return the index of each slab's region in the order given.
+    """
     items = list(regions)
     if not items:
         raise SolverError("no dielectric regions were given")
@@ -192,24 +330,27 @@ def _slabs(regions, domain):
             raise SolverError(f"region {index} has no thickness: {region}")
 
     # walk the slabs upward from the substrate
-    ordered = sorted(items, key=lambda region: region.bottom)
+    ordered = sorted(range(len(items)), key=lambda index: items[index].bottom)
     level = 0.0
     slabs = []
-    for region in ordered:
+    sources = []
+    for index in ordered:
+        region = items[index]
         if abs(region.bottom - level) > SNAP:
             kind = "gap" if region.bottom > level else "overlap"
             raise SolverError(f"the dielectric regions leave a {kind} at z = {level} um "
                               f"(next region starts at {region.bottom} um)")
         if level < domain.height - SNAP:
             slabs.append(Region(level, min(region.top, domain.height), region.eps_x, region.eps_z))
+            sources.append(index)
         level = region.top
     if level < domain.height - SNAP:
         raise SolverError(f"the dielectric regions end at z = {level} um, below the domain top "
                           f"at {domain.height} um")
-    return slabs
+    return slabs, sources
 
 
-def _grid(electrodes, slabs, domain):
+def _grid(electrodes, slabs, liners, domain):
     """Place grid lines on every edge and interface and grade them in between."""
     x_lines = [-domain.half_width, domain.half_width]
     z_lines = [0.0, domain.height]
@@ -217,6 +358,19 @@ def _grid(electrodes, slabs, domain):
         for part in rectangles:
             x_lines += [part.left, part.right]
             z_lines += [part.bottom, part.top]
+
+    # Put a line SIDEWALL_STEPS finest steps off every conductor side, liners or not. A liner of that
+    # thickness then adds no line, so one with its slab's permittivity leaves the matrix unchanged.
+    sidewall = SIDEWALL_STEPS * domain.finest
+    for rectangles in electrodes:
+        for part in rectangles:
+            x_lines += [max(part.left - sidewall, -domain.half_width),
+                        min(part.right + sidewall, domain.half_width)]
+
+    # add the liner edges and slab interfaces
+    for liner in liners:
+        x_lines += [liner.left, liner.right]
+        z_lines += [liner.bottom, liner.top]
     z_lines += [slab.bottom for slab in slabs]
     return _graded(x_lines, domain), _graded(z_lines, domain)
 
@@ -264,30 +418,53 @@ def _labels(xs, zs, electrodes):
     return labels
 
 
-def _operator(xs, zs, slabs):
-    """Assemble the finite-volume operator over every node, in units of eps0."""
+def _owners(xs, zs, slabs, sources, liners, first_liner):
+    """Return the parameter that sets each cell, by the cell centre.
+
+    A cell in a slab takes its region's index, a cell in liner k takes
+    first_liner + k, and an overlap cell goes to the first liner over it.
+    """
+    centres_x = 0.5 * (xs[:-1] + xs[1:])
+    centres_z = 0.5 * (zs[:-1] + zs[1:])
+
+    # look up the slab of each cell row
+    bottoms = np.array([slab.bottom for slab in slabs])
+    rows = np.searchsorted(bottoms, centres_z, side="right") - 1
+    owners = np.repeat(np.asarray(sources)[rows][:, None], len(centres_x), axis=1)
+
+    # paint the liners, last one first
+    for index in reversed(range(len(liners))):
+        liner = liners[index]
+        columns = (centres_x > liner.left) & (centres_x < liner.right)
+        inside = (centres_z > liner.bottom) & (centres_z < liner.top)
+        owners[np.ix_(inside, columns)] = first_liner + index
+    return owners
+
+
+def _conductances(xs, zs, eps_x, eps_z):
+    """Return the horizontal and vertical link conductances from cell permittivities, in units of eps0."""
     nx, nz = len(xs), len(zs)
     hx = np.diff(xs)
     hz = np.diff(zs)
 
-    # look up the permittivity of each cell row by its centre
-    centres = 0.5 * (zs[:-1] + zs[1:])
-    bottoms = np.array([slab.bottom for slab in slabs])
-    rows = np.searchsorted(bottoms, centres, side="right") - 1
-    eps_x = np.array([slab.eps_x for slab in slabs])[rows]
-    eps_z = np.array([slab.eps_z for slab in slabs])[rows]
-
     # sum horizontal link conductances over the half cells above and below
-    face = np.zeros(nz)
-    face[:-1] += 0.5 * eps_x * hz
-    face[1:] += 0.5 * eps_x * hz
-    horizontal = face[:, None] / hx[None, :]
+    face = np.zeros((nz, nx - 1))
+    face[:-1] += 0.5 * eps_x * hz[:, None]
+    face[1:] += 0.5 * eps_x * hz[:, None]
+    horizontal = face / hx[None, :]
 
     # sum vertical link conductances over the half cells either side
-    width = np.zeros(nx)
-    width[:-1] += 0.5 * hx
-    width[1:] += 0.5 * hx
-    vertical = (eps_z / hz)[:, None] * width[None, :]
+    width = np.zeros((nz - 1, nx))
+    width[:, :-1] += 0.5 * eps_z * hx[None, :]
+    width[:, 1:] += 0.5 * eps_z * hx[None, :]
+    vertical = width / hz[:, None]
+    return horizontal, vertical
+
+
+def _operator(xs, zs, eps_x, eps_z):
+    """Assemble the finite-volume operator over every node from cell permittivities, in units of eps0."""
+    nx, nz = len(xs), len(zs)
+    horizontal, vertical = _conductances(xs, zs, eps_x, eps_z)
 
     # scatter links into a symmetric matrix with zero row sums
     index = np.arange(nx * nz).reshape(nz, nx)
@@ -302,7 +479,11 @@ def _operator(xs, zs, slabs):
 
 
 def _reduce(operator, labels, count):
-    """Eliminate the free nodes and return the Maxwell matrix, aF/um."""
+    """Eliminate the free nodes and return the Maxwell matrix, aF/um, and the node potentials.
+
+    Column k of the potentials holds every node's potential with electrode
+    k at 1 V and the others and the substrate at 0 V.
+    """
     flat = labels.ravel()
     free = np.flatnonzero(flat < 0)
     fixed = np.flatnonzero(flat > 0)
@@ -326,16 +507,34 @@ def _reduce(operator, labels, count):
     charges = fixed_fixed.toarray() + free_fixed.T @ potentials
     if not np.all(np.isfinite(charges)):
         raise SolverError("the field solution has a value that is not finite")
-    return _symmetrised(charges * EPS0 * AF_PER_UM)
+
+    # gather the potentials of every node
+    nodes = np.zeros((flat.size, count))
+    nodes[fixed] = owner.toarray()
+    nodes[free] = potentials
+    return _symmetrised(charges * EPS0 * AF_PER_UM), nodes
 
 
-def _symmetrised(matrix):
+def _derivative(model, drops, eps_x, eps_z, name):
+    """Return Phi^T K Phi, aF/um, for the operator K of the given cell permittivities.
+
+    Sum g d d^T over the links (conductance g, potential drop d) rather than
+    assembling K, because that is the same sum with no sparse matrix to build.
+    """
+    result = np.zeros((model.count, model.count))
+    for conductance, drop in zip(_conductances(model.xs, model.zs, eps_x, eps_z), drops):
+        rows = drop.reshape(-1, model.count)
+        result += rows.T @ (conductance.reshape(-1, 1) * rows)
+    return _symmetrised(result * EPS0 * AF_PER_UM, f"the derivative by {name}", zero_allowed=True)
+
+
+def _symmetrised(matrix, name="the Maxwell matrix", zero_allowed=False):
     """Average a matrix with its transpose, or fail if they differ beyond rounding."""
     scale = float(np.max(np.abs(matrix)))
-    if not scale > 0.0:
-        raise SolverError("the Maxwell matrix is zero")
+    if not scale > 0.0 and not zero_allowed:
+        raise SolverError(f"{name} is zero")
     asymmetry = float(np.max(np.abs(matrix - matrix.T)))
     if asymmetry > SYMMETRY_TOLERANCE * scale:
-        raise SolverError(f"the Maxwell matrix is not symmetric: largest difference {asymmetry:.3g} "
+        raise SolverError(f"{name} is not symmetric: largest difference {asymmetry:.3g} "
                           f"against largest term {scale:.3g} aF/um")
     return 0.5 * (matrix + matrix.T)

@@ -23,7 +23,8 @@ def run_speed(config, out):
     for layer in config.layers:
         row = geometry[layer]
         for structure in structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"]):
-            size = grid_size(*cross_section(stack, structure), domain)
+            conductors, regions, liners = cross_section(stack, structure)
+            size = grid_size(conductors, regions, domain, liners)
 
             # Take the best of a few runs to keep other load out of the figure
             best = None

@@ -7,10 +7,10 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from scipy.optimize import brentq
+import numpy as np
 
 from suvira import gate, samples
 from suvira.dielectric import derive_stack, resistance_per_um, varied_slabs
@@ -20,14 +20,41 @@ from suvira.kit.lef import read_tech_lef
 from suvira.kit.magic_tech import read_magic_tech
 from suvira.kit.rc_models import read_width_bias
 from suvira.kit.tracks import read_tracks, routing_pitch
-from suvira.layout import calibration_pattern, structures_for, write_layouts
+from suvira.layout import calibration_patterns, structures_for, write_layouts
 from suvira.magic import extract_structure
 from suvira.openrcx import extract_structures
 from suvira.report import write_report
-from suvira.solver import Conductor, Domain, Region, ground_and_coupling, maxwell_matrix
+from suvira.solver import (
+    SIDEWALL_STEPS,
+    Conductor,
+    Domain,
+    Liner,
+    Region,
+    ground_and_coupling,
+    maxwell_matrix,
+    maxwell_sensitivities,
+)
 
-# Bracket of the lateral permittivity search
+# Lateral forms and their fitted parameters
+LATERAL_FORMS = {"band": ("eps_x",), "liner": ("eps_x", "liner_eps")}
+
+# Range of every lateral permittivity, and how near an end counts as reaching it
 LATERAL_RANGE = (1.0, 40.0)
+RANGE_END = 1e-3
+
+# Steps of one least-squares fit, and the change of log(eps) at which it has settled
+LATERAL_EVALUATIONS = 40
+LATERAL_STEP = 1e-6
+
+
+@dataclass(frozen=True)
+class LateralModel:
+    """How the lateral permittivity of every band is fitted."""
+
+    form: str
+    sweeps: int
+    liner_um: float
+    mismatch_max_pct: float
 
 
 def layer_geometry(kit, layers):
@@ -64,6 +91,24 @@ def domain_from(config):
                   coarsest=float(solver.get("coarsest_um", 0.5)))
 
 
+def lateral_model(config, domain):
+    """The lateral form, its sweeps, the liner thickness and the bound on the fit's mismatch."""
+    solver = config.solver
+    form = str(solver.get("lateral_form", ""))
+    if form not in LATERAL_FORMS:
+        raise SuviraError(f"[solver] lateral_form must be one of {', '.join(LATERAL_FORMS)}, not {form!r}")
+    for key in ("lateral_sweeps", "lateral_mismatch_max_pct"):
+        if key not in solver:
+            raise SuviraError(f"[solver] has no {key}")
+    sweeps = solver["lateral_sweeps"]
+    if isinstance(sweeps, bool) or not isinstance(sweeps, int) or sweeps < 1:
+        raise SuviraError(f"[solver] lateral_sweeps must be a whole number of 1 or more, not {sweeps!r}")
+    bound = solver["lateral_mismatch_max_pct"]
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not bound > 0.0:
+        raise SuviraError(f"[solver] lateral_mismatch_max_pct must be a positive number, not {bound!r}")
+    return LateralModel(form, sweeps, SIDEWALL_STEPS * domain.finest, float(bound))
+
+
 def vertical_stack(kit, config):
     """The derived stack with the kit's electrical width differences, before any lateral fit."""
     stack = derive_stack(read_magic_tech(kit.path("magic_tech")), top=float(config.solver.get("height_um", 12.0)))
@@ -72,18 +117,33 @@ def vertical_stack(kit, config):
 
 
 def cross_section(stack, structure, dw=0.0, dtm=0.0, dtox=0.0):
-    """Solver conductors and regions of STRUCTURE at one sample point."""
+    """Solver conductors, regions and sidewall liners of STRUCTURE at one sample point."""
     slabs, (bottom, top) = varied_slabs(stack, structure.layer, dtm, dtox)
     regions = [Region(slab.bottom, slab.top, slab.eps_x, slab.eps_z) for slab in slabs]
     bias = stack.bias(structure.layer)
-    conductors = [Conductor(left, right, bottom, top) for left, right in structure.wires(dw, bias)]
-    return conductors, regions
+    wires = structure.wires(dw, bias)
+    conductors = [Conductor(left, right, bottom, top) for left, right in wires]
+    liners = []
+    if structure.layer in stack.liners:
+        eps, thickness = stack.liners[structure.layer]
+        for left, right in wires:
+            liners += [Liner(left - thickness, left, bottom, top, eps, eps),
+                       Liner(right, right + thickness, bottom, top, eps, eps)]
+    return conductors, regions, liners
+
+
+def band_region(stack, layer):
+    """Index of LAYER's band among the regions that cross_section gives."""
+    for index, slab in enumerate(stack.slabs):
+        if slab.band_of == layer:
+            return index
+    raise SuviraError(f"the stack has no band for {layer}")
 
 
 def solve(stack, structure, point, domain):
     """Per-unit-length caps of STRUCTURE at one sample point."""
-    conductors, regions = cross_section(stack, structure, point.dw, point.dtm, point.dtox)
-    return ground_and_coupling(maxwell_matrix(conductors, regions, domain))
+    conductors, regions, liners = cross_section(stack, structure, point.dw, point.dtm, point.dtox)
+    return ground_and_coupling(maxwell_matrix(conductors, regions, domain, liners))
 
 
 def solve_rows(stack, structure, points, domain):
@@ -105,36 +165,105 @@ def solve_rows(stack, structure, points, domain):
 
 def pattern_coupling(stack, pattern, domain):
     """Coupling of the pattern's victim to its neighbour, the negated Maxwell term."""
-    conductors, regions = cross_section(stack, pattern)
-    return -maxwell_matrix(conductors, regions, domain)[pattern.victim, pattern.neighbour]
+    conductors, regions, liners = cross_section(stack, pattern)
+    return -maxwell_matrix(conductors, regions, domain, liners)[pattern.victim, pattern.neighbour]
 
 
-def fit_lateral(stack, pattern, target, domain):
-    """Lateral permittivity of the pattern's band that gives the target coupling."""
+def pattern_response(stack, pattern, domain, form):
+    """The pattern's coupling and its derivatives by the parameters of FORM, from one solve."""
+    conductors, regions, liners = cross_section(stack, pattern)
+    result = maxwell_sensitivities(conductors, regions, domain, liners)
+    victim, neighbour = pattern.victim, pattern.neighbour
+    gradient = [-result.region_x[band_region(stack, pattern.layer)][victim, neighbour]]
+    if form == "liner":
+        gradient.append(-sum(term[victim, neighbour] for term in result.liner_x + result.liner_z))
+    return -result.matrix[victim, neighbour], gradient
 
-    def mismatch(eps_x):
-        trial = stack.with_lateral(pattern.layer, eps_x, "trial")
-        return pattern_coupling(trial, pattern, domain) - target
 
+def lateral_stack(stack, layer, form, values, liner_um, rule):
+    """STACK with the lateral parameters of FORM set on LAYER's band."""
+    liner = (values[1], liner_um) if form == "liner" else None
+    return stack.with_lateral(layer, values[0], rule, liner)
+
+
+def fit_lateral(stack, layer, patterns, targets, domain, form, liner_um, mismatch_max_pct):
+    """Least-squares lateral parameters of LAYER's band over its patterns' OpenRCX couplings.
+
+    Every pattern weighs the same, as its relative mismatch.
+    """
+    names = LATERAL_FORMS.get(form)
+    if names is None:
+        raise SuviraError(f"unknown lateral form {form!r}; choose from {', '.join(LATERAL_FORMS)}")
+    if len(patterns) < len(names):
+        raise SuviraError(f"the {layer} lateral form {form} has {len(names)} parameters but only "
+                          f"{len(patterns)} pattern spacings to fit them to")
+    band = stack.band(layer)
+    start = [band.eps_x] + ([stack.liners.get(layer, (band.eps_x,))[0]] if form == "liner" else [])
     low, high = LATERAL_RANGE
-    below, above = mismatch(low), mismatch(high)
-    if below * above > 0:
-        raise SuviraError(
-            f"no lateral permittivity of the {pattern.layer} band in {low}..{high} gives the OpenRCX "
-            f"coupling {target:.2f} aF/um (solver gives {below + target:.2f} to {above + target:.2f})")
-    return brentq(mismatch, low, high, xtol=1e-4, rtol=1e-6)
+    start = np.clip(start, low * 1.01, high * 0.99)
+
+    # Fit the logarithms, on which the couplings are close to linear
+    def evaluate(logs):
+        values = np.exp(logs)
+        trial = lateral_stack(stack, layer, form, values, liner_um, "trial")
+        responses = [pattern_response(trial, pattern, domain, form) for pattern in patterns]
+        residual = np.array([value / target - 1.0 for (value, _), target in zip(responses, targets)])
+        jacobian = np.array([np.asarray(gradient) * values / target for (_, gradient), target in zip(responses, targets)])
+        return residual, jacobian
+
+    logs = np.log(start)
+    residual, jacobian = evaluate(logs)
+    bounds = np.log(low), np.log(high)
+    for _ in range(LATERAL_EVALUATIONS):
+        step = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
+        if np.max(np.abs(step)) < LATERAL_STEP:
+            break
+
+        # Shorten the Gauss-Newton step, kept inside the range, until it lowers the mismatch
+        scale = 1.0
+        while scale >= LATERAL_STEP:
+            trial_logs = np.clip(logs + scale * step, *bounds)
+            trial_residual, trial_jacobian = evaluate(trial_logs)
+            if trial_residual @ trial_residual < residual @ residual:
+                break
+            scale *= 0.25
+        else:
+            break
+        logs, residual, jacobian = trial_logs, trial_residual, trial_jacobian
+    else:
+        raise SuviraError(f"the {layer} lateral fit ({form}) did not settle in {LATERAL_EVALUATIONS} steps")
+    found = np.exp(logs)
+
+    # Refuse a parameter at the end of its range, because the form can't reach the kit there
+    for name, value in zip(names, found):
+        if value < low * (1.0 + RANGE_END) or value > high * (1.0 - RANGE_END):
+            raise SuviraError(f"the {layer} lateral fit ({form}) puts {name} at {value:.4g}, the end of its "
+                              f"range {low}..{high}; no value inside the range fits the OpenRCX couplings")
+    mismatch = [100.0 * value for value in residual]
+    check_mismatch(layer, form, patterns, mismatch, mismatch_max_pct)
+    return [float(value) for value in found], mismatch
 
 
-def calibrate(stack, patterns, targets, domain, sweeps, pool):
-    """Fit every modelled band's lateral permittivity, all layers at once per sweep."""
-    for sweep in range(sweeps):
-        print(f"stack: lateral sweep {sweep + 1} of {sweeps}", flush=True)
-        futures = {layer: pool.submit(fit_lateral, stack, patterns[layer], targets[layer], domain)
+def check_mismatch(layer, form, patterns, mismatch, bound_pct):
+    """Fail when a fitted pattern is further from OpenRCX than the stated bound."""
+    worst = max(range(len(mismatch)), key=lambda index: abs(mismatch[index]))
+    if abs(mismatch[worst]) > bound_pct:
+        raise SuviraError(f"the {layer} lateral fit ({form}) leaves {patterns[worst].name} "
+                          f"{mismatch[worst]:+.2f} % from OpenRCX, past the bound of {bound_pct:g} %")
+
+
+def calibrate(stack, patterns, targets, domain, model, pool):
+    """Fit every modelled band's lateral parameters, all layers at once per sweep."""
+    for sweep in range(model.sweeps):
+        print(f"stack: lateral sweep {sweep + 1} of {model.sweeps} ({model.form})", flush=True)
+        futures = {layer: pool.submit(fit_lateral, stack, layer, patterns[layer], targets[layer], domain,
+                                      model.form, model.liner_um, model.mismatch_max_pct)
                    for layer in patterns}
         for layer, future in futures.items():
-            rule = (f"OpenRCX coupling of {patterns[layer].name} "
-                    f"({targets[layer]:.2f} aF/um, nominal rules), sweep {sweep + 1}")
-            stack = stack.with_lateral(layer, future.result(), rule)
+            values, _ = future.result()
+            rule = (f"{model.form} form, least squares on OpenRCX couplings of "
+                    f"{', '.join(pattern.name for pattern in patterns[layer])} (nominal rules), sweep {sweep + 1}")
+            stack = lateral_stack(stack, layer, model.form, values, model.liner_um, rule)
     return stack
 
 
@@ -169,25 +298,51 @@ def gate_items(structures, nominal_rows, magic):
     return items
 
 
-def lateral_table(stack, patterns, targets, domain):
+def lateral_table(stack, patterns, targets, domain, model):
     """The fitted lateral values and how closely each pattern's coupling is met."""
     table = {}
-    for layer, pattern in patterns.items():
-        achieved = pattern_coupling(stack, pattern, domain)
-        table[layer] = {"pattern": pattern.name, "openrcx": targets[layer], "solver": achieved,
-                        "eps_x": stack.band(layer).eps_x, "eps_z": stack.band(layer).eps_z,
-                        "mismatch_pct": gate.error_pct(achieved, targets[layer])}
+    for layer, layer_patterns in patterns.items():
+        rows = []
+        for pattern, target in zip(layer_patterns, targets[layer]):
+            achieved = pattern_coupling(stack, pattern, domain)
+            rows.append({"pattern": pattern.name, "spacing_um": pattern.spacing, "openrcx": target,
+                         "solver": achieved, "mismatch_pct": 100.0 * (achieved / target - 1.0)})
+        liner = stack.liners.get(layer)
+        table[layer] = {"form": model.form, "eps_x": stack.band(layer).eps_x, "eps_z": stack.band(layer).eps_z,
+                        "liner_eps": None if liner is None else liner[0],
+                        "liner_um": None if liner is None else liner[1], "patterns": rows}
     return table
 
 
-def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, domain, sweeps, workers):
+def floor_table(structures, patterns, openrcx, magic):
+    """OpenRCX's coupling against Magic's at each pattern spacing and at the bus pitch, per layer."""
+    by_name = {structure.name: structure for structure in structures}
+    rows = []
+    for layer, layer_patterns in patterns.items():
+        for pattern in layer_patterns:
+            pair = by_name.get(pattern.name.replace("_pattern_", "_pair_w1_"))
+            if pair is None or pair.name not in magic:
+                raise GateError(f"{pattern.name} has no Magic pair at its spacing to compare")
+            rows.append({"layer": layer, "where": pattern.name.rsplit("_", 1)[1], "spacing_um": pattern.spacing,
+                         "openrcx": openrcx[pattern.name].cp(pattern), "magic": magic[pair.name].cp(pair),
+                         "magic_structure": pair.name})
+        bus = by_name[f"{layer}_bus"]
+        rows.append({"layer": layer, "where": "bus", "spacing_um": bus.spacing,
+                     "openrcx": openrcx[bus.name].cp(bus), "magic": magic[bus.name].cp(bus),
+                     "magic_structure": bus.name})
+    for row in rows:
+        row["difference_pct"] = 100.0 * (row["openrcx"] / row["magic"] - 1.0)
+    return rows
+
+
+def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, domain, model, workers):
     """Run Magic, OpenRCX, the lateral fit and every solve in one pool of workers."""
     pool = ProcessPoolExecutor(max_workers=workers)
     try:
         # Queue OpenRCX first, because the lateral fit waits for it
-        rcx_jobs = [pool.submit(extract_structures, [s for s in structures if s.layer == layer] + [pattern],
+        rcx_jobs = [pool.submit(extract_structures, [s for s in structures if s.layer == layer] + layer_patterns,
                                 kit, runs / f"openrcx_{layer}")
-                    for layer, pattern in patterns.items()]
+                    for layer, layer_patterns in patterns.items()]
         magic_jobs = {s.name: pool.submit(extract_structure, s, layouts, kit, runs / f"magic_{s.name}")
                       for s in structures}
 
@@ -196,10 +351,11 @@ def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, d
             openrcx.update(job.result())
         print("stack: OpenRCX done", flush=True)
 
-        # Fit the lateral values to OpenRCX's pattern couplings
-        targets = {layer: openrcx[pattern.name].cp(pattern) for layer, pattern in patterns.items()}
-        stack = calibrate(stack, patterns, targets, domain, sweeps, pool)
-        lateral = lateral_table(stack, patterns, targets, domain)
+        # Fit the lateral values to OpenRCX's pattern couplings, read from its Maxwell terms
+        targets = {layer: [openrcx[pattern.name].cp(pattern) for pattern in layer_patterns]
+                   for layer, layer_patterns in patterns.items()}
+        stack = calibrate(stack, patterns, targets, domain, model, pool)
+        lateral = lateral_table(stack, patterns, targets, domain, model)
 
         magic = {name: job.result() for name, job in magic_jobs.items()}
         print("stack: Magic done", flush=True)
@@ -223,6 +379,7 @@ def run_stack(config, out, command_line):
     geometry = layer_geometry(kit, config.layers)
     stack = vertical_stack(kit, config)
     domain = domain_from(config)
+    model = lateral_model(config, domain)
 
     # Build the sample points and the structures
     held_points = samples.held_out_set(config.vary, config.held_out_points, config.held_out_seed,
@@ -232,7 +389,7 @@ def run_stack(config, out, command_line):
     for layer in config.layers:
         row = geometry[layer]
         structures += structures_for(layer, row["min_width"], row["min_spacing"], row["pitch"])
-        patterns[layer] = calibration_pattern(layer, row["min_width"], row["min_spacing"])
+        patterns[layer] = calibration_patterns(layer, row["min_width"], row["min_spacing"])
     limits = gate.Limits(median=config.gate["magic_median_max_pct"],
                          min_spacing=config.gate["magic_min_spacing_max_pct"],
                          bus=config.gate["magic_bus_max_pct"])
@@ -247,7 +404,7 @@ def run_stack(config, out, command_line):
         print(f"stack: {len(structures)} structures, {len(points)} points, {workers} workers", flush=True)
         stack, lateral, openrcx, magic, rows = extract_and_solve(
             stack, structures, patterns, points, kit, layouts, partial / "runs", domain,
-            int(config.solver.get("lateral_sweeps", 3)), workers)
+            model, workers)
 
         # Gate each layer against Magic
         nominal_rows = {row["structure"]: row for row in rows if row["set"] == "nominal"}
@@ -256,12 +413,15 @@ def run_stack(config, out, command_line):
         verdicts = [gate.layer_verdict(layer, items, left_out=layer in records, min_pair=f"{layer}_pair_w1_s1")
                     for layer in config.layers]
         result = gate.judge(verdicts, limits, records)
+        floor = floor_table(structures, patterns, openrcx, magic)
 
         context = {
             "command": command_line, "config": config.source, "commit": git_commit(Path.cwd()),
             "seed": config.held_out_seed, "elapsed_s": time.monotonic() - started, "workers": workers,
             "kit": kit.manifest(), "stack": stack, "geometry": geometry, "lateral": lateral,
-            "structures": structures, "by_name": {s.name: s for s in structures + list(patterns.values())},
+            "structures": structures,
+            "by_name": {s.name: s for s in structures + [p for group in patterns.values() for p in group]},
+            "floor": floor,
             "points": points, "rows": rows, "magic": magic, "openrcx": openrcx, "items": items,
             "result": result, "limits": limits, "left_out": records, "vary": config.vary,
             "domain": domain,
@@ -293,11 +453,19 @@ def write_outputs(folder, context):
         pandas.DataFrame(table).to_csv(folder / f"{source}.csv", index=False, float_format="%.6g")
     pandas.DataFrame([{**asdict(item), "error_pct": item.error_pct} for item in context["items"]]).to_csv(
         folder / "items.csv", index=False, float_format="%.6g")
+    limits = context["limits"]
+    pandas.DataFrame([{"layer": verdict.layer, "cg_median_pct": verdict.cg_median, "cp_median_pct": verdict.cp_median,
+                       "gated_median_pct": verdict.figure, "min_spacing_pct": verdict.min_spacing,
+                       "bus_pct": verdict.bus, "state": "left out" if verdict.left_out else "kept",
+                       "misses": " ".join(gate.misses(verdict, limits)) or "none"}
+                      for verdict in context["result"].verdicts]).to_csv(
+        folder / "verdicts.csv", index=False, float_format="%.6g")
     stack = context["stack"]
     (folder / "stack.json").write_text(json.dumps({
         "slabs": [asdict(slab) for slab in stack.slabs],
         "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res, "width_bias_um": stack.width_bias,
-        "geometry": context["geometry"], "lateral": context["lateral"],
+        "liners": {layer: {"eps": eps, "thickness_um": thickness} for layer, (eps, thickness) in stack.liners.items()},
+        "geometry": context["geometry"], "lateral": context["lateral"], "floor": context["floor"],
         "kit": [{"role": role, "path": path, "sha256": digest} for role, path, digest in context["kit"]],
     }, indent=1) + "\n")
     figures = figure_lines(context["result"])

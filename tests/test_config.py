@@ -209,3 +209,26 @@ def test_workers_option(tmp_path, capsys, monkeypatch, workers, accepted):
         assert code == 1
         assert "--workers must be 0 (one per core) or more, not -1" in error
         assert not seen
+
+
+@pytest.mark.parametrize("form, accepted", [("band", True), ("liner", True), ("slope", False)])
+def test_lateral_form_option(tmp_path, capsys, monkeypatch, form, accepted):
+    import suvira.stack
+
+    # Stand in for the run, so only the option is judged
+    seen = {}
+    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command: seen.setdefault("config", config))
+    monkeypatch.setattr(suvira.stack, "print_summary", lambda context: None)
+    arguments = ["stack", "--config", str(ROOT / "suvira.toml"), "--out", str(tmp_path / "stack"),
+                 "--lateral-form", form]
+    if accepted:
+        assert main(arguments) == 0
+        assert seen["config"].solver["lateral_form"] == form
+    else:
+        with pytest.raises(SystemExit) as exit_info:
+            main(arguments)
+        error = capsys.readouterr().err
+        print(f"--lateral-form {form}: exit {exit_info.value.code} {error.strip()}")
+        assert exit_info.value.code == 2
+        assert "invalid choice: 'slope'" in error
+        assert not seen

@@ -225,10 +225,10 @@ def test_varied_plate_against_hand_calculation():
     assert taller / nominal == pytest.approx(1.0, abs=0.003)
 
     # Check the plate's edges in the cross-section
-    (nominal_plate,), _ = cross_section(stack, plate)
-    (raised,), _ = cross_section(stack, plate, dtox=0.2)
-    (thick,), _ = cross_section(stack, plate, dtm=0.2)
-    (wide,), _ = cross_section(stack, plate, dw=0.2)
+    (nominal_plate,), _, _ = cross_section(stack, plate)
+    (raised,), _, _ = cross_section(stack, plate, dtox=0.2)
+    (thick,), _, _ = cross_section(stack, plate, dtm=0.2)
+    (wide,), _, _ = cross_section(stack, plate, dw=0.2)
     assert (nominal_plate.bottom, nominal_plate.top) == pytest.approx((0.05, 0.15))
     assert (raised.bottom, raised.top) == pytest.approx((0.06, 0.16))
     assert (thick.bottom, thick.top) == pytest.approx((0.05, 0.17))

@@ -10,7 +10,7 @@ from conftest import fake_tool
 from suvira.errors import ExtractionError, KitError
 from suvira.kit import Kit, open_kit
 from suvira.kit.lef import RoutingLayer, read_tech_lef
-from suvira.layout import Structure, calibration_pattern, structures_for
+from suvira.layout import Structure, calibration_patterns, structures_for
 from suvira.openrcx import (caps_of, extract_structures, net_name, parse_spef,
                             run_openrcx, write_def)
 
@@ -535,7 +535,7 @@ def rule_row(path, level, distance):
 def met2_run(tmp_path_factory, kit):
     layer = read_tech_lef(kit.path("tech_lef"))["met2"]
     assert (layer.width, layer.spacing) == (0.14, 0.14)
-    structures = structures_for("met2", 0.14, 0.14, 0.46) + [calibration_pattern("met2", 0.14, 0.14)]
+    structures = structures_for("met2", 0.14, 0.14, 0.46) + calibration_patterns("met2", 0.14, 0.14)
     workdir = tmp_path_factory.mktemp("openrcx_met2")
     caps = extract_structures(structures, kit, workdir)
     for structure in structures:
@@ -552,15 +552,17 @@ TOLERANCE = 0.005
 
 
 @pytest.mark.tools
-def test_met2_pattern_coupling_matches_the_rule_file(met2_run):
+@pytest.mark.parametrize("factor, rule_coupling", [(1, 104.487), (2, 80.1056), (4, 51.36)])
+def test_met2_pattern_coupling_matches_the_rule_file(met2_run, factor, rule_coupling):
     kit, structures, caps, _ = met2_run
-    pattern = structures["met2_pattern"]
-    assert (pattern.width, pattern.spacing) == (0.14, 0.28)
-    coupling, fringe = rule_row(kit.path("openrcx_rules"), MET2_RULE_LEVEL, 0.28)
-    assert coupling == pytest.approx(80.1056, abs=1e-3)
+    pattern = structures[f"met2_pattern_s{factor}"]
+    assert (pattern.width, pattern.spacing) == (0.14, pytest.approx(0.14 * factor))
+    coupling, fringe = rule_row(kit.path("openrcx_rules"), MET2_RULE_LEVEL, round(0.14 * factor, 6))
+    print(f"{pattern.name}: rule coupling {coupling:.4f}, fringe {fringe:.4f} aF/um")
+    assert coupling == pytest.approx(rule_coupling, abs=1e-3)
 
     # Check the victim's coupling to each neighbour
-    value = caps["met2_pattern"]
+    value = caps[pattern.name]
     assert value.cp(pattern) == pytest.approx(coupling, rel=TOLERANCE)
     assert value.coupling[1][2] == pytest.approx(coupling, rel=TOLERANCE)
 

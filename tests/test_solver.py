@@ -1,20 +1,29 @@
 """Field solver tests."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
+import scipy.sparse as sparse
 
 from suvira.errors import SolverError
 from suvira.solver import (
+    SIDEWALL_STEPS,
     Conductor,
     Domain,
+    Liner,
     Region,
+    _model,
+    _operator,
+    _slabs,
+    _steps,
     _symmetrised,
     grid_lines,
     grid_size,
     ground_and_coupling,
     maxwell_matrix,
+    maxwell_sensitivities,
 )
 
 EPS0 = 8.8541878128      # aF/um
@@ -53,6 +62,16 @@ def plate_slope(regions, height, domain, thickness=0.01):
 
 def metal2_wire(centre=0.0, width=0.14):
     return Conductor(centre - width / 2, centre + width / 2, METAL2_BOTTOM, METAL2_BOTTOM + METAL2_THICKNESS)
+
+
+def sidewall_liners(wires, eps_x, eps_z=None, thickness=SIDEWALL_STEPS * Domain().finest):
+    """Return a liner against each side of every wire, left side first."""
+    eps_z = eps_x if eps_z is None else eps_z
+    liners = []
+    for wire in wires:
+        liners += [Liner(wire.left - thickness, wire.left, wire.bottom, wire.top, eps_x, eps_z),
+                   Liner(wire.right, wire.right + thickness, wire.bottom, wire.top, eps_x, eps_z)]
+    return liners
 
 
 def round_wire(radius, centre, slices):
@@ -192,6 +211,10 @@ def test_grid_lines_hold_every_edge_and_interface():
     assert grid_size(wires, METAL2_STACK, domain) == (len(xs), len(zs))
     for edge in (-30.0, -0.21, -0.07, 0.07, 0.21, 30.0):
         assert np.min(np.abs(xs - edge)) < 1e-9
+    sidewalls = (-0.23, -0.05, 0.05, 0.23)
+    misses = [float(np.min(np.abs(xs - edge))) for edge in sidewalls]
+    print(f"sidewall lines {sidewalls} um, largest miss {max(misses):.1e} um")
+    assert max(misses) < 1e-9
     for edge in [0.0, 12.0, METAL2_BOTTOM + METAL2_THICKNESS] + [region.bottom for region in METAL2_STACK]:
         assert np.min(np.abs(zs - edge)) < 1e-9
     for lines in (xs, zs):
@@ -199,6 +222,32 @@ def test_grid_lines_hold_every_edge_and_interface():
         assert np.all(steps > 0.0)
         assert steps.max() <= domain.coarsest + 1e-12
     assert np.diff(xs)[0] <= domain.finest + 1e-12
+
+
+def test_sidewall_interval_is_graded_from_the_finest_step():
+    sidewall = SIDEWALL_STEPS * 0.01
+    offsets = _steps(sidewall, Domain(finest=0.01))
+    steps = np.diff(np.concatenate([[0.0], offsets]))
+    print(f"offsets in a {sidewall:g} um interval {offsets.round(5).tolist()}")
+    assert offsets[-1] == pytest.approx(sidewall, abs=1e-15)
+    assert steps[0] <= 0.01 + 1e-12 and np.all(steps <= 0.01 * Domain().growth + 1e-12)
+
+    # check the lines from a wire's sidewall line to its left side
+    wire = metal2_wire()
+    xs, _ = grid_lines([wire], METAL2_STACK)
+    inside = xs[(xs > wire.left - sidewall - 1e-9) & (xs < wire.left + 1e-9)]
+    np.testing.assert_allclose(inside[[0, -1]], [wire.left - sidewall, wire.left], atol=1e-12)
+    np.testing.assert_allclose(inside[1:-1] - inside[0], offsets[:-1], atol=1e-12)
+
+
+def test_sidewall_lines_stay_inside_the_domain():
+    domain = Domain(half_width=2.0, height=3.0)
+    wires = [Conductor(-2.0, -1.9, 1.0, 1.2), Conductor(1.99, 2.0, 1.0, 1.2)]
+    xs, _ = grid_lines(wires, uniform(OXIDE), domain)
+    print(f"x lines from {xs[0]} to {xs[-1]} um, near the right wall {xs[-4:].round(4).tolist()}")
+    assert xs[0] == -2.0 and xs[-1] == 2.0
+    assert np.min(np.abs(xs - (-1.9 + SIDEWALL_STEPS * 0.01))) < 1e-9
+    assert np.min(np.abs(xs - 1.97)) < 1e-9
 
 
 # Maxwell matrix to ground and coupling
@@ -334,3 +383,226 @@ def test_conductors_just_inside_the_limits_are_accepted():
 def test_bad_domain_fails(domain):
     with pytest.raises(SolverError, match="domain"):
         maxwell_matrix([WIRE], uniform(OXIDE), domain)
+
+
+# Liners and sensitivities
+
+
+BUS_WIRES = [metal2_wire(-0.42), metal2_wire(0.0), metal2_wire(0.42)]
+BUS_LINERS = sidewall_liners(BUS_WIRES, 5.0, 4.5)
+
+# Split the liners of a wire that crosses a slab interface at 1.2 um, one part in each slab
+SPLIT_STACK = [Region(0.0, 1.2, 3.9, 3.9), Region(1.2, 12.0, 7.0, 4.2)]
+SPLIT_WIRES = [Conductor(centre - 0.1, centre + 0.1, 1.0, 1.4) for centre in (-0.5, 0.0, 0.5)]
+SPLIT_LINERS = [replace(liner, top=1.2, eps_x=3.9, eps_z=3.9) for liner in sidewall_liners(SPLIT_WIRES, 1.0)] + \
+               [replace(liner, bottom=1.2, eps_x=7.0, eps_z=4.2) for liner in sidewall_liners(SPLIT_WIRES, 1.0)]
+
+
+def row_operator(xs, zs, slabs):
+    """The operator as assembled from one permittivity per cell row, before cell permittivities."""
+    nx, nz = len(xs), len(zs)
+    hx = np.diff(xs)
+    hz = np.diff(zs)
+    centres = 0.5 * (zs[:-1] + zs[1:])
+    bottoms = np.array([slab.bottom for slab in slabs])
+    rows = np.searchsorted(bottoms, centres, side="right") - 1
+    eps_x = np.array([slab.eps_x for slab in slabs])[rows]
+    eps_z = np.array([slab.eps_z for slab in slabs])[rows]
+    face = np.zeros(nz)
+    face[:-1] += 0.5 * eps_x * hz
+    face[1:] += 0.5 * eps_x * hz
+    horizontal = face[:, None] / hx[None, :]
+    width = np.zeros(nx)
+    width[:-1] += 0.5 * hx
+    width[1:] += 0.5 * hx
+    vertical = (eps_z / hz)[:, None] * width[None, :]
+    index = np.arange(nx * nz).reshape(nz, nx)
+    heads = np.concatenate([index[:, :-1].ravel(), index[:-1, :].ravel()])
+    tails = np.concatenate([index[:, 1:].ravel(), index[1:, :].ravel()])
+    values = np.concatenate([horizontal.ravel(), vertical.ravel()])
+    diagonal = np.bincount(heads, values, nx * nz) + np.bincount(tails, values, nx * nz)
+    rows_all = np.concatenate([heads, tails, np.arange(nx * nz)])
+    columns_all = np.concatenate([tails, heads, np.arange(nx * nz)])
+    entries = np.concatenate([-values, -values, diagonal])
+    return sparse.csr_matrix((entries, (rows_all, columns_all)), shape=(nx * nz, nx * nz))
+
+
+def relative_difference(one, other):
+    one, other = np.asarray(one), np.asarray(other)
+    return float(np.max(np.abs(one - other)) / np.max(np.abs(other)))
+
+
+def test_cell_operator_matches_row_operator_without_liners():
+    domain = Domain()
+    model = _model(BUS_WIRES, METAL2_STACK, domain, ())
+    slabs, _ = _slabs(METAL2_STACK, domain)
+    cells = _operator(model.xs, model.zs, model.eps_x, model.eps_z)
+    rows = row_operator(model.xs, model.zs, slabs)
+    difference = abs(cells - rows).max() / abs(rows).max()
+    print(f"cell against row operator on a {len(model.xs)}x{len(model.zs)} grid: {difference:.2e} relative")
+    assert difference <= 1e-12
+
+
+@pytest.mark.parametrize("wires, regions, liners", [
+    (BUS_WIRES, METAL2_STACK, sidewall_liners(BUS_WIRES, 8.0, 3.9)),
+    (SPLIT_WIRES, SPLIT_STACK, SPLIT_LINERS),
+], ids=["metal2-band", "split-at-interface"])
+def test_liner_with_slab_permittivity_changes_nothing(wires, regions, liners):
+    bare = maxwell_matrix(wires, regions)
+    lined = maxwell_matrix(wires, regions, liners=liners)
+    difference = relative_difference(lined, bare)
+    print(f"C11 bare {bare[1, 1]:.6f}, lined {lined[1, 1]:.6f} aF/um, largest difference {difference:.2e}")
+    assert grid_size(wires, regions, liners=liners) == grid_size(wires, regions)
+    assert difference <= 1e-9
+
+
+def test_liner_changes_the_matrix():
+    bare = maxwell_matrix(BUS_WIRES, METAL2_STACK)
+    lined = maxwell_matrix(BUS_WIRES, METAL2_STACK, liners=BUS_LINERS)
+    print(f"C12 bare {bare[0, 1]:.4f}, with eps 5.0/4.5 liners {lined[0, 1]:.4f} aF/um")
+    assert relative_difference(lined, bare) > 1e-3
+
+
+def test_low_permittivity_liner_cuts_close_coupling_most():
+    regions = uniform(4.0)
+
+    def coupling_drop(spacing):
+        wires = [Conductor(-spacing / 2 - 0.14, -spacing / 2, 1.0, 1.36),
+                 Conductor(spacing / 2, spacing / 2 + 0.14, 1.0, 1.36)]
+        bare = -maxwell_matrix(wires, regions)[0, 1]
+        lined = -maxwell_matrix(wires, regions, liners=sidewall_liners(wires, 1.0))[0, 1]
+        return 1.0 - lined / bare
+
+    close, far = coupling_drop(0.14), coupling_drop(0.56)
+    print(f"eps 1.0 liners cut Cp by {close:.2%} at 0.14 um and {far:.2%} at 0.56 um")
+    assert close > far > 0.0
+
+
+def test_sensitivities_carry_the_same_matrix():
+    result = maxwell_sensitivities(BUS_WIRES, METAL2_STACK, liners=BUS_LINERS)
+    matrix = maxwell_matrix(BUS_WIRES, METAL2_STACK, liners=BUS_LINERS)
+    print(f"C22 {result.matrix[1, 1]:.6f} and {matrix[1, 1]:.6f} aF/um, "
+          f"{len(result.region_x)} regions, {len(result.liner_x)} liners")
+    assert np.array_equal(result.matrix, matrix)
+    assert len(result.region_x) == len(result.region_z) == len(METAL2_STACK)
+    assert len(result.liner_x) == len(result.liner_z) == len(BUS_LINERS)
+
+
+def changed(regions, liners, kind, index, factor):
+    """Scale one permittivity: kind is region_x, region_z, liner_x or liner_z."""
+    owner, axis = kind.split("_")
+    items = list(regions if owner == "region" else liners)
+    name = f"eps_{axis}"
+    items[index] = replace(items[index], **{name: getattr(items[index], name) * factor})
+    return (items, liners) if owner == "region" else (regions, items)
+
+
+@pytest.mark.parametrize("kind, index", [
+    ("region_x", 5), ("region_z", 4), ("region_z", 6), ("region_x", 8), ("liner_x", 2), ("liner_z", 3),
+], ids=["band-eps-x", "below-eps-z", "above-eps-z", "top-eps-x", "liner-eps-x", "liner-eps-z"])
+def test_derivative_matches_central_difference(kind, index):
+    step = 1e-4
+    result = maxwell_sensitivities(BUS_WIRES, METAL2_STACK, liners=BUS_LINERS)
+    derivative = getattr(result, kind)[index]
+    regions, liners = changed(METAL2_STACK, BUS_LINERS, kind, index, 1.0 + step)
+    upper = maxwell_matrix(BUS_WIRES, regions, liners=liners)
+    regions, liners = changed(METAL2_STACK, BUS_LINERS, kind, index, 1.0 - step)
+    lower = maxwell_matrix(BUS_WIRES, regions, liners=liners)
+    eps = getattr(METAL2_STACK[index] if kind.startswith("region") else BUS_LINERS[index], f"eps_{kind[-1]}")
+    difference = (upper - lower) / (2.0 * step * eps)
+
+    # compare the terms above 1e-3 of the largest
+    # A liner's eps_z derivative is only 1e-6 to 1e-5 of the diagonal terms, so rounding in the matrix
+    # reaches a few 1e-6 of it in the difference at this step (3.5e-6 for liner 3, 1.2e-5 for liner 0).
+    kept = np.abs(difference) > 1e-3 * np.max(np.abs(difference))
+    error = np.abs(derivative - difference)[kept] / np.abs(difference)[kept]
+    print(f"{kind} {index}: dC22 {derivative[1, 1]:.6g}, difference {difference[1, 1]:.6g} aF/um, "
+          f"worst of {kept.sum()} terms {error.max():.2e}")
+    assert error.max() <= 1e-5
+
+
+def test_permittivities_times_derivatives_sum_to_the_matrix():
+    # The matrix is homogeneous of degree 1 in all permittivities together (Euler's relation).
+    result = maxwell_sensitivities(BUS_WIRES, METAL2_STACK, liners=BUS_LINERS)
+    total = np.zeros_like(result.matrix)
+    for region, lateral, vertical in zip(METAL2_STACK, result.region_x, result.region_z):
+        total += region.eps_x * lateral + region.eps_z * vertical
+    for liner, lateral, vertical in zip(BUS_LINERS, result.liner_x, result.liner_z):
+        total += liner.eps_x * lateral + liner.eps_z * vertical
+    difference = relative_difference(total, result.matrix)
+    print(f"sum of eps dC/deps C22 {total[1, 1]:.6f}, matrix {result.matrix[1, 1]:.6f} aF/um, "
+          f"largest difference {difference:.2e}")
+    assert difference <= 1e-9
+
+
+def test_region_derivatives_follow_the_given_order():
+    # The last region lies above the 12 um top, so it sets no cell.
+    regions = [Region(1.0, 12.0, 4.0, 4.0), Region(12.0, 20.0, 2.0, 2.0), Region(0.0, 1.0, 3.0, 3.0)]
+    wires = [Conductor(-0.3, -0.1, 1.2, 1.5), Conductor(0.1, 0.3, 1.2, 1.5)]
+    result = maxwell_sensitivities(wires, regions)
+    ordered = maxwell_sensitivities(wires, [regions[2], regions[0], regions[1]])
+    print(f"dC11/deps_z by region: {[round(float(term[0, 0]), 4) for term in result.region_z]}")
+    for given, sorted_index in ((0, 1), (1, 2), (2, 0)):
+        assert np.array_equal(result.region_x[given], ordered.region_x[sorted_index])
+        assert np.array_equal(result.region_z[given], ordered.region_z[sorted_index])
+    assert not result.region_x[1].any() and not result.region_z[1].any()
+    assert result.region_z[0][0, 0] > 0.0 and result.region_z[2][0, 0] > 0.0
+    assert result.liner_x == () and result.liner_z == ()
+
+
+def test_overlap_cells_count_for_the_first_liner():
+    wires = [Conductor(-0.1, -0.02, 1.0, 1.4), Conductor(0.02, 0.1, 1.0, 1.4)]
+    middle = Liner(-0.02, 0.02, 1.0, 1.4, 2.0, 2.0)
+    right = Liner(0.0, 0.04, 1.0, 1.4, 2.0, 2.0)
+    first = maxwell_sensitivities(wires, uniform(4.0), liners=[middle, right])
+    second = maxwell_sensitivities(wires, uniform(4.0), liners=[right, middle])
+    print(f"dC12/deps_x of the middle liner first {first.liner_x[0][0, 1]:.4f}, "
+          f"second {second.liner_x[1][0, 1]:.4f} aF/um")
+    assert np.array_equal(first.matrix, second.matrix)
+    assert abs(first.liner_x[0][0, 1]) > abs(second.liner_x[1][0, 1]) > 0.0
+    np.testing.assert_allclose(first.liner_x[0] + first.liner_x[1], second.liner_x[0] + second.liner_x[1],
+                               rtol=1e-12, atol=1e-12 * np.max(np.abs(first.liner_x[0])))
+
+
+@pytest.mark.parametrize("liners, reason", [
+    (["liner"], "not a Liner"),
+    ([WIRE], "not a Liner"),
+    (Liner(0.1, 0.12, 1.0, 1.2, 4.0, 4.0), "sequence of Liners"),
+    (None, "sequence of Liners"),
+    ([Liner(0.1, 0.12, 1.0, 1.2, float("nan"), 4.0)], "finite"),
+    ([Liner(0.1, float("inf"), 1.0, 1.2, 4.0, 4.0)], "finite"),
+    ([Liner(0.1, 0.12, 1.0, 1.2, 0.0, 4.0)], "permittivity"),
+    ([Liner(0.1, 0.12, 1.0, 1.2, 4.0, -1.0)], "permittivity"),
+    ([Liner(0.1, 0.1, 1.0, 1.2, 4.0, 4.0)], "no width"),
+    ([Liner(0.12, 0.1, 1.0, 1.2, 4.0, 4.0)], "no width"),
+    ([Liner(0.1, 0.12, 1.2, 1.2, 4.0, 4.0)], "no height"),
+    ([Liner(-30.01, -29.9, 1.0, 1.2, 4.0, 4.0)], "outside the domain"),
+    ([Liner(29.9, 30.01, 1.0, 1.2, 4.0, 4.0)], "outside the domain"),
+    ([Liner(0.1, 0.12, 11.0, 12.01, 4.0, 4.0)], "outside the domain"),
+    ([Liner(0.1, 0.12, -0.01, 0.2, 4.0, 4.0)], "outside the domain"),
+    ([Liner(0.1, 0.14, 1.0, 1.2, 4.0, 4.0), Liner(0.13, 0.16, 1.1, 1.3, 4.0, 3.0)], "overlap"),
+], ids=["garbled", "conductor", "bare-liner", "none", "nan-eps", "infinite-edge", "zero-eps-x",
+        "negative-eps-z", "zero-width", "negative-width", "zero-height", "past-left", "past-right",
+        "past-top", "below-substrate", "unequal-overlap"])
+def test_bad_liners_fail(liners, reason):
+    with pytest.raises(SolverError, match=reason):
+        maxwell_matrix([WIRE], uniform(OXIDE), liners=liners)
+    with pytest.raises(SolverError, match=reason):
+        maxwell_sensitivities([WIRE], uniform(OXIDE), liners=liners)
+
+
+def test_liners_just_inside_the_limits_are_accepted():
+    domain = Domain(half_width=2.0, height=3.0)
+    liners = [
+        Liner(-2.0, -1.98, 0.0, 3.0, 1.0, 1.0),
+        Liner(1.98, 2.0, 0.0, 3.0, 1e-3, 1e-3),
+        Liner(0.1, 0.12, 1.0, 1.2, 2.0, 2.0),
+        Liner(0.12, 0.14, 1.0, 1.2, 6.0, 6.0),
+        Liner(0.13, 0.15, 1.1, 1.3, 6.0, 6.0),
+        Liner(0.5, 0.5 + 2e-6, 1.0, 1.0 + 2e-6, 5.0, 5.0),
+        Liner(-0.12, -0.08, 1.1, 1.3, 2.0, 2.0),
+    ]
+    bare = maxwell_matrix([WIRE], uniform(OXIDE), domain)[0, 0]
+    lined = maxwell_matrix([WIRE], uniform(OXIDE), domain, liners)[0, 0]
+    print(f"C {bare:.4f} aF/um bare, {lined:.4f} with liners at the limits")
+    assert 0.0 < lined < bare

@@ -92,3 +92,85 @@ def test_figures_carry_their_own_values():
     rows = tomllib.loads((ROOT / "signoff" / "suvira.limits.toml").read_text())["spec"]
     wanted = {row["figure"].split(".", 1)[1] for row in rows if row["figure"].startswith("stack.")}
     assert wanted <= set(figures)
+
+
+# OpenRCX against Magic per spacing
+
+def _pair_caps(coupling, ground=40.0):
+    return WireCaps.from_arrays([ground, ground], [[0.0, coupling], [coupling, 0.0]])
+
+
+def _trio_caps(coupling, ground=30.0):
+    return WireCaps.from_arrays([ground, ground, ground],
+                                [[0.0, coupling, 2.0], [coupling, 0.0, coupling], [2.0, coupling, 0.0]])
+
+
+def test_floor_pairs_each_pattern_with_the_magic_pair_at_its_spacing():
+    from suvira.layout import calibration_patterns
+
+    structures = structures_for("met2", 0.14, 0.14, 0.46)
+    patterns = {"met2": calibration_patterns("met2", 0.14, 0.14)}
+    openrcx = {"met2_pattern_s1": _trio_caps(104.0), "met2_pattern_s2": _trio_caps(80.0),
+               "met2_pattern_s4": _trio_caps(51.0), "met2_bus": _trio_caps(73.0)}
+    magic = {s.name: _pair_caps(value) for s, value in zip(structures, range(1, 11)) if s.kind == "pair"}
+    magic.update({"met2_pair_w1_s1": _pair_caps(113.0), "met2_pair_w1_s2": _pair_caps(86.0),
+                  "met2_pair_w1_s4": _pair_caps(58.0), "met2_bus": _trio_caps(80.0)})
+    rows = bench.floor_table(structures, patterns, openrcx, magic)
+    for row in rows:
+        print(f"{row['where']}: OpenRCX {row['openrcx']} Magic {row['magic']} ({row['magic_structure']}) "
+              f"{row['difference_pct']:+.2f} %")
+    assert [row["magic_structure"] for row in rows] == [
+        "met2_pair_w1_s1", "met2_pair_w1_s2", "met2_pair_w1_s4", "met2_bus"]
+    assert [row["difference_pct"] for row in rows] == pytest.approx(
+        [100 * (104 / 113 - 1), 100 * (80 / 86 - 1), 100 * (51 / 58 - 1), 100 * (73 / 80 - 1)])
+
+    # A pattern whose spacing has no Magic pair fails
+    del magic["met2_pair_w1_s4"]
+    with pytest.raises(GateError, match="met2_pattern_s4 has no Magic pair"):
+        bench.floor_table(structures, patterns, openrcx, magic)
+
+
+# Forms side by side
+
+def _run(folder, form, layers):
+    import json
+
+    folder.mkdir()
+    (folder / "report.md").write_text(f"# r\n\nMade by `suvira stack --lateral-form {form}` with configuration "
+                                      f"`suvira.toml`, held-out seed 11, at commit abc123, in 5 s on 2 workers.\n")
+    (folder / "stack.json").write_text(json.dumps({"lateral": {layer: {"form": form} for layer in layers}}))
+    lines = ["layer,cg_median_pct,cp_median_pct,gated_median_pct,min_spacing_pct,bus_pct,state,misses"]
+    lines += [f"{layer},1.5,{value},{value},3.25,4.5,kept,none" for layer, value in layers.items()]
+    (folder / "verdicts.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_forms_table_gives_every_run_and_layer(tmp_path):
+    from suvira.forms import forms_table
+
+    table = forms_table([_run(tmp_path / "a", "liner", {"li1": 7.81, "met1": 8.48}),
+                         _run(tmp_path / "b", "band", {"li1": 8.36, "met1": 7.59})])
+    print(table)
+    assert "| liner | li1 | 1.50 | 7.81 | 3.25 | 4.50 | none |" in table
+    assert "| band | met1 | 1.50 | 7.59 | 3.25 | 4.50 | none |" in table
+    assert "- band: `suvira stack --lateral-form band` at commit abc123" in table
+
+
+@pytest.mark.parametrize("spoil", ["no verdicts", "no report line", "two forms", "garbled json"])
+def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
+    import json
+
+    from suvira.errors import SuviraError
+    from suvira.forms import forms_table
+
+    folder = _run(tmp_path / "a", "liner", {"li1": 7.81, "met1": 8.48})
+    if spoil == "no verdicts":
+        (folder / "verdicts.csv").unlink()
+    elif spoil == "no report line":
+        (folder / "report.md").write_text("# r\n")
+    elif spoil == "two forms":
+        (folder / "stack.json").write_text(json.dumps({"lateral": {"li1": {"form": "liner"}, "met1": {"form": "band"}}}))
+    else:
+        (folder / "stack.json").write_text("{not json")
+    with pytest.raises(SuviraError):
+        forms_table([folder])

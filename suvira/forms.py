@@ -1,0 +1,57 @@
+"""Lateral forms side by side."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import pandas
+
+from suvira.errors import SuviraError
+
+
+def read_run(folder):
+    """Form, command line, commit and per-layer figures of one stack run."""
+    folder = Path(folder)
+    try:
+        verdicts = pandas.read_csv(folder / "verdicts.csv")
+        stack = json.loads((folder / "stack.json").read_text())
+        report = (folder / "report.md").read_text()
+    except (OSError, ValueError) as error:
+        raise SuviraError(f"{folder} is not a finished stack run ({error}); make it with suvira stack") from None
+    forms = {entry["form"] for entry in stack["lateral"].values()}
+    made_by = re.search(r"^Made by `([^`]+)`.* at commit ([^,]+),", report, re.MULTILINE)
+    if len(forms) != 1 or made_by is None:
+        raise SuviraError(f"{folder} names no single lateral form or no command and commit")
+    return forms.pop(), made_by.group(1), made_by.group(2), verdicts
+
+
+def forms_table(folders):
+    """A Markdown table of every layer's figures under each run's form, and the runs."""
+    lines = ["| form | layer | Cg median % | Cp median % | min pair worst % | bus C % | misses |",
+             "|---|---|---|---|---|---|---|"]
+    runs = []
+    for folder in folders:
+        form, command, commit, verdicts = read_run(folder)
+        runs.append(f"- {form}: `{command}` at commit {commit}")
+        for row in verdicts.itertuples():
+            lines.append(f"| {form} | {row.layer} | {row.cg_median_pct:.2f} | {row.cp_median_pct:.2f} | "
+                         f"{row.min_spacing_pct:.2f} | {row.bus_pct:.2f} | {row.misses} |")
+    return "\n".join(lines) + "\n\nRuns:\n\n" + "\n".join(runs) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m suvira.forms", description=__doc__)
+    parser.add_argument("runs", nargs="+", help="stack run folders, one per lateral form")
+    args = parser.parse_args(argv)
+    try:
+        sys.stdout.write(forms_table(args.runs))
+    except SuviraError as error:
+        print(f"suvira.forms: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
