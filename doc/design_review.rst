@@ -86,21 +86,19 @@ part is built.
        figures of the design review). A pooled median of Cg and Cp hides a
        coupling miss, because Cg values outnumber Cp values.
      - serious
-     - The lateral band value is fitted to OpenRCX on a three-wire pattern at
-       twice minimum spacing. The gate is held per layer on the Cg and Cp
-       medians apart, and a layer that misses is left out only when
-       ``suvira.toml`` records it with its figures.
-     - built, three-spacing fit planned
-     - ``tests/test_lateral.py``: ``test_lateral_value_reproduces_openrcx``,
-       ``test_lateral_term_lowers_the_median``;
+     - The lateral model of each band is fitted to OpenRCX on three-wire
+       patterns at 1, 2 and 4 times minimum spacing. The gate is held per
+       layer on the Cg and Cp medians apart, and a layer that misses is left
+       out only when ``suvira.toml`` records it with its figures.
+     - built
+     - ``tests/test_lateral.py``: ``test_fitted_li1_meets_its_patterns_within_the_bound``,
+       ``test_fitted_li1_passes_magic``;
        ``tests/test_gate.py::test_coupling_median_is_gated_on_its_own``;
        ``tests/test_pending.py::test_left_out_layers_stand_on_the_pending_list``;
        stack bench rows ``magic_median`` and ``left_out_current``. In the
-       committed stack report (run at commit 6031ae6) met1 and met3 miss on
-       the Cp median (10.57 % and 19.99 %) where the pooled medians (2.89 %
-       and 8.36 %) pass. They stand as ``plan:layer_met1`` and
-       ``plan:layer_met3``, and the fit over three spacings as
-       ``plan:lateral_spacings``.
+       committed stack report met1 is kept (gated median 8.48 %), and met3
+       misses on the Cp median (22.02 %) where its pooled median (2.95 %)
+       passes. It stands as ``plan:layer_met3``.
    * - m1 no model above met3
      - Routing on met4 and met5 has no layer model.
      - minor
@@ -198,22 +196,38 @@ part is built.
        on met2 (trial figures of the design review), so a fit to OpenRCX
        alone misses the gate on met3.
      - serious
-     - The report states OpenRCX's floor against Magic per layer before any
-       fit. A weighting of the spacings needs a written reason, and met3 may
-       stay out.
-     - planned
-     - ``plan:lateral_spacings``, to bring back ``plan:layer_met1`` and
-       ``plan:layer_met3``
+     - The report states OpenRCX's floor against Magic per layer, at each
+       pattern spacing and at the bus pitch, before any fit result. Every
+       spacing weighs the same in the fit, for the reason given in the user
+       guide. met3 stays out, with the floor in its reason.
+     - built
+     - ``reports/stack.md`` (section OpenRCX against Magic: li1 −6.9 to
+       −1.7 %, met1 −6.5 to −1.7 %, met2 −11.7 to −7.1 %, met3 +4.3 to
+       +14.9 %); ``tests/test_stack.py::test_floor_pairs_each_pattern_with_the_magic_pair_at_its_spacing``;
+       ``tests/test_openrcx.py::test_met2_pattern_coupling_matches_the_rule_file``
+       at each of the three spacings; ``plan:layer_met3``
    * - S5 lateral forms that cannot be fitted
      - A thin liner's thickness and permittivity act only through one series
        term, so they cannot both be fitted. A sloped wall reaches zero top
        width at 8° on minimum met1.
      - serious
-     - The liner has a stated thickness and a fitted permittivity. The sloped
-       form is dropped.
-     - planned
-     - ``plan:lateral_spacings``, to bring back ``plan:layer_met1`` and
-       ``plan:layer_met3``
+     - The liner is 0.04 um wide (four finest grid steps) and only its
+       permittivity is fitted, with the band's ``eps_x``, by least squares
+       over the three spacings. The sloped form is not tried. Both the band
+       form and the liner form were run. The liner form is kept and brings
+       back met1.
+     - built
+     - ``reports/stack.md`` (sections Lateral forms and Lateral
+       permittivity); ``tests/test_lateral.py``:
+       ``test_fit_recovers_known_parameters``,
+       ``test_fewer_spacings_than_parameters_fail``,
+       ``test_liner_of_the_band_permittivity_is_the_plain_band``,
+       ``test_fit_mismatch_just_under_and_past_the_bound``,
+       ``test_lateral_range_just_inside_and_past``;
+       ``tests/test_solver.py``: ``test_liner_with_slab_permittivity_changes_nothing``,
+       ``test_derivative_matches_central_difference``,
+       ``test_permittivities_times_derivatives_sum_to_the_matrix``,
+       ``test_bad_liners_fail``
    * - Limits outside the repository
      - The stack step read its limits from ``signoff/`` and failed outside
        the repository.

@@ -28,6 +28,9 @@ Option         Meaning                                           Default
 ``--workers``  worker processes, 0 for one per core              ``[run] workers``
 =============  ================================================  ===================
 
+``--lateral-form`` (``band`` or ``liner``) overrides ``[solver] lateral_form``,
+as described under the lateral model.
+
 Extractions and solves run in a pool of worker processes, one per core that
 the process may use unless ``--workers`` or ``[run] workers`` sets a count. A
 negative count is an error. The step reports its progress as it runs, and
@@ -73,22 +76,10 @@ band, lateral (``eps_x``)     fitted to OpenRCX, as described below
 When the series terms already reach the area cap, the band's remainder is zero
 or negative and the step stops with an error that names the band.
 
-A band also holds the liners around its conductors, so its lateral value
-differs from its vertical one. For each layer asked for, OpenRCX extracts the
-layer's calibration pattern (three minimum-width wires at twice minimum
-spacing) with the nominal rules. The solver's ``eps_x`` of that band is then
-searched between 1 and 40 until the solver gives the same coupling of the
-middle wire to a neighbour, and a value outside that range is an error. One
-band's value moves the coupling of the other patterns a little, so every band
-is fitted in each pass and the pass is repeated ``[solver] lateral_sweeps``
-times. The metal4 and metal5 bands, and the band of a layer that ``--layers``
-does not ask for, keep their vertical value as lateral value because no
-pattern calibrates them.
-
-The pattern is not one of the Magic test structures, so the Magic gate does
-not compare the solver with the values it was fitted to. Every slab, with its
-value and the rule it came from, is printed in ``report.md`` and written to
-``stack.json``. The solver's box and grid steps are set under ``[solver]``.
+The band's lateral value and the sidewall liner of its wires are fitted to
+OpenRCX, as described next. Every slab, with its value and the rule it came
+from, is printed in ``report.md`` and written to ``stack.json``. The solver's
+box and grid steps are set under ``[solver]``.
 
 The solver draws each wire at its electrical width, the drawn width plus the
 difference that the r+c models give for the layer (``li_dw``, ``m1_dw``,
@@ -122,6 +113,78 @@ The unit test ``test_resistance_at_electrical_width_matches_openrcx_rules``
 reads those three rule values from the PDK and holds the step's R to them.
 Magic applies its ``resist`` value to the drawn shape, which would give a
 minimum met1 wire 28 % less R than the step gives (the last column).
+
+Lateral model
+-------------
+
+A band's vertical value alone gives too little coupling between wires, and
+one lateral value per band gives a coupling that falls off with spacing faster
+than the kit's. Each band is therefore modelled with a lateral permittivity
+``eps_x`` and a sidewall liner. The liner is a strip 0.04 um wide (four finest
+grid steps) on both sides of every wire of the layer, as tall as the wire,
+with one permittivity in both directions. A thin liner acts on the coupling
+only through its thickness over its permittivity, so the thickness is stated
+and only the permittivity is fitted. With a 0.02 um liner the met3 fit
+reached the lower end of its range (a trial run of the step made while the
+liner was chosen), so the liner is 0.04 um wide. The solver's grid holds a
+line 0.04 um off every conductor side whether or not there is a liner, so a
+liner of its band's own permittivity gives the same matrix as no liner.
+
+For each layer asked for, OpenRCX extracts three calibration patterns with
+the nominal rules. Each is three minimum-width wires at 1, 2 or 4 times
+minimum spacing (``LAYER_pattern_s1``, ``_s2``, ``_s4``). The two values of
+the band are the least-squares fit of the middle wire's coupling to one
+neighbour against OpenRCX's, over the three patterns. Every pattern weighs
+the same as a relative mismatch, because the gate weighs every pair's Cp by
+its relative error and the three spacings already span the bus pitch of
+every layer (1.3 to 2.3 times minimum spacing). The coupling and its
+derivatives by both values come from the Maxwell matrix of one solve, and the
+fit takes Gauss-Newton steps on the logarithms of the two values until a step
+changes neither by more than 1e-6. One band's values move the coupling of the
+other layers' patterns a little, so every band is fitted in each sweep and
+the sweep is repeated ``[solver] lateral_sweeps`` times, each from the last
+one's values. The metal4 and metal5 bands, and the band of a layer that
+``--layers`` does not ask for, keep their vertical value and have no liner.
+
+The fit stops the step with an error in these cases.
+
+==============================================  =================================================
+Case                                            Reason
+==============================================  =================================================
+a value within 0.1 % of an end of its range     the form cannot reach the kit inside the range
+1 to 40
+a pattern further from OpenRCX than             the form does not follow the kit; 25 % is the
+``[solver] lateral_mismatch_max_pct`` (25 %)    widest of the Magic limits
+fewer patterns than fitted values               the values are not determined
+no settled step in 40 steps                     the fit does not converge
+==============================================  =================================================
+
+``[solver] lateral_form`` (or ``--lateral-form``) selects the form. ``band``
+fits ``eps_x`` alone over the same three patterns, and ``liner`` fits both
+values. The liner form is the configured one. Both forms were run once by
+``scripts/report_stack``, and ``reports/stack.md`` gives the per-layer figures
+of each. Both keep li1, met1 and met2 and leave met3 out, so neither passes
+more layers. The liner form is kept because it gives the lower worst figure
+over the kept layers on each sign-off row (median 8.48 against 8.95 %,
+minimum pair 4.61 against 14.64 %, bus 5.23 against 8.46 %), and because it
+meets OpenRCX's three couplings within 3.5 % on every layer where the band
+form leaves up to 18 %. The band form gives the lower gated median on met1
+and met3 and the lower bus error on li1.
+
+Compared with the earlier fit of ``eps_x`` at twice minimum spacing alone
+(``reports/stack.md`` at commit 9c177ce), the liner form lowers the gated
+median, the minimum-pair error and the bus error of met2, and the gated
+median and minimum-pair error of li1. Three figures of the two layers that
+were kept rise: li1's bus total from 3.79 to 5.23 %, and the Cg medians of
+li1 (2.50 to 5.00 %) and met2 (3.85 to 4.84 %). All stay inside their
+limits. Magic is never a fitting target, so the pairs and buses that the gate
+compares are not the patterns that the fit reads.
+
+OpenRCX and Magic differ by themselves, so a solver that met OpenRCX exactly
+would still differ from Magic by as much. The report gives this floor first,
+per layer, at each pattern spacing and at the bus pitch. OpenRCX is 2 to 7 %
+below Magic on li1 and met1, 7 to 12 % below on met2 and 4 to 15 % above on
+met3.
 
 Variation and samples
 ---------------------
@@ -172,7 +235,7 @@ Name                        Wires  Width        Spacing      Compared
 ``LAYER_bus``               3      minimum      pitch less   total C of the middle wire
                                                 minimum      (Cg + 2 Cp)
                                                 width
-``LAYER_pattern``           3      minimum      2 × minimum  OpenRCX only, for the lateral fit
+``LAYER_pattern_sM``        3      minimum      M × minimum  OpenRCX only, for the lateral fit
 ==========================  =====  ===========  ===========  ======================================
 
 N is 1, 2 or 4 for singles and 1 or 2 for pairs, and M is 1, 2 or 4.
@@ -202,8 +265,10 @@ Entry                              Contents
 ``samples.csv``                    R, Cg, Cp and total C of every structure at every sample point
 ``magic.csv``, ``openrcx.csv``     per-unit-length values of each structure from each extractor
 ``items.csv``                      every value compared with Magic, with its error
-``stack.json``                     slabs, heights, sheet resistance, geometry, PDK files, and the
-                                   lateral fit with each pattern's OpenRCX coupling
+``stack.json``                     slabs, liners, heights, sheet resistance, geometry, PDK files,
+                                   the lateral fit with each pattern's OpenRCX coupling, and
+                                   OpenRCX against Magic per spacing
+``verdicts.csv``                   each layer's gated figures, state and misses
 ``figures.txt``                    the sign-off figures as ``name = value`` lines
 ``report.md``                      the command, commit and seed, the gate, every item and the stack
 =================================  ===================================================================
@@ -247,9 +312,9 @@ step prints them) and a reason, and you list it in ``signoff/pending`` as
    [[stack.left_out]]
    layer = "met3"
    gate = "stack"
-   median_pct = 19.99
-   min_spacing_pct = 36.97
-   bus_pct = 23.00
+   median_pct = 22.02
+   min_spacing_pct = 13.15
+   bus_pct = 10.00
    reason = "..."
 
 The ``gate`` field names the step that left the layer out. Later steps (fit
@@ -271,12 +336,13 @@ record. A named layer that ``--layers`` does not ask for
 is not measured, and the step prints a warning. When every layer asked for is left out,
 the step stops with an error, because no model remains to gate.
 
-With ``suvira.toml`` as it stands, li1 and met2 are kept and met1 and met3
-are left out. Both miss on the Cp median, the minimum pair and the bus total,
-because the solver's coupling falls off with spacing faster than Magic's and
-OpenRCX's. Their figures and reasons are in ``suvira.toml`` and
-``signoff/pending``, and ``reports/stack.md`` holds the run that measured
-them.
+With ``suvira.toml`` as it stands, li1, met1 and met2 are kept and met3 is
+left out. Its Cp median is 22 % above Magic. The fit meets OpenRCX's
+patterns on met3 within 1 %, but OpenRCX is 4 to 15 % above Magic there, and
+the solver's pair couplings run about 9 % above its three-wire pattern's and
+rise with wire width, where Magic's do not. Its figures and reason are in
+``suvira.toml`` and ``signoff/pending``, and ``reports/stack.md`` holds the
+run that measured them.
 
 OpenRCX column
 --------------

@@ -12,7 +12,7 @@ from suvira.errors import SuviraError
 
 
 def read_run(folder):
-    """Form, command line, commit and per-layer figures of one stack run."""
+    """Form, command line, commit, per-layer figures and worst pattern mismatch of one stack run."""
     folder = Path(folder)
     try:
         verdicts = pandas.read_csv(folder / "verdicts.csv")
@@ -20,23 +20,30 @@ def read_run(folder):
         report = (folder / "report.md").read_text()
     except (OSError, ValueError) as error:
         raise SuviraError(f"{folder} is not a finished stack run ({error}); make it with suvira stack") from None
-    forms = {entry["form"] for entry in stack["lateral"].values()}
+    try:
+        forms = {entry["form"] for entry in stack["lateral"].values()}
+        worst = {layer: max(abs(row["mismatch_pct"]) for row in entry["patterns"])
+                 for layer, entry in stack["lateral"].items()}
+    except (AttributeError, KeyError, TypeError, ValueError) as error:
+        raise SuviraError(f"{folder}/stack.json has no lateral fit per layer ({error!r})") from None
     made_by = re.search(r"^Made by `([^`]+)`.* at commit ([^,]+),", report, re.MULTILINE)
     if len(forms) != 1 or made_by is None:
         raise SuviraError(f"{folder} names no single lateral form or no command and commit")
-    return forms.pop(), made_by.group(1), made_by.group(2), verdicts
+    if set(verdicts.layer) != set(worst):
+        raise SuviraError(f"{folder}: the layers of verdicts.csv and of the lateral fit differ")
+    return forms.pop(), made_by.group(1), made_by.group(2), verdicts, worst
 
 
 def forms_table(folders):
     """A Markdown table of every layer's figures under each run's form, and the runs."""
-    lines = ["| form | layer | Cg median % | Cp median % | min pair worst % | bus C % | misses |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| form | layer | worst pattern mismatch % | Cg median % | Cp median % | min pair worst % | bus C % "
+             "| misses |", "|---|---|---|---|---|---|---|---|"]
     runs = []
     for folder in folders:
-        form, command, commit, verdicts = read_run(folder)
+        form, command, commit, verdicts, worst = read_run(folder)
         runs.append(f"- {form}: `{command}` at commit {commit}")
         for row in verdicts.itertuples():
-            lines.append(f"| {form} | {row.layer} | {row.cg_median_pct:.2f} | {row.cp_median_pct:.2f} | "
+            lines.append(f"| {form} | {row.layer} | {worst[row.layer]:.2f} | {row.cg_median_pct:.2f} | {row.cp_median_pct:.2f} | "
                          f"{row.min_spacing_pct:.2f} | {row.bus_pct:.2f} | {row.misses} |")
     return "\n".join(lines) + "\n\nRuns:\n\n" + "\n".join(runs) + "\n"
 

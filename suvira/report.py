@@ -40,7 +40,7 @@ def write_report(path, context):
     for layer in dict.fromkeys(row["layer"] for row in context["floor"]):
         values = [row["difference_pct"] for row in context["floor"] if row["layer"] == layer]
         rows.append([layer, f"{min(values):+.2f}", f"{max(values):+.2f}", _num(max(abs(v) for v in values))])
-    out.append(_table(["layer", "least OpenRCX - Magic %", "greatest %", "floor (largest size) %"], rows))
+    out.append(_table(["layer", "least OpenRCX - Magic %", "greatest %", "floor, largest difference %"], rows))
 
     out.append("\n## Magic gate\n")
     limits = context["limits"]

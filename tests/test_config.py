@@ -156,7 +156,8 @@ def test_left_out_record_is_read_by_gate(tmp_path):
     config = load_config(_with_record(tmp_path, RECORD))
     assert config.records("stack")["met2"] == {"median_pct": 12.0, "min_spacing_pct": 20.0, "bus_pct": 3.0,
                                                "reason": "test"}
-    assert set(config.records("stack")) == {"met1", "met2", "met3"}
+    committed = load_config(ROOT / "suvira.toml").records("stack")
+    assert set(config.records("stack")) == set(committed) | {"met2"}
     assert config.records("fit") == {}
 
 
@@ -170,7 +171,7 @@ def test_left_out_record_is_read_by_gate(tmp_path):
     ("bus_pct = 3.0", "bus_pct = 3.0\ncp_pct = 1.0", "unknown keys cp_pct"),
     ('layer = "met2"', 'layer = "met9"', "unknown layer met9"),
     ('reason = "test"\n', "", "has no reason"),
-    ('layer = "met2"', 'layer = "met1"', "names met1 a second time"),
+    ('layer = "met2"', 'layer = "met3"', "names met3 a second time"),
 ])
 def test_left_out_record_needs_its_gate(tmp_path, old, new, message):
     assert old in RECORD

@@ -210,6 +210,6 @@ def test_records_of_other_gates_are_not_judged():
     config = replace(config, left_out=left_out)
     stack_records = config.records("stack")
     print(f"stack records: {sorted(stack_records)}, all left out: {sorted(config.left_out)}")
-    assert set(stack_records) == {"met1", "met3"}
+    assert set(stack_records) == {"met3"}
     assert "met2" in config.left_out
     assert config.records("fit") == {"met2": {"heldout_pct": 6.0, "reason": "test"}}

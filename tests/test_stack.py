@@ -138,7 +138,9 @@ def _run(folder, form, layers):
     folder.mkdir()
     (folder / "report.md").write_text(f"# r\n\nMade by `suvira stack --lateral-form {form}` with configuration "
                                       f"`suvira.toml`, held-out seed 11, at commit abc123, in 5 s on 2 workers.\n")
-    (folder / "stack.json").write_text(json.dumps({"lateral": {layer: {"form": form} for layer in layers}}))
+    lateral = {layer: {"form": form, "patterns": [{"mismatch_pct": 1.25}, {"mismatch_pct": -value / 4}]}
+               for layer, value in layers.items()}
+    (folder / "stack.json").write_text(json.dumps({"lateral": lateral}))
     lines = ["layer,cg_median_pct,cp_median_pct,gated_median_pct,min_spacing_pct,bus_pct,state,misses"]
     lines += [f"{layer},1.5,{value},{value},3.25,4.5,kept,none" for layer, value in layers.items()]
     (folder / "verdicts.csv").write_text("\n".join(lines) + "\n")
@@ -151,12 +153,14 @@ def test_forms_table_gives_every_run_and_layer(tmp_path):
     table = forms_table([_run(tmp_path / "a", "liner", {"li1": 7.81, "met1": 8.48}),
                          _run(tmp_path / "b", "band", {"li1": 8.36, "met1": 7.59})])
     print(table)
-    assert "| liner | li1 | 1.50 | 7.81 | 3.25 | 4.50 | none |" in table
-    assert "| band | met1 | 1.50 | 7.59 | 3.25 | 4.50 | none |" in table
+    assert "| liner | li1 | 1.95 | 1.50 | 7.81 | 3.25 | 4.50 | none |" in table
+    assert "| band | met1 | 1.90 | 1.50 | 7.59 | 3.25 | 4.50 | none |" in table
+    assert "| band | li1 | 2.09 |" in table
     assert "- band: `suvira stack --lateral-form band` at commit abc123" in table
 
 
-@pytest.mark.parametrize("spoil", ["no verdicts", "no report line", "two forms", "garbled json"])
+@pytest.mark.parametrize("spoil", ["no verdicts", "no report line", "two forms", "garbled json", "no patterns",
+                                   "other layers"])
 def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
     import json
 
@@ -169,7 +173,16 @@ def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
     elif spoil == "no report line":
         (folder / "report.md").write_text("# r\n")
     elif spoil == "two forms":
-        (folder / "stack.json").write_text(json.dumps({"lateral": {"li1": {"form": "liner"}, "met1": {"form": "band"}}}))
+        lateral = {"li1": {"form": "liner", "patterns": [{"mismatch_pct": 1.0}]},
+                   "met1": {"form": "band", "patterns": [{"mismatch_pct": 1.0}]}}
+        (folder / "stack.json").write_text(json.dumps({"lateral": lateral}))
+    elif spoil == "no patterns":
+        (folder / "stack.json").write_text(json.dumps({"lateral": {"li1": {"form": "liner"},
+                                                                   "met1": {"form": "liner"}}}))
+    elif spoil == "other layers":
+        (folder / "verdicts.csv").write_text(
+            "layer,cg_median_pct,cp_median_pct,gated_median_pct,min_spacing_pct,bus_pct,state,misses\n"
+            "met2,1.5,7.8,7.8,3.25,4.5,kept,none\n")
     else:
         (folder / "stack.json").write_text("{not json")
     with pytest.raises(SuviraError):

@@ -9,7 +9,7 @@ The first step, `suvira stack`, is built. It reads the kit, draws the test wires
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | extraction of the test wires |
-| OpenROAD (OpenRCX, `extract_parasitics`) | the lateral permittivity fit and the OpenRCX column of the report |
+| OpenROAD (OpenRCX, `extract_parasitics`) | the lateral fit (band permittivity and sidewall liner) and the OpenRCX column of the report |
 | ngspice | the drive step (not built yet) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the package and the packages in `pyproject.toml` |
