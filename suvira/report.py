@@ -17,6 +17,8 @@ def _num(value, digits=2):
 
 
 def write_report(path, context):
+    from suvira.stack import floor_summary
+
     result = context["result"]
     stack = context["stack"]
     out = []
@@ -36,10 +38,8 @@ def write_report(path, context):
     out.append(_table(["layer", "spacing", "spacing um", "OpenRCX Cp aF/um", "Magic Cp aF/um", "Magic structure",
                        "OpenRCX - Magic %"], rows))
     out.append("\n")
-    rows = []
-    for layer in dict.fromkeys(row["layer"] for row in context["floor"]):
-        values = [row["difference_pct"] for row in context["floor"] if row["layer"] == layer]
-        rows.append([layer, f"{min(values):+.2f}", f"{max(values):+.2f}", _num(max(abs(v) for v in values))])
+    rows = [[layer, f"{least:+.2f}", f"{greatest:+.2f}", _num(largest)]
+            for layer, (least, greatest, largest) in floor_summary(context["floor"]).items()]
     out.append(_table(["layer", "least OpenRCX - Magic %", "greatest %", "floor, largest difference %"], rows))
 
     out.append("\n## Magic gate\n")

@@ -335,6 +335,16 @@ def floor_table(structures, patterns, openrcx, magic):
     return rows
 
 
+def floor_summary(rows):
+    """Per layer: the least and greatest OpenRCX - Magic difference and the largest size, percent."""
+    summary = {}
+    for row in rows:
+        value = row["difference_pct"]
+        least, greatest, largest = summary.get(row["layer"], (value, value, abs(value)))
+        summary[row["layer"]] = (min(least, value), max(greatest, value), max(largest, abs(value)))
+    return summary
+
+
 def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, domain, model, workers):
     """Run Magic, OpenRCX, the lateral fit and every solve in one pool of workers."""
     pool = ProcessPoolExecutor(max_workers=workers)

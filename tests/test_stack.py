@@ -138,8 +138,11 @@ def _run(folder, form, layers):
     folder.mkdir()
     (folder / "report.md").write_text(f"# r\n\nMade by `suvira stack --lateral-form {form}` with configuration "
                                       f"`suvira.toml`, held-out seed 11, at commit abc123, in 5 s on 2 workers.\n")
-    lateral = {layer: {"form": form, "patterns": [{"mismatch_pct": 1.25}, {"mismatch_pct": -value / 4}]}
-               for layer, value in layers.items()}
+    # Put the worst pattern first on one layer and last on the other
+    lateral = {}
+    for index, (layer, value) in enumerate(layers.items()):
+        patterns = [{"mismatch_pct": 1.25}, {"mismatch_pct": -value / 4}]
+        lateral[layer] = {"form": form, "patterns": patterns[::-1] if index % 2 else patterns}
     (folder / "stack.json").write_text(json.dumps({"lateral": lateral}))
     lines = ["layer,cg_median_pct,cp_median_pct,gated_median_pct,min_spacing_pct,bus_pct,state,misses"]
     lines += [f"{layer},1.5,{value},{value},3.25,4.5,kept,none" for layer, value in layers.items()]
@@ -187,3 +190,13 @@ def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
         (folder / "stack.json").write_text("{not json")
     with pytest.raises(SuviraError):
         forms_table([folder])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_floor_summary_picks_least_greatest_and_largest_in_either_order(order):
+    rows = [{"layer": "met3", "difference_pct": value} for value in (4.29, 14.89, 6.96)]
+    rows += [{"layer": "met2", "difference_pct": value} for value in (-8.05, -11.66, -7.08, 2.5)]
+    summary = bench.floor_summary(rows[::order])
+    print(f"order {order}: {summary}")
+    assert summary["met3"] == (4.29, 14.89, 14.89)
+    assert summary["met2"] == (-11.66, 2.5, 11.66)
