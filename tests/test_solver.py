@@ -5,7 +5,6 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
-import scipy.sparse as sparse
 
 from suvira.errors import SolverError
 from suvira.solver import (
@@ -14,8 +13,8 @@ from suvira.solver import (
     Domain,
     Liner,
     Region,
+    _conductances,
     _model,
-    _operator,
     _slabs,
     _steps,
     _symmetrised,
@@ -398,8 +397,8 @@ SPLIT_LINERS = [replace(liner, top=1.2, eps_x=3.9, eps_z=3.9) for liner in sidew
                [replace(liner, bottom=1.2, eps_x=7.0, eps_z=4.2) for liner in sidewall_liners(SPLIT_WIRES, 1.0)]
 
 
-def row_operator(xs, zs, slabs):
-    """The operator as assembled from one permittivity per cell row, before cell permittivities."""
+def row_conductances(xs, zs, slabs):
+    """The link conductances from one permittivity per cell row, as before cell permittivities."""
     nx, nz = len(xs), len(zs)
     hx = np.diff(xs)
     hz = np.diff(zs)
@@ -416,15 +415,7 @@ def row_operator(xs, zs, slabs):
     width[:-1] += 0.5 * hx
     width[1:] += 0.5 * hx
     vertical = (eps_z / hz)[:, None] * width[None, :]
-    index = np.arange(nx * nz).reshape(nz, nx)
-    heads = np.concatenate([index[:, :-1].ravel(), index[:-1, :].ravel()])
-    tails = np.concatenate([index[:, 1:].ravel(), index[1:, :].ravel()])
-    values = np.concatenate([horizontal.ravel(), vertical.ravel()])
-    diagonal = np.bincount(heads, values, nx * nz) + np.bincount(tails, values, nx * nz)
-    rows_all = np.concatenate([heads, tails, np.arange(nx * nz)])
-    columns_all = np.concatenate([tails, heads, np.arange(nx * nz)])
-    entries = np.concatenate([-values, -values, diagonal])
-    return sparse.csr_matrix((entries, (rows_all, columns_all)), shape=(nx * nz, nx * nz))
+    return horizontal, vertical
 
 
 def relative_difference(one, other):
@@ -432,15 +423,18 @@ def relative_difference(one, other):
     return float(np.max(np.abs(one - other)) / np.max(np.abs(other)))
 
 
-def test_cell_operator_matches_row_operator_without_liners():
+def test_cell_conductances_match_row_conductances_without_liners():
     domain = Domain()
     model = _model(BUS_WIRES, METAL2_STACK, domain, ())
     slabs, _ = _slabs(METAL2_STACK, domain)
-    cells = _operator(model.xs, model.zs, model.eps_x, model.eps_z)
-    rows = row_operator(model.xs, model.zs, slabs)
-    difference = abs(cells - rows).max() / abs(rows).max()
-    print(f"cell against row operator on a {len(model.xs)}x{len(model.zs)} grid: {difference:.2e} relative")
-    assert difference <= 1e-12
+    cells = _conductances(model.xs, model.zs, model.eps_x, model.eps_z)
+    rows = row_conductances(model.xs, model.zs, slabs)
+    for name, cell, row in zip(("horizontal", "vertical"), cells, rows):
+        difference = relative_difference(cell, row)
+        print(f"{name} links, cell against row permittivities on a {len(model.xs)}x{len(model.zs)} grid: "
+              f"{difference:.2e} relative")
+        assert cell.shape == row.shape
+        assert difference <= 1e-12
 
 
 @pytest.mark.parametrize("wires, regions, liners", [
