@@ -361,7 +361,7 @@ def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, d
             openrcx.update(job.result())
         print("stack: OpenRCX done", flush=True)
 
-        # Fit the lateral values to OpenRCX's pattern couplings, read from its Maxwell terms
+        # Fit the lateral values to OpenRCX's pattern couplings
         targets = {layer: [openrcx[pattern.name].cp(pattern) for pattern in layer_patterns]
                    for layer, layer_patterns in patterns.items()}
         stack = calibrate(stack, patterns, targets, domain, model, pool)
