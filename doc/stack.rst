@@ -265,9 +265,9 @@ Entry                              Contents
 ``samples.csv``                    R, Cg, Cp and total C of every structure at every sample point
 ``magic.csv``, ``openrcx.csv``     per-unit-length values of each structure from each extractor
 ``items.csv``                      every value compared with Magic, with its error
-``stack.json``                     slabs, liners, heights, sheet resistance, geometry, PDK files,
-                                   the lateral fit with each pattern's OpenRCX coupling, and
-                                   OpenRCX against Magic per spacing
+``stack.json``                     the command and commit, slabs, liners, heights, sheet resistance,
+                                   geometry, PDK files, the lateral fit with each pattern's
+                                   OpenRCX coupling, and OpenRCX against Magic per spacing
 ``verdicts.csv``                   each layer's gated figures, state and misses
 ``figures.txt``                    the sign-off figures as ``name = value`` lines
 ``report.md``                      the command, commit and seed, the gate, every item and the stack

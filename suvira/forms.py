@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +16,6 @@ def read_run(folder):
     try:
         verdicts = pandas.read_csv(folder / "verdicts.csv")
         stack = json.loads((folder / "stack.json").read_text())
-        report = (folder / "report.md").read_text()
     except (OSError, ValueError) as error:
         raise SuviraError(f"{folder} is not a finished stack run ({error}); make it with suvira stack") from None
     try:
@@ -26,12 +24,11 @@ def read_run(folder):
                  for layer, entry in stack["lateral"].items()}
     except (AttributeError, KeyError, TypeError, ValueError) as error:
         raise SuviraError(f"{folder}/stack.json has no lateral fit per layer ({error!r})") from None
-    made_by = re.search(r"^Made by `([^`]+)`.* at commit ([^,]+),", report, re.MULTILINE)
-    if len(forms) != 1 or made_by is None:
-        raise SuviraError(f"{folder} names no single lateral form or no command and commit")
+    if len(forms) != 1 or not stack.get("command") or not stack.get("commit"):
+        raise SuviraError(f"{folder}/stack.json names no single lateral form or no command and commit")
     if set(verdicts.layer) != set(worst):
         raise SuviraError(f"{folder}: the layers of verdicts.csv and of the lateral fit differ")
-    return forms.pop(), made_by.group(1), made_by.group(2), verdicts, worst
+    return forms.pop(), stack["command"], stack["commit"], verdicts, worst
 
 
 def forms_table(folders):

@@ -16,9 +16,17 @@ def _num(value, digits=2):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def write_report(path, context):
-    from suvira.stack import floor_summary
+def floor_summary(rows):
+    """Per layer: the least and greatest OpenRCX - Magic difference and the largest size, percent."""
+    summary = {}
+    for row in rows:
+        value = row["difference_pct"]
+        least, greatest, largest = summary.get(row["layer"], (value, value, abs(value)))
+        summary[row["layer"]] = (min(least, value), max(greatest, value), max(largest, abs(value)))
+    return summary
 
+
+def write_report(path, context):
     result = context["result"]
     stack = context["stack"]
     out = []

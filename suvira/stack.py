@@ -335,16 +335,6 @@ def floor_table(structures, patterns, openrcx, magic):
     return rows
 
 
-def floor_summary(rows):
-    """Per layer: the least and greatest OpenRCX - Magic difference and the largest size, percent."""
-    summary = {}
-    for row in rows:
-        value = row["difference_pct"]
-        least, greatest, largest = summary.get(row["layer"], (value, value, abs(value)))
-        summary[row["layer"]] = (min(least, value), max(greatest, value), max(largest, abs(value)))
-    return summary
-
-
 def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, domain, model, workers):
     """Run Magic, OpenRCX, the lateral fit and every solve in one pool of workers."""
     pool = ProcessPoolExecutor(max_workers=workers)
@@ -473,6 +463,7 @@ def write_outputs(folder, context):
     stack = context["stack"]
     (folder / "stack.json").write_text(json.dumps({
         "slabs": [asdict(slab) for slab in stack.slabs],
+        "command": context["command"], "commit": context["commit"],
         "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res, "width_bias_um": stack.width_bias,
         "liners": {layer: {"eps": eps, "thickness_um": thickness} for layer, (eps, thickness) in stack.liners.items()},
         "geometry": context["geometry"], "lateral": context["lateral"], "floor": context["floor"],

@@ -136,14 +136,13 @@ def _run(folder, form, layers):
     import json
 
     folder.mkdir()
-    (folder / "report.md").write_text(f"# r\n\nMade by `suvira stack --lateral-form {form}` with configuration "
-                                      f"`suvira.toml`, held-out seed 11, at commit abc123, in 5 s on 2 workers.\n")
     # Put the worst pattern first on one layer and last on the other
     lateral = {}
     for index, (layer, value) in enumerate(layers.items()):
         patterns = [{"mismatch_pct": 1.25}, {"mismatch_pct": -value / 4}]
         lateral[layer] = {"form": form, "patterns": patterns[::-1] if index % 2 else patterns}
-    (folder / "stack.json").write_text(json.dumps({"lateral": lateral}))
+    (folder / "stack.json").write_text(json.dumps({"command": f"suvira stack --lateral-form {form}",
+                                                   "commit": "abc123", "lateral": lateral}))
     lines = ["layer,cg_median_pct,cp_median_pct,gated_median_pct,min_spacing_pct,bus_pct,state,misses"]
     lines += [f"{layer},1.5,{value},{value},3.25,4.5,kept,none" for layer, value in layers.items()]
     (folder / "verdicts.csv").write_text("\n".join(lines) + "\n")
@@ -162,7 +161,7 @@ def test_forms_table_gives_every_run_and_layer(tmp_path):
     assert "- band: `suvira stack --lateral-form band` at commit abc123" in table
 
 
-@pytest.mark.parametrize("spoil", ["no verdicts", "no report line", "two forms", "garbled json", "no patterns",
+@pytest.mark.parametrize("spoil", ["no verdicts", "no command", "two forms", "garbled json", "no patterns",
                                    "other layers"])
 def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
     import json
@@ -173,8 +172,10 @@ def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
     folder = _run(tmp_path / "a", "liner", {"li1": 7.81, "met1": 8.48})
     if spoil == "no verdicts":
         (folder / "verdicts.csv").unlink()
-    elif spoil == "no report line":
-        (folder / "report.md").write_text("# r\n")
+    elif spoil == "no command":
+        stack = json.loads((folder / "stack.json").read_text())
+        del stack["command"]
+        (folder / "stack.json").write_text(json.dumps(stack))
     elif spoil == "two forms":
         lateral = {"li1": {"form": "liner", "patterns": [{"mismatch_pct": 1.0}]},
                    "met1": {"form": "band", "patterns": [{"mismatch_pct": 1.0}]}}
@@ -194,9 +195,11 @@ def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_floor_summary_picks_least_greatest_and_largest_in_either_order(order):
+    from suvira.report import floor_summary
+
     rows = [{"layer": "met3", "difference_pct": value} for value in (4.29, 14.89, 6.96)]
     rows += [{"layer": "met2", "difference_pct": value} for value in (-8.05, -11.66, -7.08, 2.5)]
-    summary = bench.floor_summary(rows[::order])
+    summary = floor_summary(rows[::order])
     print(f"order {order}: {summary}")
     assert summary["met3"] == (4.29, 14.89, 14.89)
     assert summary["met2"] == (-11.66, 2.5, 11.66)
