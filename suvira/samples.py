@@ -46,6 +46,16 @@ def fit_set(vary):
     return [_point("fit", index, vary.names, vector) for index, vector in enumerate(grid)]
 
 
+# The paper's cases (Bi, van der Meijs and Schilders, section IV-D and Table I): dtm at -20 % alone,
+# and all three parameters at -10 %
+PAPER_POINTS = ((0.0, -0.2, 0.0), (-0.1, -0.1, -0.1))
+
+
+def paper_set():
+    """The two points of the paper's cases, solved for comparison only."""
+    return [Point("paper", index, *values) for index, values in enumerate(PAPER_POINTS)]
+
+
 def held_out_set(vary, count, seed, clearance):
     """Latin-hypercube points in the box, none within CLEARANCE of a fit point."""
     if count < 1:

@@ -153,7 +153,7 @@ def solve_rows(stack, structure, points, domain):
         caps = solve(stack, structure, point, domain)
         rows.append({
             "structure": structure.name, "layer": structure.layer, "kind": structure.kind,
-            "set": point.set, "index": point.index,
+            "width_um": structure.width, "set": point.set, "index": point.index,
             "dw": point.dw, "dtm": point.dtm, "dtox": point.dtox,
             "r_ohm_per_um": resistance_per_um(stack, structure.layer, structure.width, point.dw, point.dtm),
             "cg_af_per_um": caps.cg(structure),
@@ -384,7 +384,7 @@ def run_stack(config, out, command_line):
     # Build the sample points and the structures
     held_points = samples.held_out_set(config.vary, config.held_out_points, config.held_out_seed,
                                        config.held_out_clearance)
-    points = [samples.nominal()] + samples.fit_set(config.vary) + held_points
+    points = [samples.nominal()] + samples.fit_set(config.vary) + held_points + samples.paper_set()
     structures, patterns = [], {}
     for layer in config.layers:
         row = geometry[layer]
@@ -417,7 +417,8 @@ def run_stack(config, out, command_line):
 
         context = {
             "command": command_line, "config": config.source, "commit": git_commit(Path.cwd()),
-            "seed": config.held_out_seed, "elapsed_s": time.monotonic() - started, "workers": workers,
+            "seed": config.held_out_seed, "held_out_points": config.held_out_points,
+            "held_out_clearance": config.held_out_clearance, "elapsed_s": time.monotonic() - started, "workers": workers,
             "kit": kit.manifest(), "stack": stack, "geometry": geometry, "lateral": lateral,
             "structures": structures,
             "by_name": {s.name: s for s in structures + [p for group in patterns.values() for p in group]},
@@ -467,6 +468,11 @@ def write_outputs(folder, context):
         "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res, "width_bias_um": stack.width_bias,
         "liners": {layer: {"eps": eps, "thickness_um": thickness} for layer, (eps, thickness) in stack.liners.items()},
         "geometry": context["geometry"], "lateral": context["lateral"], "floor": context["floor"],
+        "vary": {"names": list(context["vary"].names), "low": context["vary"].low, "high": context["vary"].high},
+        "held_out": {"seed": context["seed"], "points": context["held_out_points"],
+                     "clearance": context["held_out_clearance"]},
+        "layers": {verdict.layer: "left out" if verdict.left_out else "kept" for verdict in context["result"].verdicts},
+        "left_out": context["left_out"],
         "kit": [{"role": role, "path": path, "sha256": digest} for role, path, digest in context["kit"]],
     }, indent=1) + "\n")
     figures = figure_lines(context["result"])

@@ -4,7 +4,7 @@ import pytest
 
 from suvira.config import parse_vary
 from suvira.errors import SuviraError
-from suvira.samples import fit_set, held_out_set
+from suvira.samples import fit_set, held_out_set, paper_set
 
 
 def test_fit_set_is_full_factorial():
@@ -68,3 +68,10 @@ def test_held_out_clearance_just_past_and_under(monkeypatch, offset, accepted):
     expected = offset if accepted else 0.1
     assert points[0].dw == pytest.approx(expected)
     assert sorted(draws) == ([11] if accepted else [11, 12])
+
+
+def test_paper_set_holds_the_two_cases():
+    points = paper_set()
+    print("paper points:", [point.values for point in points])
+    assert [point.values for point in points] == [(0.0, -0.2, 0.0), (-0.1, -0.1, -0.1)]
+    assert {point.set for point in points} == {"paper"}
