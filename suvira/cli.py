@@ -34,6 +34,18 @@ def _stack(args):
     return 0
 
 
+def _fit(args):
+    from suvira.fit import parse_orders, print_result, run_fit
+    from suvira.stack import git_commit
+
+    orders = parse_orders(args.order)
+    config = load_config(args.config)
+    command = "suvira " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    context = run_fit(config, Path(args.stack), Path(args.out), orders, command, git_commit(Path.cwd()))
+    print_result(context)
+    return 0
+
+
 def _layouts(args):
     from suvira.kit import open_kit
     from suvira.layout import structures_for, write_layouts
@@ -71,6 +83,13 @@ def build_parser():
                        help="lateral model of the bands (default: the configuration's)")
     stack.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
     stack.set_defaults(handler=_stack)
+
+    fit = commands.add_parser("fit", help="fit first- and second-order variation models to a stack's samples")
+    fit.add_argument("stack", help="folder written by suvira stack")
+    fit.add_argument("--order", default="1,2", help="orders to fit, 1, 2 or 1,2 (default: 1,2)")
+    fit.add_argument("--out", default="fit", help="output folder (default: fit)")
+    fit.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    fit.set_defaults(handler=_fit)
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
     layouts.add_argument("--out", default="tests/cases/stack")

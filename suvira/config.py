@@ -11,7 +11,7 @@ from suvira.kit import MODELLED_LAYERS
 PARAMETERS = ("w", "tm", "tox")
 # Gates that can leave a layer out, and the figures each records
 LEFT_OUT_GATES = ("stack", "fit", "mc")
-LEFT_OUT_FIGURES = {"stack": ("median_pct", "min_spacing_pct", "bus_pct")}
+LEFT_OUT_FIGURES = {"stack": ("median_pct", "min_spacing_pct", "bus_pct"), "fit": ("heldout_order2_pct",)}
 GATE_KEYS = ("magic_median_max_pct", "magic_min_spacing_max_pct", "magic_bus_max_pct")
 
 

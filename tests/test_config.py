@@ -164,7 +164,7 @@ def test_left_out_record_is_read_by_gate(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ('gate = "stack"\n', "", "has no gate"),
     ('gate = "stack"', 'gate = "magic"', "names gate 'magic'"),
-    ('gate = "stack"', 'gate = "fit"', "whose step is not built"),
+    ('gate = "stack"', 'gate = "fit"', "unknown keys bus_pct, median_pct, min_spacing_pct"),
     ('gate = "stack"', 'gate = "mc"', "whose step is not built"),
     ("bus_pct = 3.0\n", "", "has no bus_pct"),
     ("bus_pct = 3.0", 'bus_pct = "3"', "not a number"),
@@ -177,6 +177,33 @@ def test_left_out_record_needs_its_gate(tmp_path, old, new, message):
     assert old in RECORD
     with pytest.raises(SuviraError, match=message):
         load_config(_with_record(tmp_path, RECORD.replace(old, new)))
+
+
+FIT_RECORD = '''
+[[stack.left_out]]
+layer = "met2"
+gate = "fit"
+heldout_order2_pct = 6.5
+reason = "test"
+'''
+
+
+def test_fit_record_holds_its_own_figure(tmp_path):
+    config = load_config(_with_record(tmp_path, FIT_RECORD))
+    print("fit records:", config.records("fit"))
+    assert config.records("fit") == {"met2": {"heldout_order2_pct": 6.5, "reason": "test"}}
+    assert "met2" not in config.records("stack")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("heldout_order2_pct = 6.5\n", "", "has no heldout_order2_pct"),
+    ("heldout_order2_pct = 6.5", 'heldout_order2_pct = "6.5"', "not a number"),
+    ("heldout_order2_pct = 6.5", "heldout_order2_pct = 6.5\nmedian_pct = 1.0", "unknown keys median_pct"),
+])
+def test_bad_fit_record_fails(tmp_path, old, new, message):
+    assert old in FIT_RECORD
+    with pytest.raises(SuviraError, match=message):
+        load_config(_with_record(tmp_path, FIT_RECORD.replace(old, new)))
 
 
 # Worker count

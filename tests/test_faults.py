@@ -65,3 +65,39 @@ def test_swap_patch_changes_the_solve(tmp_path, pdk_root):
     assert faulty[0] == pytest.approx(clean[1], rel=1e-6)
     assert faulty[1] == pytest.approx(clean[0], rel=1e-6)
     assert clean[1] > 2 * clean[0]
+
+
+def _fit_in(folder, out):
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    result = subprocess.run([sys.executable, "-m", "suvira", "fit", str(ROOT / "tests/cases/fit/stack"),
+                             "--out", str(out), "--config", str(ROOT / "suvira.toml")],
+                            cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return json.loads((out / "model.json").read_text())
+
+
+def test_dR_tm_patch_changes_dR_tm_only(tmp_path):
+    clean = _fit_in(_copy(tmp_path / "clean"), tmp_path / "fit_clean")
+    faulty_copy = _copy(tmp_path / "faulty")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/flip_dR_tm.patch")],
+                   cwd=faulty_copy, check=True, capture_output=True)
+    faulty = _fit_in(faulty_copy, tmp_path / "fit_faulty")
+
+    # Compare every coefficient; only dR_tm may differ, and there by its sign
+    assert len(clean["models"]) == len(faulty["models"])
+    flipped = 0
+    for before, after in zip(clean["models"], faulty["models"]):
+        assert {key: value for key, value in before.items() if key != "coefficients"} == \
+            {key: value for key, value in after.items() if key != "coefficients"}
+        for order, terms in before["coefficients"].items():
+            for term, value in terms.items():
+                if term == "dR_tm":
+                    assert after["coefficients"][order][term] == -value != 0.0
+                    flipped += 1
+                else:
+                    assert after["coefficients"][order][term] == value
+    singles = sum(1 for model in clean["models"] if model["quantity"] == "R")
+    print(f"dR_tm flipped in {flipped} places ({singles} wires, orders {sorted(clean['models'][0]['coefficients'])})")
+    assert flipped == 2 * singles > 0
+    assert {key: value for key, value in clean.items() if key not in ("models", "command")} == \
+        {key: value for key, value in faulty.items() if key not in ("models", "command")}

@@ -1,0 +1,189 @@
+"""Fit report and figures."""
+
+from suvira.fit import PAPER_TABLE_I_PCT, PAPER_TANGENT_PCT
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def _point(point):
+    return "(" + ", ".join(f"{value:+.3f}" for value in point) + ")"
+
+
+def _pct(value):
+    return "" if value is None else f"{value:.3f}"
+
+
+def figure_lines(result, orders):
+    """The bench's figures, as 'name = value' lines for sign-off."""
+    lines = [f"heldout_order{order}_error_pct = {result.figure[order].pct:.3f}" for order in orders]
+    if 2 in orders:
+        lines.append(f"left_out_stale_layers = {len(result.stale_layers)}")
+    return lines
+
+
+def messages(context):
+    """What the user must act on: misses not named, and fit records that are no longer true."""
+    result, limit = context["result"], context["limit"]
+    lines = []
+    for layer in result.unlisted:
+        lines.append(f"{layer} misses the order-2 held-out bound ({result.layer_worst[(2, layer)].pct:.2f} % "
+                     f"against {limit:g} %) and is not named in left_out with gate fit")
+    for layer in result.stale:
+        lines.append(f"{layer} has a fit left_out record but now passes; remove the record")
+    for layer, recorded, measured in result.drift:
+        lines.append(f"{layer} fit left_out record heldout_order2_pct is {recorded:.2f} but the run gives "
+                     f"{measured:.2f}; correct the record")
+    for layer in result.unmeasured:
+        lines.append(f"{layer} has a fit left_out record but the stack did not solve it; it is not measured")
+    return lines
+
+
+def _header(context):
+    model = context["model"]
+    stack = model["stack"]
+    box = ", ".join(f"d{name} {low:+.0%}..{high:+.0%}" for name, (low, high) in model["box"].items())
+    return (f"Made by `{model['command']}` with configuration `{context['config']}` at commit {model['commit']}, "
+            f"from the stack folder `{stack['folder']}` (made by `{stack['command']}` at commit {stack['commit']}, "
+            f"held-out seed {stack['held_out_seed']}). Box {box}; sigma {model['sigma']:.0%} per parameter "
+            f"(from [samples] of the configuration). "
+            f"{len(model['models'])} models of {len({entry['structure'] for entry in model['models']})} structures "
+            f"were fitted, written and judged in {context['elapsed_s']:.2f} s.\n")
+
+
+def _deviation_table(context):
+    result, states = context["result"], context["states"]
+    rows = []
+    for (order, layer, quantity), deviation in sorted(result.worst.items()):
+        state = "kept" if not states[layer] else "left out (" + ", ".join(states[layer]) + ")"
+        rows.append([order, layer, state, quantity, _pct(deviation.pct), deviation.structure,
+                     f"held_out {deviation.index}", _point(deviation.point),
+                     f"{deviation.model:.5g}", f"{deviation.direct:.5g}"])
+    text = _table(["order", "layer", "state", "quantity", "worst %", "structure", "point", "(dw, dtm, dtox)",
+                   "model", "direct"], rows)
+    lines = [text]
+    limit = context["limit"]
+    for order in context["orders"]:
+        figure = result.figure[order]
+        row = " (row fit_heldout_order2)" if order == 2 else " (shown, gates nothing)"
+        lines.append(f"\nOrder {order}, worst over the kept layers: {figure.pct:.3f} % on {figure.layer} "
+                     f"{figure.quantity} of {figure.structure} at held_out {figure.index} "
+                     f"{_point(figure.point)}{row}.")
+    if 2 in context["orders"]:
+        lines.append(f" The bound is {limit:g} %, the specification's bound for points that the fit never saw.\n")
+    else:
+        lines.append("\n")
+    return "".join(lines)
+
+
+def _coefficient_table(entries, order):
+    if not entries:
+        return "None.\n"
+    suffixes = [term.split("_", 1)[1] for term in entries[0]["coefficients"][str(order)]]
+    rows = []
+    for entry in entries:
+        terms = entry["coefficients"][str(order)]
+        values = [terms.get(f"d{entry['quantity']}_{suffix}") for suffix in suffixes]
+        rows.append([entry["structure"], entry["quantity"], f"{entry['q0']:.5g}", entry["unit"]]
+                    + ["" if value is None else f"{value:+.5f}" for value in values])
+    return _table(["structure", "Q", "Q0", "unit"] + [f"dQ_{suffix}" for suffix in suffixes], rows)
+
+
+def _paper_text(context):
+    out = ["\n## The paper's cases\n\n",
+           "These compare with Bi, van der Meijs and Schilders, *Effects of Manufacturing Variability on "
+           "Integrated Passive Components*, and gate nothing.\n"]
+    tangent = context["tangent"]
+    out.append("\n### R of each single wire at dtm -20 %\n\n")
+    if tangent:
+        out.append(f"The tangent column is the first-order deviation of the tangent expansion R0 (1 - dtm) from "
+                   f"the direct R, since R/R0 is 1/(1 + dtm) (4.0 % in closed form). The paper gives "
+                   f"{PAPER_TANGENT_PCT} % (section IV-D). The least-squares column is the order-1 model's "
+                   f"residual there, which is a fit point, because -20 % is a level of the fit set.\n\n")
+        out.append(_table(["wire", "state", "R0 ohm/um", "R direct ohm/um", "tangent %", "paper %",
+                           "least-squares order 1 % (fit point)"],
+                          [[row["structure"], row["state"], f"{row['q0']:.5g}", f"{row['direct']:.5g}",
+                            _pct(row["tangent_pct"]), PAPER_TANGENT_PCT, _pct(row.get("order1_pct"))]
+                           for row in tangent]))
+    else:
+        out.append("Not computed: tm is not varied in this stack.\n")
+    out.append("\n### Every quantity at -10 % in all three parameters\n\n")
+    table = context["table"]
+    if table:
+        out.append(f"Worst deviation over the structures of each kept layer and quantity. The paper's Table I "
+                   f"gives {PAPER_TABLE_I_PCT[0]} % (zeroth order) and {PAPER_TABLE_I_PCT[1]} % (first order), "
+                   f"for an inductance at 30 GHz, not for a wire's R or C.\n\n")
+        groups = {}
+        for row in table:
+            groups.setdefault((row["layer"], row["quantity"]), []).append(row)
+        orders = ["0"] + [str(order) for order in context["orders"]]
+        rows = []
+        for (layer, quantity), members in sorted(groups.items()):
+            cells = [layer, quantity]
+            for order in orders:
+                found = max(members, key=lambda row: row[f"order{order}_pct"])
+                cells.append(f"{found[f'order{order}_pct']:.3f} ({found['structure']})")
+            rows.append(cells)
+        out.append(_table(["layer", "quantity"] + [f"order {order} %" for order in orders], rows))
+    else:
+        out.append("Not computed: the case needs w, tm and tox all varied and a kept layer.\n")
+    return "".join(out)
+
+
+def _records_text(context):
+    result = context["result"]
+    out = ["\n## Left-out records of the fit gate\n\n"]
+    if not context["records"]:
+        out.append("No layer is left out by the fit gate.\n")
+    for layer, record in sorted(context["records"].items()):
+        out.append(f"- {layer}: recorded {record['heldout_order2_pct']:.2f} %; {record['reason']}\n")
+    for line in messages(context):
+        out.append(f"- {line}\n")
+    if context["records"] and not (result.stale or result.drift):
+        out.append("Every fit record matches the run.\n")
+    return "".join(out)
+
+
+def _split(context):
+    entries = context["model"]["models"]
+    kept = [entry for entry in entries if entry["state"] == "kept"]
+    left = [entry for entry in entries if entry["state"] != "kept"]
+    return kept, left
+
+
+def report_text(context):
+    kept, left = _split(context)
+    out = ["# suvira fit report\n\n", _header(context)]
+    out.append("\n## Worst held-out deviation\n\n"
+               "|model - direct| / direct over the held-out points, from the coefficients as written in "
+               "model.json.\n\n")
+    out.append(_deviation_table(context))
+    out.append(_records_text(context))
+    for order in context["orders"]:
+        out.append(f"\n## Coefficients of order {order}, kept layers\n\n")
+        out.append("Each model is Q0 (1 + sum of dQ_term times the product of the term's parameters), with "
+                   "every parameter a fraction of nominal.\n\n")
+        out.append(_coefficient_table(kept, order))
+    for order in context["orders"]:
+        out.append(f"\n## Coefficients of order {order}, left-out layers (not for use)\n\n")
+        out.append(_coefficient_table(left, order))
+    out.append(_paper_text(context))
+    return "".join(out)
+
+
+def summary_text(context):
+    """The short report: order-1 coefficients of the kept layers, every worst deviation and the paper's cases."""
+    kept, _ = _split(context)
+    out = ["# suvira fit report\n\n", _header(context)]
+    out.append("\n## Worst held-out deviation\n\n")
+    out.append(_deviation_table(context))
+    out.append(_records_text(context))
+    first = min(context["orders"])
+    out.append(f"\n## Coefficients of order {first}, kept layers\n\n")
+    out.append(_coefficient_table(kept, first))
+    out.append(_paper_text(context))
+    return "".join(out)
+

@@ -1,0 +1,465 @@
+"""Variation fits, their held-out deviations and the fit gate."""
+
+import csv
+import json
+import re
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from suvira.config import load_config, parse_vary
+from suvira.errors import SuviraError
+from suvira.fit import (
+    SAMPLE_COLUMNS,
+    Deviation,
+    evaluate,
+    fit_terms,
+    judge,
+    parse_orders,
+    read_stack,
+    run_fit,
+    term_name,
+    worst,
+)
+from suvira.samples import fit_set, held_out_set, nominal, paper_set
+
+VARY = "w,tm,tox=-20%..+20%"
+COLUMN = {"R": "r_ohm_per_um", "Cg": "cg_af_per_um", "Cp": "cp_af_per_um", "C": "c_af_per_um"}
+KIND_QUANTITIES = {"single": ("R", "Cg"), "pair": ("Cg", "Cp"), "bus": ("C",)}
+
+
+def resistance(point, a=1.0):
+    """R/R0 of a wire whose drawn width is A times its electrical width."""
+    return 1.0 / ((1.0 + a * point.dw) * (1.0 + point.dtm))
+
+
+def write_stack(folder, structures, vary=VARY, left_out=None, points=None):
+    """A stack folder of synthetic samples.
+
+    STRUCTURES maps a name to (layer, kind, {quantity: function of a sample point}).
+    """
+    vary = parse_vary(vary)
+    if points is None:
+        points = [nominal()] + fit_set(vary) + held_out_set(vary, 12, 11, 0.01) + paper_set()
+    folder.mkdir(parents=True, exist_ok=True)
+    layers = {}
+    with open(folder / "samples.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, SAMPLE_COLUMNS)
+        writer.writeheader()
+        for name, (layer, kind, functions) in structures.items():
+            layers[layer] = "left out" if left_out and layer in left_out else "kept"
+            for point in points:
+                row = {"structure": name, "layer": layer, "kind": kind, "width_um": 0.14, "set": point.set,
+                       "index": point.index, "dw": repr(point.dw), "dtm": repr(point.dtm), "dtox": repr(point.dtox)}
+                for quantity, function in functions.items():
+                    row[COLUMN[quantity]] = repr(float(function(point)))
+                writer.writerow(row)
+    (folder / "stack.json").write_text(json.dumps({
+        "command": "suvira stack (synthetic test case)", "commit": "none",
+        "vary": {"names": list(vary.names), "low": vary.low, "high": vary.high},
+        "held_out": {"seed": 11, "points": 12, "clearance": 0.01},
+        "layers": layers, "left_out": {layer: {"reason": "test"} for layer in (left_out or ())},
+        "geometry": {}, "width_bias_um": {},
+    }))
+    return folder
+
+
+def config(tmp_path=None, records=None):
+    loaded = load_config(ROOT / "suvira.toml")
+    left_out = {layer: dict(by_gate) for layer, by_gate in loaded.left_out.items()}
+    for layer, record in (records or {}).items():
+        left_out.setdefault(layer, {})["fit"] = record
+    return replace(loaded, left_out=left_out)
+
+
+def polynomial(q0, terms):
+    """Q0 (1 + sum of coefficient times the product of the named parameters)."""
+    def value(point):
+        values = {"w": point.dw, "tm": point.dtm, "tox": point.dtox}
+        return q0 * (1.0 + sum(c * np.prod([values[name] for name in term.split("_")]) for term, c in terms.items()))
+    return value
+
+
+LINEAR = {"w": 0.31, "tm": -0.22, "tox": -0.47}
+QUADRATIC = {**LINEAR, "w_w": 0.05, "w_tm": -0.12, "w_tox": 0.07, "tm_tm": 0.02, "tm_tox": -0.03, "tox_tox": 0.11}
+
+
+def single(layer="met1", r=resistance, cg=None):
+    return (layer, "single", {"R": lambda point: 1.2376 * r(point), "Cg": cg or polynomial(40.0, QUADRATIC)})
+
+
+def fit_folder(tmp_path, structures, orders=(1, 2), records=None, **options):
+    stack = write_stack(tmp_path / "stack", structures, **options)
+    return run_fit(config(records=records), stack, tmp_path / "fit", orders, "suvira fit (test)", "test")
+
+
+def entry(context, structure, quantity):
+    return next(item for item in context["model"]["models"]
+                if item["structure"] == structure and item["quantity"] == quantity)
+
+
+# Hand values
+
+def test_hand_value_of_dR_w_and_dR_tm(tmp_path):
+    context = fit_folder(tmp_path, {"met1_single_w1": single()})
+    for order in ("1", "2"):
+        terms = entry(context, "met1_single_w1", "R")["coefficients"][order]
+        print(f"order {order}: dR_w {terms['dR_w']:.5f}, dR_tm {terms['dR_tm']:.5f}, dR_tox {terms['dR_tox']:.2e}")
+        assert terms["dR_w"] == pytest.approx(-1.0706, rel=1e-3)
+        assert terms["dR_tm"] == pytest.approx(-1.0706, rel=1e-3)
+        assert abs(terms["dR_tox"]) < 1e-12
+
+
+def test_order_2_holds_the_box_corner_where_order_1_misses(tmp_path):
+    context = fit_folder(tmp_path, {"met1_single_w1": single()})
+    model = entry(context, "met1_single_w1", "R")
+    corner = {"w": 0.2, "tm": 0.2, "tox": 0.0}
+    direct = 1.2376 / (1.2 * 1.2)
+    first = (evaluate(model, 1, corner) - direct) / direct * 100.0
+    second = (evaluate(model, 2, corner) - direct) / direct * 100.0
+    print(f"R at (+20 %, +20 %, 0): order 1 {first:+.2f} %, order 2 {second:+.2f} %")
+    assert first == pytest.approx(-17.7, abs=0.05)
+    assert abs(second) < 0.9
+
+
+@pytest.mark.parametrize("order, terms", [(1, LINEAR), (2, QUADRATIC)])
+def test_known_coefficients_are_recovered(tmp_path, order, terms):
+    context = fit_folder(tmp_path, {"met2_single_w1": single("met2", cg=polynomial(40.0, terms))}, orders=(order,))
+    found = entry(context, "met2_single_w1", "Cg")["coefficients"][str(order)]
+    print(f"order {order}: {found}")
+    assert set(found) == {f"dCg_{term}" for term in QUADRATIC if order == 2 or "_" not in term}
+    for term, value in found.items():
+        assert value == pytest.approx(terms.get(term[len("dCg_"):], 0.0), abs=1e-9)
+
+
+def test_term_names():
+    assert [term_name(name) for name in ("w", "tm", "w^2", "w tm", "tm tox", "tox^2")] == \
+        ["w", "tm", "w_w", "w_tm", "tm_tox", "tox_tox"]
+
+
+def test_evaluate_against_a_hand_value():
+    model = {"structure": "s", "quantity": "Cp", "q0": 50.0,
+             "coefficients": {"2": {"dCp_w": 0.5, "dCp_w_tm": -2.0, "dCp_tox_tox": 3.0}}}
+    point = {"w": 0.1, "tm": -0.2, "tox": 0.05}
+    # 50 (1 + 0.05 + 0.04 + 0.0075)
+    assert evaluate(model, 2, point) == pytest.approx(50.0 * 1.0975, rel=1e-12)
+
+
+# The held-out deviation and its picker
+
+def _deviation(pct, structure="a", index=0, quantity="Cg"):
+    return Deviation(2, "met1", quantity, structure, "held_out", index, (0.0, 0.0, 0.0), 1.0 + pct / 100.0, 1.0)
+
+
+def test_worst_picks_the_greatest_in_either_order():
+    low, high = _deviation(3.0, "met1_single_w1", 4, "R"), _deviation(4.0, "met1_pair_w1_s1", 7, "Cp")
+    for order in ([low, high], [high, low]):
+        found = worst(order)
+        print(f"{[item.structure for item in order]} -> {found.structure} {found.quantity} {found.index}")
+        assert (found.structure, found.quantity, found.index) == ("met1_pair_w1_s1", "Cp", 7)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SuviraError, match="no deviation"):
+        worst([])
+
+
+def _off_at(q0, held_index, pct):
+    """Q0 at every point except one held-out point, where the model Q0 is PCT above the direct value."""
+    def value(point):
+        if point.set == "held_out" and point.index == held_index:
+            return q0 / (1.0 + pct / 100.0)
+        return q0
+    return value
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 4.0), (4.0, 3.0)])
+def test_judge_names_the_structure_and_point_in_either_order(tmp_path, first, second):
+    structures = {
+        "met1_single_w1": ("met1", "single", {"R": _off_at(1.0, 2, first), "Cg": _off_at(40.0, 5, 0.5)}),
+        "met1_pair_w1_s1": ("met1", "pair", {"Cg": _off_at(20.0, 3, 0.2), "Cp": _off_at(50.0, 9, second)}),
+    }
+    context = fit_folder(tmp_path, structures)
+    found = context["result"].figure[2]
+    expected = ("met1_single_w1", "R", 2) if first > second else ("met1_pair_w1_s1", "Cp", 9)
+    print(f"R {first} %, Cp {second} %: worst {found.structure} {found.quantity} held_out {found.index} "
+          f"{found.pct:.3f} %")
+    assert (found.structure, found.quantity, found.index) == expected
+    assert found.pct == pytest.approx(max(first, second), rel=1e-9)
+    by_group = context["result"].worst
+    assert by_group[(2, "met1", "Cg")].structure == "met1_single_w1"
+
+
+@pytest.mark.parametrize("pct, misses", [(5.01, True), (4.99, False)])
+def test_bound_just_past_and_under(tmp_path, capsys, pct, misses):
+    context = fit_folder(tmp_path, {"met2_single_w1": ("met2", "single", {"R": _off_at(1.0, 6, pct),
+                                                                          "Cg": _off_at(40.0, 6, 1.0)})})
+    result = context["result"]
+    print(f"deviation {result.figure[2].pct:.4f} %: unlisted {result.unlisted}")
+    assert result.figure[2].pct == pytest.approx(pct, rel=1e-9)
+    assert (result.unlisted == ("met2",)) is misses
+    lines = (tmp_path / "fit" / "figures.txt").read_text().splitlines()
+    assert f"heldout_order2_error_pct = {pct:.3f}" in lines
+
+
+def test_left_out_layers_are_out_of_the_figure(tmp_path):
+    structures = {"met1_single_w1": ("met1", "single", {"R": _off_at(1.0, 1, 2.0), "Cg": _off_at(40.0, 1, 1.0)}),
+                  "met3_single_w1": ("met3", "single", {"R": _off_at(1.0, 1, 9.0), "Cg": _off_at(40.0, 1, 1.0)})}
+    context = fit_folder(tmp_path, structures, left_out=["met3"])
+    result = context["result"]
+    print(f"figure {result.figure[2].pct:.2f} % on {result.figure[2].layer}; met3 "
+          f"{result.layer_worst[(2, 'met3')].pct:.2f} %")
+    assert result.figure[2].layer == "met1"
+    assert result.unlisted == ()
+    assert entry(context, "met3_single_w1", "R")["state"] == "left out"
+    assert entry(context, "met3_single_w1", "R")["left_out_by"] == ["stack"]
+    report = (tmp_path / "fit" / "report.md").read_text()
+    assert "left-out layers (not for use)" in report
+
+
+@pytest.mark.parametrize("recorded, measured, stale", [
+    (6.0, 6.0, False),       # a true record
+    (6.0, 6.04, False),      # within 0.05 points
+    (6.0, 6.06, True),       # drifted past 0.05 points
+    (5.0, 4.99, True),       # now passes
+    (5.0, 5.01, False),      # still misses
+])
+def test_fit_records_are_judged_both_ways(tmp_path, recorded, measured, stale):
+    structures = {"met1_single_w1": ("met1", "single", {"R": _off_at(1.0, 1, 1.0), "Cg": _off_at(40.0, 1, 1.0)}),
+                  "met2_single_w1": ("met2", "single", {"R": _off_at(1.0, 1, measured),
+                                                        "Cg": _off_at(40.0, 1, 1.0)})}
+    context = fit_folder(tmp_path, structures, records={"met2": {"heldout_order2_pct": recorded, "reason": "test"}})
+    result = context["result"]
+    print(f"recorded {recorded}, measured {measured}: stale {result.stale}, drift {result.drift}")
+    assert (result.stale_layers == ("met2",)) is stale
+    assert result.figure[2].layer == "met1"
+    assert entry(context, "met2_single_w1", "R")["left_out_by"] == ["fit"]
+    lines = (tmp_path / "fit" / "figures.txt").read_text().splitlines()
+    assert f"left_out_stale_layers = {1 if stale else 0}" in lines
+
+
+def test_every_layer_left_out_fails(tmp_path):
+    with pytest.raises(SuviraError, match="every layer is left out"):
+        fit_folder(tmp_path, {"met3_single_w1": single("met3")}, left_out=["met3"])
+    assert not (tmp_path / "fit").exists()
+
+
+# The paper's cases
+
+def test_paper_cases(tmp_path):
+    context = fit_folder(tmp_path, {"met1_single_w1": single(), "met1_bus": ("met1", "bus", {
+        "C": polynomial(100.0, LINEAR)})})
+    tangent = context["tangent"]
+    print(f"tangent: {tangent}")
+    assert len(tangent) == 1
+    assert tangent[0]["tangent_pct"] == pytest.approx(4.0, abs=1e-9)
+    model = entry(context, "met1_single_w1", "R")
+    expected = abs(evaluate(model, 1, {"w": 0.0, "tm": -0.2, "tox": 0.0}) - 1.2376 / 0.8) / (1.2376 / 0.8) * 100
+    assert tangent[0]["order1_pct"] == pytest.approx(expected, rel=1e-9)
+
+    # At -10 % in all three: R0 is 1/0.81 - 1 = 23.5 % off the direct R, so 0th order is 19.0 %
+    table = {(row["structure"], row["quantity"]): row for row in context["table"]}
+    r = table[("met1_single_w1", "R")]
+    print(f"-10 % case of R: {r}")
+    assert r["order0_pct"] == pytest.approx(19.0, abs=1e-9)
+    bus = table[("met1_bus", "C")]
+    assert bus["order1_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert bus["order0_pct"] == pytest.approx(abs(1.0 - (1.0 - 0.031 + 0.022 + 0.047)) / 1.038 * 100.0, rel=1e-9)
+    report = (tmp_path / "fit" / "report.md").read_text()
+    assert "3.93" in report and "6.14" in report and "30 GHz" in report
+
+
+def test_report_holds_no_figure_line_but_the_figures(tmp_path, capsys):
+    from suvira.fit import print_result
+
+    context = fit_folder(tmp_path, {"met1_single_w1": single()})
+    print_result(context)
+    printed = capsys.readouterr().out.splitlines()
+    figure = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
+    found = [line for line in printed if figure.match(line)]
+    print(found)
+    assert found == ["heldout_order1_error_pct = " + found[0].split("= ")[1],
+                     "heldout_order2_error_pct = " + found[1].split("= ")[1],
+                     "left_out_stale_layers = 0"]
+
+
+# Bad input: each is an error, and nothing is written
+
+def _bad(tmp_path, message, stack=None, orders=(1, 2)):
+    with pytest.raises(SuviraError, match=message) as caught:
+        run_fit(config(), stack or tmp_path / "stack", tmp_path / "fit", orders, "suvira fit (test)", "test")
+    print(f"error: {caught.value}")
+    assert not (tmp_path / "fit").exists()
+    assert not (tmp_path / "fit.partial").exists()
+
+
+def test_missing_stack_folder_names_its_command(tmp_path):
+    _bad(tmp_path, "no stack folder .*suvira stack")
+
+
+def test_missing_samples_names_its_command(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    (stack / "samples.csv").unlink()
+    _bad(tmp_path, "samples.csv is missing; suvira stack makes it", stack)
+
+
+def test_missing_stack_json_names_its_command(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    (stack / "stack.json").unlink()
+    _bad(tmp_path, "stack.json is missing; suvira stack makes it", stack)
+
+
+def test_garbled_stack_json_fails(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    (stack / "stack.json").write_text("{\"command\": ")
+    _bad(tmp_path, "stack.json can't be read", stack)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (",1.2376,", ",1.2x376,", "r_ohm_per_um is not a number"),
+    (",1.2376,", ",,", "r_ohm_per_um is not a number: ''"),
+    (",1.2376,", ",-1.2376,", "r_ohm_per_um must be a positive number"),
+    (",1.2376,", ",1.2376,7,", "fields where the header has"),
+    (",single,", ",ring,", "unknown kind 'ring'"),
+])
+def test_garbled_row_fails(tmp_path, old, new, message):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    lines = (stack / "samples.csv").read_text().splitlines(keepends=True)
+    assert old in lines[1]
+    lines[1] = lines[1].replace(old, new, 1)
+    (stack / "samples.csv").write_text("".join(lines))
+    _bad(tmp_path, message, stack)
+
+
+def test_structure_without_a_nominal_point_fails(tmp_path):
+    vary = parse_vary(VARY)
+    points = fit_set(vary) + held_out_set(vary, 12, 11, 0.01) + paper_set()
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
+    _bad(tmp_path, "met1_single_w1 has no nominal point", stack)
+
+
+def test_fewer_fit_points_than_terms_fail(tmp_path):
+    vary = parse_vary(VARY)
+    points = [nominal()] + fit_set(vary)[:8] + held_out_set(vary, 12, 11, 0.01) + paper_set()
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
+    _bad(tmp_path, "order 2 has 9 terms but only 8 fit points", stack)
+
+
+def test_points_that_cannot_separate_the_terms_fail():
+    points = np.array([[value, 0.0, 0.0] for value in (-0.2, 0.0, 0.2)] * 4)
+    with pytest.raises(SuviraError, match="can't separate"):
+        fit_terms(points, np.zeros(len(points)), 1, ("w", "tm", "tox"))
+
+
+def test_point_outside_the_box_fails(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    text = (stack / "stack.json").read_text().replace('"high": 0.2', '"high": 0.1')
+    (stack / "stack.json").write_text(text)
+    _bad(tmp_path, "outside the box", stack)
+
+
+def test_stack_without_the_paper_set_fails(tmp_path):
+    vary = parse_vary(VARY)
+    points = [nominal()] + fit_set(vary) + held_out_set(vary, 12, 11, 0.01)
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
+    _bad(tmp_path, "0 paper points", stack)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("3", "'3' is not fitted"), ("", "--order is empty"), ("1,1", "names 1 twice"), ("1,x", "'x' is not fitted"),
+])
+def test_bad_orders_fail(text, message):
+    with pytest.raises(SuviraError, match=message):
+        parse_orders(text)
+
+
+@pytest.mark.parametrize("text, orders", [("1,2", (1, 2)), ("2", (2,)), (" 2 , 1 ", (1, 2))])
+def test_orders(text, orders):
+    assert parse_orders(text) == orders
+
+
+@pytest.mark.parametrize("argument", ["--order=3", "--order="])
+def test_bad_order_option_writes_nothing(tmp_path, capsys, argument):
+    from suvira.cli import main
+
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    status = main(["fit", str(stack), argument, "--out", str(tmp_path / "fit"),
+                   "--config", str(ROOT / "suvira.toml")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "--order" in error
+    assert not (tmp_path / "fit").exists()
+
+
+def test_missing_fit_bound_is_named(tmp_path):
+    text = (ROOT / "suvira.toml").read_text()
+    path = tmp_path / "suvira.toml"
+    path.write_text(text.replace("heldout_order2_max_pct = 5.0\n", ""))
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    with pytest.raises(SuviraError, match="heldout_order2_max_pct"):
+        run_fit(load_config(path), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test")
+    assert not (tmp_path / "fit").exists()
+
+
+def test_fit_bound_equals_the_row():
+    import tomllib
+
+    bench = tomllib.loads((ROOT / "signoff" / "suvira.toml").read_text())
+    row = next(row for row in bench["spec"] if row["name"] == "fit_heldout_order2")
+    bound = load_config(ROOT / "suvira.toml").raw["fit"]["heldout_order2_max_pct"]
+    print(f"row max {row['max']}, [fit] heldout_order2_max_pct {bound}")
+    assert row["figure"] == "fit.heldout_order2_error_pct"
+    assert float(row["max"]) == bound == 5.0
+
+
+# A real stack run
+
+REAL = CASES / "fit" / "stack"
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    out = tmp_path_factory.mktemp("real")
+    return run_fit(config(), REAL, out / "fit", (1, 2), "suvira fit (test)", "test")
+
+
+def test_every_single_wire_meets_its_own_slopes(real):
+    info = json.loads((REAL / "stack.json").read_text())
+    fit_points = [point for point in fit_set(parse_vary(VARY))]
+    design = np.array([point.values for point in fit_points])
+    singles = [item for item in real["model"]["models"] if item["quantity"] == "R"]
+    assert len(singles) == 12
+    for model in singles:
+        bias = info["width_bias_um"][model["layer"]]
+        a = model["width_um"] / (model["width_um"] + bias)
+        ratios = np.array([resistance(point, a) - 1.0 for point in fit_points])
+        slopes = np.linalg.lstsq(design, ratios, rcond=None)[0]
+        terms = model["coefficients"]["1"]
+        print(f"{model['structure']}: a {a:.4f}, dR_w {terms['dR_w']:.5f} against {slopes[0]:.5f}, "
+              f"dR_tm {terms['dR_tm']:.5f} against {slopes[1]:.5f}")
+        assert terms["dR_w"] == pytest.approx(slopes[0], rel=1e-3)
+        assert terms["dR_tm"] == pytest.approx(slopes[1], rel=1e-3)
+
+
+def test_linear_terms_are_shared_by_both_orders(real):
+    largest = 0.0
+    for model in real["model"]["models"]:
+        first, second = model["coefficients"]["1"], model["coefficients"]["2"]
+        for term, value in first.items():
+            largest = max(largest, abs(second[term] - value))
+    print(f"largest difference of a linear term between orders: {largest:.2e}")
+    assert largest < 1e-9
+
+
+def test_real_run_figures(real):
+    result = real["result"]
+    for order in (1, 2):
+        figure = result.figure[order]
+        print(f"order {order}: worst {figure.pct:.3f} % on {figure.layer} {figure.quantity} of {figure.structure}")
+    assert result.figure[2].pct < result.figure[1].pct
+    assert {row["structure"] for row in real["tangent"]} == {item["structure"] for item in real["model"]["models"]
+                                                             if item["quantity"] == "R"}
+    for row in real["tangent"]:
+        assert row["tangent_pct"] == pytest.approx(4.0, abs=1e-3)
