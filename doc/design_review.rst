@@ -36,11 +36,16 @@ part is built.
      - serious
      - Each bench builds the folders it needs under ``build/``, and a fault
        that patches an upstream step has a build command that reruns it.
-     - built for the stack, planned for the fit
+     - built for the stack and the fit, planned for drive
      - The stack bench reruns Magic, OpenRCX and every solve on each call,
        with no cache.
        ``tests/test_faults.py::test_swap_patch_changes_the_solve`` shows that
-       a patched copy solves afresh. The fit part is ``plan:fault_dR_tm``.
+       a patched copy solves afresh. The dR_tm fault has a build command
+       that reruns the fit in the patched copy, and the sign-off fault run
+       checks that ``spec:fit_heldout_order2`` fails there.
+       ``tests/test_faults.py::test_dR_tm_patch_changes_dR_tm_only`` shows
+       that the patched fit's ``model.json`` differs from the clean one in
+       dR_tm alone. The drive part is ``plan:fault_dR_tm_drive``.
    * - R3 drive has no direct values
      - ``fit/`` holds coefficients only, so drive has no solved lines to
        compare with.
@@ -61,8 +66,11 @@ part is built.
        ``tests/test_gate.py::test_min_pair_and_bus_limits`` and
        ``test_layer_without_bus_fails``. The committed stack report (run at
        commit 6031ae6) gives bus errors of 3.79 % (li1) and 2.01 % (met2) on
-       the kept layers. The comparison is ``plan:wlm``, the order-2 bus row
-       ``plan:bus_order2``.
+       the kept layers. The order-2 bus C of each kept layer is held within
+       5 % of the direct solves at the held-out points by the fit row
+       ``fit_heldout_order2``, which takes the worst over every kept structure
+       and quantity, bus total included (``reports/fit.md``). The comparison
+       is ``plan:wlm``.
    * - R5 doubled length not caught
      - Doubling L on one finger of inv_4 moves the median of
        ``kit_reference`` by too little, and other drivers are not seen at
@@ -78,8 +86,11 @@ part is built.
      - serious
      - Timing models are order 2. Order 1 is run and printed beside them and
        gates nothing.
-     - planned
-     - ``plan:fit``, ``plan:drive``
+     - built for the fit, planned for drive
+     - ``tests/test_fit.py::test_order_2_holds_the_box_corner_where_order_1_misses``
+       (order 1 −17.7 %, order 2 within 0.9 % at (+20 %, +20 %, 0)). In
+       ``reports/fit.md`` order 1 is 13.6 % off at a held-out point on met1
+       and met2 R, and order 2 is 1.76 %. The drive part is ``plan:drive``.
    * - R7 vertical permittivity misses Magic
      - With vertical values only, the medians against Magic were 16.3 % on
        li1 and 11.3 % on met2, and li1 coupling was about 35 % low (trial
@@ -111,15 +122,18 @@ part is built.
      - minor
      - The check uses the least-squares slope of each wire, computed from its
        width ratio, within 0.1 %.
-     - planned
-     - ``plan:fit``
+     - built
+     - ``tests/test_fit.py``: ``test_hand_value_of_dR_w_and_dR_tm`` (−1.0706
+       on synthetic data), ``test_every_single_wire_meets_its_own_slopes``
+       (the 12 single wires of a real stack run, ``tests/cases/fit``)
    * - m3 paper case on a fit point
      - The paper's dtm = −20 % case lies on a fit point.
      - minor
      - It is compared with the tangent expansion, and the residual is
        printed as a fit point.
-     - planned
-     - ``plan:fit``
+     - built
+     - ``tests/test_fit.py::test_paper_cases``; ``reports/fit.md`` (section
+       The paper's cases)
    * - m4 low supply unused
      - The low supply could match no corner, so no driver ran at it.
      - minor
@@ -161,12 +175,14 @@ part is built.
      - Each ``left_out`` record names its gate (``stack``, ``fit`` or
        ``mc``) and holds that gate's figures. Each bench judges only its own
        records.
-     - built for the stack, planned for fit and mc
+     - built for the stack and the fit, planned for mc
      - ``tests/test_config.py::test_left_out_record_needs_its_gate``,
+       ``test_fit_record_holds_its_own_figure``, ``test_bad_fit_record_fails``;
        ``tests/test_gate.py``: ``test_records_of_other_gates_are_not_judged``,
-       ``test_left_out_record_drift``; stack bench row
-       ``left_out_current``. The fit and mc records are ``plan:fit`` and
-       ``plan:mc``.
+       ``test_left_out_record_drift``;
+       ``tests/test_fit.py::test_fit_records_are_judged_both_ways``; stack
+       bench row ``left_out_current`` and fit bench row
+       ``fit_left_out_current``. The mc records are ``plan:mc``.
    * - S2 R at the drawn width
      - The kit's r+c models and OpenRCX use the electrical width, which moves
        dR_tm of minimum met1 from −1.0706 to −1.0995 and σ of R by 1.7 times
@@ -175,11 +191,14 @@ part is built.
      - R per unit length is Rs / (w_drawn (1 + dw) + bias) / (1 + dtm), with
        the bias of the kit's r+c models. The fit's hand value of dR_tm is
        computed per wire, and σ of R is restated.
-     - R built, hand value and σ planned
+     - R and hand value built, σ planned
      - ``tests/test_dielectric.py``: ``test_resistance_hand_value``,
        ``test_resistance_at_electrical_width_matches_openrcx_rules`` (68.45,
        1.2376 and 0.1709 Ω/um for minimum li1, met1 and met3, from the
-       OpenRCX nominal rule file). The hand value is ``plan:fit``, σ of R
+       OpenRCX nominal rule file).
+       ``tests/test_fit.py::test_every_single_wire_meets_its_own_slopes``
+       holds each single wire's dR_w and dR_tm to the least-squares slopes
+       of 1/((1 + a dw)(1 + dtm)) with its own a, within 0.1 %. σ of R is
        ``plan:mc``.
    * - S3 σ of R overstated
      - A least-squares order-2 fit over the ±5σ box overstates σ of R by 6.4
@@ -244,8 +263,10 @@ part is built.
      - minor
      - The dR_tm patch flips every order, and a test holds that the linear
        terms are shared.
-     - planned
-     - ``plan:fault_dR_tm``, ``plan:fit``
+     - built
+     - ``tests/test_fit.py::test_linear_terms_are_shared_by_both_orders``
+       (within 1e-9 on a real stack run);
+       ``tests/test_faults.py::test_dR_tm_patch_changes_dR_tm_only``
    * - Calibration and the swap fault
      - The swap fault patches the split of the Maxwell matrix into ground
        and coupling caps. A calibration read through that split would see
@@ -263,8 +284,9 @@ part is built.
        stack's sample sets.
      - minor
      - The point is added to the stack's sample sets.
-     - planned
-     - ``plan:fit``
+     - built
+     - ``tests/test_samples.py::test_paper_set_holds_the_two_cases``;
+       ``tests/test_fit.py::test_stack_without_the_paper_set_fails``
    * - Wire R at temperature
      - The written wire resistance ignores temperature, so at 125 C it would
        be about 30 % low (case 1 of the issue "Cases from a second review of

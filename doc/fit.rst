@@ -124,13 +124,15 @@ wire's R or C, so only their order of size compares.
 The sign-off bench
 ------------------
 
-The bench ``fit`` runs ``scripts/bench_fit``. It makes ``build/stack`` with
-``scripts/bench_stack`` only when that folder is missing, and then runs
-``suvira fit build/stack --out build/fit``. Both scripts hold the lock file
-``build/stack.lock`` while they make or read ``build/stack``, because signoff
-runs its benches at the same time: when the stack bench runs first, the fit
-bench waits for it and fits its result. When the fit bench starts first, the
-stack is made twice, one run after the other.
+The bench ``fit`` runs ``scripts/bench_fit``, which makes ``build/stack``
+only when that folder is missing and then runs
+``suvira fit build/stack --out build/fit``. signoff runs its benches at the
+same time, so both bench scripts hold the lock file ``build/stack.lock``
+while they make or read ``build/stack``. When the stack bench takes the lock
+first, the fit bench waits for it and fits its result. When the fit bench
+takes it first, it makes and fits its own stack, and the stack bench then
+runs after it. That is why the stack bench allows 25 minutes, about twice
+its run on two cores.
 
 The planted fault ``tests/faults/flip_dR_tm.patch`` flips the sign of dR_tm in
 every order where the fit writes it. Its build command reruns the fit in the

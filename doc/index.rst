@@ -28,8 +28,8 @@ step alone.
      - derived stack, test wires, solves at every sample point, Magic gate
      - built (:doc:`stack`)
    * - fit
-     - order-1 and order-2 variation coefficients
-     - not built, ``plan:fit``
+     - order-1 and order-2 variation coefficients, held-out deviations
+     - built (:doc:`fit`)
    * - mc
      - Monte Carlo spread of the polynomial against direct solves
      - not built, ``plan:mc``
@@ -89,4 +89,5 @@ signed off only when the last line of the signoff output reads
    :maxdepth: 2
 
    stack
+   fit
    design_review

@@ -14,7 +14,8 @@ Set ``PDK_ROOT`` and run, from the project's root::
 
    suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack
 
-This is the command of the sign-off bench ``stack``. An option that you leave
+This is the command of the sign-off bench ``stack``, which runs it through
+``scripts/bench_stack`` under the lock described in :doc:`fit`. An option that you leave
 out takes the default in the table.
 
 =============  ================================================  ===================
@@ -317,10 +318,10 @@ step prints them) and a reason, and you list it in ``signoff/pending`` as
    bus_pct = 10.00
    reason = "..."
 
-The ``gate`` field names the step that left the layer out. Later steps (fit
-and Monte Carlo) will add records of their own, and each step judges only its
-records. Until those steps are built, a record with ``gate = "fit"`` or
-``gate = "mc"`` is an error, because no bench would keep it true. The step does not read
+The ``gate`` field names the step that left the layer out. The fit step has
+records of its own (see :doc:`fit`), and each step judges only its records.
+Until the Monte Carlo step is built, a record with ``gate = "mc"`` is an
+error, because no bench would keep it true. The step does not read
 ``signoff/pending``, so you must keep the two lists in step. A left-out layer
 is still extracted, solved and reported, but it counts toward no figure and
 no later step may write a model for it.

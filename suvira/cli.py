@@ -36,7 +36,7 @@ def _stack(args):
 
 def _fit(args):
     from suvira.fit import parse_orders, print_result, run_fit
-    from suvira.stack import git_commit
+    from suvira.provenance import git_commit
 
     orders = parse_orders(args.order)
     config = load_config(args.config)

@@ -3,7 +3,6 @@
 import json
 import os
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -23,6 +22,7 @@ from suvira.kit.tracks import read_tracks, routing_pitch
 from suvira.layout import calibration_patterns, structures_for, write_layouts
 from suvira.magic import extract_structure
 from suvira.openrcx import extract_structures
+from suvira.provenance import git_commit
 from suvira.report import write_report
 from suvira.solver import (
     SIDEWALL_STEPS,
@@ -265,17 +265,6 @@ def calibrate(stack, patterns, targets, domain, model, pool):
                     f"{', '.join(pattern.name for pattern in patterns[layer])} (nominal rules), sweep {sweep + 1}")
             stack = lateral_stack(stack, layer, model.form, values, model.liner_um, rule)
     return stack
-
-
-def git_commit(root):
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "not a git checkout"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def gate_items(structures, nominal_rows, magic):

@@ -2,7 +2,7 @@
 
 suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first step, `suvira stack`, is built. It reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit and held-out sample points, and gates each layer against Magic. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, and that step and the fit, Monte Carlo and drive steps stand in `signoff/pending` until they are built.
+The first two steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, and that step and the Monte Carlo and drive steps stand in `signoff/pending` until they are built.
 
 ## Tools you need
 
@@ -31,6 +31,14 @@ suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20
 ```
 
 on the default configuration `suvira.toml`. Options you add, such as `--workers 2`, are passed on. The command writes `build/stack/` (report, tables, layouts and tool runs) and prints the sign-off figures last. The folder appears only when every part succeeded. The user guide in `doc/` explains each part, and `reports/stack.md` records the last committed run.
+
+## Running the fit step
+
+```
+python -m suvira fit build/stack --out build/fit
+```
+
+It reads `build/stack/`, writes `build/fit/` (`model.json`, the report and the figures) and prints the report. `scripts/report_fit` runs it on one core and writes the short report `reports/fit.md`.
 
 ## Tests and sign-off
 
