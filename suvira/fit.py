@@ -12,14 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from suvira.errors import GateError, SuviraError
+from suvira.gate import RECORD_TOLERANCE
 
 ORDERS = (1, 2)
 PARAMETER_COLUMNS = {"w": "dw", "tm": "dtm", "tox": "dtox"}
 SETS = ("nominal", "fit", "held_out", "paper")
 MAKER = "suvira stack"
-
-# Largest difference, in percentage points, between a fit left_out record and the run
-RECORD_TOLERANCE = 0.05
 
 # How far a sample may sit outside the fitted box and still count as inside it
 BOX_TOLERANCE = 1e-9

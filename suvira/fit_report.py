@@ -92,6 +92,25 @@ def _coefficient_table(entries, order):
     return _table(["structure", "Q", "Q0", "unit"] + [f"dQ_{suffix}" for suffix in suffixes], rows)
 
 
+def paper_worst(table, orders):
+    """Per layer and quantity, the row of the -10 % case with the greatest deviation of each order."""
+    groups = {}
+    for row in table:
+        groups.setdefault((row["layer"], row["quantity"]), []).append(row)
+    found = {}
+    for key, members in groups.items():
+        picks = {}
+        for order in orders:
+            name = f"order{order}_pct"
+            best = members[0]
+            for row in members[1:]:
+                if row[name] > best[name]:
+                    best = row
+            picks[order] = best
+        found[key] = picks
+    return found
+
+
 def _paper_text(context):
     out = ["\n## The paper's cases\n\n",
            "These compare with Bi, van der Meijs and Schilders, *Effects of Manufacturing Variability on "
@@ -116,17 +135,11 @@ def _paper_text(context):
         out.append(f"Worst deviation over the structures of each kept layer and quantity. The paper's Table I "
                    f"gives {PAPER_TABLE_I_PCT[0]} % (zeroth order) and {PAPER_TABLE_I_PCT[1]} % (first order), "
                    f"for an inductance at 30 GHz, not for a wire's R or C.\n\n")
-        groups = {}
-        for row in table:
-            groups.setdefault((row["layer"], row["quantity"]), []).append(row)
         orders = ["0"] + [str(order) for order in context["orders"]]
         rows = []
-        for (layer, quantity), members in sorted(groups.items()):
-            cells = [layer, quantity]
-            for order in orders:
-                found = max(members, key=lambda row: row[f"order{order}_pct"])
-                cells.append(f"{found[f'order{order}_pct']:.3f} ({found['structure']})")
-            rows.append(cells)
+        for (layer, quantity), found in sorted(paper_worst(table, orders).items()):
+            rows.append([layer, quantity] + [f"{found[order][f'order{order}_pct']:.3f} ({found[order]['structure']})"
+                                             for order in orders])
         out.append(_table(["layer", "quantity"] + [f"order {order} %" for order in orders], rows))
     else:
         out.append("Not computed: the case needs w, tm and tox all varied and a kept layer.\n")

@@ -463,3 +463,25 @@ def test_real_run_figures(real):
                                                              if item["quantity"] == "R"}
     for row in real["tangent"]:
         assert row["tangent_pct"] == pytest.approx(4.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_paper_worst_picks_per_order_in_either_order(swap):
+    from suvira.fit_report import paper_worst
+
+    rows = [{"structure": "met1_pair_w1_s1", "layer": "met1", "quantity": "Cp", "order0_pct": 9.0, "order1_pct": 1.0},
+            {"structure": "met1_pair_w2_s1", "layer": "met1", "quantity": "Cp", "order0_pct": 8.0, "order1_pct": 2.0}]
+    found = paper_worst(rows[::-1] if swap else rows, ["0", "1"])[("met1", "Cp")]
+    print({order: row["structure"] for order, row in found.items()})
+    assert found["0"]["structure"] == "met1_pair_w1_s1"
+    assert found["1"]["structure"] == "met1_pair_w2_s1"
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 3.0), (3.0, 2.0)])
+def test_figure_is_the_worst_kept_layer_in_either_order(tmp_path, first, second):
+    structures = {"li1_single_w1": ("li1", "single", {"R": _off_at(1.0, 4, first), "Cg": _off_at(40.0, 4, 0.1)}),
+                  "met2_single_w1": ("met2", "single", {"R": _off_at(1.0, 8, second), "Cg": _off_at(40.0, 8, 0.1)})}
+    result = fit_folder(tmp_path, structures)["result"]
+    found = result.figure[2]
+    print(f"li1 {first} %, met2 {second} %: worst on {found.layer} at held_out {found.index}")
+    assert (found.layer, found.index) == (("li1", 4) if first > second else ("met2", 8))
