@@ -200,7 +200,7 @@ A sample point is (dw, dtm, dtox), each a fraction of nominal.
 - dtox scales every slab below the wire's bottom, so the wire and everything
   above it move up or down.
 
-Every structure is solved at every point of three sets.
+Every structure is solved at every point of four sets.
 
 ================  ===============================  ============================================
 Set               Points                           Rule
@@ -211,6 +211,8 @@ Set               Points                           Rule
                                                    the number of varied parameters)
 ``held_out``      ``[samples] held_out_points``    Latin hypercube in the box, seeded from
                                                    ``[samples] held_out_seed``
+``paper``         2                                dtm −20 % alone, and all three at −10 %,
+                                                   for the paper's cases in :doc:`fit`
 ================  ===============================  ============================================
 
 A held-out plan is accepted only when every point lies at least
@@ -263,12 +265,14 @@ Entry                              Contents
 =================================  ===================================================================
 ``layouts/``                       the Magic layouts that were extracted
 ``runs/``                          one run folder per Magic structure and per OpenRCX layer, with logs
-``samples.csv``                    R, Cg, Cp and total C of every structure at every sample point
+``samples.csv``                    R, Cg, Cp and total C of every structure, with its drawn width, at
+                                   every sample point
 ``magic.csv``, ``openrcx.csv``     per-unit-length values of each structure from each extractor
 ``items.csv``                      every value compared with Magic, with its error
 ``stack.json``                     the command and commit, slabs, liners, heights, sheet resistance,
                                    geometry, PDK files, the lateral fit with each pattern's
-                                   OpenRCX coupling, and OpenRCX against Magic per spacing
+                                   OpenRCX coupling, OpenRCX against Magic per spacing, the
+                                   varied box, the held-out plan and each layer's state
 ``verdicts.csv``                   each layer's gated figures, state and misses
 ``figures.txt``                    the sign-off figures as ``name = value`` lines
 ``report.md``                      the command, commit and seed, the gate, every item and the stack
