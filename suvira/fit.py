@@ -13,6 +13,7 @@ import numpy as np
 
 from suvira.errors import GateError, SuviraError
 from suvira.gate import RECORD_TOLERANCE
+from suvira.samples import PAPER_POINTS
 
 ORDERS = (1, 2)
 PARAMETER_COLUMNS = {"w": "dw", "tm": "dtm", "tox": "dtox"}
@@ -188,8 +189,8 @@ def read_stack(folder):
         raise FitInputError(f"{path}: vary must hold names, low and high; rerun {MAKER}") from None
     if not names or any(name not in PARAMETER_COLUMNS for name in names) or not low < 0.0 < high:
         raise FitInputError(f"{path}: vary {vary!r} can't be fitted; rerun {MAKER}")
-    if not isinstance(info["layers"], dict) or not isinstance(info["left_out"], dict):
-        raise FitInputError(f"{path}: layers and left_out must be tables; rerun {MAKER}")
+    if not all(isinstance(info[key], dict) for key in ("layers", "left_out", "held_out")):
+        raise FitInputError(f"{path}: layers, left_out and held_out must be tables; rerun {MAKER}")
 
     data = StackData(folder, info, read_samples(folder / "samples.csv"))
     for structure in data.structures.values():
@@ -408,8 +409,13 @@ def paper_cases(model, data):
     for entry in model["models"]:
         structure = data.structures[entry["structure"]]
         paper = {sample.index: sample for sample in structure.of_set("paper")}
-        if len(paper) != 2:
-            raise GateError(f"{structure.name} has {len(paper)} paper points in samples.csv, not 2; rerun {MAKER}")
+        if sorted(paper) != list(range(len(PAPER_POINTS))):
+            raise GateError(f"{structure.name} has paper points {sorted(paper)} in samples.csv, not "
+                            f"{list(range(len(PAPER_POINTS)))}; rerun {MAKER}")
+        for index, expected in enumerate(PAPER_POINTS):
+            if any(abs(value - target) > BOX_TOLERANCE for value, target in zip(paper[index].point, expected)):
+                raise GateError(f"{structure.name} paper point {index} is at {paper[index].point}, not {expected}; "
+                                f"rerun {MAKER}")
         if entry["quantity"] == "R" and "tm" in varied:
             sample = paper[0]
             dtm = sample.point[1]

@@ -4,7 +4,6 @@ import itertools
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import qmc
 
 from suvira.config import PARAMETERS
 from suvira.errors import SuviraError
@@ -58,6 +57,8 @@ def paper_set():
 
 def held_out_set(vary, count, seed, clearance):
     """Latin-hypercube points in the box, none within CLEARANCE of a fit point."""
+    from scipy.stats import qmc
+
     if count < 1:
         raise SuviraError(f"the held-out set needs at least one point, not {count}")
     fit = np.array([[getattr(point, key) for key in ("dw", "dtm", "dtox")] for point in fit_set(vary)])

@@ -364,7 +364,23 @@ def test_stack_without_the_paper_set_fails(tmp_path):
     vary = parse_vary(VARY)
     points = [nominal()] + fit_set(vary) + held_out_set(vary, 12, 11, 0.01)
     stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
-    _bad(tmp_path, "0 paper points", stack)
+    _bad(tmp_path, r"paper points \[\] in samples.csv", stack)
+
+
+def test_paper_point_in_the_wrong_place_fails(tmp_path):
+    vary = parse_vary(VARY)
+    moved = [paper_set()[0], replace(paper_set()[1], dw=-0.2)]
+    points = [nominal()] + fit_set(vary) + held_out_set(vary, 12, 11, 0.01) + moved
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
+    _bad(tmp_path, "paper point 1 is at", stack)
+
+
+def test_held_out_plan_that_is_not_a_table_fails(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    info = json.loads((stack / "stack.json").read_text())
+    info["held_out"] = 11
+    (stack / "stack.json").write_text(json.dumps(info))
+    _bad(tmp_path, "layers, left_out and held_out must be tables", stack)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -48,8 +48,7 @@ def test_empty_held_out_fails():
 @pytest.mark.parametrize("offset, accepted", [(0.009, False), (0.011, True), (-0.009, False), (-0.011, True)])
 def test_held_out_clearance_just_past_and_under(monkeypatch, offset, accepted):
     import numpy as np
-
-    from suvira import samples
+    from scipy.stats import qmc
 
     # Draw the first plan at OFFSET from the fit point 0 and the second far from every fit point
     draws = {}
@@ -62,7 +61,7 @@ def test_held_out_clearance_just_past_and_under(monkeypatch, offset, accepted):
             value = offset if len(draws) == 1 else 0.1
             return np.full((count, 1), (value + 0.2) / 0.4)
 
-    monkeypatch.setattr(samples.qmc, "LatinHypercube", Sampler)
+    monkeypatch.setattr(qmc, "LatinHypercube", Sampler)
     points = held_out_set(parse_vary("w=-20%..+20%"), 1, 11, 0.01)
     print(f"point at {offset:+.3f} from a fit point: draws {sorted(draws)}, kept dw {points[0].dw:+.3f}")
     expected = offset if accepted else 0.1
