@@ -1,6 +1,6 @@
 # suvira fit report
 
-Made by `suvira fit build/stack --out build/fit` with configuration `suvira.toml` at commit ebc202afa5e8, from the stack folder `build/stack` (made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack --workers 2` at commit 8423042891db, held-out seed 11). Box dw -20%..+20%, dtm -20%..+20%, dtox -20%..+20%; sigma 4% per parameter (from [samples] of the configuration). 76 models of 40 structures were fitted, written and judged in 3.06 s.
+Made by `suvira fit build/stack --out build/fit` with configuration `suvira.toml` at commit cd705454fb46, from the stack folder `build/stack` (made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack --workers 2` at commit 8423042891db, held-out seed 11). Box dw -20%..+20%, dtm -20%..+20%, dtox -20%..+20%; sigma 4% per parameter (from [samples] of the configuration). 76 models of 40 structures were fitted, written and judged in 2.74 s.
 
 ## Worst held-out deviation
 
@@ -150,6 +150,6 @@ Worst deviation over the structures of each kept layer and quantity. The paper's
 | met2 | Cp | 16.255 (met2_pair_w2_s1) | 1.488 (met2_pair_w2_s1) | 0.249 (met2_pair_w2_s1) |
 | met2 | R | 22.475 (met2_single_w1) | 1.988 (met2_single_w1) | 1.697 (met2_single_w1) |
 
-The whole command took 3.80 s of wall time on core 4 (taskset -c 4), Python start and imports included.
+The whole command took 3.58 s of wall time on core 4 (taskset -c 4), Python start and imports included.
 
 This file was written by scripts/report_fit from build/fit/summary.md.
