@@ -11,12 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
+from suvira.config import PARAMETERS
 from suvira.errors import GateError, SuviraError
-from suvira.gate import RECORD_TOLERANCE
+from suvira.gate import RECORD_TOLERANCE, greatest
 from suvira.samples import PAPER_POINTS
 
 ORDERS = (1, 2)
-PARAMETER_COLUMNS = {"w": "dw", "tm": "dtm", "tox": "dtox"}
+PARAMETER_COLUMNS = {name: f"d{name}" for name in PARAMETERS}
 SETS = ("nominal", "fit", "held_out", "paper")
 MAKER = "suvira stack"
 
@@ -331,13 +332,7 @@ class Deviation:
 
 def worst(deviations):
     """The greatest deviation; the first wins a tie."""
-    found = None
-    for deviation in deviations:
-        if found is None or deviation.pct > found.pct:
-            found = deviation
-    if found is None:
-        raise GateError("there is no deviation to pick the worst of")
-    return found
+    return greatest((deviation, deviation.pct) for deviation in deviations)[0]
 
 
 def deviations(model, data, set_name, order):

@@ -1,12 +1,8 @@
 """Fit report and figures."""
 
 from suvira.fit import PAPER_TABLE_I_PCT, PAPER_TANGENT_PCT
-
-
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines) + "\n"
+from suvira.gate import greatest
+from suvira.report import markdown_table as _table
 
 
 def _point(point):
@@ -99,15 +95,8 @@ def paper_worst(table, orders):
         groups.setdefault((row["layer"], row["quantity"]), []).append(row)
     found = {}
     for key, members in groups.items():
-        picks = {}
-        for order in orders:
-            name = f"order{order}_pct"
-            best = members[0]
-            for row in members[1:]:
-                if row[name] > best[name]:
-                    best = row
-            picks[order] = best
-        found[key] = picks
+        found[key] = {order: greatest((row, row[f"order{order}_pct"]) for row in members)[0]
+                      for order in orders}
     return found
 
 

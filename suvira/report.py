@@ -6,7 +6,7 @@ from suvira.dielectric import resistance_per_um
 from suvira.gate import misses
 
 
-def _table(header, rows):
+def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines) + "\n"
@@ -43,12 +43,12 @@ def write_report(path, context):
                "to one neighbour.\n\n")
     rows = [[row["layer"], row["where"], _num(row["spacing_um"], 3), _num(row["openrcx"]), _num(row["magic"]),
              row["magic_structure"], f"{row['difference_pct']:+.2f}"] for row in context["floor"]]
-    out.append(_table(["layer", "spacing", "spacing um", "OpenRCX Cp aF/um", "Magic Cp aF/um", "Magic structure",
+    out.append(markdown_table(["layer", "spacing", "spacing um", "OpenRCX Cp aF/um", "Magic Cp aF/um", "Magic structure",
                        "OpenRCX - Magic %"], rows))
     out.append("\n")
     rows = [[layer, f"{least:+.2f}", f"{greatest:+.2f}", _num(largest)]
             for layer, (least, greatest, largest) in floor_summary(context["floor"]).items()]
-    out.append(_table(["layer", "least OpenRCX - Magic %", "greatest %", "floor, largest difference %"], rows))
+    out.append(markdown_table(["layer", "least OpenRCX - Magic %", "greatest %", "floor, largest difference %"], rows))
 
     out.append("\n## Magic gate\n")
     limits = context["limits"]
@@ -61,7 +61,7 @@ def write_report(path, context):
         status = ", ".join(misses(verdict, limits)) or "pass"
         rows.append([verdict.layer, _num(verdict.cg_median), _num(verdict.cp_median), _num(verdict.figure),
                      _num(verdict.pooled_median), _num(verdict.min_spacing), _num(verdict.bus), state, status])
-    out.append(_table(["layer", "Cg median %", "Cp median %", "gated %", "pooled median %",
+    out.append(markdown_table(["layer", "Cg median %", "Cp median %", "gated %", "pooled median %",
                        "min pair worst %", "bus C %", "state", "misses"], rows))
     out.append(f"\nWorst gated median over kept layers: {result.magic_median[1]:.2f} % ({result.magic_median[0]}). "
                f"Worst minimum-pair error: {result.min_spacing[1]:.2f} % ({result.min_spacing[0]}). "
@@ -94,14 +94,14 @@ def write_report(path, context):
         rcx_error = None if rcx is None else abs(item.model - rcx) / rcx * 100.0
         rows.append([item.structure, item.quantity, _num(item.model), _num(item.reference),
                      _num(item.error_pct, 1), _num(rcx), _num(rcx_error, 1)])
-    out.append(_table(["structure", "quantity", "solver aF/um", "Magic aF/um", "error %",
+    out.append(markdown_table(["structure", "quantity", "solver aF/um", "Magic aF/um", "error %",
                        "OpenRCX aF/um", "error %"], rows))
 
     out.append("\n## Stack\n")
     out.append("Every slab spans the whole width. A band is the slab at a conductor's height.\n\n")
     rows = [[slab.name, f"{slab.bottom:.4f}", f"{slab.top:.4f}", _num(slab.eps_z, 3), _num(slab.eps_x, 3), slab.rule]
             for slab in stack.slabs]
-    out.append(_table(["slab", "bottom um", "top um", "eps_z", "eps_x", "rule"], rows))
+    out.append(markdown_table(["slab", "bottom um", "top um", "eps_z", "eps_x", "rule"], rows))
 
     out.append("\n## Lateral permittivity\n")
     forms = sorted({entry["form"] for entry in context["lateral"].values()})
@@ -109,12 +109,12 @@ def write_report(path, context):
                "couplings of its patterns, every pattern weighted by its relative mismatch.\n\n")
     rows = [[layer, _num(entry["eps_x"], 3), _num(entry["eps_z"], 3), _num(entry["liner_eps"], 3),
              _num(entry["liner_um"], 3)] for layer, entry in context["lateral"].items()]
-    out.append(_table(["layer", "band eps_x", "band eps_z", "liner eps", "liner um"], rows))
+    out.append(markdown_table(["layer", "band eps_x", "band eps_z", "liner eps", "liner um"], rows))
     out.append("\n")
     rows = [[layer, row["pattern"], _num(row["spacing_um"], 3), _num(row["openrcx"]), _num(row["solver"]),
              f"{row['mismatch_pct']:+.3f}"]
             for layer, entry in context["lateral"].items() for row in entry["patterns"]]
-    out.append(_table(["layer", "pattern", "spacing um", "OpenRCX Cp aF/um", "solver Cp aF/um", "mismatch %"], rows))
+    out.append(markdown_table(["layer", "pattern", "spacing um", "OpenRCX Cp aF/um", "solver Cp aF/um", "mismatch %"], rows))
 
     out.append("\n## Geometry and resistance\n")
     rows = []
@@ -123,7 +123,7 @@ def write_report(path, context):
         rows.append([layer, row["min_width"], row["min_spacing"], row["pitch"],
                      f"{stack.bias(layer):+.4f}", f"{bottom:.4f}", thickness, stack.sheet_res[layer],
                      _num(resistance_per_um(stack, layer, row["min_width"]), 4)])
-    out.append(_table(["layer", "min width um", "min spacing um", "pitch um", "electrical width bias um",
+    out.append(markdown_table(["layer", "min width um", "min spacing um", "pitch um", "electrical width bias um",
                        "bottom um", "thickness um", "Rs ohm/sq", "R of min width ohm/um"], rows))
     out.append("\nThe solver draws each wire at its drawn width plus the electrical width bias of the kit's "
                "r+c models, and R is Rs over that electrical width. Magic and OpenRCX read the drawn shapes.\n")
@@ -141,6 +141,6 @@ def write_report(path, context):
                f"median {statistics.median(solved):.2f}.\n")
 
     out.append("\n## Kit files read\n")
-    out.append(_table(["role", "path under PDK_ROOT", "SHA-256"],
+    out.append(markdown_table(["role", "path under PDK_ROOT", "SHA-256"],
                       [[role, path, digest] for role, path, digest in context["kit"]]))
     path.write_text("".join(out))

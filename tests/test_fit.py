@@ -162,7 +162,7 @@ def test_worst_picks_the_greatest_in_either_order():
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(SuviraError, match="no deviation"):
+    with pytest.raises(SuviraError, match="nothing to pick the greatest of"):
         worst([])
 
 
