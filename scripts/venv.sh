@@ -27,7 +27,9 @@ prepare_venv() {
     else
         echo "setup: installing suvira and its test packages into .venv (pip install -e \".[test]\")"
         rm -f "$stamp"
-        (cd "$root" && "$venv/bin/python" -m pip install --no-cache-dir --disable-pip-version-check -q -e ".[test]")
+        # Build scikit-sparse's CHOLMOD binding at -O0, because the factorisation runs in the system's
+        # libcholmod and the binding takes about 6 minutes of one core at pip's default -O3
+        (cd "$root" && CFLAGS="-O0 -g0" "$venv/bin/python" -m pip install --no-cache-dir --disable-pip-version-check -q -e ".[test]")
         echo "$wanted" > "$stamp"
         echo "setup: installed"
     fi

@@ -2,11 +2,13 @@
 
 import math
 import numbers
+import warnings
 from dataclasses import dataclass
 
 import numpy as np
 import scipy.sparse as sparse
 from scipy.sparse.linalg import splu
+from sksparse.cholmod import CholmodError, cho_factor
 
 from suvira.errors import SolverError
 from suvira.values import WireCaps
@@ -18,6 +20,14 @@ CLEARANCE = 4 * SNAP            # um, conductors closer than this touch
 SYMMETRY_TOLERANCE = 1e-9       # relative to the largest Maxwell term
 SIGN_TOLERANCE = 1e-9           # relative to the largest Maxwell term
 SIDEWALL_STEPS = 4              # finest steps from a conductor side to its sidewall line
+GRADINGS = ("conductors", "interfaces")
+FACTORS = ("cholmod", "superlu")
+REFINES = (0, 1)
+
+# Grading "conductors" starts at finest / EDGE_SPLIT on every conductor edge and grows by EDGE_GROWTH.
+# Both were refined until every stack structure came within 0.1 % of the bisected grid (reports/grid.md).
+EDGE_SPLIT = 8
+EDGE_GROWTH = 1.12
 
 
 @dataclass(frozen=True)
@@ -75,9 +85,12 @@ class Domain:
 
     half_width: float = 30.0    # Neumann sides at +-half_width
     height: float = 12.0        # Neumann top, substrate at z = 0 held at 0 V
-    finest: float = 0.01        # step at every edge and interface
+    finest: float = 0.01        # sidewall step, and the first step at every line with grading "interfaces"
     coarsest: float = 0.5
-    growth: float = 1.25        # ratio of neighbouring steps
+    growth: float = 1.25        # ratio of neighbouring steps with grading "interfaces"
+    grading: str = "conductors"     # or "interfaces", the old grid
+    refine: int = 0                 # 1 bisects every cell of the graded grid
+    factor: str = "cholmod"         # or "superlu"
 
 
 def maxwell_matrix(conductors, regions, domain=Domain(), liners=()):
@@ -89,7 +102,7 @@ def maxwell_matrix(conductors, regions, domain=Domain(), liners=()):
     """
     model = _model(conductors, regions, domain, liners)
     operator = _operator(model.xs, model.zs, model.eps_x, model.eps_z)
-    matrix, _ = _reduce(operator, model.labels, model.count)
+    matrix, _ = _reduce(operator, model.labels, model.count, domain.factor)
     return matrix
 
 
@@ -103,7 +116,7 @@ def maxwell_sensitivities(conductors, regions, domain=Domain(), liners=()):
     """
     model = _model(conductors, regions, domain, liners)
     operator = _operator(model.xs, model.zs, model.eps_x, model.eps_z)
-    matrix, potentials = _reduce(operator, model.labels, model.count)
+    matrix, potentials = _reduce(operator, model.labels, model.count, domain.factor)
 
     # take the potential drop over every link once
     nodes = potentials.reshape(len(model.zs), len(model.xs), model.count)
@@ -138,6 +151,13 @@ def grid_size(conductors, regions, domain=Domain(), liners=()):
     """Return (nx, nz), the number of grid lines in x and z."""
     xs, zs = grid_lines(conductors, regions, domain, liners)
     return len(xs), len(zs)
+
+
+def free_node_count(conductors, regions, domain=Domain(), liners=()):
+    """Return the number of free nodes, the unknowns that maxwell_matrix would solve for."""
+    electrodes, slabs, _, rectangles = _checked(conductors, regions, domain, liners)
+    xs, zs = _grid(electrodes, slabs, rectangles, domain)
+    return int(np.count_nonzero(_labels(xs, zs, electrodes) < 0))
 
 
 def ground_and_coupling(maxwell):
@@ -275,6 +295,13 @@ def _check_domain(domain):
         raise SolverError(f"domain coarsest step {domain.coarsest} is finer than its finest {domain.finest}")
     if domain.growth <= 1.0:
         raise SolverError(f"domain growth must be above 1, not {domain.growth}")
+    if not isinstance(domain.grading, str) or domain.grading not in GRADINGS:
+        raise SolverError(f"domain grading must be one of {', '.join(GRADINGS)}, not {domain.grading!r}")
+    if not isinstance(domain.factor, str) or domain.factor not in FACTORS:
+        raise SolverError(f"domain factor must be one of {', '.join(FACTORS)}, not {domain.factor!r}")
+    refine = domain.refine
+    if isinstance(refine, bool) or not isinstance(refine, numbers.Integral) or refine not in REFINES:
+        raise SolverError(f"domain refine must be 0 or 1, not {domain.refine!r}")
 
 
 def _liners(liners, domain):
@@ -352,51 +379,114 @@ def _slabs(regions, domain):
 
 def _grid(electrodes, slabs, liners, domain):
     """Place grid lines on every edge and interface and grade them in between."""
-    x_lines = [-domain.half_width, domain.half_width]
-    z_lines = [0.0, domain.height]
+    x_edges, z_edges = [], []
     for rectangles in electrodes:
         for part in rectangles:
-            x_lines += [part.left, part.right]
-            z_lines += [part.bottom, part.top]
+            x_edges += [part.left, part.right]
+            z_edges += [part.bottom, part.top]
 
     # Put a line SIDEWALL_STEPS finest steps off every conductor side, liners or not. A liner of that
     # thickness then adds no line, so one with its slab's permittivity leaves the matrix unchanged.
     sidewall = SIDEWALL_STEPS * domain.finest
     for rectangles in electrodes:
         for part in rectangles:
-            x_lines += [max(part.left - sidewall, -domain.half_width),
+            x_edges += [max(part.left - sidewall, -domain.half_width),
                         min(part.right + sidewall, domain.half_width)]
 
-    # add the liner edges and slab interfaces
-    for liner in liners:
-        x_lines += [liner.left, liner.right]
-        z_lines += [liner.bottom, liner.top]
-    z_lines += [slab.bottom for slab in slabs]
-    return _graded(x_lines, domain), _graded(z_lines, domain)
+    # add the liner edges, slab interfaces and the domain bounds
+    x_others = [-domain.half_width, domain.half_width]
+    x_others += [edge for liner in liners for edge in (liner.left, liner.right)]
+    z_others = [0.0, domain.height] + [edge for liner in liners for edge in (liner.bottom, liner.top)]
+    z_others += [slab.bottom for slab in slabs]
+
+    xs = _graded(x_edges, x_others, domain)
+    zs = _graded(z_edges, z_others, domain)
+    for _ in range(domain.refine):
+        xs, zs = _bisected(xs), _bisected(zs)
+    return xs, zs
 
 
-def _graded(lines, domain):
-    lines = np.unique(np.asarray(lines, dtype=float))
+def _edge_grading(domain):
+    """Return the first step off a conductor edge and its growth."""
+    if domain.grading == "conductors":
+        return domain.finest / EDGE_SPLIT, EDGE_GROWTH
+    return domain.finest, domain.growth
+
+
+def _graded(edges, others, domain):
+    """Return the lines on every edge and other line, graded in between.
+
+    With grading "interfaces" every line starts at the finest step. With
+    "conductors" a conductor edge starts at the edge step and any other line
+    at the step a grading from the nearest edge would have reached there.
+    """
+    edges = np.asarray(edges, dtype=float)
+    lines = np.unique(np.concatenate([edges, np.asarray(others, dtype=float)]))
     kept = [lines[0]]
     for value in lines[1:]:
         if value - kept[-1] > SNAP:
             kept.append(value)
+    kept = np.asarray(kept)
+
+    # size the first step at every line and its growth
+    starts = np.full(kept.size, domain.finest)
+    growths = np.full(kept.size, domain.growth)
+    if domain.grading == "conductors":
+        distance = np.min(np.abs(kept[:, None] - edges[None, :]), axis=1)
+        distance[distance <= SNAP] = 0.0
+        step, growth = _edge_grading(domain)
+        starts = np.minimum(step + (growth - 1.0) * distance, domain.coarsest)
+        growths[:] = growth
+
     points = [kept[0]]
-    for start, end in zip(kept[:-1], kept[1:]):
-        points.extend(start + _steps(end - start, domain))
+    for index in range(kept.size - 1):
+        offsets = _steps(kept[index + 1] - kept[index], domain, (starts[index], growths[index]),
+                         (starts[index + 1], growths[index + 1]))
+        points.extend(kept[index] + offsets)
     return np.asarray(points)
 
 
-def _steps(length, domain):
-    """Return the offsets of the points after 0 in [0, length], graded from both ends."""
+def _steps(length, domain, left=None, right=None):
+    """Return the offsets of the points after 0 in [0, length], graded from both ends.
+
+    LEFT and RIGHT are each end's first step and growth, a conductor edge's
+    unless given.
+    """
+    left = _edge_grading(domain) if left is None else left
+    right = _edge_grading(domain) if right is None else right
+    if left == right:
+        return _even_steps(length, domain, *left)
+
+    # Grow each end in turn, always the one whose next step is smaller
+    (low_step, low_growth), (high_step, high_growth) = left, right
+    lower, upper = [], []
+    total = 0.0
+    while total < length * (1.0 - 1e-12):
+        if low_step <= high_step:
+            lower.append(low_step)
+            total += low_step
+            low_step = min(low_step * low_growth, domain.coarsest)
+        else:
+            upper.append(high_step)
+            total += high_step
+            high_step = min(high_step * high_growth, domain.coarsest)
+
+    # shrink the steps to end exactly at length
+    sizes = np.asarray(lower + upper[::-1]) * (length / total)
+    offsets = np.cumsum(sizes)
+    offsets[-1] = length
+    return offsets
+
+
+def _even_steps(length, domain, first, growth):
     half = 0.5 * length
     steps = []
     total = 0.0
-    step = domain.finest
+    step = first
     while total < half * (1.0 - 1e-12):
         steps.append(step)
         total += step
-        step = min(step * domain.growth, domain.coarsest)
+        step = min(step * growth, domain.coarsest)
 
     # Shrink the half sequence to end exactly at the middle, so no step exceeds its nominal size.
     scaled = np.asarray(steps) * (half / total)
@@ -404,6 +494,11 @@ def _steps(length, domain):
     offsets = np.cumsum(sizes)
     offsets[-1] = length
     return offsets
+
+
+def _bisected(lines):
+    middles = 0.5 * (lines[:-1] + lines[1:])
+    return np.insert(lines, np.arange(1, lines.size), middles)
 
 
 def _labels(xs, zs, electrodes):
@@ -478,7 +573,7 @@ def _operator(xs, zs, eps_x, eps_z):
     return sparse.csr_matrix((entries, (rows_all, columns_all)), shape=(nx * nz, nx * nz))
 
 
-def _reduce(operator, labels, count):
+def _reduce(operator, labels, count, factor="cholmod"):
     """Eliminate the free nodes and return the Maxwell matrix, aF/um, and the node potentials.
 
     Column k of the potentials holds every node's potential with electrode
@@ -498,12 +593,11 @@ def _reduce(operator, labels, count):
     fixed_fixed = owner.T @ (operator[fixed][:, fixed] @ owner)
 
     # factor once, solve once per electrode
+    factored = _factored(free_free, factor)
     try:
-        factor = splu(free_free, permc_spec="MMD_AT_PLUS_A",
-                      options={"SymmetricMode": True}, diag_pivot_thresh=0.0)
-    except RuntimeError as error:
-        raise SolverError(f"the field matrix could not be factored: {error}") from None
-    potentials = factor.solve(-free_fixed.toarray())
+        potentials = factored.solve(-free_fixed.toarray())
+    except CholmodError as error:
+        raise SolverError(f"the field matrix could not be solved: {error}") from None
     charges = fixed_fixed.toarray() + free_fixed.T @ potentials
     if not np.all(np.isfinite(charges)):
         raise SolverError("the field solution has a value that is not finite")
@@ -513,6 +607,26 @@ def _reduce(operator, labels, count):
     nodes[fixed] = owner.toarray()
     nodes[free] = potentials
     return _symmetrised(charges * EPS0 * AF_PER_UM), nodes
+
+
+def _factored(matrix, factor):
+    """Factor the free-node matrix with CHOLMOD (Cholesky) or SuperLU (LU)."""
+    if factor == "superlu":
+        try:
+            return splu(matrix, permc_spec="MMD_AT_PLUS_A", options={"SymmetricMode": True},
+                        diag_pivot_thresh=0.0)
+        except RuntimeError as error:
+            raise SolverError(f"the field matrix could not be factored: {error}") from None
+    if factor != "cholmod":
+        raise SolverError(f"factor must be one of {', '.join(FACTORS)}, not {factor!r}")
+
+    # Turn CHOLMOD's warnings into failures, because a tiny pivot means the matrix is not positive definite.
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            return cho_factor(matrix, order="amd", supernodal_mode="simplicial")
+    except (CholmodError, Warning) as error:
+        raise SolverError(f"the field matrix could not be factored: {error}") from None
 
 
 def _derivative(model, drops, eps_x, eps_z, name):

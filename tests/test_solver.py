@@ -220,7 +220,10 @@ def test_grid_lines_hold_every_edge_and_interface():
         steps = np.diff(lines)
         assert np.all(steps > 0.0)
         assert steps.max() <= domain.coarsest + 1e-12
-    assert np.diff(xs)[0] <= domain.finest + 1e-12
+
+    # Start at the conductor edges below the finest step, and at the side walls from the grading alone
+    assert np.diff(xs).min() <= domain.finest / 8 + 1e-12
+    assert np.diff(xs)[0] > domain.finest
 
 
 def test_sidewall_interval_is_graded_from_the_finest_step():
