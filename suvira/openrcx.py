@@ -35,6 +35,7 @@ CONNECTION_ATTRIBUTES = {"*C": 2, "*L": 1, "*D": 1}
 QUOTED = re.compile(r'"[^"]*"')
 NAME_INDEX = re.compile(r"\*\d+")
 ENTRY_INDEX = re.compile(r"[1-9]\d*")
+NODE_INDEX = re.compile(r"[0-9]+")
 
 
 def net_name(structure, length, index):
@@ -222,6 +223,24 @@ class NetParasitics:
     resistance: float = 0.0
 
 
+def _without_comment(raw):
+    # Skip escaped characters and quoted strings, where // is not a comment
+    quoted = False
+    escaped = False
+    for index, character in enumerate(raw):
+        if escaped:
+            escaped = False
+        elif character == '"':
+            quoted = not quoted
+        elif quoted:
+            continue
+        elif character == "\\":
+            escaped = True
+        elif raw.startswith("//", index):
+            return raw[:index]
+    return raw
+
+
 def _unread(number, raw, reason="can't be read"):
     return ExtractionError(f"SPEF line {number} {reason}: {raw.strip()}")
 
@@ -310,167 +329,253 @@ def _connection(words, number, raw, names, delimiter, pin):
         index += 1 + count
 
 
-def parse_spef(text):
-    """Return {net name: NetParasitics} from a SPEF of D_NET sections.
+class _SpefReader:
+    """State of one SPEF read, fed a line at a time."""
 
-    Every line must be read, so a line of any form that is not read here
-    raises ExtractionError with its number and text.
-    """
-    names = {}
-    header = set()
-    delimiter = ":"
-    c_scale = None
-    r_scale = None
-    section = None
-    current = None
-    declared_total = None
-    nets = {}
-    seen = {}
+    def __init__(self):
+        self.names = {}
+        self.header = set()
+        self.delimiter = ":"
+        self.c_scale = None
+        self.r_scale = None
+        self.section = None
+        self.current = None
+        self.declared_total = None
+        self.nets = {}
+        self.seen = {}
+        self.terminals = {}
+        self.instances = set()
 
-    def net_of(node, number, raw):
-        reference = node.rsplit(delimiter, 1)[0] if delimiter in node else node
-        if reference.startswith("*"):
-            if reference not in names:
-                raise _unread(number, raw, f"names {reference}, which is not in the name map")
-            return names[reference]
-        return reference
+    def mapped(self, reference, number, raw):
+        if not reference.startswith("*"):
+            return reference
+        if reference not in self.names:
+            raise _unread(number, raw, f"names {reference}, which is not in the name map")
+        return self.names[reference]
 
-    def close(number):
-        entry = nets[current]
-        total = entry.ground + sum(value for _, value in seen[current])
-        if abs(total - declared_total) > 1e-3 * abs(declared_total) + 1e-3:
-            raise ExtractionError(
-                f"SPEF net {current} totals {total:.6g} aF but its D_NET line says {declared_total:.6g} aF "
-                f"(section ending at line {number})")
+    def node(self, word, number, raw):
+        """Split a node into (word, name, index or pin, key), with the name map applied."""
+        reference, found, suffix = word.rpartition(self.delimiter)
+        if not found:
+            name = self.mapped(word, number, raw)
+            return word, name, None, name
+        name = self.mapped(reference, number, raw)
+        return word, name, suffix, f"{name}{self.delimiter}{suffix}"
 
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("//", 1)[0].strip()
+    def owner(self, node):
+        # Take NET:INDEX for a net read so far, or a pin or port from a *CONN read so far
+        _, name, suffix, key = node
+        if suffix is not None and NODE_INDEX.fullmatch(suffix) and name in self.nets:
+            return name
+        return self.terminals.get(key)
+
+    def read_line(self, number, raw):
+        line = _without_comment(raw).strip()
         if not line:
-            continue
+            return
         words = line.split()
         keyword = words[0]
 
         # Open and close nets and their sections
         if keyword == "*D_NET":
-            if c_scale is None:
-                raise ExtractionError(f"SPEF has no *C_UNIT before its first *D_NET (line {number})")
-            if current is not None:
-                raise _unread(number, raw, "opens a *D_NET inside another")
-            if len(words) != 3:
-                raise _unread(number, raw)
-            current = net_of(words[1], number, raw)
-            if current in nets:
-                raise ExtractionError(f"SPEF has two *D_NET sections for {current} (line {number})")
-            declared_total = _value(words[2], number, raw) * c_scale
-            nets[current] = NetParasitics()
-            seen[current] = []
-            section = "*D_NET"
+            self.open_net(words, number, raw)
         elif keyword == "*END":
-            if current is None:
-                raise _unread(number, raw, "has *END outside a *D_NET")
-            if len(words) != 1:
-                raise _unread(number, raw)
-            close(number)
-            current = None
-            section = None
+            self.close_net(words, number, raw)
         elif keyword in NET_SECTIONS:
-            if current is None:
-                raise _unread(number, raw, f"has {keyword} outside a *D_NET")
-            if len(words) != 1:
-                raise _unread(number, raw)
-            section = keyword
+            self.open_section(keyword, words, number, raw)
 
         # Read the lines of one net
-        elif current is not None:
-            if section == "*D_NET":
-                raise _unread(number, raw, f"comes before the first section of net {current}")
-            if section == "*INDUC":
-                raise _unread(number, raw, "is an inductor, and inductance is not read")
-            if section == "*CONN":
-                if keyword not in ("*P", "*I"):
-                    raise _unread(number, raw, "is neither a *P port nor an *I pin connection")
-                _connection(words[1:], number, raw, names, delimiter, pin=keyword == "*I")
-                continue
-            if not ENTRY_INDEX.fullmatch(keyword):
-                raise _unread(number, raw)
-            if section == "*CAP":
-                if len(words) == 3:
-                    if net_of(words[1], number, raw) != current:
-                        raise _unread(number, raw, f"puts a ground cap of another net in {current}")
-                    nets[current].ground += _value(words[2], number, raw) * c_scale
-                elif len(words) == 4:
-                    first = net_of(words[1], number, raw)
-                    second = net_of(words[2], number, raw)
-                    if first == second:
-                        raise _unread(number, raw, f"couples {first} to itself")
-                    if current not in (first, second):
-                        raise _unread(number, raw, f"couples two nets other than {current}")
-                    other = second if first == current else first
-                    seen[current].append((other, _value(words[3], number, raw) * c_scale))
-                else:
-                    raise _unread(number, raw)
-            else:
-                if len(words) != 4:
-                    raise _unread(number, raw)
-                if r_scale is None:
-                    raise ExtractionError(f"SPEF has no *R_UNIT before its first resistor (line {number})")
-                nets[current].resistance += _value(words[3], number, raw) * r_scale
+        elif self.current is not None:
+            self.read_net_line(keyword, words, number, raw)
 
         # Read the header, name map, power nets and ports
-        elif nets:
+        elif self.nets:
             raise _unread(number, raw, "comes after the first *D_NET but is outside every net")
         elif keyword in HEADER_KEYWORDS:
-            if keyword in header:
-                raise _unread(number, raw, f"gives {keyword} a second time")
-            header.add(keyword)
-            section = keyword
-            if keyword in TEXT_KEYWORDS:
-                _quoted(line, keyword, number, raw, single=True)
-            elif keyword == "*DESIGN_FLOW":
-                _quoted(line, keyword, number, raw, single=False)
-            elif keyword == "*DIVIDER":
-                _character(words, number, raw)
-            elif keyword == "*DELIMITER":
-                delimiter = _character(words, number, raw)
-            elif keyword == "*BUS_DELIMITER":
-                _bus_delimiter(words, number, raw)
-            elif keyword == "*T_UNIT":
-                _unit(words, T_UNITS_NS, number, raw)
-            elif keyword == "*C_UNIT":
-                c_scale = _unit(words, C_UNITS_AF, number, raw)
-            elif keyword == "*R_UNIT":
-                r_scale = _unit(words, R_UNITS_OHM, number, raw)
-            elif keyword == "*L_UNIT":
-                _unit(words, L_UNITS_H, number, raw)
-            elif keyword in ("*POWER_NETS", "*GROUND_NETS"):
-                if len(words) < 2 or any(word.startswith("*") and word not in names for word in words[1:]):
-                    raise _unread(number, raw)
-            elif len(words) != 1:
-                raise _unread(number, raw)
-        elif section == "*NAME_MAP" and NAME_INDEX.fullmatch(keyword):
-            if len(words) != 2:
-                raise _unread(number, raw)
-            if keyword in names:
-                raise _unread(number, raw, f"maps {keyword} a second time")
-            names[keyword] = words[1]
-        elif section == "*PORTS":
-            _connection(words, number, raw, names, delimiter, pin=False)
+            self.read_header(keyword, line, words, number, raw)
+        elif self.section == "*NAME_MAP" and NAME_INDEX.fullmatch(keyword):
+            self.read_name(keyword, words, number, raw)
+        elif self.section == "*PORTS":
+            _connection(words, number, raw, self.names, self.delimiter, pin=False)
         elif keyword.startswith("*"):
             raise _unread(number, raw, f"has {keyword}, which is not read")
         else:
             raise _unread(number, raw)
 
-    if current is not None:
-        raise ExtractionError(f"SPEF ends inside the *D_NET of {current}")
-    if not nets:
-        raise ExtractionError("SPEF has no *D_NET section")
+    def read_header(self, keyword, line, words, number, raw):
+        if keyword in self.header:
+            raise _unread(number, raw, f"gives {keyword} a second time")
+        self.header.add(keyword)
+        self.section = keyword
+        if keyword in TEXT_KEYWORDS:
+            _quoted(line, keyword, number, raw, single=True)
+        elif keyword == "*DESIGN_FLOW":
+            _quoted(line, keyword, number, raw, single=False)
+        elif keyword == "*DIVIDER":
+            _character(words, number, raw)
+        elif keyword == "*DELIMITER":
+            self.delimiter = _character(words, number, raw)
+        elif keyword == "*BUS_DELIMITER":
+            _bus_delimiter(words, number, raw)
+        elif keyword in ("*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT"):
+            self.read_unit(keyword, words, number, raw)
+        elif keyword in ("*POWER_NETS", "*GROUND_NETS"):
+            if len(words) < 2 or any(word.startswith("*") and word not in self.names for word in words[1:]):
+                raise _unread(number, raw)
+        elif len(words) != 1:
+            raise _unread(number, raw)
 
-    # Collect each net's own coupling entries
-    for name, entries in seen.items():
-        for other, value in entries:
-            nets[name].coupling[other] = nets[name].coupling.get(other, 0.0) + value
+    def read_unit(self, keyword, words, number, raw):
+        if keyword == "*T_UNIT":
+            _unit(words, T_UNITS_NS, number, raw)
+        elif keyword == "*C_UNIT":
+            self.c_scale = _unit(words, C_UNITS_AF, number, raw)
+        elif keyword == "*R_UNIT":
+            self.r_scale = _unit(words, R_UNITS_OHM, number, raw)
+        else:
+            _unit(words, L_UNITS_H, number, raw)
 
-    # Mirror couplings written once, and check those written twice
+    def read_name(self, keyword, words, number, raw):
+        if len(words) != 2:
+            raise _unread(number, raw)
+        if keyword in self.names:
+            raise _unread(number, raw, f"maps {keyword} a second time")
+        self.names[keyword] = words[1]
+
+    def open_net(self, words, number, raw):
+        if self.c_scale is None:
+            raise ExtractionError(f"SPEF has no *C_UNIT before its first *D_NET (line {number})")
+        if self.current is not None:
+            raise _unread(number, raw, "opens a *D_NET inside another")
+        if len(words) != 3:
+            raise _unread(number, raw)
+        if self.delimiter in words[1]:
+            raise _unread(number, raw, "names a node, not a net, after *D_NET")
+        current = self.mapped(words[1], number, raw)
+        if current in self.instances:
+            raise _unread(number, raw, f"opens net {current}, which an earlier *CONN uses as an instance")
+        if current in self.nets:
+            raise ExtractionError(f"SPEF has two *D_NET sections for {current} (line {number})")
+        self.current = current
+        self.declared_total = _value(words[2], number, raw) * self.c_scale
+        self.nets[current] = NetParasitics()
+        self.seen[current] = []
+        self.section = "*D_NET"
+
+    def open_section(self, keyword, words, number, raw):
+        if self.current is None:
+            raise _unread(number, raw, f"has {keyword} outside a *D_NET")
+        if len(words) != 1:
+            raise _unread(number, raw)
+        self.section = keyword
+
+    def close_net(self, words, number, raw):
+        if self.current is None:
+            raise _unread(number, raw, "has *END outside a *D_NET")
+        if len(words) != 1:
+            raise _unread(number, raw)
+
+        # Check the sum against the D_NET total
+        current = self.current
+        declared = self.declared_total
+        total = self.nets[current].ground + sum(entry[1] for entry in self.seen[current])
+        if abs(total - declared) > 1e-3 * abs(declared) + 1e-3:
+            raise ExtractionError(
+                f"SPEF net {current} totals {total:.6g} aF but its D_NET line says {declared:.6g} aF "
+                f"(section ending at line {number})")
+        self.current = None
+        self.section = None
+
+    def read_net_line(self, keyword, words, number, raw):
+        if self.section == "*D_NET":
+            raise _unread(number, raw, f"comes before the first section of net {self.current}")
+        if self.section == "*INDUC":
+            raise _unread(number, raw, "is an inductor, and inductance is not read")
+        if self.section == "*CONN":
+            if keyword not in ("*P", "*I"):
+                raise _unread(number, raw, "is neither a *P port nor an *I pin connection")
+            _connection(words[1:], number, raw, self.names, self.delimiter, pin=keyword == "*I")
+            self.connect(words[1], number, raw)
+            return
+        if not ENTRY_INDEX.fullmatch(keyword):
+            raise _unread(number, raw)
+        if self.section == "*CAP":
+            self.read_cap(words, number, raw)
+        else:
+            self.read_res(words, number, raw)
+
+    def connect(self, word, number, raw):
+        _, name, suffix, key = self.node(word, number, raw)
+
+        # Keep instance and net names apart, so NET:INDEX can't also be a pin
+        if suffix is not None:
+            if name in self.nets:
+                raise _unread(number, raw, f"uses net {name} as an instance")
+            self.instances.add(name)
+        if key in self.terminals:
+            raise _unread(number, raw, f"connects {key}, which is already on {self.terminals[key]}")
+        self.terminals[key] = self.current
+
+    def check_own(self, word, number, raw):
+        if self.owner(self.node(word, number, raw)) != self.current:
+            raise _unread(number, raw, f"has {word}, which is not a node of {self.current}")
+
+    def read_cap(self, words, number, raw):
+        current = self.current
+
+        # Add a ground cap
+        if len(words) == 3:
+            self.check_own(words[1], number, raw)
+            self.nets[current].ground += _value(words[2], number, raw) * self.c_scale
+            return
+        if len(words) != 4:
+            raise _unread(number, raw)
+
+        # Keep a coupling cap for the merge at the end
+        # The far node can be a pin of a net that comes later, so it is
+        # resolved only after every *CONN has been read.
+        first, second = (self.node(word, number, raw) for word in words[1:3])
+        own_first, own_second = (self.owner(node) == current for node in (first, second))
+        if own_first and own_second:
+            raise _unread(number, raw, f"couples {current} to itself")
+        if not own_first and not own_second:
+            raise _unread(number, raw, f"has no node of {current}")
+        other = second if own_first else first
+        self.seen[current].append((other, _value(words[3], number, raw) * self.c_scale, number, raw))
+
+    def read_res(self, words, number, raw):
+        if len(words) != 4:
+            raise _unread(number, raw)
+        for word in words[1:3]:
+            self.check_own(word, number, raw)
+        if self.r_scale is None:
+            raise ExtractionError(f"SPEF has no *R_UNIT before its first resistor (line {number})")
+        self.nets[self.current].resistance += _value(words[3], number, raw) * self.r_scale
+
+    def finish(self):
+        if self.current is not None:
+            raise ExtractionError(f"SPEF ends inside the *D_NET of {self.current}")
+        if not self.nets:
+            raise ExtractionError("SPEF has no *D_NET section")
+        self.collect_couplings()
+        _mirror_couplings(self.nets)
+        return self.nets
+
+    def collect_couplings(self):
+        for name, entries in self.seen.items():
+            coupling = self.nets[name].coupling
+            for node, value, number, raw in entries:
+                other = self.owner(node)
+                if other is None:
+                    raise _unread(
+                        number, raw, f"has {node[0]}, which is neither a net node nor a pin or port in a *CONN")
+                if other == name:
+                    raise _unread(number, raw, f"couples {name} to itself")
+                coupling[other] = coupling.get(other, 0.0) + value
+
+
+def _mirror_couplings(nets):
+    # Copy couplings written once, and check those written twice
     for name, entry in nets.items():
         for other, value in entry.coupling.items():
             if other not in nets:
@@ -481,7 +586,20 @@ def parse_spef(text):
             elif abs(mirror[name] - value) > 1e-4 * max(abs(value), abs(mirror[name])) + 1e-3:
                 raise ExtractionError(
                     f"SPEF coupling between {name} and {other} differs: {value:.6g} and {mirror[name]:.6g} aF")
-    return nets
+
+
+def parse_spef(text):
+    """Return {net name: NetParasitics} from a SPEF of D_NET sections.
+
+    Every line must be read, so a line of any form that is not read here
+    raises ExtractionError with its number and text. A node is either
+    NET:INDEX or a pin or port that the *CONN of its net lists, and every
+    node of a ground cap or resistor must belong to the net it is written in.
+    """
+    reader = _SpefReader()
+    for number, raw in enumerate(text.splitlines(), start=1):
+        reader.read_line(number, raw)
+    return reader.finish()
 
 
 def caps_of(structure, nets, names):

@@ -286,6 +286,132 @@ def test_spef_end_with_extra_words_fails():
     fails_on(text, "*END left")
 
 
+
+def read_nets(text):
+    nets = parse_spef(text)
+    for name, net in nets.items():
+        print(f"{name}: ground {net.ground:g} aF, coupling {net.coupling}, {net.resistance:g} ohm")
+    return nets
+
+
+# Comments and quoted strings
+
+@pytest.mark.parametrize("vendor", [
+    '*VENDOR "https://theopenroadproject.org"',
+    '*VENDOR "https://theopenroadproject.org" // site "of the tool',
+])
+def test_spef_slashes_inside_a_quoted_string_are_kept(vendor):
+    text = edited('*VENDOR "The OpenROAD Project"', vendor)
+    text = text.replace("*NAME_MAP\n", "// names of the nets\n*NAME_MAP\n", 1)
+    nets = read_nets(text)
+    assert nets["left"].coupling == pytest.approx({"middle": 8000.0})
+
+
+def test_spef_escaped_slashes_in_a_name_are_kept():
+    nets = read_nets(edited("*3 right", "*3 right\\/\\/edge // the third net"))
+    assert set(nets) == {"left", "middle", "right\\/\\/edge"}
+    assert nets["middle"].coupling["right\\/\\/edge"] == pytest.approx(500.0)
+
+
+def test_spef_unclosed_quote_before_slashes_fails():
+    line = '*VENDOR "https://theopenroadproject.org'
+    fails_on(edited('*VENDOR "The OpenROAD Project"', line), line)
+
+
+# Net names and nodes
+
+@pytest.mark.parametrize("line", ["*D_NET *1:7 0.012", "*D_NET left:7 0.012", "*D_NET *1: 0.012"])
+def test_spef_d_net_naming_a_node_fails(line):
+    fails_on(edited("*D_NET *1 0.012", line), line, "node")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("1 *1:1 0.5", "1 *3:A 0.5"),
+    ("1 *1:1 0.5", "1 feed 0.5"),
+    ("1 *1:1 0.5", "1 u1:A 0.5"),
+])
+def test_spef_ground_cap_on_a_connected_pin_or_port_counts_for_its_net(old, new):
+    nets = read_nets(edited(old, new, CONNECTIONS_CASE))
+    assert nets["feed"].ground == pytest.approx(1000.0)
+    assert nets["feed"].coupling == pytest.approx({"tap": 500.0})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("3 *1:2 *2:1 0.5", "3 *1:2 *4:Y 0.5"),
+    ("3 *1:2 *2:1 0.5", "3 *4:Y *1:2 0.5"),
+    ("3 *1:2 *2:1 0.5", "3 *1:2 pad 0.5"),
+    ("2 *2:1 *1:2 0.5", "2 *2:1 *3:A 0.5"),
+    ("2 *2:1 *1:2 0.5", "2 feed *2:1 0.5"),
+])
+def test_spef_coupling_to_a_pin_or_port_goes_to_its_net(old, new):
+    text = edited("*I u3/core:Z B", "*I u3/core:Z B\n*I *4:Y O", CONNECTIONS_CASE)
+    nets = read_nets(text.replace(old, new, 1))
+    assert set(nets) == {"feed", "tap"}
+    assert nets["feed"].coupling == pytest.approx({"tap": 500.0})
+    assert nets["tap"].coupling == pytest.approx({"feed": 500.0})
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("1 *1:1 0.5", "1 *3:Y 0.5", "not a node of feed"),
+    ("1 *1:1 0.5", "1 *4:Y 0.5", "not a node of feed"),
+    ("1 *1:1 0.5", "1 tap 0.5", "not a node of feed"),
+    ("1 *1:1 0.5", "1 *2:2 0.5", "not a node of feed"),
+    ("1 *1:1 0.5", "1 *1:B 0.5", "not a node of feed"),
+    ("1 *1:1 0.5", "1 *1: 0.5", "not a node of feed"),
+    ("3 *1:2 *2:1 0.5", "3 *1:2 *4:Y 0.5", "neither"),
+    ("3 *1:2 *2:1 0.5", "3 *1:2 *2:B 0.5", "neither"),
+    ("3 *1:2 *2:1 0.5", "3 *1:2 *5:1 0.5", "name map"),
+    ("3 *1:2 *2:1 0.5", "3 *2:1 *3:Y 0.5", "no node of feed"),
+    ("3 *1:2 *2:1 0.5", "3 *1:2 *3:A 0.5", "itself"),
+])
+def test_spef_cap_on_a_node_outside_the_net_fails(old, new, match):
+    fails_on(edited(old, new, CONNECTIONS_CASE), new, match)
+
+
+def test_spef_instance_named_like_an_earlier_net_fails():
+    text = edited("*I u3/core:Z B", "*I u3/core:Z B\n*I *1:3 I", CONNECTIONS_CASE)
+    fails_on(text, "*I *1:3 I", "uses net feed as an instance")
+
+
+def test_spef_net_named_like_an_earlier_instance_fails():
+    text = edited("*P feed I\n", "*P feed I\n*I *2:A I\n", CONNECTIONS_CASE)
+    fails_on(text, "*D_NET *2 1.0", "tap, which an earlier \\*CONN uses as an instance")
+
+
+@pytest.mark.parametrize("line", ["*I *3:A O", "*P feed B", "*I u1:A O"])
+def test_spef_pin_in_two_connection_sections_fails(line):
+    fails_on(edited("*I u3/core:Z B", f"*I u3/core:Z B\n{line}", CONNECTIONS_CASE), line, "already on feed")
+
+
+def test_spef_pin_twice_in_one_connection_section_fails():
+    pin = "*I *4:A I *C 20.0 3.0 *L 0.0015 *D sky130_fd_sc_hd__inv_1"
+    fails_on(edited(pin, f"{pin}\n*I *3:A O", CONNECTIONS_CASE), "*I *3:A O", "already on feed")
+
+
+def test_spef_coupling_to_a_pin_connected_later_in_the_same_net_fails():
+    text = edited("1 *1:1 *1:2 0.25\n", "1 *1:1 *1:2 0.25\n*CONN\n*I *3:Z I\n", CONNECTIONS_CASE)
+    fails_on(text.replace("3 *1:2 *2:1 0.5", "3 *1:2 *3:Z 0.5", 1), "3 *1:2 *3:Z 0.5", "couples feed to itself")
+
+
+# Resistor nodes
+
+def test_spef_resistor_to_a_connected_pin_passes():
+    nets = read_nets(edited("1 *1:1 *1:2 0.25", "1 *1:1 *3:A 0.25", CONNECTIONS_CASE))
+    assert nets["feed"].resistance == pytest.approx(250.0)
+
+
+@pytest.mark.parametrize("new, match", [
+    ("1 *3:2 *3:3 120.5", "not a node of left"),
+    ("1 *1:2 *2:3 120.5", "not a node of left"),
+    ("1 *2:3 *1:3 120.5", "not a node of left"),
+    ("1 *1:2 u1:A 120.5", "not a node of left"),
+    ("1 *9:2 *9:3 120.5", "\\*9, which is not in the name map"),
+    ("1 *1:2 *9:3 120.5", "\\*9, which is not in the name map"),
+])
+def test_spef_resistor_outside_the_net_fails(new, match):
+    fails_on(edited("1 *1:2 *1:3 120.5", new), new, match)
+
+
 # Caps of one structure
 
 def three_wires():
