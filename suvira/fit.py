@@ -30,12 +30,15 @@ class Quantity:
     name: str
     column: str
     unit: str
+    independent_of: tuple = ()
 
 
 # The quantities fitted for each kind of structure; R is fitted on the singles only,
-# because a pair or bus wire of the same width has the same R
+# because a pair or bus wire of the same width has the same R.
+# R = Rs/w_e does not depend on the oxide, so its dtox terms are written as exactly 0 and
+# left out of the least squares, which has no intercept and would otherwise give them a value.
 QUANTITIES = {
-    "single": (Quantity("R", "r_ohm_per_um", "ohm/um"), Quantity("Cg", "cg_af_per_um", "aF/um")),
+    "single": (Quantity("R", "r_ohm_per_um", "ohm/um", ("tox",)), Quantity("Cg", "cg_af_per_um", "aF/um")),
     "pair": (Quantity("Cg", "cg_af_per_um", "aF/um"), Quantity("Cp", "cp_af_per_um", "aF/um")),
     "bus": (Quantity("C", "c_af_per_um", "aF/um"),),
 }
@@ -168,8 +171,11 @@ def read_samples(path):
     return structures
 
 
-def read_stack(folder):
-    """The stack folder's samples.csv and stack.json, or an error that names the command that makes them."""
+def read_stack(folder, digest=None):
+    """The stack folder's samples.csv and stack.json, or an error that names the command that makes them.
+
+    With DIGEST, the stack.json key digest must equal it.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise FitInputError(f"no stack folder {folder}; {MAKER} --out {folder} makes it")
@@ -192,13 +198,40 @@ def read_stack(folder):
         raise FitInputError(f"{path}: vary {vary!r} can't be fitted; rerun {MAKER}")
     if not all(isinstance(info[key], dict) for key in ("layers", "left_out", "held_out")):
         raise FitInputError(f"{path}: layers, left_out and held_out must be tables; rerun {MAKER}")
+    held_out = info["held_out"].get("points")
+    if isinstance(held_out, bool) or not isinstance(held_out, int) or held_out < 1:
+        raise FitInputError(f"{path}: held_out points must be a whole number above 0, not {held_out!r}; "
+                            f"rerun {MAKER}")
+    if digest is not None:
+        check_digest(info, digest, path)
 
     data = StackData(folder, info, read_samples(folder / "samples.csv"))
     for structure in data.structures.values():
         if structure.layer not in info["layers"]:
             raise FitInputError(f"{structure.name} is on layer {structure.layer}, which {path} does not list")
+        count = len(structure.of_set("held_out"))
+        if count != held_out:
+            raise FitInputError(f"{structure.name} has {count} held-out rows in samples.csv, but {path} plans "
+                                f"{held_out}; rerun {MAKER}")
         check_in_box(structure, data)
+
+    # Refuse a listed layer without samples, so that its fit records can't go unjudged
+    solved = {structure.layer for structure in data.structures.values()}
+    unsolved = [layer for layer in info["layers"] if layer not in solved]
+    if unsolved:
+        raise FitInputError(f"{path} lists layer {', '.join(unsolved)}, but samples.csv holds no sample of it; "
+                            f"rerun {MAKER}")
     return data
+
+
+def check_digest(info, expected, path):
+    """Fail unless stack.json's key digest is EXPECTED."""
+    key = info.get("key")
+    found = key.get("digest") if isinstance(key, dict) else None
+    if not isinstance(found, str) or found != expected:
+        shown = found if isinstance(found, str) else "none (no key.digest string)"
+        raise FitInputError(f"{path} has the stack digest {shown}, not the expected {expected}, so the stack was "
+                            f"made by another command, configuration, kit, tools or code; rerun {MAKER}")
 
 
 def check_in_box(structure, data):
@@ -210,7 +243,7 @@ def check_in_box(structure, data):
         for name, value in zip(PARAMETER_COLUMNS, sample.point):
             low, high = box.get(name, (0.0, 0.0))
             if not low - BOX_TOLERANCE <= value <= high + BOX_TOLERANCE:
-                raise FitInputError(f"{structure.name} point {sample.set} {sample.index} has d{name} {value:+.4f}, "
+                raise FitInputError(f"{structure.name} point {sample.set} {sample.index} has d{name} {value!r}, "
                                     f"outside the box {low:+.2f}..{high:+.2f} of stack.json")
 
 
@@ -223,8 +256,11 @@ def term_name(feature):
     return "_".join(words)
 
 
-def fit_terms(points, ratios, order, names):
-    """Least-squares coefficients of RATIOS (Q/Q0 - 1) on the monomials of POINTS up to ORDER, no intercept."""
+def fit_terms(points, ratios, order, names, zero=()):
+    """Least-squares coefficients of RATIOS (Q/Q0 - 1) on the monomials of POINTS up to ORDER, no intercept.
+
+    Every term that holds a parameter of ZERO is not fitted and comes back as exactly 0.
+    """
     from sklearn.linear_model import LinearRegression
     from sklearn.preprocessing import PolynomialFeatures
 
@@ -233,12 +269,18 @@ def fit_terms(points, ratios, order, names):
     features = PolynomialFeatures(degree=order, include_bias=False)
     design = features.fit_transform(points)
     terms = [term_name(feature) for feature in features.get_feature_names_out(list(names))]
-    if len(ratios) < len(terms):
-        raise SuviraError(f"order {order} has {len(terms)} terms but only {len(ratios)} fit points")
-    if np.linalg.matrix_rank(design) < len(terms):
-        raise SuviraError(f"the fit points can't separate the {len(terms)} terms of order {order}")
-    regression = LinearRegression(fit_intercept=False).fit(design, ratios)
-    return dict(zip(terms, (float(value) for value in regression.coef_)))
+    free = [index for index, term in enumerate(terms) if not set(term.split("_")) & set(zero)]
+    if len(ratios) < len(free):
+        raise SuviraError(f"order {order} has {len(free)} terms but only {len(ratios)} fit points")
+    design = design[:, free]
+    if free and np.linalg.matrix_rank(design) < len(free):
+        raise SuviraError(f"the fit points can't separate the {len(free)} terms of order {order}")
+    coefficients = dict.fromkeys(terms, 0.0)
+    if free:
+        regression = LinearRegression(fit_intercept=False).fit(design, ratios)
+        for index, value in zip(free, regression.coef_):
+            coefficients[terms[index]] = float(value)
+    return coefficients
 
 
 def fit_structure(structure, varied, orders):
@@ -254,7 +296,7 @@ def fit_structure(structure, varied, orders):
         coefficients = {}
         for order in orders:
             try:
-                terms = fit_terms(points, ratios, order, varied)
+                terms = fit_terms(points, ratios, order, varied, quantity.independent_of)
             except SuviraError as error:
                 raise FitInputError(f"{structure.name} {quantity.name}: {error}") from None
             coefficients[order] = {f"d{quantity.name}_{term}": value for term, value in terms.items()}
@@ -365,7 +407,7 @@ class FitResult:
 
     @property
     def stale_layers(self):
-        return tuple(sorted(set(self.stale) | {layer for layer, *_ in self.drift}))
+        return tuple(sorted(set(self.stale) | set(self.unmeasured) | {layer for layer, *_ in self.drift}))
 
 
 def judge(model, data, orders, limit_pct, fit_records):
@@ -453,18 +495,33 @@ def config_sigma(config):
     return float(value)
 
 
-def run_fit(config, stack_folder, out, orders, command_line, commit):
-    """Fit every structure of STACK_FOLDER into OUT; the folder appears only when every part succeeded."""
+def _holds_json(value):
+    try:
+        json.dumps(value, allow_nan=False)
+    except (TypeError, ValueError):
+        return False
+    return True
+
+
+def run_fit(config, stack_folder, out, orders, command_line, commit, *, stack_digest=None, key=None):
+    """Fit every structure of STACK_FOLDER into OUT; the folder appears only when every part succeeded.
+
+    With STACK_DIGEST, the stack must carry that key digest. KEY, a table, is written into model.json.
+    """
     started = time.perf_counter()
     out = Path(out)
     limit = fit_limit(config)
     sigma = config_sigma(config)
     fit_records = config.records("fit")
+    if key is not None and not (isinstance(key, dict) and _holds_json(key)):
+        raise SuviraError(f"the fit's key must be a table that JSON can hold, not {key!r}")
 
-    data = read_stack(stack_folder)
+    data = read_stack(stack_folder, stack_digest)
     states = layer_states(data, fit_records)
-    model = {
-        "command": command_line, "commit": commit,
+    model = {"command": command_line, "commit": commit}
+    if key is not None:
+        model["key"] = key
+    model |= {
         "stack": {"folder": str(stack_folder), "command": data.info["command"], "commit": data.info["commit"],
                   "held_out_seed": data.info["held_out"].get("seed")},
         "orders": list(orders), "box": {name: list(limits) for name, limits in data.box.items()}, "sigma": sigma,
@@ -484,7 +541,8 @@ def run_fit(config, stack_folder, out, orders, command_line, commit):
         elapsed = time.perf_counter() - started
         context = {"model": written, "data": data, "result": result, "orders": orders, "limit": limit,
                    "tangent": tangent, "table": table, "elapsed_s": elapsed, "states": states,
-                   "records": fit_records, "config": config.source}
+                   "records": fit_records, "config": config.source,
+                   "paper": {"tangent_pct": PAPER_TANGENT_PCT, "table_i_pct": PAPER_TABLE_I_PCT}}
         from suvira.fit_report import figure_lines, report_text, summary_text
 
         (partial / "report.md").write_text(report_text(context))

@@ -1,6 +1,5 @@
 """Fit report and figures."""
 
-from suvira.fit import PAPER_TABLE_I_PCT, PAPER_TANGENT_PCT
 from suvira.gate import greatest
 from suvira.report import markdown_table as _table
 
@@ -14,8 +13,12 @@ def _pct(value):
 
 
 def figure_lines(result, orders):
-    """The bench's figures, as 'name = value' lines for sign-off."""
-    lines = [f"heldout_order{order}_error_pct = {result.figure[order].pct:.3f}" for order in orders]
+    """The bench's figures, as 'name = value' lines for sign-off.
+
+    A deviation is printed in full (shortest round trip), so that sign-off judges the very value
+    that the fit judged; 5.0004 % rounded to 5.000 would pass a 5 % row.
+    """
+    lines = [f"heldout_order{order}_error_pct = {float(result.figure[order].pct)!r}" for order in orders]
     if 2 in orders:
         lines.append(f"left_out_stale_layers = {len(result.stale_layers)}")
     return lines
@@ -34,8 +37,17 @@ def messages(context):
         lines.append(f"{layer} fit left_out record heldout_order2_pct is {recorded:.2f} but the run gives "
                      f"{measured:.2f}; correct the record")
     for layer in result.unmeasured:
-        lines.append(f"{layer} has a fit left_out record but the stack did not solve it; it is not measured")
+        lines.append(f"{layer} has a fit left_out record but the stack did not solve it, so the record can't be "
+                     f"judged; remove it or solve the layer (recorded reason: {context['records'][layer]['reason']})")
     return lines
+
+
+def _commits(model):
+    fit, stack = model["commit"], model["stack"]["commit"]
+    if fit == stack:
+        return f"The stack and this fit were made at the same commit, {fit}. "
+    return (f"The stack was made at commit {stack} and this fit at commit {fit}. The commits differ, so the "
+            f"stack's samples may come from other code than this fit's. ")
 
 
 def _header(context):
@@ -44,7 +56,8 @@ def _header(context):
     box = ", ".join(f"d{name} {low:+.0%}..{high:+.0%}" for name, (low, high) in model["box"].items())
     return (f"Made by `{model['command']}` with configuration `{context['config']}` at commit {model['commit']}, "
             f"from the stack folder `{stack['folder']}` (made by `{stack['command']}` at commit {stack['commit']}, "
-            f"held-out seed {stack['held_out_seed']}). Box {box}; sigma {model['sigma']:.0%} per parameter "
+            f"held-out seed {stack['held_out_seed']}). {_commits(model)}"
+            f"Box {box}; sigma {model['sigma']:.0%} per parameter "
             f"(from [samples] of the configuration). "
             f"{len(model['models'])} models of {len({entry['structure'] for entry in model['models']})} structures "
             f"were fitted, written and judged in {context['elapsed_s']:.2f} s.\n")
@@ -104,17 +117,17 @@ def _paper_text(context):
     out = ["\n## The paper's cases\n\n",
            "These compare with Bi, van der Meijs and Schilders, *Effects of Manufacturing Variability on "
            "Integrated Passive Components*, and gate nothing.\n"]
-    tangent = context["tangent"]
+    tangent, paper = context["tangent"], context["paper"]
     out.append("\n### R of each single wire at dtm -20 %\n\n")
     if tangent:
         out.append(f"The tangent column is the first-order deviation of the tangent expansion R0 (1 - dtm) from "
                    f"the direct R, since R/R0 is 1/(1 + dtm) (4.0 % in closed form). The paper gives "
-                   f"{PAPER_TANGENT_PCT} % (section IV-D). The least-squares column is the order-1 model's "
+                   f"{paper['tangent_pct']} % (section IV-D). The least-squares column is the order-1 model's "
                    f"residual there, which is a fit point, because -20 % is a level of the fit set.\n\n")
         out.append(_table(["wire", "state", "R0 ohm/um", "R direct ohm/um", "tangent %", "paper %",
                            "least-squares order 1 % (fit point)"],
                           [[row["structure"], row["state"], f"{row['q0']:.5g}", f"{row['direct']:.5g}",
-                            _pct(row["tangent_pct"]), PAPER_TANGENT_PCT, _pct(row.get("order1_pct"))]
+                            _pct(row["tangent_pct"]), paper["tangent_pct"], _pct(row.get("order1_pct"))]
                            for row in tangent]))
     else:
         out.append("Not computed: tm is not varied in this stack.\n")
@@ -122,7 +135,7 @@ def _paper_text(context):
     table = context["table"]
     if table:
         out.append(f"Worst deviation over the structures of each kept layer and quantity. The paper's Table I "
-                   f"gives {PAPER_TABLE_I_PCT[0]} % (zeroth order) and {PAPER_TABLE_I_PCT[1]} % (first order), "
+                   f"gives {paper['table_i_pct'][0]} % (zeroth order) and {paper['table_i_pct'][1]} % (first order), "
                    f"for an inductance at 30 GHz, not for a wire's R or C.\n\n")
         orders = ["0"] + [str(order) for order in context["orders"]]
         rows = []
@@ -144,7 +157,7 @@ def _records_text(context):
         out.append(f"- {layer}: recorded {record['heldout_order2_pct']:.2f} %; {record['reason']}\n")
     for line in messages(context):
         out.append(f"- {line}\n")
-    if context["records"] and not (result.stale or result.drift):
+    if context["records"] and not result.stale_layers:
         out.append("Every fit record matches the run.\n")
     return "".join(out)
 

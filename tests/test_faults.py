@@ -99,5 +99,6 @@ def test_dR_tm_patch_changes_dR_tm_only(tmp_path):
     singles = sum(1 for model in clean["models"] if model["quantity"] == "R")
     print(f"dR_tm flipped in {flipped} places ({singles} wires, orders {sorted(clean['models'][0]['coefficients'])})")
     assert flipped == 2 * singles > 0
-    assert {key: value for key, value in clean.items() if key not in ("models", "command")} == \
-        {key: value for key, value in faulty.items() if key not in ("models", "command")}
+    # Leave out the command and the key, which name each copy's own output folder and code
+    assert {key: value for key, value in clean.items() if key not in ("models", "command", "key")} == \
+        {key: value for key, value in faulty.items() if key not in ("models", "command", "key")}

@@ -3,6 +3,8 @@
 import csv
 import json
 import re
+import subprocess
+import sys
 from dataclasses import replace
 
 import numpy as np
@@ -12,8 +14,10 @@ from conftest import CASES, ROOT
 from suvira.config import load_config, parse_vary
 from suvira.errors import SuviraError
 from suvira.fit import (
+    BOX_TOLERANCE,
     SAMPLE_COLUMNS,
     Deviation,
+    FitInputError,
     evaluate,
     fit_terms,
     judge,
@@ -35,7 +39,7 @@ def resistance(point, a=1.0):
     return 1.0 / ((1.0 + a * point.dw) * (1.0 + point.dtm))
 
 
-def write_stack(folder, structures, vary=VARY, left_out=None, points=None):
+def write_stack(folder, structures, vary=VARY, left_out=None, points=None, commit="none"):
     """A stack folder of synthetic samples.
 
     STRUCTURES maps a name to (layer, kind, {quantity: function of a sample point}).
@@ -57,12 +61,20 @@ def write_stack(folder, structures, vary=VARY, left_out=None, points=None):
                     row[COLUMN[quantity]] = repr(float(function(point)))
                 writer.writerow(row)
     (folder / "stack.json").write_text(json.dumps({
-        "command": "suvira stack (synthetic test case)", "commit": "none",
+        "command": "suvira stack (synthetic test case)", "commit": commit,
         "vary": {"names": list(vary.names), "low": vary.low, "high": vary.high},
         "held_out": {"seed": 11, "points": 12, "clearance": 0.01},
         "layers": layers, "left_out": {layer: {"reason": "test"} for layer in (left_out or ())},
         "geometry": {}, "width_bias_um": {},
     }))
+    return folder
+
+
+def edit_stack_json(folder, change):
+    """Apply CHANGE to the parsed stack.json of FOLDER and write it back."""
+    info = json.loads((folder / "stack.json").read_text())
+    change(info)
+    (folder / "stack.json").write_text(json.dumps(info))
     return folder
 
 
@@ -109,7 +121,36 @@ def test_hand_value_of_dR_w_and_dR_tm(tmp_path):
         print(f"order {order}: dR_w {terms['dR_w']:.5f}, dR_tm {terms['dR_tm']:.5f}, dR_tox {terms['dR_tox']:.2e}")
         assert terms["dR_w"] == pytest.approx(-1.0706, rel=1e-3)
         assert terms["dR_tm"] == pytest.approx(-1.0706, rel=1e-3)
-        assert abs(terms["dR_tox"]) < 1e-12
+        assert terms["dR_tox"] == 0.0
+
+
+def _tox_terms(model):
+    return {(order, term): value for order, terms in model["coefficients"].items()
+            for term, value in terms.items() if "tox" in term.split("_")}
+
+
+def test_R_is_fitted_without_dtox_terms(tmp_path):
+    # Give R a dtox slope that the fit must not pick up, and Cg every term
+    structures = {"met1_single_w1": single(r=lambda point: resistance(point) * (1.0 + 0.3 * point.dtox))}
+    context = fit_folder(tmp_path, structures)
+    written = json.loads((tmp_path / "fit" / "model.json").read_text())
+    r = next(item for item in written["models"] if item["quantity"] == "R")
+    cg = next(item for item in written["models"] if item["quantity"] == "Cg")
+    print(f"R dtox terms {_tox_terms(r)}")
+    assert set(_tox_terms(r)) == {("1", "dR_tox"), ("2", "dR_tox"), ("2", "dR_w_tox"), ("2", "dR_tm_tox"),
+                                  ("2", "dR_tox_tox")}
+    assert all(value == 0.0 for value in _tox_terms(r).values())
+    assert r["coefficients"]["1"]["dR_w"] == pytest.approx(-1.0706, rel=1e-3)
+    for term, value in QUADRATIC.items():
+        assert cg["coefficients"]["2"][f"dCg_{term}"] == pytest.approx(value, abs=1e-9)
+    assert entry(context, "met1_single_w1", "R") == r
+
+
+def test_terms_of_a_held_parameter_are_zero_even_alone():
+    points = np.array([[value] for value in (-0.2, 0.0, 0.2)])
+    found = fit_terms(points, np.array([0.1, 0.0, -0.1]), 2, ("tox",), ("tox",))
+    print(found)
+    assert found == {"tox": 0.0, "tox_tox": 0.0}
 
 
 def test_order_2_holds_the_box_corner_where_order_1_misses(tmp_path):
@@ -201,7 +242,39 @@ def test_bound_just_past_and_under(tmp_path, capsys, pct, misses):
     assert result.figure[2].pct == pytest.approx(pct, rel=1e-9)
     assert (result.unlisted == ("met2",)) is misses
     lines = (tmp_path / "fit" / "figures.txt").read_text().splitlines()
-    assert f"heldout_order2_error_pct = {pct:.3f}" in lines
+    assert f"heldout_order2_error_pct = {result.figure[2].pct!r}" in lines
+
+
+def _figures(lines):
+    """{name: value} of the 'name = value' lines."""
+    found = {}
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_figure_just_past_the_bound_prints_above_it(tmp_path, capsys):
+    from suvira.fit import print_result
+    from suvira.fit_report import figure_lines
+
+    context = fit_folder(tmp_path, {"met2_single_w1": ("met2", "single", {"R": _off_at(1.0, 6, 5.0004),
+                                                                          "Cg": _off_at(40.0, 6, 1.0)})})
+    result = context["result"]
+    written = _figures((tmp_path / "fit" / "figures.txt").read_text().splitlines())
+    print_result(context)
+    printed = _figures(line for line in capsys.readouterr().out.splitlines() if line.startswith("heldout_order"))
+    print(f"judged {result.figure[2].pct!r}, figures.txt {written}, printed {printed}")
+    assert result.unlisted == ("met2",)
+    for found in (written, printed):
+        assert found["heldout_order2_error_pct"] == result.figure[2].pct > 5.0
+
+    # Print a bare 5.0004 % deviation
+    deviation = _deviation(5.0004)
+    lines = figure_lines(replace(result, figure={2: deviation}, drift=(), stale=(), unmeasured=()), (2,))
+    print(lines)
+    assert lines == [f"heldout_order2_error_pct = {deviation.pct!r}", "left_out_stale_layers = 0"]
+    assert _figures(lines[:1])["heldout_order2_error_pct"] == deviation.pct > 5.0
 
 
 def test_left_out_layers_are_out_of_the_figure(tmp_path):
@@ -240,6 +313,25 @@ def test_fit_records_are_judged_both_ways(tmp_path, recorded, measured, stale):
     assert f"left_out_stale_layers = {1 if stale else 0}" in lines
 
 
+def test_record_of_a_layer_the_stack_did_not_solve_is_stale(tmp_path, capsys):
+    from suvira.fit import print_result
+
+    record = {"heldout_order2_pct": 6.0, "reason": "order-2 Cp misses at the widest pair"}
+    context = fit_folder(tmp_path, {"met1_single_w1": single()}, records={"met3": record})
+    result = context["result"]
+    print_result(context)
+    printed = capsys.readouterr().out
+    print(f"unmeasured {result.unmeasured}, stale layers {result.stale_layers}")
+    assert result.unmeasured == ("met3",)
+    assert result.stale_layers == ("met3",)
+    assert "left_out_stale_layers = 1" in (tmp_path / "fit" / "figures.txt").read_text().splitlines()
+    assert "left_out_stale_layers = 1" in printed.splitlines()
+    message = "met3 has a fit left_out record but the stack did not solve it"
+    assert f"fit: {message}" in printed and record["reason"] in printed
+    report = (tmp_path / "fit" / "report.md").read_text()
+    assert message in report and "Every fit record matches the run" not in report
+
+
 def test_every_layer_left_out_fails(tmp_path):
     with pytest.raises(SuviraError, match="every layer is left out"):
         fit_folder(tmp_path, {"met3_single_w1": single("met3")}, left_out=["met3"])
@@ -271,18 +363,43 @@ def test_paper_cases(tmp_path):
     assert "3.93" in report and "6.14" in report and "30 GHz" in report
 
 
+def _worst_held_out_pct(model, samples, order):
+    """The worst |model - direct| / direct over the held-out rows, from model.json and samples.csv alone."""
+    worst_pct = 0.0
+    for entry in model["models"]:
+        for row in samples:
+            if row["structure"] != entry["structure"] or row["set"] != "held_out":
+                continue
+            values = {"w": float(row["dw"]), "tm": float(row["dtm"]), "tox": float(row["dtox"])}
+            total = 0.0
+            for term, coefficient in entry["coefficients"][str(order)].items():
+                total += coefficient * np.prod([values[name] for name in term.split("_")[1:]])
+            direct = float(row[COLUMN[entry["quantity"]]])
+            worst_pct = max(worst_pct, abs(entry["q0"] * (1.0 + total) - direct) / direct * 100.0)
+    return worst_pct
+
+
 def test_report_holds_no_figure_line_but_the_figures(tmp_path, capsys):
     from suvira.fit import print_result
 
     context = fit_folder(tmp_path, {"met1_single_w1": single()})
+    model = json.loads((tmp_path / "fit" / "model.json").read_text())
+    with open(tmp_path / "stack" / "samples.csv", newline="") as handle:
+        samples = list(csv.DictReader(handle))
+    expected = {order: _worst_held_out_pct(model, samples, order) for order in (1, 2)}
+
     print_result(context)
     printed = capsys.readouterr().out.splitlines()
     figure = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.]")
     found = [line for line in printed if figure.match(line)]
-    print(found)
-    assert found == ["heldout_order1_error_pct = " + found[0].split("= ")[1],
-                     "heldout_order2_error_pct = " + found[1].split("= ")[1],
-                     "left_out_stale_layers = 0"]
+    print(f"expected {expected}, printed {found}")
+    assert expected[1] > 2 * expected[2] > 0.0
+    assert [line.partition(" = ")[0] for line in found] == \
+        ["heldout_order1_error_pct", "heldout_order2_error_pct", "left_out_stale_layers"]
+    values = _figures(found)
+    for order in (1, 2):
+        assert values[f"heldout_order{order}_error_pct"] == pytest.approx(expected[order], rel=1e-12)
+    assert values["left_out_stale_layers"] == 0
 
 
 # Bad input: each is an error, and nothing is written
@@ -343,8 +460,9 @@ def test_structure_without_a_nominal_point_fails(tmp_path):
 def test_fewer_fit_points_than_terms_fail(tmp_path):
     vary = parse_vary(VARY)
     points = [nominal()] + fit_set(vary)[:8] + held_out_set(vary, 12, 11, 0.01) + paper_set()
-    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
-    _bad(tmp_path, "order 2 has 9 terms but only 8 fit points", stack)
+    pair = ("met1", "pair", {"Cg": polynomial(20.0, LINEAR), "Cp": polynomial(50.0, LINEAR)})
+    stack = write_stack(tmp_path / "stack", {"met1_pair_w1_s1": pair}, points=points)
+    _bad(tmp_path, "met1_pair_w1_s1 Cg: order 2 has 9 terms but only 8 fit points", stack)
 
 
 def test_points_that_cannot_separate_the_terms_fail():
@@ -358,6 +476,25 @@ def test_point_outside_the_box_fails(tmp_path):
     text = (stack / "stack.json").read_text().replace('"high": 0.2', '"high": 0.1')
     (stack / "stack.json").write_text(text)
     _bad(tmp_path, "outside the box", stack)
+
+
+@pytest.mark.parametrize("corner, sign", [(-1, 1.0), (0, -1.0)])
+@pytest.mark.parametrize("past, accepted", [(0.9, True), (1.1, False)])
+def test_box_tolerance_just_inside_and_just_past(tmp_path, corner, sign, past, accepted):
+    vary = parse_vary(VARY)
+    fit_points = fit_set(vary)
+    # Corner -1 is (+20 %, +20 %, +20 %) and corner 0 is (-20 %, -20 %, -20 %)
+    moved = fit_points[corner]
+    dw = moved.dw + sign * past * BOX_TOLERANCE
+    fit_points[corner] = replace(moved, dw=dw)
+    points = [nominal()] + fit_points + held_out_set(vary, 12, 11, 0.01) + paper_set()
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, points=points)
+    print(f"fit point {moved.index} at dw {dw!r}, {past} tolerances past the box")
+    if accepted:
+        run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test")
+        assert (tmp_path / "fit" / "model.json").exists()
+    else:
+        _bad(tmp_path, rf"point fit {moved.index} has dw {re.escape(repr(dw))}, outside the box", stack)
 
 
 def test_stack_without_the_paper_set_fails(tmp_path):
@@ -381,6 +518,48 @@ def test_held_out_plan_that_is_not_a_table_fails(tmp_path):
     info["held_out"] = 11
     (stack / "stack.json").write_text(json.dumps(info))
     _bad(tmp_path, "layers, left_out and held_out must be tables", stack)
+
+
+@pytest.mark.parametrize("planned, rows, passes", [(11, 11, True), (12, 11, False), (10, 11, False)])
+def test_held_out_rows_must_match_the_plan(tmp_path, planned, rows, passes):
+    vary = parse_vary(VARY)
+    held = held_out_set(vary, 12, 11, 0.01)
+    short = [nominal()] + fit_set(vary) + held[:rows] + paper_set()
+    structures = {"met1_single_w1": single(), "met1_pair_w1_s1": ("met1", "pair", {
+        "Cg": polynomial(20.0, LINEAR), "Cp": polynomial(50.0, LINEAR)})}
+    stack = write_stack(tmp_path / "stack", structures, points=short)
+    edit_stack_json(stack, lambda info: info["held_out"].update(points=planned))
+    print(f"plan {planned}, rows {rows}")
+    if passes:
+        context = run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test")
+        assert len(context["result"].worst) == 2 * 3
+    else:
+        _bad(tmp_path, rf"met1_single_w1 has {rows} held-out rows in samples.csv, but .*stack.json plans {planned}",
+             stack)
+
+
+def test_one_structure_short_of_held_out_rows_is_named(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single(), "met2_single_w1": single("met2")})
+    lines = (stack / "samples.csv").read_text().splitlines(keepends=True)
+    dropped = next(index for index, line in enumerate(lines) if line.startswith("met2_single_w1,")
+                   and ",held_out,5," in line)
+    del lines[dropped]
+    (stack / "samples.csv").write_text("".join(lines))
+    _bad(tmp_path, "met2_single_w1 has 11 held-out rows in samples.csv, but .* plans 12", stack)
+
+
+@pytest.mark.parametrize("value", ["12", 12.0, 0, True, None])
+def test_garbled_held_out_plan_fails(tmp_path, value):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    edit_stack_json(stack, lambda info: info["held_out"].update(points=value))
+    _bad(tmp_path, "held_out points must be a whole number above 0", stack)
+
+
+@pytest.mark.parametrize("state", ["kept", "left out"])
+def test_listed_layer_without_samples_fails(tmp_path, state):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    edit_stack_json(stack, lambda info: info["layers"].update(met4=state))
+    _bad(tmp_path, "lists layer met4, but samples.csv holds no sample of it", stack)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -422,8 +601,12 @@ def test_missing_fit_bound_is_named(tmp_path):
 def test_fit_bound_equals_the_row():
     import tomllib
 
+    # Read the rows of the sign-off configuration and of the file it includes
     bench = tomllib.loads((ROOT / "signoff" / "suvira.toml").read_text())
-    row = next(row for row in bench["spec"] if row["name"] == "fit_heldout_order2")
+    rows = list(bench.get("spec", []))
+    if "include" in bench:
+        rows += tomllib.loads((ROOT / bench["include"]).read_text()).get("spec", [])
+    row = next(row for row in rows if row["name"] == "fit_heldout_order2")
     bound = load_config(ROOT / "suvira.toml").raw["fit"]["heldout_order2_max_pct"]
     print(f"row max {row['max']}, [fit] heldout_order2_max_pct {bound}")
     assert row["figure"] == "fit.heldout_order2_error_pct"
@@ -469,6 +652,20 @@ def test_linear_terms_are_shared_by_both_orders(real):
     assert largest < 1e-9
 
 
+def test_real_R_has_no_dtox_terms_and_C_keeps_them(real):
+    models = real["model"]["models"]
+    resistances = [model for model in models if model["quantity"] == "R"]
+    capacitances = [model for model in models if model["quantity"] != "R"]
+    nonzero = sum(1 for model in capacitances for value in _tox_terms(model).values() if value != 0.0)
+    print(f"{len(resistances)} R models with dtox terms held at 0; {nonzero} nonzero dtox terms of the capacitances")
+    for model in resistances:
+        assert len(_tox_terms(model)) == 1 + 4
+        assert all(value == 0.0 for value in _tox_terms(model).values())
+    for model in capacitances:
+        assert len(_tox_terms(model)) == 1 + 4
+    assert nonzero == 5 * len(capacitances)
+
+
 def test_real_run_figures(real):
     result = real["result"]
     for order in (1, 2):
@@ -501,3 +698,77 @@ def test_figure_is_the_worst_kept_layer_in_either_order(tmp_path, first, second)
     found = result.figure[2]
     print(f"li1 {first} %, met2 {second} %: worst on {found.layer} at held_out {found.index}")
     assert (found.layer, found.index) == (("li1", 4) if first > second else ("met2", 8))
+
+
+# The report's imports
+
+def test_report_does_not_import_the_fit():
+    script = "import json, sys, suvira.fit_report; print(json.dumps(sorted(sys.modules)))"
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    loaded = json.loads(result.stdout)
+    print(f"suvira modules after importing the report: {[name for name in loaded if name.startswith('suvira')]}")
+    assert "suvira.fit_report" in loaded and "suvira.fit" not in loaded
+
+
+# Keys and provenance
+
+def _stack_with_digest(tmp_path, digest):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    if digest is not None:
+        edit_stack_json(stack, lambda info: info.update(key={"digest": digest, "inputs": {}}))
+    return stack
+
+
+def test_matching_stack_digest_fits(tmp_path):
+    stack = _stack_with_digest(tmp_path, "a1b2c3")
+    run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test", stack_digest="a1b2c3")
+    model = json.loads((tmp_path / "fit" / "model.json").read_text())
+    assert "key" not in model
+
+
+@pytest.mark.parametrize("digest, shown", [("d4e5f6", "d4e5f6"), (None, "none"), (17, "none")])
+def test_other_stack_digest_is_refused(tmp_path, digest, shown):
+    stack = _stack_with_digest(tmp_path, digest)
+    with pytest.raises(FitInputError) as caught:
+        run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test", stack_digest="a1b2c3")
+    message = str(caught.value)
+    print(f"error: {message}")
+    assert f"stack digest {shown}" in message and "expected a1b2c3" in message
+    assert "another command, configuration, kit, tools or code" in message
+    assert not (tmp_path / "fit").exists() and not (tmp_path / "fit.partial").exists()
+
+
+def test_stack_digest_is_not_checked_unless_asked(tmp_path):
+    stack = _stack_with_digest(tmp_path, "d4e5f6")
+    run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test")
+    assert (tmp_path / "fit" / "model.json").exists()
+
+
+def test_key_is_written_into_the_model(tmp_path):
+    stack = _stack_with_digest(tmp_path, "a1b2c3")
+    key = {"digest": "0f9e8d", "stack": "a1b2c3", "inputs": {"orders": [1, 2]}}
+    context = run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test", key=key)
+    model = json.loads((tmp_path / "fit" / "model.json").read_text())
+    print(f"model key {model['key']}")
+    assert model["key"] == key == context["model"]["key"]
+
+
+@pytest.mark.parametrize("key", ["0f9e8d", ["0f9e8d"], {"digest": float("nan")}, {"digest": object()}])
+def test_bad_key_is_refused(tmp_path, key):
+    stack = _stack_with_digest(tmp_path, "a1b2c3")
+    with pytest.raises(SuviraError, match="key must be a table that JSON can hold"):
+        run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test", key=key)
+    assert not (tmp_path / "fit").exists() and not (tmp_path / "fit.partial").exists()
+
+
+@pytest.mark.parametrize("stack_commit, same", [("4c1d2e3f5a6b", False), ("9a8b7c6d5e4f", True)])
+def test_report_names_both_commits(tmp_path, stack_commit, same):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()}, commit=stack_commit)
+    run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "9a8b7c6d5e4f")
+    for name in ("report.md", "summary.md"):
+        text = (tmp_path / "fit" / name).read_text()
+        print(f"{name}: {text.splitlines()[2]}")
+        assert "at commit 9a8b7c6d5e4f" in text and f"at commit {stack_commit}" in text
+        assert ("The commits differ" in text) is not same
+        assert ("The stack and this fit were made at the same commit, 9a8b7c6d5e4f." in text) is same
