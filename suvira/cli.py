@@ -9,9 +9,8 @@ from suvira.config import load_config, parse_layers, parse_vary
 from suvira.errors import SuviraError
 
 
-def _stack(args):
-    from suvira.stack import print_summary, run_stack
-
+def stack_config(args):
+    """The configuration with the stack command's options applied."""
     config = load_config(args.config)
     if args.pdk is not None:
         config.pdk = args.pdk
@@ -25,11 +24,19 @@ def _stack(args):
         if args.workers < 0:
             raise SuviraError(f"--workers must be 0 (one per core) or more, not {args.workers}")
         config.workers = args.workers
+    return config
+
+
+def _stack(args):
+    from suvira.stack import print_summary, run_stack
+    from suvira.upstream import stack_key
+
+    config = stack_config(args)
     unknown = [layer for layer in config.left_out if layer not in config.layers]
     for layer in unknown:
         print(f"stack: {layer} is named in left_out but not asked for; it is not measured", file=sys.stderr)
-    command = "suvira " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    context = run_stack(config, Path(args.out), command)
+    command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
+    context = run_stack(config, Path(args.out), command, key=stack_key(config, args.argv))
     print_summary(context)
     return 0
 
@@ -37,11 +44,17 @@ def _stack(args):
 def _fit(args):
     from suvira.fit import parse_orders, print_result, run_fit
     from suvira.provenance import git_commit
+    from suvira.upstream import fit_key, recorded_key
 
     orders = parse_orders(args.order)
     config = load_config(args.config)
-    command = "suvira " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    context = run_fit(config, Path(args.stack), Path(args.out), orders, command, git_commit(Path.cwd()))
+    command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
+
+    # Key the fit by the stack it reads, and refuse another stack than the one asked for
+    stack = recorded_key(Path(args.stack), "stack.json")
+    key = fit_key(config, args.argv, stack["digest"] if stack else None)
+    context = run_fit(config, Path(args.stack), Path(args.out), orders, command, git_commit(Path.cwd()),
+                      stack_digest=args.stack_key, key=key)
     print_result(context)
     return 0
 
@@ -89,6 +102,7 @@ def build_parser():
     fit.add_argument("--order", default="1,2", help="orders to fit, 1, 2 or 1,2 (default: 1,2)")
     fit.add_argument("--out", default="fit", help="output folder (default: fit)")
     fit.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    fit.add_argument("--stack-key", help="refuse a stack whose stack.json key digest differs from this one")
     fit.set_defaults(handler=_fit)
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
@@ -104,7 +118,9 @@ def build_parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = build_parser().parse_args(argv)
+    args.argv = argv
     try:
         return args.handler(args)
     except SuviraError as error:

@@ -296,6 +296,10 @@ def lateral_table(stack, patterns, targets, domain, model):
             achieved = pattern_coupling(stack, pattern, domain)
             rows.append({"pattern": pattern.name, "spacing_um": pattern.spacing, "openrcx": target,
                          "solver": achieved, "mismatch_pct": 100.0 * (achieved / target - 1.0)})
+
+        # Hold the final table to the bound too, because a later sweep moves the other bands
+        check_mismatch(layer, model.form, layer_patterns, [row["mismatch_pct"] for row in rows],
+                       model.mismatch_max_pct)
         liner = stack.liners.get(layer)
         table[layer] = {"form": model.form, "eps_x": stack.band(layer).eps_x, "eps_z": stack.band(layer).eps_z,
                         "liner_eps": None if liner is None else liner[0],
@@ -358,8 +362,11 @@ def extract_and_solve(stack, structures, patterns, points, kit, layouts, runs, d
     return stack, lateral, openrcx, magic, rows
 
 
-def run_stack(config, out, command_line):
-    """Run the whole stack step into OUT; the folder appears only when every part succeeded."""
+def run_stack(config, out, command_line, key=None):
+    """Run the whole stack step into OUT; the folder appears only when every part succeeded.
+
+    KEY, when given, is recorded in stack.json for the benches that reuse the folder.
+    """
     started = time.monotonic()
     out = Path(out)
 
@@ -414,7 +421,7 @@ def run_stack(config, out, command_line):
             "floor": floor,
             "points": points, "rows": rows, "magic": magic, "openrcx": openrcx, "items": items,
             "result": result, "limits": limits, "left_out": records, "vary": config.vary,
-            "domain": domain,
+            "domain": domain, "key": key,
         }
         write_outputs(partial, context)
     except BaseException:
@@ -453,7 +460,7 @@ def write_outputs(folder, context):
     stack = context["stack"]
     (folder / "stack.json").write_text(json.dumps({
         "slabs": [asdict(slab) for slab in stack.slabs],
-        "command": context["command"], "commit": context["commit"],
+        "command": context["command"], "commit": context["commit"], "key": context.get("key"),
         "heights": stack.heights, "sheet_res_ohm_per_sq": stack.sheet_res, "width_bias_um": stack.width_bias,
         "liners": {layer: {"eps": eps, "thickness_um": thickness} for layer, (eps, thickness) in stack.liners.items()},
         "geometry": context["geometry"], "lateral": context["lateral"], "floor": context["floor"],
@@ -472,11 +479,16 @@ def write_outputs(folder, context):
 def figure_lines(result):
     """The bench's figures, as 'name = value' lines for sign-off."""
     return [
-        f"magic_median_error_pct = {result.magic_median[1]:.3f}",
-        f"magic_min_spacing_error_pct = {result.min_spacing[1]:.3f}",
-        f"magic_bus_error_pct = {result.bus[1]:.3f}",
+        f"magic_median_error_pct = {figure_text(result.magic_median[1])}",
+        f"magic_min_spacing_error_pct = {figure_text(result.min_spacing[1])}",
+        f"magic_bus_error_pct = {figure_text(result.bus[1])}",
         f"left_out_stale_layers = {len(result.stale_layers)}",
     ]
+
+
+def figure_text(value):
+    """A figure with every digit the gate judged, so the row reads the same value."""
+    return repr(float(value))
 
 
 def print_summary(context, stream=sys.stdout):

@@ -224,7 +224,7 @@ def test_workers_option(tmp_path, capsys, monkeypatch, workers, accepted):
 
     # Stand in for the run, so only the option is judged
     seen = {}
-    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command: seen.setdefault("config", config))
+    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command, key=None: seen.setdefault("config", config))
     monkeypatch.setattr(suvira.stack, "print_summary", lambda context: None)
     code = main(["stack", "--config", str(ROOT / "suvira.toml"), "--out", str(tmp_path / "stack"),
                  "--workers", workers])
@@ -245,7 +245,7 @@ def test_lateral_form_option(tmp_path, capsys, monkeypatch, form, accepted):
 
     # Stand in for the run, so only the option is judged
     seen = {}
-    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command: seen.setdefault("config", config))
+    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command, key=None: seen.setdefault("config", config))
     monkeypatch.setattr(suvira.stack, "print_summary", lambda context: None)
     arguments = ["stack", "--config", str(ROOT / "suvira.toml"), "--out", str(tmp_path / "stack"),
                  "--lateral-form", form]

@@ -12,11 +12,13 @@ from suvira.samples import nominal
 from suvira.solver import SIDEWALL_STEPS, Domain, maxwell_matrix
 from suvira.stack import (
     LATERAL_RANGE,
+    LateralModel,
     check_mismatch,
     cross_section,
     fit_lateral,
     lateral_model,
     lateral_stack,
+    lateral_table,
     pattern_coupling,
     pattern_response,
     solve,
@@ -174,7 +176,8 @@ def test_unknown_form_fails(bench_stack):
 
 # Range ends and the mismatch bound
 
-@pytest.mark.parametrize("eps_x, found", [(1.01, True), (0.99, False), (39.9, True), (40.1, False)])
+@pytest.mark.parametrize("eps_x, found", [(1.01, True), (0.99, False), (39.9, True), (40.1, False),
+                                           (1.0015, True), (1.0005, False), (39.95, True), (39.97, False)])
 def test_lateral_range_just_inside_and_past(bench_stack, eps_x, found):
     patterns = _patterns("li1", LI1)[1:2]
     known = lateral_stack(bench_stack, "li1", "band", [eps_x], LINER_UM, "known")
@@ -199,6 +202,23 @@ def test_fit_mismatch_just_under_and_past_the_bound(bench_stack):
     fit_lateral(bench_stack, "met1", patterns, targets, SMALL, "band", LINER_UM, worst * 1.001)
     with pytest.raises(SuviraError, match="past the bound"):
         fit_lateral(bench_stack, "met1", patterns, targets, SMALL, "band", LINER_UM, worst * 0.999)
+
+
+@pytest.mark.parametrize("bound, fails", [(4.7, True), (4.8, False)])
+def test_final_lateral_table_is_held_to_the_bound(bench_stack, bound, fails):
+    patterns = _patterns("li1", LI1)
+    known = lateral_stack(bench_stack, "li1", "band", [4.0], LINER_UM, "known")
+
+    # Ask for 5 % more coupling than the stack gives, a mismatch of -4.76 %
+    targets = [1.05 * pattern_coupling(known, pattern, SMALL) for pattern in patterns]
+    model = LateralModel("band", 1, LINER_UM, bound)
+    print(f"final table against a bound of {bound} %")
+    if fails:
+        with pytest.raises(SuviraError, match="li1_pattern_.* -4.76 % from OpenRCX, past the bound of 4.7 %"):
+            lateral_table(known, {"li1": patterns}, {"li1": targets}, SMALL, model)
+    else:
+        table = lateral_table(known, {"li1": patterns}, {"li1": targets}, SMALL, model)
+        assert [round(row["mismatch_pct"], 2) for row in table["li1"]["patterns"]] == [-4.76] * len(patterns)
 
 
 @pytest.mark.parametrize("mismatch", [[25.01, 1.0, -3.0], [1.0, -3.0, -25.01], [-25.01, 25.0, 0.0]])

@@ -77,7 +77,7 @@ def test_gate_items_fail_on_a_missing_value():
 
 
 def test_figures_carry_their_own_values():
-    result = GateResult(verdicts=(), magic_median=("li1", 1.5), min_spacing=("met2", 2.5), bus=("li1", 3.5),
+    result = GateResult(verdicts=(), magic_median=("li1", 10.0004), min_spacing=("met2", 25.00001), bus=("li1", 3.5),
                         stale=("met1",), unlisted=(), drift=(("met3", "bus_pct", 23.0, 23.2),))
     lines = bench.figure_lines(result)
     figures = {}
@@ -85,8 +85,11 @@ def test_figures_carry_their_own_values():
         name, value = (part.strip() for part in line.split("="))
         figures[name] = float(value)
     print(f"figures: {figures}")
-    assert figures == {"magic_median_error_pct": 1.5, "magic_min_spacing_error_pct": 2.5,
+    assert figures == {"magic_median_error_pct": 10.0004, "magic_min_spacing_error_pct": 25.00001,
                        "magic_bus_error_pct": 3.5, "left_out_stale_layers": 2.0}
+
+    # A figure just past its row's limit prints past it, not rounded onto it
+    assert figures["magic_median_error_pct"] > 10.0 and figures["magic_min_spacing_error_pct"] > 25.0
 
     # Every stack figure that a sign-off row reads is written
     rows = tomllib.loads((ROOT / "signoff" / "suvira.limits.toml").read_text())["spec"]
