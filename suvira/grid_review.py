@@ -12,6 +12,7 @@ from suvira.gate import greatest
 from suvira.kit import open_kit
 from suvira.layout import calibration_patterns, structures_for
 from suvira.provenance import git_commit
+from suvira.speed import variant_domain
 from suvira.solver import SIDEWALL_STEPS, ground_and_coupling, grid_size, maxwell_matrix
 from suvira.stack import cross_section, domain_from, layer_geometry, usable_cores, vertical_stack
 
@@ -68,7 +69,7 @@ def deviation_pct(value, reference):
 def review_row(stack, structure, domain):
     """Grid sizes and deviations of one structure; one task of the worker pool."""
     conductors, regions, liners = cross_section(stack, structure)
-    old = replace(domain, grading="interfaces")
+    old = variant_domain(domain, "interfaces", domain.factor)
     fine = replace(domain, refine=1)
     sizes = [grid_size(conductors, regions, variant, liners) for variant in (old, domain, fine)]
     new_cg, new_cp = victim_caps(stack, structure, domain)

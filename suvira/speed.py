@@ -16,6 +16,9 @@ from suvira.stack import cross_section, domain_from, layer_geometry, solve, vert
 
 REPEATS = 3
 
+# Largest step of the old grid, which the configuration gave before the grid was graded from the conductors
+OLD_COARSEST_UM = 0.5
+
 # Grid and factorisation of each timed solve; the first is the old solver and the last the new one
 VARIANTS = (
     ("SuperLU, old grid", "interfaces", "superlu"),
@@ -23,6 +26,13 @@ VARIANTS = (
     ("SuperLU, new grid", "conductors", "superlu"),
     ("CHOLMOD, new grid", "conductors", "cholmod"),
 )
+
+
+def variant_domain(domain, grading, factor):
+    """The configured domain with one variant's grid and factorisation."""
+    if grading == "interfaces":
+        return replace(domain, grading=grading, factor=factor, coarsest=OLD_COARSEST_UM)
+    return replace(domain, grading=grading, factor=factor)
 
 
 def best_time(seconds):
@@ -68,7 +78,7 @@ def run_speed(config, out):
     stack = vertical_stack(kit, config)
     geometry = layer_geometry(kit, config.layers)
     domain = domain_from(config)
-    domains = [replace(domain, grading=grading, factor=factor) for _, grading, factor in VARIANTS]
+    domains = [variant_domain(domain, grading, factor) for _, grading, factor in VARIANTS]
     nominal = samples.nominal()
 
     # time every variant of every structure
