@@ -21,10 +21,10 @@ LIMIT_PCT = 0.1
 
 # Band eps_x and liner eps of the liner form, as fitted in reports/stack.md
 LATERAL_FIT = {
-    "li1": (11.227, 5.043),
-    "met1": (8.459, 2.543),
-    "met2": (7.934, 2.567),
-    "met3": (7.782, 1.168),
+    "li1": (11.314, 5.155),
+    "met1": (8.497, 2.578),
+    "met2": (7.972, 2.600),
+    "met3": (7.799, 1.180),
 }
 
 
