@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The table lists every finding of the design review of the architecture (its
-sections Serious, Minor and Second review, turn 2), and the three cases of the
-issue "Cases from a second review of the plan", with the case that failed,
+sections Serious, Minor, Second review, turn 2, and Third review, turn 3),
+and the three cases of the issue "Cases from a second review of the plan",
+with the case that failed,
 the fix, and whether that fix is built or planned. For a built fix you can run
 the test or bench named in the last column. For a planned one the column names
 its row in ``signoff/pending`` (``plan:PART``), which stays there until the
@@ -37,8 +38,10 @@ part is built.
      - Each bench builds the folders it needs under ``build/``, and a fault
        that patches an upstream step has a build command that reruns it.
      - built for the stack and the fit, planned for drive
-     - The stack bench reruns Magic, OpenRCX and every solve on each call,
-       with no cache.
+     - A bench reuses ``build/stack`` or ``build/fit`` only when its
+       content key, which holds every module the step imports, equals the
+       bench's own (finding T1 below), so a patched copy makes again every
+       step whose code the patch touches.
        ``tests/test_faults.py::test_swap_patch_changes_the_solve`` shows that
        a patched copy solves afresh. The dR_tm fault has a build command
        that reruns the fit in the patched copy, and the sign-off fault run
@@ -64,9 +67,9 @@ part is built.
      - bus built, comparison planned
      - Stack bench row ``magic_bus``, with
        ``tests/test_gate.py::test_min_pair_and_bus_limits`` and
-       ``test_layer_without_bus_fails``. The committed stack report (run at
-       commit 6031ae6) gives bus errors of 3.79 % (li1) and 2.01 % (met2) on
-       the kept layers. The order-2 bus C of each kept layer is held within
+       ``tests/test_gate.py::test_layer_without_bus_fails``. The run of
+       ``reports/stack.md`` gives bus errors of 5.24 % (li1), 0.91 % (met1)
+       and 1.89 % (met2) on the kept layers. The order-2 bus C of each kept layer is held within
        5 % of the direct solves at the held-out points by the fit row
        ``fit_heldout_order2``, which takes the worst over every kept structure
        and quantity, bus total included (``reports/fit.md``). The comparison
@@ -88,9 +91,12 @@ part is built.
        gates nothing.
      - built for the fit, planned for drive
      - ``tests/test_fit.py::test_order_2_holds_the_box_corner_where_order_1_misses``
-       (order 1 −17.7 %, order 2 within 0.9 % at (+20 %, +20 %, 0)). In
-       ``reports/fit.md`` order 1 is 13.6 % off at a held-out point on met1
-       and met2 R, and order 2 is 1.76 %. The drive part is ``plan:drive``.
+       (order 1 −17.7 %, order 2 within 0.9 % at (+20 %, +20 %, 0) for
+       a = 1), ``test_corner_table_gives_a_and_the_signed_error``. In
+       ``reports/fit.md`` minimum met1 and met2 R (a = 1.386) are 27.7 % low
+       at that corner in order 1 and 1.4 % high in order 2, order 1 is
+       13.6 % off at a held-out point, and order 2 is 1.77 %. The drive
+       part is ``plan:drive``.
    * - R7 vertical permittivity misses Magic
      - With vertical values only, the medians against Magic were 16.3 % on
        li1 and 11.3 % on met2, and li1 coupling was about 35 % low (trial
@@ -107,9 +113,9 @@ part is built.
        ``tests/test_gate.py::test_coupling_median_is_gated_on_its_own``;
        ``tests/test_pending.py::test_left_out_layers_stand_on_the_pending_list``;
        stack bench rows ``magic_median`` and ``left_out_current``. In the
-       committed stack report met1 is kept (gated median 8.48 %), and met3
-       misses on the Cp median (22.02 %) where its pooled median (2.95 %)
-       passes. It stands as ``plan:layer_met3``.
+       run of ``reports/stack.md`` met1 is kept (gated median 8.51 %), and
+       met3 misses on the Cp median (22.03 %) where its pooled median
+       (2.96 %) passes. It stands as ``plan:layer_met3``.
    * - m1 no model above met3
      - Routing on met4 and met5 has no layer model.
      - minor
@@ -297,3 +303,111 @@ part is built.
        PDK's tc1 and tc2 and the temperature in its name and header.
      - planned
      - ``plan:wlm``
+   * - T1 every fault copy makes the stack again
+     - ``signoff`` plants each fault in a copy whose tree always differs, so
+       a rule that reuses ``build/stack`` at a matching commit on a clean
+       tree makes the stack in every copy.
+     - serious
+     - Each folder records a key made from content: the command, the
+       configuration, the PDK files, the SHA-256 of every module the step
+       imports, and the tool versions. A bench reuses a folder whose key
+       equals its own and makes any other again, under one lock.
+     - built for the stack and the fit
+     - ``tests/test_upstream.py``: ``test_two_benches_at_once_make_the_folder_once``,
+       ``test_a_folder_whose_key_differs_is_made_again`` (command,
+       configuration, PDK file, tool version, module),
+       ``test_a_stack_module_change_changes_the_stack_key_and_a_fit_change_does_not``;
+       the logs of the sign-off fault run, where the swap copy makes the
+       stack and the dR_tm copy reuses it (:doc:`benches`).
+   * - T2 the fit could judge a stack that no gate judged
+     - The fit bench used any ``build/stack`` it found, and the stack was
+       made twice in one run when the fit bench took the lock first.
+     - serious
+     - One shared step, ``python -m suvira.upstream``, makes the stack at
+       most once per run. The fit bench passes the stack key it expects
+       (``--stack-key``), and the fit refuses any other.
+     - built
+     - ``tests/test_upstream.py::test_a_made_folder_with_another_key_is_refused``;
+       ``tests/test_fit.py``: ``test_other_stack_digest_is_refused``,
+       ``test_matching_stack_digest_fits``, ``test_report_names_both_commits``
+   * - T3 pF and length faults end as errors
+     - A command bench that loses its crossings exits non-zero, and
+       ``signoff`` counts only a pass that turns into a fail.
+     - serious
+     - The line and on-current checks run in benches of their own.
+     - planned
+     - ``plan:fault_pf_for_ff``, ``plan:fault_g5_length``
+   * - T4 ngspice cache key misses the model cards
+     - ``sky130.lib.spice`` holds only switches and includes.
+     - serious
+     - The key follows the whole ``.lib`` and ``.include`` chain and adds
+       the run folder's ``.spiceinit``.
+     - planned
+     - ``plan:drive``
+   * - T5 fit record of an unsolved layer passes
+     - A fit ``left_out`` record for a layer the stack did not solve was left
+       out of ``left_out_stale_layers``.
+     - serious
+     - Such a record counts toward the figure, with its reason printed.
+     - built
+     - ``tests/test_fit.py::test_record_of_a_layer_the_stack_did_not_solve_is_stale``
+   * - Figures printed to three decimals
+     - A 5.0004 % deviation printed as 5.000 and passed a row that the step
+       judged a miss.
+     - minor
+     - Every figure line carries all the digits the step judged.
+     - built
+     - ``tests/test_fit.py::test_figure_just_past_the_bound_prints_above_it``;
+       ``tests/test_stack.py::test_figures_carry_their_own_values``
+   * - R's order-2 dtox term
+     - R has no dtox dependence, but the fit gave it dR_tox_tox = −0.0165 on
+       met1_single_w1.
+     - minor
+     - R is fitted on the dw and dtm terms alone, and its dtox terms are
+       written as exactly zero.
+     - built
+     - ``tests/test_fit.py``: ``test_R_is_fitted_without_dtox_terms``,
+       ``test_real_R_has_no_dtox_terms_and_C_keeps_them``
+   * - Fit guide quotes the a = 1 figures for every wire
+     - Minimum met1 has a = 1.386, and order 1 is 27.7 % low at the corner,
+       not 17.7 %.
+     - minor
+     - :doc:`fit` gives R as 1/((1 + a·dw)(1 + dtm)), the 17.7 % and 0.9 %
+       of a = 1, and the minimum met1 figures of ``reports/fit.md``, whose
+       section R at the box corner gives every single wire.
+     - built
+     - ``tests/test_fit.py::test_corner_table_gives_a_and_the_signed_error``
+   * - Cut-offs without a case just past them
+     - The lateral range end, the box tolerance and the speed pick had no
+       case just inside and just past their own cut-off.
+     - minor
+     - Each has one, and the speed pick is tested in both orders.
+     - built
+     - ``tests/test_lateral.py::test_lateral_range_just_inside_and_past``
+       (1.0015 and 1.0005, 39.95 and 39.97 against the 0.1 % range end);
+       ``tests/test_fit.py::test_box_tolerance_just_inside_and_just_past``;
+       ``tests/test_solver_speed.py``: ``test_slowest_in_both_orders``,
+       ``test_best_time_in_both_orders``
+   * - Lateral table after the last sweep
+     - Each sweep held its own fit to ``lateral_mismatch_max_pct``, but a
+       later sweep moves the other bands, and the final table was not held.
+     - minor
+     - The final table is held to the bound too.
+     - built
+     - ``tests/test_lateral.py::test_final_lateral_table_is_held_to_the_bound``
+   * - Solver speed
+     - The solve sets the CI budget: the minimum met2 pair took 0.58 s on one
+       core, 0.49 s of it in SuperLU's factorisation.
+     - serious
+     - CHOLMOD factors the symmetric positive definite matrix, and the grid
+       is graded from conductor edges. The target of three times was not
+       reached: the stack step took 361 s on two workers in the run of
+       ``reports/stack.md``, against 603 s in the report it replaced (commit
+       910afdc), 1.7 times faster, and the 40 solves of ``suvira speed``
+       were 2.3 times faster.
+     - built, short of the target
+     - ``tests/test_solver_speed.py``: ``test_cholmod_matches_superlu_on_every_structure``
+       (every Maxwell term within 1e-9 of its own value, nominal and one
+       varied point), ``test_new_grid_is_within_the_limit_of_the_bisected_grid``;
+       ``reports/grid.md`` (every structure and pattern within 0.1 % of the
+       bisected grid, worst 0.0915 %)

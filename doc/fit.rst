@@ -19,8 +19,13 @@ fitted value.
 
 Models used for timing are order 2. Order 1 is fitted, written and reported
 beside it so that its error is seen, and it gates nothing. R of a wire goes
-as 1/((1 + dw)(1 + dtm)), so the first-order model is 17.7 % low at the box
-corner (+20 %, +20 %, 0), where order 2 is within 0.9 %.
+as 1/((1 + a·dw)(1 + dtm)), where a is the drawn width over the electrical
+width (dw scales the drawn width, and the kit's bias is added to it). For
+a = 1 the first-order model is 17.7 % low at the box corner (+20 %, +20 %,
+0), where order 2 is within 0.9 %. Minimum met1 and met2 have a = 0.14/0.101
+= 1.386, so the miss is larger there. At that corner their order-1 R is
+27.7 % low and their order-2 R 1.4 % high, in the run of ``reports/fit.md``
+(section R at the box corner, which gives every single wire).
 
 Running the step
 ----------------
@@ -29,18 +34,23 @@ Run the stack step first, then::
 
    suvira fit build/stack --out build/fit
 
-=============  ===================================  ================
-Option         Meaning                              Default
-=============  ===================================  ================
-``STACK``      folder written by ``suvira stack``   (required)
-``--order``    orders to fit: ``1``, ``2`` or both  ``1,2``
-``--out``      output folder                        ``fit``
-``--config``   team configuration                   ``suvira.toml``
-=============  ===================================  ================
+===============  =====================================  ================
+Option           Meaning                                Default
+===============  =====================================  ================
+``STACK``        folder written by ``suvira stack``     (required)
+``--order``      orders to fit: ``1``, ``2`` or both    ``1,2``
+``--out``        output folder                          ``fit``
+``--config``     team configuration                     ``suvira.toml``
+``--stack-key``  refuse a stack whose key digest        (any stack)
+                 differs from this one
+===============  =====================================  ================
 
 The step reads ``samples.csv`` and ``stack.json`` of the stack folder. A
 missing or garbled folder, file or row is an error that names the file and
-the command that makes it, and nothing is written. The output folder appears
+the command that makes it, and nothing is written. So is a structure with
+more or fewer held-out rows than ``stack.json`` plans, and a layer of
+``stack.json`` with no samples. The report names the commit of the stack
+beside its own, and says so when they differ. The output folder appears
 only when every part succeeded. The step prints its report and ends with the
 sign-off figures.
 
@@ -59,8 +69,9 @@ bus        C, the middle wire's total  aF/um
 =========  ==========================  =========
 
 R is fitted on the single wires only, because a pair or bus wire of the same
-width has the same R. R has no dtox term, so its fitted dR_tox is zero to
-rounding.
+width has the same R. R does not depend on oxide thickness, so it is fitted
+on the dw and dtm terms alone, and every term of R that holds dtox is
+written as exactly zero.
 
 ``model.json`` holds one entry per structure and quantity: the layer, the
 drawn width, Q0 with its unit, the coefficients of each order by term name
@@ -100,8 +111,9 @@ way as a stack miss: a ``[[stack.left_out]]`` record with ``gate = "fit"``,
 the measured figure ``heldout_order2_pct`` and a reason, and a
 ``plan:layer_LAYER`` row in ``signoff/pending``. The fit bench judges only
 the records of the fit gate, in both directions. A record whose layer now
-passes, or whose figure differs from the run by more than 0.05 points, counts
-in the figure ``left_out_stale_layers`` of row ``fit_left_out_current``.
+passes, whose figure differs from the run by more than 0.05 points, or whose
+layer the stack did not solve, counts in the figure ``left_out_stale_layers``
+of row ``fit_left_out_current``.
 
 The paper's cases
 -----------------
@@ -124,16 +136,11 @@ wire's R or C, so only their order of size compares.
 The sign-off bench
 ------------------
 
-The bench ``fit`` runs ``scripts/bench_fit``, which makes ``build/stack``
-only when that folder is missing and then runs
-``suvira fit build/stack --out build/fit``. signoff runs its benches at the
-same time, so both bench scripts hold the lock file ``build/stack.lock``
-while they make or read ``build/stack``. When the stack bench takes the lock
-first, the fit bench waits for it and fits its result. When the fit bench
-takes it first, it makes and fits its own stack, and the stack bench then
-runs after it. That is why the stack bench allows 25 minutes, about twice
-its run on two cores.
+The bench ``fit`` runs ``scripts/bench_fit``, which makes or reuses
+``build/stack`` and ``build/fit`` by their keys (:doc:`benches`) and prints
+the fit's figures.
 
 The planted fault ``tests/faults/flip_dR_tm.patch`` flips the sign of dR_tm in
-every order where the fit writes it. Its build command reruns the fit in the
-patched copy, and the fault must fail ``fit_heldout_order2``.
+every order where the fit writes it. Its build command makes the fit again in the
+patched copy, which reuses the stack, and the fault must fail
+``fit_heldout_order2``.

@@ -90,4 +90,5 @@ signed off only when the last line of the signoff output reads
 
    stack
    fit
+   benches
    design_review

@@ -14,8 +14,8 @@ Set ``PDK_ROOT`` and run, from the project's root::
 
    suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack
 
-This is the command of the sign-off bench ``stack``, which runs it through
-``scripts/bench_stack`` under the lock described in :doc:`fit`. An option that you leave
+This is the command of the sign-off bench ``stack``, which makes the folder
+once per sign-off run as :doc:`benches` describes. An option that you leave
 out takes the default in the table.
 
 =============  ================================================  ===================
@@ -317,9 +317,9 @@ step prints them) and a reason, and you list it in ``signoff/pending`` as
    [[stack.left_out]]
    layer = "met3"
    gate = "stack"
-   median_pct = 22.02
-   min_spacing_pct = 13.15
-   bus_pct = 10.00
+   median_pct = 22.03
+   min_spacing_pct = 13.13
+   bus_pct = 10.01
    reason = "..."
 
 The ``gate`` field names the step that left the layer out. The fit step has
@@ -342,12 +342,14 @@ is not measured, and the step prints a warning. When every layer asked for is le
 the step stops with an error, because no model remains to gate.
 
 With ``suvira.toml`` as it stands, li1, met1 and met2 are kept and met3 is
-left out. Its Cp median is 22 % above Magic. The fit meets OpenRCX's
-patterns on met3 within 1 %, but OpenRCX is 4 to 15 % above Magic there, and
-the solver's pair couplings run about 9 % above its three-wire pattern's and
-rise with wire width, where Magic's do not. Its figures and reason are in
-``suvira.toml`` and ``signoff/pending``, and ``reports/stack.md`` holds the
-run that measured them.
+left out. In the run of ``reports/stack.md`` its Cp median is 22.03 % above
+Magic and its bus total 10.01 %. The fit meets OpenRCX's patterns on met3
+within 1 %, but OpenRCX is 4.3 to 14.9 % above Magic there (section OpenRCX
+against Magic). The solver's minimum pairs couple 8.4 to 9.0 % more than its
+three-wire patterns at the same spacing (sections Items and Lateral
+permittivity), and its pair couplings rise with wire width where Magic's do
+not, to +34.0 % on ``met3_pair_w2_s4``. Its figures and reason are in
+``suvira.toml`` and ``signoff/pending``.
 
 OpenRCX column
 --------------
@@ -367,5 +369,21 @@ README. A unit test compares the committed files with fresh ones, so run it
 after any change to the structures or to ``[stack] layers``.
 
 ``suvira speed`` solves every structure at nominal in one process, three times
-each, and reports the best time and the grid size per structure. It writes
+each, with the old and the new solver, and reports the grid sizes, the
+unknowns and the best time of each per structure. It writes
 ``build/speed/speed.md``. Both commands take ``--out`` and ``--config``.
+
+The solver factors its matrix with CHOLMOD (simplicial, AMD ordering,
+through scikit-sparse), because the matrix is symmetric positive definite.
+Its grid is graded from the conductor edges: the first step is 1.25 nm at
+every conductor edge and sidewall line, it grows by 1.12, and no step is
+larger than ``[solver] coarsest_um`` (2 um). A dielectric interface is a
+grid line but starts at the step the grading has reached there. The old
+solver (SuperLU on a grid graded from every interface, 0.5 um at most) is
+kept for comparison as ``Domain(grading="interfaces", factor="superlu")``.
+A test holds every Maxwell term of CHOLMOD within 1e-9 of SuperLU's on every
+structure and pattern at nominal and at one varied point.
+``scripts/report_grid`` compares every structure with the same grid bisected,
+and ``reports/grid.md`` holds its last run (every Cg and Cp within 0.1 %).
+The speed table of ``reports/stack.md`` gives the old and the new solver
+side by side.

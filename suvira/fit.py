@@ -478,6 +478,33 @@ def paper_cases(model, data):
     return tangent, table
 
 
+def corner_cases(model, data):
+    """R of each single wire at the fit set's corner (high dw, high dtm, dtox 0), signed model error per order."""
+    if not {"w", "tm"} <= set(data.varied):
+        return []
+    box = data.box
+    corner = (box["w"][1], box["tm"][1], 0.0)
+    bias = data.info.get("width_bias_um", {})
+    rows = []
+    for entry in model["models"]:
+        if entry["quantity"] != "R":
+            continue
+        structure = data.structures[entry["structure"]]
+        found = [sample for sample in structure.of_set("fit")
+                 if all(abs(value - target) <= BOX_TOLERANCE for value, target in zip(sample.point, corner))]
+        if len(found) != 1 or entry["layer"] not in bias:
+            raise GateError(f"{structure.name} has {len(found)} fit points at {corner} and "
+                            f"{'a' if entry['layer'] in bias else 'no'} width bias in stack.json; rerun {MAKER}")
+        direct = found[0].values["R"]
+        point = dict(zip(PARAMETER_COLUMNS, corner))
+        row = {"structure": entry["structure"], "layer": entry["layer"], "state": entry["state"],
+               "corner": corner, "a": structure.width / (structure.width + float(bias[entry["layer"]]))}
+        for order in entry["coefficients"]:
+            row[f"order{order}_pct"] = (evaluate(entry, int(order), point) / direct - 1.0) * 100.0
+        rows.append(row)
+    return rows
+
+
 def fit_limit(config):
     """The order-2 held-out bound from [fit] of the configuration."""
     section = config.raw.get("fit", {})
@@ -538,9 +565,10 @@ def run_fit(config, stack_folder, out, orders, command_line, commit, *, stack_di
         written = json.loads((partial / "model.json").read_text())
         result = judge(written, data, orders, limit, fit_records)
         tangent, table = paper_cases(written, data)
+        corners = corner_cases(written, data)
         elapsed = time.perf_counter() - started
         context = {"model": written, "data": data, "result": result, "orders": orders, "limit": limit,
-                   "tangent": tangent, "table": table, "elapsed_s": elapsed, "states": states,
+                   "tangent": tangent, "table": table, "corners": corners, "elapsed_s": elapsed, "states": states,
                    "records": fit_records, "config": config.source,
                    "paper": {"tangent_pct": PAPER_TANGENT_PCT, "table_i_pct": PAPER_TABLE_I_PCT}}
         from suvira.fit_report import figure_lines, report_text, summary_text

@@ -39,7 +39,7 @@ def resistance(point, a=1.0):
     return 1.0 / ((1.0 + a * point.dw) * (1.0 + point.dtm))
 
 
-def write_stack(folder, structures, vary=VARY, left_out=None, points=None, commit="none"):
+def write_stack(folder, structures, vary=VARY, left_out=None, points=None, commit="none", width_bias=None):
     """A stack folder of synthetic samples.
 
     STRUCTURES maps a name to (layer, kind, {quantity: function of a sample point}).
@@ -65,7 +65,7 @@ def write_stack(folder, structures, vary=VARY, left_out=None, points=None, commi
         "vary": {"names": list(vary.names), "low": vary.low, "high": vary.high},
         "held_out": {"seed": 11, "points": 12, "clearance": 0.01},
         "layers": layers, "left_out": {layer: {"reason": "test"} for layer in (left_out or ())},
-        "geometry": {}, "width_bias_um": {},
+        "geometry": {}, "width_bias_um": {layer: (width_bias or {}).get(layer, 0.0) for layer in layers},
     }))
     return folder
 
@@ -163,6 +163,34 @@ def test_order_2_holds_the_box_corner_where_order_1_misses(tmp_path):
     print(f"R at (+20 %, +20 %, 0): order 1 {first:+.2f} %, order 2 {second:+.2f} %")
     assert first == pytest.approx(-17.7, abs=0.05)
     assert abs(second) < 0.9
+
+
+@pytest.mark.parametrize("bias, a", [(0.0, 1.0), (-0.039, 0.14 / 0.101)])
+def test_corner_table_gives_a_and_the_signed_error(tmp_path, bias, a):
+    structures = {"met1_single_w1": single(r=lambda point: resistance(point, a))}
+    context = fit_folder(tmp_path, structures, width_bias={"met1": bias})
+    row = context["corners"][0]
+    model = entry(context, "met1_single_w1", "R")
+    direct = 1.2376 / ((1.0 + a * 0.2) * 1.2)
+    hand = [(evaluate(model, order, {"w": 0.2, "tm": 0.2, "tox": 0.0}) / direct - 1.0) * 100.0 for order in (1, 2)]
+    print(f"a = {row['a']:.4f}: order 1 {row['order1_pct']:+.3f} %, order 2 {row['order2_pct']:+.3f} %")
+    assert row["corner"] == (0.2, 0.2, 0.0)
+    assert row["a"] == pytest.approx(a, rel=1e-12)
+    assert [row["order1_pct"], row["order2_pct"]] == pytest.approx(hand, rel=1e-12)
+
+    # Order 1 is low at the corner, more so the larger a is
+    assert row["order1_pct"] < (-27.0 if a > 1.0 else -17.6)
+    if a == 1.0:
+        assert row["order1_pct"] == pytest.approx(-17.7, abs=0.05) and abs(row["order2_pct"]) < 0.9
+    assert "## R at the box corner" in (tmp_path / "fit" / "summary.md").read_text()
+
+
+def test_corner_table_without_a_width_bias_fails(tmp_path):
+    stack = write_stack(tmp_path / "stack", {"met1_single_w1": single()})
+    edit_stack_json(stack, lambda info: info["width_bias_um"].pop("met1"))
+    with pytest.raises(SuviraError, match="no width bias in stack.json"):
+        run_fit(config(), stack, tmp_path / "fit", (1, 2), "suvira fit (test)", "test")
+    assert not (tmp_path / "fit").exists()
 
 
 @pytest.mark.parametrize("order, terms", [(1, LINEAR), (2, QUADRATIC)])

@@ -1,0 +1,74 @@
+Sign-off benches
+================
+
+``signoff run signoff/suvira.toml`` starts every bench at once. The stack
+step is the costly part of a run, and the fit reads its folder, so the
+benches share the folders under ``build/`` instead of each making its own.
+``python -m suvira.upstream TARGET`` makes or reuses them:
+
+==========  ==============================================  ==============================
+Target      What it makes or reuses                         Bench script
+==========  ==============================================  ==============================
+``stack``   ``build/stack``                                 ``scripts/bench_stack``
+``fit``     ``build/stack``, then ``build/fit`` from it     ``scripts/bench_fit``
+==========  ==============================================  ==============================
+
+The command holds ``build/upstream.lock`` while it works, so a second bench
+waits for the first and then finds the folder made. Each bench script then
+prints the ``figures.txt`` of its own folder, and the output of a step that
+was made goes to the log (stderr), apart from the bench's figures. Every
+figure is written with all the digits the step judged (Python's shortest
+exact form, such as ``1.770496873528186``), so a row never reads a rounded
+value that the step would have judged differently.
+
+Keys
+----
+
+Every folder records a key of what made it: ``key`` in ``stack.json`` for
+the stack and in ``model.json`` for the fit. A folder whose key equals the
+one the bench expects is reused. Any other is made again, and the log names
+the parts of the key that differ.
+
+=============  ==========================================================================
+Part           Contents
+=============  ==========================================================================
+``command``    the arguments of ``python -m suvira``
+``config``     the path and SHA-256 of the configuration file
+``kit``        the role, path and SHA-256 of every PDK file of ``[kit.files]`` (stack)
+``modules``    the SHA-256 of every package module that the step imports, at any depth
+               and inside functions, with the command line's own top-level imports
+``tools``      the version lines of Magic and OpenROAD (stack)
+``stack``      the digest of the stack key that the fit read (fit)
+``digest``     the SHA-256 of all the parts above
+=============  ==========================================================================
+
+The key is made from content and not from the commit, because ``signoff``
+plants each fault in a copy of the project whose tree always differs. The
+swap fault patches the solver, which the stack step imports, so its copy
+makes the stack again. The dR_tm fault patches only the fit, so its copy
+reuses the stack and makes the fit again.
+
+The fit bench runs ``suvira fit build/stack --out build/fit --stack-key
+DIGEST`` with the digest of the stack key it expects, and the fit refuses a
+stack whose key differs. After a step has run, a folder that records another
+key than the expected one is an error, so no figure is judged on a folder
+that no bench asked for. When you run ``suvira fit`` yourself without
+``--stack-key``, it fits any stack, and its report names the stack's commit
+beside its own.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Patch
+     - Build in the copy
+     - Row it must fail
+   * - ``tests/faults/swap_ground_coupling.patch``
+     - none, because the stack bench makes the stack again
+     - ``magic_min_spacing``
+   * - ``tests/faults/flip_dR_tm.patch``
+     - ``python -m suvira.upstream fit``
+     - ``fit_heldout_order2``
