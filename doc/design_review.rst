@@ -401,10 +401,10 @@ part is built.
      - serious
      - CHOLMOD factors the symmetric positive definite matrix, and the grid
        is graded from conductor edges. The target of three times was not
-       reached: the stack step took 361 s on two workers in the run of
-       ``reports/stack.md``, against 603 s in the report it replaced (commit
-       910afdc), 1.7 times faster, and the 40 solves of ``suvira speed``
-       were 2.3 times faster.
+       reached: the stack step took 276 s on two workers in the run of
+       ``reports/stack.md`` (the bench 279 s), against 603 s in the report
+       it replaced (commit 910afdc), 2.2 times faster, and the 40 solves of
+       ``suvira speed`` in that run were 2.47 times faster.
      - built, short of the target
      - ``tests/test_solver_speed.py``: ``test_cholmod_matches_superlu_on_every_structure``
        (every Maxwell term within 1e-9 of its own value, nominal and one

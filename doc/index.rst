@@ -65,8 +65,11 @@ that holds ``sky130A``.
      - the project's sign-off
    * - Python 3.11
      - the package and its dependencies from ``pyproject.toml`` (numpy,
-       scipy, scikit-learn, pandas, matplotlib, liberty-parser), and pytest
-       for the tests
+       scipy, scikit-learn, pandas, matplotlib, liberty-parser and
+       scikit-sparse), and pytest for the tests
+   * - libsuitesparse-dev
+     - the Debian package that scikit-sparse's CHOLMOD binding is built
+       against
 
 You need not install anything by hand. ``scripts/stack`` and
 ``scripts/check`` create the project's virtual environment ``.venv`` with the

@@ -13,6 +13,7 @@ The first two steps are built. `suvira stack` reads the kit, draws the test wire
 | ngspice | the drive step (not built yet) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the package and the packages in `pyproject.toml` |
+| Debian's `libsuitesparse-dev` | CHOLMOD, which the solver's scikit-sparse binding is built against |
 
 `PDK_ROOT` must point at the folder that holds `sky130A`.
 
@@ -46,4 +47,4 @@ It reads `build/stack/`, writes `build/fit/` (`model.json`, the report and the f
 scripts/check
 ```
 
-This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
+This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. The sign-off benches make `build/stack` and `build/fit` once per run and reuse them by a key of their content (`doc/benches.rst`). Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
