@@ -8,6 +8,7 @@ from pathlib import Path
 
 from suvira import samples
 from suvira.errors import SuviraError
+from suvira.gate import greatest
 from suvira.kit import open_kit
 from suvira.layout import structures_for
 from suvira.provenance import git_commit
@@ -51,11 +52,7 @@ def slowest(named_times):
     pairs = list(named_times)
     if not pairs:
         raise SuviraError("there are no structures to pick the slowest of")
-    worst = pairs[0]
-    for pair in pairs[1:]:
-        if pair[1] > worst[1]:
-            worst = pair
-    return worst
+    return greatest(pairs)
 
 
 def timed_solve(stack, structure, point, domain, repeats=REPEATS):

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from suvira.errors import SuviraError
+from suvira.kit import sha256
 
 PACKAGE = Path(__file__).resolve().parent
 LOCK = "upstream.lock"
@@ -41,14 +42,6 @@ class Step:
 
 
 # Key of a step
-
-def file_digest(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
-
 
 def _imports(path, top_level_only):
     """Names of the suvira modules that a source file imports."""
@@ -100,7 +93,7 @@ def module_closure(roots, package=PACKAGE, entries=()):
         parents = name.split(".")
         waiting += [(".".join(parents[:depth]), False) for depth in range(1, len(parents))]
         waiting += [(imported, False) for imported in _imports(path, top_level_only)]
-    return {key: file_digest(path) for key, path in sorted(files.items())}
+    return {key: sha256(path) for key, path in sorted(files.items())}
 
 
 def tool_versions(names):
@@ -132,7 +125,7 @@ def config_entry(path):
     path = Path(path)
     if not path.is_file():
         raise UpstreamError(f"no configuration at {path}")
-    return {"path": path.as_posix(), "sha256": file_digest(path)}
+    return {"path": path.as_posix(), "sha256": sha256(path)}
 
 
 def stack_key(config, args, package=PACKAGE, tools=None):
