@@ -1,6 +1,7 @@
 """Grid review against the bisected grid."""
 
 import argparse
+import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
@@ -19,22 +20,25 @@ from suvira.stack import cross_section, domain_from, layer_geometry, usable_core
 # Largest deviation of Cg or Cp from the bisected grid, percent
 LIMIT_PCT = 0.1
 
-# Band eps_x and liner eps of the liner form, as fitted in reports/stack.md
-LATERAL_FIT = {
-    "li1": (11.314, 5.155),
-    "met1": (8.497, 2.578),
-    "met2": (7.972, 2.600),
-    "met3": (7.799, 1.180),
-}
+def read_lateral(folder):
+    """Band eps_x and liner eps of each layer from the lateral fit in a stack folder's stack.json."""
+    path = Path(folder) / "stack.json"
+    try:
+        lateral = json.loads(path.read_text())["lateral"]
+        fit = {layer: (float(entry["eps_x"]), float(entry["liner_eps"])) for layer, entry in lateral.items()
+               if entry["form"] == "liner"}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SuviraError(f"{path} holds no liner-form lateral fit ({error!r}); run suvira stack first") from None
+    return fit
 
 
-def fitted_stack(kit, config, domain):
-    """The vertical stack with the committed lateral fit on every configured layer."""
+def fitted_stack(kit, config, domain, lateral):
+    """The vertical stack with LATERAL, {layer: (eps_x, liner eps)}, on every configured layer."""
     stack = vertical_stack(kit, config)
     for layer in config.layers:
-        if layer not in LATERAL_FIT:
+        if layer not in lateral:
             raise SuviraError(f"the grid review has no lateral fit for {layer}")
-        eps_x, liner_eps = LATERAL_FIT[layer]
+        eps_x, liner_eps = lateral[layer]
         stack = stack.with_lateral(layer, eps_x, "grid review", (liner_eps, SIDEWALL_STEPS * domain.finest))
     return stack
 
@@ -91,7 +95,7 @@ def worst_row(rows):
     return greatest(pairs)
 
 
-def write_page(rows, path, commit, coarsest):
+def write_page(rows, path, commit, coarsest, stack, stack_commit):
     def size(pair):
         return f"{pair[0]} x {pair[1]}"
 
@@ -121,9 +125,9 @@ finest step (10 nm) on every line and grew by 1.25 up to 0.5 um.
 You can check the grid with `scripts/report_grid`, which runs `python -m suvira.grid_review`.
 It solves every stack structure and calibration pattern of the default configuration at nominal on the new grid and on
 the same grid with every cell bisected (`Domain(refine=1)`), and compares the victim's Cg and
-Cp. The stack is the vertical stack with the lateral fit of `reports/stack.md` (liner form), so
-the sidewall liners are in place. This page was written by that command on this machine at
-commit {commit}. A structure must come within {LIMIT_PCT} % of the bisected grid in both Cg and Cp.
+Cp. The stack is the vertical stack with the liner-form lateral fit of `{stack}/stack.json`
+(made at commit {stack_commit}), so the sidewall liners are in place. This page was written by
+that command on this machine at commit {commit}. A structure must come within {LIMIT_PCT} % of the bisected grid in both Cg and Cp.
 
 {verdict} The worst is {name} at {value:.4f} %.
 
@@ -139,13 +143,19 @@ def main(argv=None):
                                      description="Compare the solver grid with the bisected grid.")
     parser.add_argument("--config", default="suvira.toml")
     parser.add_argument("--out", default="reports/grid.md")
+    parser.add_argument("--stack", default="build/stack", help="stack folder whose lateral fit is used")
     args = parser.parse_args(argv)
 
     # build the fitted stack and the structures
     config = load_config(args.config)
     kit = open_kit(config.pdk, config.kit_files)
     domain = domain_from(config)
-    stack = fitted_stack(kit, config, domain)
+    try:
+        stack = fitted_stack(kit, config, domain, read_lateral(args.stack))
+        stack_commit = json.loads((Path(args.stack) / "stack.json").read_text()).get("commit", "unknown")
+    except SuviraError as error:
+        print(f"grid: error: {error}", file=sys.stderr)
+        return 1
     structures, patterns = review_structures(kit, config)
     structures = structures + patterns
     workers = min(2, usable_cores())
@@ -154,7 +164,7 @@ def main(argv=None):
     # solve every structure on both grids
     with ProcessPoolExecutor(workers) as pool:
         rows = list(pool.map(review_row, [stack] * len(structures), structures, [domain] * len(structures)))
-    misses = write_page(rows, Path(args.out), git_commit(Path.cwd()), domain.coarsest)
+    misses = write_page(rows, Path(args.out), git_commit(Path.cwd()), domain.coarsest, args.stack, stack_commit)
     name, value = worst_row(rows)
     print(f"grid: worst {name} {value:.4f} %, {len(misses)} over {LIMIT_PCT} %, wrote {args.out}", flush=True)
     return 1 if misses else 0

@@ -1,5 +1,6 @@
 """Solver factorisation, grid and speed picks."""
 
+import json
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 
@@ -9,7 +10,15 @@ import scipy.sparse as sparse
 
 from suvira.config import load_config
 from suvira.errors import SolverError, SuviraError
-from suvira.grid_review import LIMIT_PCT, deviation_pct, fitted_stack, review_structures, victim_caps, worst_row
+from suvira.grid_review import (
+    LIMIT_PCT,
+    deviation_pct,
+    fitted_stack,
+    read_lateral,
+    review_structures,
+    victim_caps,
+    worst_row,
+)
 from suvira.solver import (
     Conductor,
     Domain,
@@ -37,9 +46,28 @@ OXIDE = [Region(0.0, 12.0, 3.9, 3.9)]
 COARSE = replace(DOMAIN, grading="interfaces", finest=0.02, coarsest=1.0, growth=1.5)
 
 
+# Band eps_x and liner eps of a liner-form lateral fit, from the stack run of reports/stack.md at b68a5d1
+LATERAL = {"li1": (11.314, 5.155), "met1": (8.497, 2.578), "met2": (7.972, 2.600), "met3": (7.799, 1.180)}
+
+
 @pytest.fixture(scope="module")
 def fitted(kit):
-    return fitted_stack(kit, CONFIG, DOMAIN)
+    return fitted_stack(kit, CONFIG, DOMAIN, LATERAL)
+
+
+def test_lateral_fit_is_read_from_stack_json(tmp_path):
+    folder = tmp_path / "stack"
+    folder.mkdir()
+    lateral = {layer: {"form": "liner", "eps_x": eps_x, "liner_eps": liner} for layer, (eps_x, liner) in LATERAL.items()}
+    (folder / "stack.json").write_text(json.dumps({"lateral": lateral}))
+    assert read_lateral(folder) == LATERAL
+
+    # A missing folder or a garbled fit fails
+    with pytest.raises(SuviraError, match="holds no liner-form lateral fit"):
+        read_lateral(tmp_path / "absent")
+    (folder / "stack.json").write_text(json.dumps({"lateral": {"li1": {"form": "liner"}}}))
+    with pytest.raises(SuviraError, match="holds no liner-form lateral fit"):
+        read_lateral(folder)
 
 
 @pytest.fixture(scope="module")
