@@ -1,6 +1,6 @@
 # suvira fit report
 
-Made by `suvira fit build/stack --out build/fit` with configuration `suvira.toml` at commit 0e7d2742f957, from the stack folder `build/stack` (made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack` at commit b68a5d1037b2, held-out seed 11). The stack was made at commit b68a5d1037b2 and this fit at commit 0e7d2742f957. The commits differ, so the stack's samples may come from other code than this fit's. Box dw -20%..+20%, dtm -20%..+20%, dtox -20%..+20%; sigma 4% per parameter (from [samples] of the configuration). 76 models of 40 structures were fitted, written and judged in 3.37 s.
+Made by `suvira fit build/stack --out build/fit` with configuration `suvira.toml` at commit 5fe6b92a2ad1, from the stack folder `build/stack` (made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack` at commit b68a5d1037b2, held-out seed 11). The stack was made at commit b68a5d1037b2 and this fit at commit 5fe6b92a2ad1. The commits differ, so the stack's samples may come from other code than this fit's. Box dw -20%..+20%, dtm -20%..+20%, dtox -20%..+20%; sigma 4% per parameter (from [samples] of the configuration). 76 models of 40 structures were fitted, written and judged in 3.86 s.
 
 ## Worst held-out deviation
 
@@ -169,6 +169,6 @@ Worst deviation over the structures of each kept layer and quantity. The paper's
 | met2 | Cp | 16.305 (met2_pair_w2_s1) | 1.505 (met2_pair_w2_s1) | 0.265 (met2_pair_w2_s1) |
 | met2 | R | 22.475 (met2_single_w1) | 1.988 (met2_single_w1) | 1.700 (met2_single_w1) |
 
-The whole command took 4.24 s of wall time on core 4 (taskset -c 4), Python start and imports included.
+The whole command took 4.86 s of wall time on core 4 (taskset -c 4), Python start and imports included.
 
 This file was written by scripts/report_fit from build/fit/summary.md.
