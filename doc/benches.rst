@@ -10,10 +10,13 @@ benches share the folders under ``build/`` instead of each making its own.
 Target      What it makes or reuses                         Bench script
 ==========  ==============================================  ==============================
 ``stack``   ``build/stack``                                 ``scripts/bench_stack``
-``fit``     ``build/stack``, then ``build/fit`` from it     ``scripts/bench_fit``
+``fit``     ``build/stack``, then ``build/fit`` from it     ``scripts/bench_fit``,
+                                                            ``scripts/bench_mc``
 ==========  ==============================================  ==============================
 
-The command holds ``build/upstream.lock`` while it works, so a second bench
+The Monte Carlo bench asks for the fit target and then runs ``suvira mc`` on
+both folders into ``build/mc``, which no other bench reads and which has no
+key. The command holds ``build/upstream.lock`` while it works, so a second bench
 waits for the first and then finds the folder made. Each bench script then
 prints the ``figures.txt`` of its own folder, and the output of a step that
 was made goes to the log (stderr), apart from the bench's figures. Every

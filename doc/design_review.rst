@@ -149,9 +149,12 @@ part is built.
    * - m5 σ too wide
      - σ read as 8 % puts the 3σ corners outside the fitted box.
      - minor
-     - σ is 4 %.
-     - planned
-     - ``plan:mc``
+     - σ is 4 % (``[samples] sigma``), and the Monte Carlo step refuses a σ
+       whose 5σ reaches past the fitted box.
+     - built
+     - ``tests/test_montecarlo.py``: ``test_five_sigma_must_lie_inside_the_box``
+       (4.01 % refused and 4.00 % accepted with the ±20 % box),
+       ``test_bad_sigma_fails``; the mc bench draws with σ 4 % (``reports/mc.md``).
    * - m6 slow and mixed decks
      - A deck takes about 20 s (trial figure of the design review), and mixed
        decks lose the cache after a fit change.
@@ -181,14 +184,18 @@ part is built.
      - Each ``left_out`` record names its gate (``stack``, ``fit`` or
        ``mc``) and holds that gate's figures. Each bench judges only its own
        records.
-     - built for the stack and the fit, planned for mc
+     - built
      - ``tests/test_config.py::test_left_out_record_needs_its_gate``,
        ``test_fit_record_holds_its_own_figure``, ``test_bad_fit_record_fails``;
        ``tests/test_gate.py``: ``test_records_of_other_gates_are_not_judged``,
        ``test_left_out_record_drift``;
-       ``tests/test_fit.py::test_fit_records_are_judged_both_ways``; stack
-       bench row ``left_out_current`` and fit bench row
-       ``fit_left_out_current``. The mc records are ``plan:mc``.
+       ``tests/test_fit.py::test_fit_records_are_judged_both_ways``;
+       ``tests/test_montecarlo.py``: ``test_record_of_a_passing_layer_is_stale``,
+       ``test_record_drift_just_past_and_under``,
+       ``test_record_of_an_unmeasured_layer_is_stale``; stack bench row
+       ``left_out_current``, fit bench row ``fit_left_out_current`` and mc
+       bench row ``mc_left_out_current``. An mc record holds the four class
+       figures of its layer.
    * - S2 R at the drawn width
      - The kit's r+c models and OpenRCX use the electrical width, which moves
        dR_tm of minimum met1 from −1.0706 to −1.0995 and σ of R by 1.7 times
@@ -197,15 +204,16 @@ part is built.
      - R per unit length is Rs / (w_drawn (1 + dw) + bias) / (1 + dtm), with
        the bias of the kit's r+c models. The fit's hand value of dR_tm is
        computed per wire, and σ of R is restated.
-     - R and hand value built, σ planned
+     - built
      - ``tests/test_dielectric.py``: ``test_resistance_hand_value``,
        ``test_resistance_at_electrical_width_matches_openrcx_rules`` (68.45,
        1.2376 and 0.1709 Ω/um for minimum li1, met1 and met3, from the
        OpenRCX nominal rule file).
        ``tests/test_fit.py::test_every_single_wire_meets_its_own_slopes``
        holds each single wire's dR_w and dR_tm to the least-squares slopes
-       of 1/((1 + a dw)(1 + dtm)) with its own a, within 0.1 %. σ of R is
-       ``plan:mc``.
+       of 1/((1 + a dw)(1 + dtm)) with its own a, within 0.1 %. σ of R at
+       the electrical width is in ``reports/mc.md`` (direct 82.61 mΩ/um on
+       minimum met1 and met2, 3518.8 mΩ/um on minimum li1).
    * - S3 σ of R overstated
      - A least-squares order-2 fit over the ±5σ box overstates σ of R by 6.4
        to 9.8 % of σ, 8.4 mΩ/um on met1 against the planned 4.5 (trial
@@ -213,8 +221,11 @@ part is built.
      - serious
      - Each class's figure is about 1 % of its nominal value (met1 R
        12.4 mΩ/um), and the report prints σ_poly / σ_direct per class.
-     - planned
-     - ``plan:mc``
+     - built
+     - rows ``mc_sigma_R_LAYER`` of the mc bench; ``reports/mc.md`` (200
+       samples, seed 7): σ_poly / σ_direct of R is 1.0574 on li1 and 1.0976
+       on met1 and met2, and sigma_error of R 8.06 mΩ/um on met1 and met2
+       against 12.4, and 202 mΩ/um on li1 against 685.
    * - S4 OpenRCX floor on met3
      - OpenRCX's couplings differ from Magic's sidewall rule by +4, +7 and
        +15 % on met3 at 1, 2 and 4 times minimum spacing, and by −8 to −12 %

@@ -32,7 +32,7 @@ step alone.
      - built (:doc:`fit`)
    * - mc
      - Monte Carlo spread of the polynomial against direct solves
-     - not built, ``plan:mc``
+     - built (:doc:`mc`)
    * - drive
      - delay and slew of driven RC lines in ngspice
      - not built, ``plan:drive``
@@ -93,5 +93,6 @@ signed off only when the last line of the signoff output reads
 
    stack
    fit
+   mc
    benches
    design_review

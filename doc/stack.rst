@@ -322,10 +322,9 @@ step prints them) and a reason, and you list it in ``signoff/pending`` as
    bus_pct = 10.01
    reason = "..."
 
-The ``gate`` field names the step that left the layer out. The fit step has
-records of its own (see :doc:`fit`), and each step judges only its records.
-Until the Monte Carlo step is built, a record with ``gate = "mc"`` is an
-error, because no bench would keep it true. The step does not read
+The ``gate`` field names the step that left the layer out. The fit and Monte Carlo
+steps have records of their own (see :doc:`fit` and :doc:`mc`), and each
+step judges only its records. The step does not read
 ``signoff/pending``, so you must keep the two lists in step. A left-out layer
 is still extracted, solved and reported, but it counts toward no figure and
 no later step may write a model for it.

@@ -59,6 +59,27 @@ def _fit(args):
     return 0
 
 
+def _mc(args):
+    from suvira.montecarlo import print_result, run_mc
+    from suvira.provenance import git_commit
+
+    config = load_config(args.config)
+    if args.workers is not None and args.workers < 0:
+        raise SuviraError(f"--workers must be 0 (one per core) or more, not {args.workers}")
+    command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
+    context = run_mc(config, Path(args.stack), Path(args.fit), Path(args.out), args.samples, args.seed, command,
+                     git_commit(Path.cwd()), workers=args.workers or None)
+    print_result(context)
+    return 0
+
+
+def _mc_speed(args):
+    from suvira.mc_speed import run_mc_speed
+
+    return run_mc_speed(load_config(args.config), Path(args.stack), Path(args.fit), Path(args.out), args.samples,
+                        args.seed)
+
+
 def _layouts(args):
     from suvira.kit import open_kit
     from suvira.layout import structures_for, write_layouts
@@ -104,6 +125,25 @@ def build_parser():
     fit.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
     fit.add_argument("--stack-key", help="refuse a stack whose stack.json key digest differs from this one")
     fit.set_defaults(handler=_fit)
+
+    mc = commands.add_parser("mc", help="sample the process on the order-2 polynomial and against direct solves")
+    mc.add_argument("stack", help="folder written by suvira stack")
+    mc.add_argument("--fit", default="fit", help="folder written by suvira fit (default: fit)")
+    mc.add_argument("--samples", type=int, default=200, help="number of samples (default: 200)")
+    mc.add_argument("--seed", type=int, default=7, help="seed of the draw (default: 7)")
+    mc.add_argument("--out", default="mc", help="output folder (default: mc)")
+    mc.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    mc.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
+    mc.set_defaults(handler=_mc)
+
+    mc_speed = commands.add_parser("mc-speed", help="time the polynomial on many samples against one direct solve")
+    mc_speed.add_argument("stack", help="folder written by suvira stack")
+    mc_speed.add_argument("--fit", default="fit", help="folder written by suvira fit (default: fit)")
+    mc_speed.add_argument("--samples", type=int, default=1_000_000, help="samples the polynomial is timed on")
+    mc_speed.add_argument("--seed", type=int, default=7, help="seed of the draw (default: 7)")
+    mc_speed.add_argument("--out", default="build/mc_speed", help="output folder (default: build/mc_speed)")
+    mc_speed.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    mc_speed.set_defaults(handler=_mc_speed)
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
     layouts.add_argument("--out", default="tests/cases/stack")

@@ -11,7 +11,12 @@ from suvira.kit import MODELLED_LAYERS
 PARAMETERS = ("w", "tm", "tox")
 # Gates that can leave a layer out, and the figures each records
 LEFT_OUT_GATES = ("stack", "fit", "mc")
-LEFT_OUT_FIGURES = {"stack": ("median_pct", "min_spacing_pct", "bus_pct"), "fit": ("heldout_order2_pct",)}
+LEFT_OUT_FIGURES = {
+    "stack": ("median_pct", "min_spacing_pct", "bus_pct"),
+    "fit": ("heldout_order2_pct",),
+    "mc": ("sigma_error_R_mohm_per_um", "sigma_error_C_af_per_um", "sigma_error_Cp_af_per_um",
+           "sigma_error_bus_af_per_um"),
+}
 GATE_KEYS = ("magic_median_max_pct", "magic_min_spacing_max_pct", "magic_bus_max_pct")
 
 
@@ -140,10 +145,6 @@ def read_left_out(entries, path):
         if gate not in LEFT_OUT_GATES:
             raise SuviraError(f"{where} ({layer}) names gate {gate!r}; a layer is left out by one of "
                               f"{', '.join(LEFT_OUT_GATES)}")
-        if gate not in LEFT_OUT_FIGURES:
-            # A record that no bench keeps true would stand unchecked, so it is refused
-            raise SuviraError(f"{where} ({layer}) names the {gate} gate, whose step is not built, "
-                              "so no bench can keep the record true")
         figures = LEFT_OUT_FIGURES[gate]
         unknown = sorted(set(entry) - set(figures) - {"layer", "gate", "reason"})
         if unknown:

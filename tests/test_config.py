@@ -165,7 +165,7 @@ def test_left_out_record_is_read_by_gate(tmp_path):
     ('gate = "stack"\n', "", "has no gate"),
     ('gate = "stack"', 'gate = "magic"', "names gate 'magic'"),
     ('gate = "stack"', 'gate = "fit"', "unknown keys bus_pct, median_pct, min_spacing_pct"),
-    ('gate = "stack"', 'gate = "mc"', "whose step is not built"),
+    ('gate = "stack"', 'gate = "mc"', "unknown keys bus_pct, median_pct, min_spacing_pct"),
     ("bus_pct = 3.0\n", "", "has no bus_pct"),
     ("bus_pct = 3.0", 'bus_pct = "3"', "not a number"),
     ("bus_pct = 3.0", "bus_pct = 3.0\ncp_pct = 1.0", "unknown keys cp_pct"),

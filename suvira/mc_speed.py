@@ -1,0 +1,95 @@
+"""Monte Carlo speed: the polynomial against one direct solve."""
+
+import os
+import platform
+import time
+from pathlib import Path
+
+from suvira.dielectric import resistance_per_um
+from suvira.fit import read_stack
+from suvira.montecarlo import (
+    CLASSES,
+    ORDER,
+    check_same_stack,
+    config_sigma_or_error,
+    draw,
+    evaluate_many,
+    plan,
+    read_model,
+    solver_stack,
+)
+from suvira.provenance import git_commit
+from suvira.report import markdown_table
+from suvira.samples import Point
+from suvira.speed import REPEATS, best_time
+from suvira.stack import domain_from, solve
+
+# The speed-up that the polynomial must reach over one direct solve
+TARGET = 1e5
+
+
+def timed(action, repeats=REPEATS):
+    """Best time of REPEATS calls of ACTION, seconds."""
+    times = []
+    for _ in range(repeats):
+        started = time.perf_counter()
+        action()
+        times.append(time.perf_counter() - started)
+    return best_time(times)
+
+
+def speed_rows(config, stack_folder, fit_folder, count, seed):
+    """One row per class: the polynomial's time on COUNT samples, one direct solve's time and the speed-up."""
+    data = read_stack(stack_folder)
+    model = read_model(fit_folder, stack_folder)
+    box = check_same_stack(model, data, fit_folder, stack_folder)
+    samples = draw(count, seed, config_sigma_or_error(config), box)
+    chosen = plan(model, data, config, stack_folder, fit_folder)
+    stack = solver_stack(data.info, Path(stack_folder) / "stack.json")
+    domain = domain_from(config)
+    point = Point("mc", 0, *map(float, samples.points[0]))
+    spread_of = {spread.name: spread for spread in CLASSES}
+
+    rows = []
+    for (name, layer), entry in chosen.entries.items():
+        structure = chosen.structures[entry["structure"]]
+        poly_s = timed(lambda: evaluate_many(entry, ORDER, samples.points))
+
+        # Time R's direct value as the closed form it is, and every other class as a solve
+        if spread_of[name].quantity == "R":
+            direct_s = timed(lambda: resistance_per_um(stack, layer, structure.width, point.dw, point.dtm))
+            direct = "closed form Rs / (w_e t)"
+        else:
+            direct_s = timed(lambda: solve(stack, structure, point, domain))
+            direct = "solve"
+        rows.append({"layer": layer, "class": name, "structure": structure.name, "poly_s": poly_s,
+                     "direct_s": direct_s, "direct": direct, "speedup": direct_s / (poly_s / count)})
+    return rows
+
+
+def speed_text(rows, count, command, commit):
+    table = markdown_table(
+        ["layer", "class", "structure", f"polynomial on {count:,} samples (s)", "one direct value (s)", "direct is",
+         "speed-up", f"target {TARGET:.0e}"],
+        [[row["layer"], row["class"], row["structure"], f"{row['poly_s']:.4f}", f"{row['direct_s']:.3g}",
+          row["direct"], f"{row['speedup']:.3g}", "met" if row["speedup"] >= TARGET else "not met"] for row in rows])
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    return (f"Made by `{command}` at commit {commit} on {platform.processor() or platform.machine()}, "
+            f"{cores} core(s) allowed. Each time is the best of {REPEATS} runs. The speed-up is one direct "
+            f"value's time over the polynomial's time per sample.\n\n{table}")
+
+
+def run_mc_speed(config, stack_folder, fit_folder, out, count, seed):
+    command = (f"suvira mc-speed {stack_folder} --fit {fit_folder} --samples {count} --seed {seed} "
+               f"--out {out} --config {config.source}")
+    print(f"mc-speed: timing the order-{ORDER} polynomial on {count:,} samples", flush=True)
+    rows = speed_rows(config, stack_folder, fit_folder, count, seed)
+    text = speed_text(rows, count, command, git_commit(Path.cwd()))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "speed.md").write_text(text)
+    print(text, end="")
+    missed = [f"{row['layer']} {row['class']}" for row in rows if row["speedup"] < TARGET]
+    if missed:
+        print(f"mc-speed: the speed-up is under {TARGET:.0e} for {', '.join(missed)}")
+    return 0
