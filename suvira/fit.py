@@ -3,7 +3,6 @@
 import csv
 import json
 import math
-import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -13,6 +12,7 @@ import numpy as np
 
 from suvira.config import PARAMETERS
 from suvira.errors import GateError, SuviraError
+from suvira.folders import read_json, staged
 from suvira.gate import RECORD_TOLERANCE, greatest
 from suvira.samples import PAPER_POINTS
 
@@ -180,12 +180,7 @@ def read_stack(folder, digest=None):
     if not folder.is_dir():
         raise FitInputError(f"no stack folder {folder}; {MAKER} --out {folder} makes it")
     path = folder / "stack.json"
-    try:
-        info = json.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise FitInputError(f"{path} is missing; {MAKER} makes it") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FitInputError(f"{path} can't be read ({error}); rerun {MAKER}") from None
+    info = read_json(path, FitInputError, MAKER)
     missing = [key for key in STACK_KEYS if not isinstance(info, dict) or key not in info]
     if missing:
         raise FitInputError(f"{path} has no {', '.join(missing)}; rerun {MAKER}")
@@ -555,10 +550,7 @@ def run_fit(config, stack_folder, out, orders, command_line, commit, *, stack_di
         "models": model_entries(data, orders, sigma, states),
     }
 
-    partial = out.with_name(out.name + ".partial")
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir(parents=True)
-    try:
+    with staged(out) as partial:
         (partial / "model.json").write_text(json.dumps(model, indent=1) + "\n")
 
         # Judge the model as written, so that a wrong coefficient in the file shows
@@ -576,11 +568,6 @@ def run_fit(config, stack_folder, out, orders, command_line, commit, *, stack_di
         (partial / "report.md").write_text(report_text(context))
         (partial / "summary.md").write_text(summary_text(context))
         (partial / "figures.txt").write_text("".join(line + "\n" for line in figure_lines(result, orders)))
-    except BaseException:
-        shutil.rmtree(partial, ignore_errors=True)
-        raise
-    shutil.rmtree(out, ignore_errors=True)
-    partial.rename(out)
     return context
 
 

@@ -1,9 +1,7 @@
 """The Monte Carlo step: process spread from the order-2 polynomial against direct solves."""
 
 import csv
-import json
 import math
-import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -15,7 +13,8 @@ import numpy as np
 from suvira.config import LEFT_OUT_FIGURES, PARAMETERS
 from suvira.dielectric import Slab, Stack
 from suvira.errors import GateError, SuviraError
-from suvira.fit import BOX_TOLERANCE, PARAMETER_COLUMNS, config_sigma, read_stack
+from suvira.fit import BOX_TOLERANCE, config_sigma, read_stack
+from suvira.folders import read_json, staged
 from suvira.gate import greatest
 from suvira.layout import structures_for
 from suvira.samples import Point
@@ -236,12 +235,7 @@ def read_model(fit_folder, stack_folder):
     if not folder.is_dir():
         raise MonteCarloInputError(f"no fit folder {folder}; {make} makes it")
     path = folder / "model.json"
-    try:
-        model = json.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise MonteCarloInputError(f"{path} is missing; {make} makes it") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise MonteCarloInputError(f"{path} can't be read ({error}); rerun {make}") from None
+    model = read_json(path, MonteCarloInputError, make)
     if not isinstance(model, dict) or not isinstance(model.get("models"), list) \
             or not isinstance(model.get("box"), dict):
         raise MonteCarloInputError(f"{path} has no list of models or no box; rerun {make}")
@@ -601,16 +595,8 @@ def run_mc(config, stack_folder, fit_folder, out, count, seed, command_line, com
                "solve_s": solve_s, "direct_solves": sum(len(value) for value in rows.values()),
                "elapsed_s": time.monotonic() - started}
 
-    partial = out.with_name(out.name + ".partial")
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir(parents=True)
-    try:
+    with staged(out) as partial:
         write_outputs(partial, context)
-    except BaseException:
-        shutil.rmtree(partial, ignore_errors=True)
-        raise
-    shutil.rmtree(out, ignore_errors=True)
-    partial.rename(out)
     return context
 
 

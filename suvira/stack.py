@@ -2,7 +2,6 @@
 
 import json
 import os
-import shutil
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -14,6 +13,7 @@ import numpy as np
 from suvira import gate, samples
 from suvira.dielectric import derive_stack, resistance_per_um, varied_slabs
 from suvira.errors import GateError, SuviraError
+from suvira.folders import staged
 from suvira.kit import open_kit
 from suvira.kit.lef import read_tech_lef
 from suvira.kit.magic_tech import read_magic_tech
@@ -390,10 +390,7 @@ def run_stack(config, out, command_line, key=None):
                          min_spacing=config.gate["magic_min_spacing_max_pct"],
                          bus=config.gate["magic_bus_max_pct"])
 
-    partial = out.with_name(out.name + ".partial")
-    shutil.rmtree(partial, ignore_errors=True)
-    partial.mkdir(parents=True)
-    try:
+    with staged(out) as partial:
         layouts = partial / "layouts"
         write_layouts(structures, layouts)
         workers = config.workers or usable_cores()
@@ -424,12 +421,6 @@ def run_stack(config, out, command_line, key=None):
             "domain": domain, "key": key,
         }
         write_outputs(partial, context)
-    except BaseException:
-        shutil.rmtree(partial, ignore_errors=True)
-        raise
-
-    shutil.rmtree(out, ignore_errors=True)
-    partial.rename(out)
     return context
 
 

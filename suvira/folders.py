@@ -1,0 +1,32 @@
+"""Output folders and JSON inputs."""
+
+import json
+import shutil
+from contextlib import contextmanager
+from pathlib import Path
+
+
+@contextmanager
+def staged(out):
+    """A folder OUT.partial to write into, renamed to OUT only when the block ends without an error."""
+    out = Path(out)
+    partial = out.with_name(out.name + ".partial")
+    shutil.rmtree(partial, ignore_errors=True)
+    partial.mkdir(parents=True)
+    try:
+        yield partial
+    except BaseException:
+        shutil.rmtree(partial, ignore_errors=True)
+        raise
+    shutil.rmtree(out, ignore_errors=True)
+    partial.rename(out)
+
+
+def read_json(path, error, make):
+    """The JSON document at PATH; ERROR names MAKE, the command that makes it, when it is missing or garbled."""
+    try:
+        return json.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise error(f"{path} is missing; {make} makes it") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exception:
+        raise error(f"{path} can't be read ({exception}); rerun {make}") from None
