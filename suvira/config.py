@@ -10,13 +10,13 @@ from suvira.kit import MODELLED_LAYERS
 
 PARAMETERS = ("w", "tm", "tox")
 # Gates that can leave a layer out, and the figures each records
-LEFT_OUT_GATES = ("stack", "fit", "mc")
 LEFT_OUT_FIGURES = {
     "stack": ("median_pct", "min_spacing_pct", "bus_pct"),
     "fit": ("heldout_order2_pct",),
     "mc": ("sigma_error_R_mohm_per_um", "sigma_error_C_af_per_um", "sigma_error_Cp_af_per_um",
            "sigma_error_bus_af_per_um"),
 }
+LEFT_OUT_GATES = tuple(LEFT_OUT_FIGURES)
 GATE_KEYS = ("magic_median_max_pct", "magic_min_spacing_max_pct", "magic_bus_max_pct")
 
 

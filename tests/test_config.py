@@ -206,6 +206,38 @@ def test_bad_fit_record_fails(tmp_path, old, new, message):
         load_config(_with_record(tmp_path, FIT_RECORD.replace(old, new)))
 
 
+MC_RECORD = '''
+[[stack.left_out]]
+layer = "met2"
+gate = "mc"
+sigma_error_R_mohm_per_um = 13.0
+sigma_error_C_af_per_um = 0.02
+sigma_error_Cp_af_per_um = 0.03
+sigma_error_bus_af_per_um = 0.04
+reason = "test"
+'''
+
+
+def test_mc_record_holds_its_four_figures(tmp_path):
+    config = load_config(_with_record(tmp_path, MC_RECORD))
+    print("mc records:", config.records("mc"))
+    assert config.records("mc") == {"met2": {"sigma_error_R_mohm_per_um": 13.0, "sigma_error_C_af_per_um": 0.02,
+                                             "sigma_error_Cp_af_per_um": 0.03, "sigma_error_bus_af_per_um": 0.04,
+                                             "reason": "test"}}
+    assert "met2" not in config.records("stack") and "met2" not in config.records("fit")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sigma_error_Cp_af_per_um = 0.03\n", "", "has no sigma_error_Cp_af_per_um"),
+    ("sigma_error_R_mohm_per_um = 13.0", 'sigma_error_R_mohm_per_um = "13"', "not a number"),
+    ("sigma_error_bus_af_per_um = 0.04", "sigma_error_bus_af_per_um = 0.04\nmedian_pct = 1.0", "unknown keys median_pct"),
+])
+def test_bad_mc_record_fails(tmp_path, old, new, message):
+    assert old in MC_RECORD
+    with pytest.raises(SuviraError, match=message):
+        load_config(_with_record(tmp_path, MC_RECORD.replace(old, new)))
+
+
 # Worker count
 
 def test_workers_in_the_configuration(tmp_path):

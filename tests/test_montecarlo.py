@@ -480,3 +480,16 @@ def test_class_without_spread_is_reported_and_plotted(tmp_path, case_run):
     print(f"flat class: {len(written)} plots, ratio column empty")
     assert sorted(path.name for path in written) == ["met1_R_error.png", "met1_R_pdf.png"]
     assert "sigma_error_R_met1 = 0.0" in text
+
+
+def test_rows_stand_for_the_kept_layers_alone():
+    # Expect four rows for each configured layer that no left_out record of any gate names
+    settings = config()
+    kept = [layer for layer in settings.layers if layer not in settings.left_out]
+    expected = {f"mc_sigma_{spread.name}_{layer}" for layer in kept for spread in CLASSES}
+    found = {row["name"] for row in signoff_rows() if row["name"].startswith("mc_sigma_")}
+    print(f"kept layers {kept}; {len(found)} mc_sigma rows")
+    assert found == expected
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for layer in settings.left_out:
+        assert f"plan:layer_{layer}" in pending
