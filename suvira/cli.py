@@ -103,6 +103,16 @@ def _speed(args):
     return run_speed(load_config(args.config), Path(args.out))
 
 
+def _mc_arguments(parser, samples, out):
+    """The inputs and draw of the Monte Carlo commands."""
+    parser.add_argument("stack", help="folder written by suvira stack")
+    parser.add_argument("--fit", default="fit", help="folder written by suvira fit (default: fit)")
+    parser.add_argument("--samples", type=int, default=samples, help=f"number of samples (default: {samples})")
+    parser.add_argument("--seed", type=int, default=7, help="seed of the draw (default: 7)")
+    parser.add_argument("--out", default=out, help=f"output folder (default: {out})")
+    parser.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="suvira", description="Wire models of the sky130A stack.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -127,22 +137,12 @@ def build_parser():
     fit.set_defaults(handler=_fit)
 
     mc = commands.add_parser("mc", help="sample the process on the order-2 polynomial and against direct solves")
-    mc.add_argument("stack", help="folder written by suvira stack")
-    mc.add_argument("--fit", default="fit", help="folder written by suvira fit (default: fit)")
-    mc.add_argument("--samples", type=int, default=200, help="number of samples (default: 200)")
-    mc.add_argument("--seed", type=int, default=7, help="seed of the draw (default: 7)")
-    mc.add_argument("--out", default="mc", help="output folder (default: mc)")
-    mc.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    _mc_arguments(mc, samples=200, out="mc")
     mc.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
     mc.set_defaults(handler=_mc)
 
     mc_speed = commands.add_parser("mc-speed", help="time the polynomial on many samples against one direct solve")
-    mc_speed.add_argument("stack", help="folder written by suvira stack")
-    mc_speed.add_argument("--fit", default="fit", help="folder written by suvira fit (default: fit)")
-    mc_speed.add_argument("--samples", type=int, default=1_000_000, help="samples the polynomial is timed on")
-    mc_speed.add_argument("--seed", type=int, default=7, help="seed of the draw (default: 7)")
-    mc_speed.add_argument("--out", default="build/mc_speed", help="output folder (default: build/mc_speed)")
-    mc_speed.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    _mc_arguments(mc_speed, samples=1_000_000, out="build/mc_speed")
     mc_speed.set_defaults(handler=_mc_speed)
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")

@@ -2,51 +2,24 @@
 
 import os
 import platform
-import time
 from pathlib import Path
 
 from suvira.dielectric import resistance_per_um
-from suvira.fit import read_stack
-from suvira.montecarlo import (
-    CLASSES,
-    ORDER,
-    check_same_stack,
-    config_sigma_or_error,
-    draw,
-    evaluate_many,
-    plan,
-    read_model,
-    solver_stack,
-)
+from suvira.montecarlo import CLASSES, ORDER, evaluate_many, read_inputs
 from suvira.provenance import git_commit
 from suvira.report import markdown_table
 from suvira.samples import Point
-from suvira.speed import REPEATS, best_time
-from suvira.stack import domain_from, solve
+from suvira.speed import REPEATS, timed
+from suvira.stack import solve
 
 # The speed-up that the polynomial must reach over one direct solve
 TARGET = 1e5
 
 
-def timed(action, repeats=REPEATS):
-    """Best time of REPEATS calls of ACTION, seconds."""
-    times = []
-    for _ in range(repeats):
-        started = time.perf_counter()
-        action()
-        times.append(time.perf_counter() - started)
-    return best_time(times)
-
-
 def speed_rows(config, stack_folder, fit_folder, count, seed):
     """One row per class: the polynomial's time on COUNT samples, one direct solve's time and the speed-up."""
-    data = read_stack(stack_folder)
-    model = read_model(fit_folder, stack_folder)
-    box = check_same_stack(model, data, fit_folder, stack_folder)
-    samples = draw(count, seed, config_sigma_or_error(config), box)
-    chosen = plan(model, data, config, stack_folder, fit_folder)
-    stack = solver_stack(data.info, Path(stack_folder) / "stack.json")
-    domain = domain_from(config)
+    inputs = read_inputs(config, stack_folder, fit_folder, count, seed)
+    samples, chosen, stack, domain = inputs.draw, inputs.plan, inputs.stack, inputs.domain
     point = Point("mc", 0, *map(float, samples.points[0]))
     spread_of = {spread.name: spread for spread in CLASSES}
 

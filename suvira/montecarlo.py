@@ -6,6 +6,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -442,11 +443,11 @@ class ClassResult:
     def figure(self):
         return figure_name(next(spread for spread in CLASSES if spread.name == self.name), self.layer)
 
-    @property
+    @cached_property
     def poly_stats(self):
         return mean_and_sigma(self.poly)
 
-    @property
+    @cached_property
     def direct_stats(self):
         return mean_and_sigma(self.direct)
 
@@ -546,6 +547,30 @@ def messages(result):
 
 # The step
 
+@dataclass(frozen=True)
+class Inputs:
+    """The checked inputs of a run: the stack, the model, the draw and the solver's set-up."""
+
+    data: object          # the stack folder as the fit reads it
+    model: dict
+    draw: Draw
+    plan: Plan
+    stack: Stack
+    domain: object
+
+
+def read_inputs(config, stack_folder, fit_folder, count, seed):
+    """Read and check the stack and fit folders, draw the samples and pick the classes."""
+    sigma = config_sigma_or_error(config)
+    data = read_stack(stack_folder)
+    model = read_model(fit_folder, stack_folder)
+    box = check_same_stack(model, data, fit_folder, stack_folder)
+    samples = draw(count, seed, sigma, box)
+    chosen = plan(model, data, config, stack_folder, fit_folder)
+    stack = solver_stack(data.info, Path(stack_folder) / "stack.json")
+    return Inputs(data, model, samples, chosen, stack, domain_from(config))
+
+
 def run_mc(config, stack_folder, fit_folder, out, count, seed, command_line, commit, workers=None, log=sys.stdout):
     """Sample, evaluate and solve into OUT; the folder appears only when every part succeeded."""
     from suvira.mc_report import write_outputs
@@ -554,18 +579,13 @@ def run_mc(config, stack_folder, fit_folder, out, count, seed, command_line, com
     out = Path(out)
 
     # Read and check every input before anything is written
-    sigma = config_sigma_or_error(config)
-    data = read_stack(stack_folder)
-    model = read_model(fit_folder, stack_folder)
-    box = check_same_stack(model, data, fit_folder, stack_folder)
-    samples = draw(count, seed, sigma, box)
-    chosen = plan(model, data, config, stack_folder, fit_folder)
+    inputs = read_inputs(config, stack_folder, fit_folder, count, seed)
+    data, model, samples, chosen, stack, domain = (inputs.data, inputs.model, inputs.draw, inputs.plan,
+                                                   inputs.stack, inputs.domain)
     limits = mc_limits(config, chosen.layers)
     records = config.records("mc")
-    stack = solver_stack(data.info, Path(stack_folder) / "stack.json")
-    domain = domain_from(config)
     workers = workers or config.workers or usable_cores()
-    print(f"mc: {count} samples from seed {seed}, sigma {sigma:.2%}, {samples.redrawn} redrawn; "
+    print(f"mc: {count} samples from seed {seed}, sigma {samples.sigma:.2%}, {samples.redrawn} redrawn; "
           f"{len(chosen.structures)} structures on {', '.join(chosen.layers)}, {workers} workers", file=log, flush=True)
 
     # Evaluate the polynomial on every sample at once

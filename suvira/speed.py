@@ -55,14 +55,19 @@ def slowest(named_times):
     return greatest(pairs)
 
 
-def timed_solve(stack, structure, point, domain, repeats=REPEATS):
-    """Best time of REPEATS solves of one structure, seconds."""
+def timed(action, repeats=REPEATS):
+    """Best time of REPEATS calls of ACTION, seconds."""
     times = []
     for _ in range(repeats):
         started = time.perf_counter()
-        solve(stack, structure, point, domain)
+        action()
         times.append(time.perf_counter() - started)
     return best_time(times)
+
+
+def timed_solve(stack, structure, point, domain, repeats=REPEATS):
+    """Best time of REPEATS solves of one structure, seconds."""
+    return timed(lambda: solve(stack, structure, point, domain), repeats)
 
 
 def grid_text(conductors, regions, domain, liners):
