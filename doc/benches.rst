@@ -14,6 +14,14 @@ Target      What it makes or reuses                         Bench script
                                                             ``scripts/bench_mc``
 ==========  ==============================================  ==============================
 
+The ``drive`` and ``line`` benches (``scripts/bench_drive``,
+``scripts/bench_line``) ask for the stack target and run one part of
+``suvira drive`` each on ``build/stack``. The ``current`` bench
+(``scripts/bench_current``) reads no stack. The drive and current benches run
+once per corner, each into ``build/drive/PART_CORNER``, and all three share the
+ngspice cache ``build/cache/ngspice``, whose entries are written whole under a
+temporary name, so benches that run the same deck at once leave one entry.
+
 The Monte Carlo bench asks for the fit target and then runs ``suvira mc`` on
 both folders into ``build/mc``, which no other bench reads and which has no
 key. The command holds ``build/upstream.lock`` while it works, so a second bench
@@ -75,3 +83,10 @@ Planted faults
    * - ``tests/faults/flip_dR_tm.patch``
      - ``python -m suvira.upstream fit``
      - ``fit_heldout_order2``
+   * - ``tests/faults/pf_for_ff.patch``
+     - none; the patch touches only the deck writer, so the copy reuses the
+       stack
+     - ``drive_line_hand``
+   * - ``tests/faults/g5_length.patch``
+     - none
+     - ``drive_on_current``

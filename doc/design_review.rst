@@ -81,8 +81,11 @@ part is built.
      - serious
      - Each driver's on-current is checked against its bare fingers within
        1 %, and the fault doubles the whole g5 n device.
-     - planned
-     - ``plan:fault_g5_length``, ``plan:drive``
+     - built
+     - current bench row ``drive_on_current`` and the planted fault
+       ``tests/faults/g5_length.patch``, which the sign-off fault run must
+       see fail that row; ``tests/test_faults.py`` applies the patch to a copy
+       and runs its current part (:doc:`drive`)
    * - R6 order 1 misses at the box corners
      - First-order R is 17.7 % low at (+20 %, +20 %), which costs 4 to 7 % of
        far-end delay (trial figures of the design review).
@@ -143,9 +146,12 @@ part is built.
    * - m4 low supply unused
      - The low supply could match no corner, so no driver ran at it.
      - minor
-     - The drive bench fails when no corner's vdd equals ``supply.low_v``.
-     - planned
-     - ``plan:drive``
+     - The drive step refuses a configuration in which no corner's vdd
+       equals ``supply.low_v``, and a run that leaves the low corner out says
+       so in its report.
+     - built
+     - ``tests/test_drive.py`` (the supply rule); the drive bench runs
+       ``tt_025C_1v20`` and ``ss_125C_1v20`` at 1.2 V
    * - m5 σ too wide
      - σ read as 8 % puts the 3σ corners outside the fitted box.
      - minor
@@ -168,14 +174,17 @@ part is built.
      - minor
      - The window comes from the hand value, and a missing crossing is a
        mismatch.
-     - planned
-     - ``plan:fault_pf_for_ff``
+     - built
+     - line bench row ``drive_line_hand`` and the planted fault
+       ``tests/faults/pf_for_ff.patch``; ``tests/test_faults.py`` applies the
+       patch to a copy and reads 100 % from its line part
    * - m8 no bin for g5
      - The binned models have no bin for the g5 sizes.
      - minor
      - Every run uses ``libs.tech/combined``.
-     - planned
-     - ``plan:drive``
+     - built
+     - ``[drive.files] spice_lib`` of ``suvira.toml``; every deck of the
+       drive bench runs the ``g5`` driver from it
    * - S1 no left-out record for fit or mc
      - A layer that misses a fit or Monte Carlo figure needs a ``left_out``
        record, but the record held only Magic figures, so the stack bench
@@ -346,15 +355,17 @@ part is built.
        ``signoff`` counts only a pass that turns into a fail.
      - serious
      - The line and on-current checks run in benches of their own.
-     - planned
-     - ``plan:fault_pf_for_ff``, ``plan:fault_g5_length``
+     - built
+     - benches ``line`` and ``current`` of ``signoff/suvira.toml``, each
+       with its fault entry (:doc:`benches`)
    * - T4 ngspice cache key misses the model cards
      - ``sky130.lib.spice`` holds only switches and includes.
      - serious
      - The key follows the whole ``.lib`` and ``.include`` chain and adds
        the run folder's ``.spiceinit``.
-     - planned
-     - ``plan:drive``
+     - built
+     - ``tests/test_ngspice.py`` (a model file changed two includes down,
+       a changed ``.spiceinit``, deck and ``ngspice -v`` each miss)
    * - T5 fit record of an unsolved layer passes
      - A fit ``left_out`` record for a layer the stack did not solve was left
        out of ``left_out_stale_layers``.

@@ -35,7 +35,8 @@ step alone.
      - built (:doc:`mc`)
    * - drive
      - delay and slew of driven RC lines in ngspice
-     - not built, ``plan:drive``
+     - the nominal single line is built (:doc:`drive`); the polynomial
+       points and the coupled line are not, ``plan:drive``
    * - wlm
      - wire-load models and ``set_layer_rc`` files per corner
      - not built, ``plan:wlm``
@@ -60,7 +61,7 @@ that holds ``sky130A``.
    * - OpenROAD
      - OpenRCX extraction (``extract_parasitics``) with the PDK's nominal rules
    * - ngspice
-     - the drive step, once it is built
+     - the drive step
    * - signoff
      - the project's sign-off
    * - Python 3.11
@@ -82,8 +83,8 @@ Checking your work
 
 ``scripts/check`` runs the unit tests and then
 ``signoff run signoff/suvira.toml``, and it fails when an accuracy row of the
-specification stands in ``signoff/pending``. Tests marked ``tools`` run Magic or
-OpenROAD and are run by default, so a missing tool fails them. The project is
+specification stands in ``signoff/pending``. Tests marked ``tools`` run Magic,
+OpenROAD or ngspice and are run by default, so a missing tool fails them. The project is
 signed off only when the last line of the signoff output reads
 ``SIGNOFF PASS``. ``SIGNOFF OPEN`` means that every failure stands in
 ``signoff/pending``, and it is not a sign-off.
@@ -94,5 +95,6 @@ signed off only when the last line of the signoff output reads
    stack
    fit
    mc
+   drive
    benches
    design_review

@@ -80,6 +80,27 @@ def _mc_speed(args):
                         args.seed)
 
 
+def _drive(args):
+    from suvira.drive import PARTS, check_workers, print_result, run_drive
+    from suvira.provenance import git_commit
+
+    config = load_config(args.config)
+    check_workers(args.workers)
+    command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
+    parts = (args.part,) if args.part else PARTS
+    run = run_drive(config, parts, args.devices.split(","), args.wire, args.corner or (), args.temps, Path(args.stack),
+                    Path(args.out), Path(args.cache), command, git_commit(Path.cwd()), workers=args.workers or None,
+                    expect=args.expect)
+    print_result(run)
+    return 0
+
+
+def _drive_speed(args):
+    from suvira.drive_speed import run_drive_speed
+
+    return run_drive_speed(load_config(args.config), Path(args.stack), args.wire, Path(args.out))
+
+
 def _layouts(args):
     from suvira.kit import open_kit
     from suvira.layout import structures_for, write_layouts
@@ -144,6 +165,29 @@ def build_parser():
     mc_speed = commands.add_parser("mc-speed", help="time the polynomial on many samples against one direct solve")
     _mc_arguments(mc_speed, samples=1_000_000, out="build/mc_speed")
     mc_speed.set_defaults(handler=_mc_speed)
+
+    drive = commands.add_parser("drive", help="run inverter drivers on the nominal wire in ngspice at every corner")
+    drive.add_argument("--devices", required=True,
+                       help="comma-separated sky130_fd_pr devices; every configured inverter of named n and p is run")
+    drive.add_argument("--wire", help="layer and length, e.g. met2:1500um")
+    drive.add_argument("--out", default="drive", help="output folder (default: drive)")
+    drive.add_argument("--corner", action="append", help="corner to run, repeatable (default: every configured one)")
+    drive.add_argument("--temps", help="extra temperatures in C at typical process and nominal supply, e.g. 150,-55")
+    drive.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
+    drive.add_argument("--part", choices=("line", "current", "wire"), help="run one part only (default: all three)")
+    drive.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
+    drive.add_argument("--cache", default="build/cache/ngspice", help="ngspice result cache (default: build/cache/ngspice)")
+    drive.add_argument("--expect", metavar="PROCESS,VDD,TEMP",
+                       help="fail unless the one corner run has this process, vdd and temperature")
+    drive.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    drive.set_defaults(handler=_drive)
+
+    drive_speed = commands.add_parser("drive-speed", help="time one drive deck's model load and line points")
+    drive_speed.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
+    drive_speed.add_argument("--wire", default="met2:1500um", help="layer and length (default: met2:1500um)")
+    drive_speed.add_argument("--out", default="build/drive_speed", help="output folder (default: build/drive_speed)")
+    drive_speed.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+    drive_speed.set_defaults(handler=_drive_speed)
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
     layouts.add_argument("--out", default="tests/cases/stack")

@@ -102,3 +102,81 @@ def test_dR_tm_patch_changes_dR_tm_only(tmp_path):
     # Leave out the command and the key, which name each copy's own output folder and code
     assert {key: value for key, value in clean.items() if key not in ("models", "command", "key")} == \
         {key: value for key, value in faulty.items() if key not in ("models", "command", "key")}
+
+
+# Drive step faults, run through the command line of each copy
+
+CASE_STACK = ROOT / "tests" / "cases" / "mc" / "stack"
+HD_DEVICES = "nfet_01v8,pfet_01v8_hvt"
+G5_DEVICES = "nfet_g5v0d10v5,pfet_g5v0d10v5"
+
+
+@pytest.fixture(scope="module")
+def drive_cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("drive_cache")
+
+
+def _patched(tmp_path, name):
+    copy = _copy(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / name)], cwd=copy, check=True,
+                   capture_output=True)
+    return copy
+
+
+def _figures(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"{path}: unreadable figure line {line!r}"
+        figures[name] = float(value)
+    return figures
+
+
+def _drive_in(folders, arguments, tmp_path, cache, pdk_root):
+    """figures.txt of suvira drive in each copy. The copies run side by side, which keeps both cores busy."""
+    started = {}
+    for label, folder in folders.items():
+        out = tmp_path / f"drive_{label}"
+        command = [sys.executable, "-m", "suvira", "drive", *arguments, "--out", str(out), "--cache", str(cache),
+                   "--config", str(ROOT / "suvira.toml")]
+        environment = dict(os.environ, PDK_ROOT=str(pdk_root), PYTHONPATH=str(folder))
+        started[label] = out, subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                               text=True, env=environment)
+    figures = {}
+    for label, (out, process) in started.items():
+        stdout, stderr = process.communicate(timeout=300)
+        assert process.returncode == 0, f"{label}: {stdout}{stderr}"
+        figures[label] = _figures(out / "figures.txt")
+    return figures
+
+
+@pytest.mark.tools
+def test_pf_patch_fails_the_line_check(tmp_path, pdk_root, drive_cache):
+    folders = {"clean": _copy(tmp_path / "clean"), "faulty": _patched(tmp_path / "faulty", "pf_for_ff.patch")}
+    arguments = ["--part", "line", "--devices", HD_DEVICES, "--wire", "met1:1500um", "--stack", str(CASE_STACK)]
+    figures = _drive_in(folders, arguments, tmp_path, drive_cache, pdk_root)
+    clean, faulty = figures["clean"], figures["faulty"]
+    print(f"met1 line alone: hand_error_pct clean {clean['hand_error_pct']:.4g}, patched {faulty['hand_error_pct']:g}")
+    assert clean["hand_error_pct"] < 1.0
+    assert faulty["hand_error_pct"] == 100.0
+    assert "line_delay_ps" in clean and "line_delay_ps" not in faulty
+    assert faulty["hand_delay_ps"] == clean["hand_delay_ps"]
+
+
+@pytest.mark.tools
+def test_g5_length_patch_fails_the_on_current_check(tmp_path, pdk_root, drive_cache):
+    folders = {"clean": _copy(tmp_path / "clean"), "faulty": _patched(tmp_path / "faulty", "g5_length.patch")}
+    arguments = ["--part", "current", "--devices", G5_DEVICES, "--corner", "tt_025C_1v80"]
+    figures = _drive_in(folders, arguments, tmp_path, drive_cache, pdk_root)
+    clean, faulty = figures["clean"], figures["faulty"]
+    print(f"g5 at tt_025C_1v80: on_current_error_pct clean {clean['on_current_error_pct']:.4g}, patched "
+          f"{faulty['on_current_error_pct']:.4g}; n driver {clean['g5_n_driver_ua_tt_025C_1v80']:.1f} uA clean, "
+          f"{faulty['g5_n_driver_ua_tt_025C_1v80']:.1f} uA patched, against "
+          f"{faulty['g5_n_fingers_ua_tt_025C_1v80']:.1f} uA of its bare finger")
+    assert clean["on_current_error_pct"] < 1.0
+    assert faulty["on_current_error_pct"] > 1.0
+
+    # Check that only the n side's driver moves from its clean value
+    for name in ("g5_n_fingers_ua_tt_025C_1v80", "g5_p_driver_ua_tt_025C_1v80", "g5_p_fingers_ua_tt_025C_1v80"):
+        assert faulty[name] == pytest.approx(clean[name], rel=1e-6), name
+    assert faulty["g5_n_driver_ua_tt_025C_1v80"] < clean["g5_n_driver_ua_tt_025C_1v80"]

@@ -1,0 +1,258 @@
+The drive step
+==============
+
+The drive step runs inverter drivers on a wire in ngspice and measures the
+far-end delay and slew. Each driver is an inverter of one n-type and one
+p-type ``sky130_fd_pr`` device of one voltage class. It drives a segmented RC
+line of the nominal wire, whose far end carries a load inverter. Every run
+uses the continuous models of ``libs.tech/combined/sky130.lib.spice`` at the
+corner's process section (``tt``, ``ss`` or ``ff``), because the binned models
+have no bin for the ``g5`` sizes. That library sets ``scale=1u``, so the decks
+give W and L in microns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 22 10 20
+
+   * - Driver
+     - n device
+     - p device
+     - Fingers × W n/p (um)
+     - L (um)
+     - Load inverter n/p (um)
+   * - ``hd``
+     - nfet_01v8
+     - pfet_01v8_hvt
+     - 4 × 0.65 / 4 × 1.0
+     - 0.15
+     - 0.65 / 1.0
+   * - ``std``
+     - nfet_01v8
+     - pfet_01v8
+     - 4 × 0.65 / 4 × 1.0
+     - 0.15
+     - 0.65 / 1.0
+   * - ``lvt``
+     - nfet_01v8_lvt
+     - pfet_01v8
+     - 4 × 0.65 / 4 × 1.0
+     - 0.15
+     - 0.65 / 1.0
+   * - ``lvt_hvt``
+     - nfet_01v8_lvt
+     - pfet_01v8_hvt
+     - 4 × 0.65 / 4 × 1.0
+     - 0.15
+     - 0.65 / 1.0
+   * - ``g5``
+     - nfet_g5v0d10v5
+     - pfet_g5v0d10v5
+     - 1 × 4 / 1 × 8
+     - 0.5
+     - 1.0 / 2.0
+
+The sizes live in ``[[drive.driver]]`` of ``suvira.toml``. The ``hd`` driver
+is the kit's ``sky130_fd_sc_hd__inv_4`` (four fingers of each device, no
+junction areas) and its load is ``inv_1``. A test reads both cells from the
+kit's cell netlist and holds the configured sizes equal to them.
+
+Corners and supplies
+--------------------
+
+The corners are the four sign-off corners, held equal to the specification's
+table by a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (°C)
+   * - ``tt_025C_1v80``
+     - tt
+     - 1.8
+     - 25
+   * - ``tt_025C_1v20``
+     - tt
+     - 1.2
+     - 25
+   * - ``ss_125C_1v20``
+     - ss
+     - 1.2
+     - 125
+   * - ``ff_n40C_1v80``
+     - ff
+     - 1.8
+     - −40
+
+A device's own supply is the voltage in its name (``01v8`` is 1.8 V,
+``g5v0`` is 5.0 V). The team's low supply is ``[drive.supply] low_v``
+(1.2 V). A corner whose vdd equals it runs every driver at 1.2 V, the ``g5``
+driver too. Any other corner runs the 1.8 V drivers at the corner's vdd and
+``g5`` at 5.0 V. A configuration with no corner at the low supply is refused,
+and a run whose ``--corner`` list leaves the low supply out says so in its
+report.
+
+The wire
+--------
+
+The line has ``[drive] sections`` (20) π-sections. Its R and C per length are
+the stack's nominal R and Cg of the minimum-width single of the named layer,
+read from ``samples.csv`` of the stack folder. A layer that the stack left out
+is refused with the stack's reason. R is the stack's value at the electrical
+width, which the kit's r+c model file gives at its ``tnom`` of 30 °C, so R at a
+corner's temperature T is
+
+.. math::
+
+   R(T) = R_\mathrm{nom} \left(1 + tc_1 (T - 30) + tc_2 (T - 30)^2\right)
+
+with the layer's ``tc1`` and ``tc2`` from the same file (met2: 3.161e−3 /K
+and −7.272e−7 /K², so R is 1.294 times nominal at 125 °C and 0.775 times at
+−40 °C). C does not depend on temperature. ``--temps`` adds temperatures at
+typical process and the 1.8 V supply. A temperature outside −40 to 125 °C is
+run and marked *extrapolated* in every table that shows it.
+
+Measurements
+------------
+
+The input is a ramp whose time between the slew thresholds is
+``[drive] input_slew_ps`` (100 ps). Delay runs from the input's 50 % point to
+the far end's, and slew is the far end's time between the slew thresholds.
+Every threshold comes from the header of the kit's
+``sky130_fd_sc_hd__tt_025C_1v80.lib`` (the text before its first ``cell``
+group, read with liberty-parser), and a header without one of them is an
+error. A fall is the far end falling, which is the input rising.
+
+The transient's largest step is 1/500 of a hand estimate of the delay, and
+its window after each input edge is ten such estimates. The estimate is an
+Elmore sum of the driver, the line and the load inverter's gate (2 fF per um of
+gate width). It takes the driver's resistance as 0.35 times its supply over the
+on-current measured at the same corner, which keeps the estimate below the
+measured delay. The step is then checked against the measured delays:
+``step_pct_of_delay`` is the largest step as a share of the delay, worst over
+drivers and edges, and it must stay at or below 0.2 % (1/500).
+
+Running the step
+----------------
+
+.. code-block:: bash
+
+   suvira drive --devices nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5,pfet_g5v0d10v5 \
+       --wire met2:1500um --stack build/stack --out drive
+
+The step builds every configured inverter whose n and p devices are both
+named. A device that the kit's ``models_fet.spice`` does not define, a voltage
+class with only one device named, and a named device that no configured driver
+uses are errors before anything runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Option
+     - Meaning
+   * - ``--wire LAYER:LENGTH``
+     - layer and length in um or mm, for the line and wire parts
+   * - ``--corner NAME``
+     - a corner to run, repeatable (default: every configured corner)
+   * - ``--temps T1,T2``
+     - extra temperatures in °C at typical process and the 1.8 V supply
+   * - ``--part line|current|wire``
+     - one part of the step (default: all three)
+   * - ``--stack``
+     - the stack folder (default ``stack``)
+   * - ``--cache``
+     - the ngspice result cache (default ``build/cache/ngspice``)
+   * - ``--workers``
+     - ngspice sessions at once (default one per core)
+   * - ``--expect PROCESS,VDD,TEMP``
+     - fail unless the one corner run has exactly these values (the benches
+       pass signoff's corner with it)
+
+The output folder holds ``report.md``, ``results.csv`` (one row per driver and
+corner, in seconds), ``figures.txt`` and ``runs/`` with every deck and ngspice
+log. The folder appears only when every deck ran and every result was read.
+
+Decks, runner and cache
+-----------------------
+
+The deck templates are in ``suvira/spice/``: ``drive.sp`` (driver, line, load
+and the sweep), ``line.sp`` (the line alone) and ``current.sp`` (the
+on-currents). Loading the sky130A models costs several seconds per ngspice
+session, while a line point costs a fraction of a second, so a deck holds one
+driver at one corner and sweeps its line points with ``alterparam`` and
+``reset``, which does not load the models again.
+
+Each deck runs in its own ngspice session in a run folder of its own, with one
+thread, and a local process pool runs one session per core. The run folder
+gets the kit's ``libs.tech/ngspice/spinit`` as ``.spiceinit``, because CI runs
+with an empty HOME. The runner reads every ``name = value`` line that a deck
+prints. An ngspice error, a non-zero exit, a failed or missing measurement and
+a result line that can't be read fail the run, naming the deck and its log.
+
+Results are cached under ``--cache`` by the SHA-256 of the rendered deck, the
+``.spiceinit``, the output of ``ngspice -v``, and every file that the deck
+reaches through ``.lib`` and ``.include``, followed down the chain. A changed
+model file is therefore never read from the cache. Entries are written to a
+temporary name and renamed, and a failed run leaves no entry.
+
+Checks
+------
+
+Two one-point checks guard the deck writers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Figure
+     - Check
+     - Catches
+   * - ``hand_error_pct``
+     - the nominal line alone, driven by an ideal step, against the
+       distributed-line delay 0.3787·R·C; max 1 %
+     - capacitance written in pF where fF was meant
+   * - ``on_current_error_pct``
+     - each driver's n and p on-current at Vgs = Vds = supply, as the driver
+       writer draws it, against the sum of bare devices of its fingers written
+       from the configured sizes; worst over drivers, sides and corners;
+       max 1 %
+     - a driver transistor's length doubled
+
+The line check sets its stop time (four hand values) and step from the hand
+value, never from the deck, and a far end that does not reach 50 % in that
+window counts as a mismatch of 100 %. The twenty-section π line reads about
+0.01 % above 0.3787·R·C.
+
+Sign-off benches
+----------------
+
+Three benches of ``signoff/suvira.toml`` run one part each, so that a fault in
+a deck writer fails its own row rather than ending the drive bench in an error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Bench
+     - Runs
+     - Row
+   * - ``drive``
+     - ``--part wire`` once per corner, held to signoff's process, supply and
+       temperature
+     - ``drive_step``, max 0.2 %; a missing crossing is an error
+   * - ``line``
+     - ``--part line``, once (``no_corners``)
+     - ``drive_line_hand``, max 1 %
+   * - ``current``
+     - ``--part current`` once per corner
+     - ``drive_on_current``, max 1 %
+
+The ``drive`` and ``line`` benches make ``build/stack`` once per run, as the
+other benches do. Their planted faults are ``tests/faults/pf_for_ff.patch``
+(the RC-line writer writes pF for fF, which must fail ``drive_line_hand``) and
+``tests/faults/g5_length.patch`` (the driver writer doubles the ``g5`` n
+device's length, which must fail ``drive_on_current``).

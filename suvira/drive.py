@@ -1,0 +1,429 @@
+"""Drive step: inverter drivers on the nominal wire in ngspice."""
+
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from suvira.decks import EDGES, LinePoint, Window, current_deck, drive_deck, line_deck, result_names
+from suvira.drivers import (DriveError, driver_supply, parse_temps, parse_wire, pick_corners, pick_drivers,
+                            read_drive)
+from suvira.errors import SuviraError
+from suvira.folders import staged
+
+PARTS = ("line", "current", "wire")
+STACK_MAKER = "suvira stack"
+
+# Hand estimate of a driver's switching resistance, as a share of supply over on-current. It sits below
+# the usual 0.75 so that the estimate of the delay stays under the measured one, which keeps the step at or
+# below 1/500 of the delay.
+DRIVE_RESISTANCE_SHARE = 0.35
+# Gate capacitance of the load inverter for the hand estimate, per um of gate width
+LOAD_GATE_FF_PER_UM = 2.0
+# Transient window after each input edge, in hand estimates of the delay
+WINDOW_ESTIMATES = 10
+# Largest step, as a share of the expected delay, and the most it may take of the measured one
+STEP_SHARE = 1 / 500
+STEP_MAX_PCT = 100 * STEP_SHARE
+
+
+@dataclass
+class Inputs:
+    """Everything a run needs, read and checked before any deck runs."""
+
+    setup: object
+    parts: tuple
+    drivers: tuple
+    corners: tuple
+    supplies: dict                # (corner name, driver name) -> volts
+    wire: object = None
+    point: LinePoint = None       # nominal line at the stack's nominal R and Cg
+    structure: str = ""
+    stack_folder: Path = None
+    stack_info: dict = None
+    tc: tuple = None              # (tc1, tc2, tnom) of the wire's layer
+    thresholds: object = None
+    files: dict = field(default_factory=dict)
+    low_supply_run: bool = True
+
+
+@dataclass
+class Current:
+    corner: str
+    driver: str
+    polarity: str
+    supply: float
+    driver_a: float
+    fingers_a: float
+
+    @property
+    def error_pct(self):
+        return abs(self.driver_a - self.fingers_a) / self.fingers_a * 100.0
+
+
+@dataclass
+class FarEnd:
+    corner: str
+    driver: str
+    supply: float
+    temp: float
+    extrapolated: bool
+    r_factor: float
+    values: dict                  # "delay_fall" and so on -> seconds
+    window: Window
+    deck_seconds: float
+    cached: bool
+
+
+@dataclass
+class LineCheck:
+    hand_s: float
+    delay_s: float                # None when the far end never crossed
+    far_end_v: float
+    error_pct: float
+    r_ohm: float
+    c_f: float
+    sections: int
+    limit: float
+
+    @property
+    def misses(self):
+        return self.error_pct > self.limit
+
+
+# Reading and checking the inputs
+
+def kit_files(config, setup):
+    from suvira.kit import open_kit
+
+    return open_kit(config.pdk, setup.files).files
+
+
+def read_wire_point(stack_folder, wire):
+    """The nominal R and Cg of the wire layer's minimum single, from the stack folder."""
+    from suvira.fit import read_stack
+
+    folder = Path(stack_folder)
+    if not folder.is_dir():
+        raise DriveError(f"no stack folder {folder}; {STACK_MAKER} --out {folder} makes it")
+    data = read_stack(folder)
+    state = data.info["layers"].get(wire.layer)
+    if state is None:
+        raise DriveError(f"{folder} has no layer {wire.layer}; it holds {', '.join(data.info['layers'])}")
+    if state != "kept":
+        reason = data.info["left_out"].get(wire.layer, {}).get("reason", "no reason is recorded")
+        raise DriveError(f"{wire.layer} is left out by the stack, so it has no wire model: {reason}")
+    singles = [structure for structure in data.structures.values()
+               if structure.layer == wire.layer and structure.kind == "single"]
+    if not singles:
+        raise DriveError(f"{folder}/samples.csv holds no single wire of {wire.layer}; rerun {STACK_MAKER}")
+    single = min(singles, key=lambda structure: structure.width)
+    nominal = single.nominal().values
+    return single.name, LinePoint("nominal", nominal["R"], nominal["Cg"]), data.info
+
+
+def check_expected_corner(corners, expect):
+    """Fail unless the single corner run has the process, vdd and temperature EXPECT gives (PROCESS,VDD,TEMP)."""
+    if expect is None:
+        return
+    if len(corners) != 1:
+        raise DriveError(f"--expect checks one corner, but the run has {len(corners)}")
+    words = [word.strip() for word in expect.split(",")]
+    if len(words) != 3:
+        raise DriveError(f"--expect must read PROCESS,VDD,TEMP, not {expect!r}")
+    corner = corners[0]
+    try:
+        vdd, temp = float(words[1]), float(words[2])
+    except ValueError:
+        raise DriveError(f"--expect must read PROCESS,VDD,TEMP with numbers, not {expect!r}") from None
+    if (words[0], vdd, temp) != (corner.process, corner.vdd, corner.temp):
+        raise DriveError(f"corner {corner.name} is {corner.process}, {corner.vdd:g} V, {corner.temp:g} C in the "
+                         f"configuration, but the caller runs it as {words[0]}, {vdd:g} V, {temp:g} C")
+
+
+def read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect=None):
+    from suvira.kit.devices import check_devices, device_class
+    from suvira.kit.liberty import read_thresholds
+    from suvira.kit.rc_models import read_temperature_coefficients
+
+    unknown = [part for part in parts if part not in PARTS]
+    if unknown or not parts:
+        raise DriveError(f"--part must be one of {', '.join(PARTS)}, not {', '.join(unknown) or 'nothing'}")
+    setup = read_drive(config)
+    files = kit_files(config, setup)
+    devices = [name.strip() for name in devices if name.strip()]
+    check_devices(devices, files["fet_models"])
+    drivers = pick_drivers(setup, devices, device_class)
+    corners = pick_corners(setup, corner_names, parse_temps(temps_text))
+    check_expected_corner(corners, expect)
+    supplies = {(corner.name, driver.name): driver_supply(setup, corner, device_class(driver.n)[1])
+                for corner in corners for driver in drivers}
+    inputs = Inputs(setup, tuple(parts), drivers, corners, supplies, files=files,
+                    low_supply_run=any(corner.vdd == setup.low_v for corner in corners))
+
+    if "line" in parts or "wire" in parts:
+        if wire_text is None:
+            raise DriveError("--wire is needed for the line and wire parts, like --wire met2:1500um")
+        inputs.wire = parse_wire(wire_text)
+        inputs.structure, inputs.point, inputs.stack_info = read_wire_point(stack_folder, inputs.wire)
+        inputs.stack_folder = Path(stack_folder)
+        inputs.tc = read_temperature_coefficients(files["rc_models"], inputs.wire.layer)
+    if "wire" in parts:
+        inputs.thresholds = read_thresholds(files["thresholds"])
+    return inputs
+
+
+# Hand estimates
+
+def r_factor(tc, temp):
+    from suvira.kit.rc_models import resistance_factor
+
+    tc1, tc2, tnom = tc
+    return resistance_factor(tc1, tc2, tnom, temp)
+
+
+def full_ramp(setup, thresholds):
+    """The input ramp from 0 to 100 %, whose time between the slew thresholds is input_slew_ps."""
+    span = (thresholds.slew_upper_threshold_pct_rise - thresholds.slew_lower_threshold_pct_rise) / 100.0
+    return setup.input_slew_ps * 1e-12 / span
+
+
+def expected_delay(supply, on_current, r_ohm, c_f, load_f):
+    """Hand estimate of the far-end 50 % delay of a driver of ON_CURRENT into the line and its load."""
+    resistance = DRIVE_RESISTANCE_SHARE * supply / on_current
+    return math.log(2) * resistance * (c_f + load_f) + 0.3787 * r_ohm * c_f + math.log(2) * r_ohm * load_f
+
+
+def drive_window(ramp, fall_estimate, rise_estimate):
+    rise_at = ramp
+    fall_at = rise_at + ramp + WINDOW_ESTIMATES * fall_estimate
+    stop = fall_at + ramp + WINDOW_ESTIMATES * rise_estimate
+    return Window(rise_at, ramp, fall_at, stop, STEP_SHARE * min(fall_estimate, rise_estimate))
+
+
+# Decks
+
+def line_plan(inputs):
+    from suvira.ngspice import Deck
+
+    text, hand = line_deck(inputs.point, inputs.wire.length_um, inputs.setup.sections)
+    return Deck("line", text, ("line_far_end_v",)), hand
+
+
+def current_plan(inputs, corner):
+    from suvira.ngspice import Deck
+
+    supplies = {driver.name: inputs.supplies[(corner.name, driver.name)] for driver in inputs.drivers}
+    text, names = current_deck(corner, inputs.files["spice_lib"], inputs.drivers, supplies)
+    return Deck(f"current_{corner.name}", text, names)
+
+
+def wire_plan(inputs, corner, driver, currents):
+    from suvira.ngspice import Deck
+
+    supply = inputs.supplies[(corner.name, driver.name)]
+    factor = r_factor(inputs.tc, corner.temp)
+    point = LinePoint("nominal", inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um)
+    length = inputs.wire.length_um
+    r_ohm, c_f = point.r_ohm_per_um * length, point.c_af_per_um * 1e-18 * length
+    load_f = LOAD_GATE_FF_PER_UM * 1e-15 * (driver.load_n_w_um + driver.load_p_w_um)
+    estimate = {edge: expected_delay(supply, currents[(corner.name, driver.name, polarity)].driver_a, r_ohm, c_f,
+                                     load_f)
+                for edge, polarity in (("fall", "n"), ("rise", "p"))}
+    window = drive_window(full_ramp(inputs.setup, inputs.thresholds), estimate["fall"], estimate["rise"])
+    text, names = drive_deck(driver, corner, supply, inputs.files["spice_lib"], inputs.thresholds, [point],
+                             length, inputs.setup.sections, window)
+    return Deck(f"drive_{driver.name}_{corner.name}", text, names), window, factor
+
+
+# Judging
+
+def worst(items, value):
+    """The item with the greatest VALUE; the first of equal ones wins."""
+    items = list(items)
+    if not items:
+        raise DriveError("nothing to pick the worst of")
+    best = items[0]
+    for item in items[1:]:
+        if value(item) > value(best):
+            best = item
+    return best
+
+
+def read_currents(results, inputs, corners):
+    currents = {}
+    for corner in corners:
+        values = results[f"current_{corner.name}"].values
+        for driver in inputs.drivers:
+            for polarity in ("n", "p"):
+                item = Current(corner.name, driver.name, polarity, inputs.supplies[(corner.name, driver.name)],
+                               values[f"{driver.name}_{polarity}_driver"], values[f"{driver.name}_{polarity}_fingers"])
+                if not (item.driver_a > 0 and item.fingers_a > 0):
+                    raise DriveError(f"{driver.name} {polarity} on-current at {corner.name} is not positive "
+                                     f"(driver {item.driver_a:g} A, fingers {item.fingers_a:g} A); see "
+                                     f"{results[f'current_{corner.name}'].folder}")
+                currents[(corner.name, driver.name, polarity)] = item
+    return currents
+
+
+def line_check(result, hand, inputs):
+    """The line alone against 0.3787 R C; a far end that never crossed counts as a 100 % mismatch."""
+    far_end = result.values["line_far_end_v"]
+    delay = result.values.get("line_delay")
+    if far_end <= 0.5 or delay is None:
+        error = 100.0
+        delay = None
+    else:
+        error = abs(delay - hand) / hand * 100.0
+    length = inputs.wire.length_um
+    return LineCheck(hand, delay, far_end, error, inputs.point.r_ohm_per_um * length,
+                     inputs.point.c_af_per_um * 1e-18 * length, inputs.setup.sections, inputs.setup.line_hand_max_pct)
+
+
+def far_end(result, corner, driver, supply, window, factor):
+    from suvira.kit.rc_models import is_extrapolated
+
+    names = result_names(LinePoint("nominal", 0.0, 0.0))
+    values = {name.removeprefix("nominal_"): result.values[name] for name in names}
+    return FarEnd(corner.name, driver.name, supply, corner.temp, is_extrapolated(corner.temp), factor, values,
+                  window, result.seconds, result.cached)
+
+
+def step_share(item):
+    """Edge and share of the delay that the transient's largest step takes, the larger of the two edges."""
+    shares = []
+    for edge in EDGES:
+        delay = item.values[f"delay_{edge}"]
+
+        # Count a delay that is not positive as infinitely short, so it always misses
+        shares.append((item.window.step / delay if delay > 0 else math.inf, edge))
+    return worst(shares, lambda pair: pair[0])
+
+
+# Running
+
+@dataclass
+class DriveRun:
+    inputs: Inputs
+    command: str
+    commit: str
+    config: str
+    line: LineCheck = None
+    currents: dict = None
+    far_ends: list = field(default_factory=list)
+    deck_times: dict = field(default_factory=dict)    # deck name -> (seconds, cached)
+    seconds: float = 0.0
+
+    @property
+    def worst_current(self):
+        return worst(self.currents.values(), lambda item: item.error_pct) if self.currents else None
+
+    @property
+    def worst_step(self):
+        """Far end, share and edge of the largest step against its delay, worst over drivers and edges."""
+        if not self.far_ends:
+            return None
+        item = worst(self.far_ends, lambda far: step_share(far)[0])
+        return (item, *step_share(item))
+
+    @property
+    def step_misses(self):
+        return self.worst_step[1] * 100 > STEP_MAX_PCT
+
+    @property
+    def current_misses(self):
+        return self.worst_current.error_pct > self.inputs.setup.on_current_max_pct
+
+
+def run_drive(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, out, cache, command,
+              commit, workers=None, expect=None, log=sys.stdout):
+    """Run the asked parts into OUT; the folder appears only when every deck ran and parsed."""
+    from suvira.drive_report import write_outputs
+    from suvira.ngspice import run_decks
+
+    started = time.monotonic()
+    inputs = read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect)
+    workers = workers or config.workers or len(os.sched_getaffinity(0))
+    run = DriveRun(inputs, command, commit, config.source)
+    print(f"drive: parts {', '.join(inputs.parts)}; drivers {', '.join(d.name for d in inputs.drivers)}; corners "
+          f"{', '.join(c.name for c in inputs.corners)}; {workers} workers", file=log, flush=True)
+    if not inputs.low_supply_run:
+        print(f"drive: no corner of this run is at the low supply {inputs.setup.low_v:g} V", file=log, flush=True)
+
+    out = Path(out)
+    with staged(out) as folder:
+        runs = folder / "runs"
+
+        # Run the line alone and the on-currents, which the wire decks' hand estimates use
+        first = []
+        if "line" in inputs.parts:
+            deck, hand = line_plan(inputs)
+            first.append(deck)
+        if "current" in inputs.parts or "wire" in inputs.parts:
+            first += [current_plan(inputs, corner) for corner in inputs.corners]
+        results = run_decks(first, runs, cache, inputs.files["spinit"], workers)
+        for name, result in results.items():
+            run.deck_times[name] = (result.seconds, result.cached)
+        if "line" in inputs.parts:
+            run.line = line_check(results["line"], hand, inputs)
+        if "current" in inputs.parts or "wire" in inputs.parts:
+            run.currents = read_currents(results, inputs, inputs.corners)
+
+        # Run every driver at every corner on the nominal wire
+        if "wire" in inputs.parts:
+            plans = {}
+            for corner in inputs.corners:
+                for driver in inputs.drivers:
+                    deck, window, factor = wire_plan(inputs, corner, driver, run.currents)
+                    plans[deck.name] = (deck, corner, driver, window, factor)
+            results = run_decks([plan[0] for plan in plans.values()], runs, cache, inputs.files["spinit"], workers)
+            for name, (deck, corner, driver, window, factor) in plans.items():
+                result = results[name]
+                run.deck_times[name] = (result.seconds, result.cached)
+                run.far_ends.append(far_end(result, corner, driver, inputs.supplies[(corner.name, driver.name)],
+                                            window, factor))
+        run.seconds = time.monotonic() - started
+        write_outputs(run, folder)
+    return run
+
+
+# Figures
+
+def figure_lines(run):
+    """The figures a bench reads, as name = value, with every digit judged."""
+    lines = []
+    inputs = run.inputs
+    if run.line is not None:
+        lines.append(f"hand_error_pct = {run.line.error_pct!r}")
+        lines.append(f"hand_delay_ps = {run.line.hand_s * 1e12!r}")
+        if run.line.delay_s is not None:
+            lines.append(f"line_delay_ps = {run.line.delay_s * 1e12!r}")
+    if run.currents and "current" in inputs.parts:
+        lines.append(f"on_current_error_pct = {run.worst_current.error_pct!r}")
+        for item in run.currents.values():
+            stem = f"{item.driver}_{item.polarity}"
+            lines.append(f"{stem}_driver_ua_{item.corner} = {item.driver_a * 1e6!r}")
+            lines.append(f"{stem}_fingers_ua_{item.corner} = {item.fingers_a * 1e6!r}")
+    if run.far_ends:
+        lines.append(f"step_pct_of_delay = {run.worst_step[1] * 100!r}")
+    for item in run.far_ends:
+        for name, value in item.values.items():
+            lines.append(f"{item.driver}_{name}_ps_{item.corner} = {value * 1e12!r}")
+    return lines
+
+
+def print_result(run, stream=None):
+    from suvira.drive_report import summary_lines
+
+    stream = stream or sys.stdout
+    for line in summary_lines(run):
+        print(f"drive: {line}", file=stream)
+    for line in figure_lines(run):
+        print(line, file=stream)
+
+
+def check_workers(workers):
+    if workers is not None and workers < 0:
+        raise SuviraError(f"--workers must be 0 (one per core) or more, not {workers}")

@@ -1,0 +1,64 @@
+"""Drive deck speed: model load and time per line point."""
+
+import tempfile
+from pathlib import Path
+
+from suvira.decks import LinePoint, drive_deck
+from suvira.drive import current_plan, read_currents, read_inputs, wire_plan
+from suvira.provenance import git_commit
+from suvira.report import markdown_table
+
+# Points of the longer deck; the shorter holds one
+POINTS = 6
+DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
+CORNER = "tt_025C_1v80"
+
+
+def _deck_seconds(inputs, corner, driver, currents, count, folder):
+    """Wall time of one uncached ngspice session of DRIVER's deck holding COUNT copies of the nominal point."""
+    from suvira.ngspice import Deck, run_deck
+
+    # Take the window of the drive deck, and sweep COUNT copies of its point
+    _, window, factor = wire_plan(inputs, corner, driver, currents)
+    points = [LinePoint(f"copy{index}", inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um)
+              for index in range(1, count + 1)]
+    text, names = drive_deck(driver, corner, inputs.supplies[(corner.name, driver.name)], inputs.files["spice_lib"],
+                             inputs.thresholds, points, inputs.wire.length_um, inputs.setup.sections, window)
+    result = run_deck(Deck(f"speed_{count}", text, names), folder / f"speed_{count}", folder / f"cache_{count}",
+                      inputs.files["spinit"])
+    return result.seconds
+
+
+def speed_rows(config, stack_folder, wire_text):
+    from suvira.ngspice import run_decks
+
+    inputs = read_inputs(config, ("wire",), list(DEVICES), wire_text, [CORNER], None, stack_folder)
+    corner, driver = inputs.corners[0], inputs.drivers[0]
+    with tempfile.TemporaryDirectory(prefix="suvira-drive-speed-") as scratch:
+        folder = Path(scratch)
+        results = run_decks([current_plan(inputs, corner)], folder / "runs", folder / "cache", inputs.files["spinit"], 1)
+        currents = read_currents(results, inputs, inputs.corners)
+        one = _deck_seconds(inputs, corner, driver, currents, 1, folder)
+        many = _deck_seconds(inputs, corner, driver, currents, POINTS, folder)
+    per_point = (many - one) / (POINTS - 1)
+    return {"driver": driver.name, "corner": corner.name, "one_s": one, "many_s": many, "per_point_s": per_point,
+            "load_s": one - per_point}
+
+
+def run_drive_speed(config, stack_folder, wire_text, out):
+    command = f"suvira drive-speed --stack {stack_folder} --wire {wire_text} --out {out} --config {config.source}"
+    print(f"drive-speed: timing the {DEVICES[0]}/{DEVICES[1]} deck at {CORNER} with 1 and {POINTS} points", flush=True)
+    row = speed_rows(config, stack_folder, wire_text)
+    table = markdown_table(
+        ["driver", "corner", "deck of 1 point (s)", f"deck of {POINTS} points (s)", "per point (s)",
+         "model load and set-up (s)"],
+        [[row["driver"], row["corner"], f"{row['one_s']:.2f}", f"{row['many_s']:.2f}", f"{row['per_point_s']:.3f}",
+          f"{row['load_s']:.2f}"]])
+    text = (f"Made by `{command}` at commit {git_commit(Path.cwd())}, one ngspice session each, uncached. The "
+            f"time per point is the difference of the two decks over {POINTS - 1} points, and the rest of the "
+            f"one-point deck is the model load and set-up.\n\n{table}")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "speed.md").write_text(text)
+    print(text, end="")
+    return 0

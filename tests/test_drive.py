@@ -1,0 +1,689 @@
+"""Drive step."""
+
+import csv
+import io
+import json
+import os
+import re
+import shutil
+import time
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import CASES, ROOT, fake_tool
+from suvira.cli import main
+from suvira.config import load_config
+from suvira.decks import LinePoint, Window, current_deck, driver_subckt, hand_line_delay, line_deck, load_subckt
+from suvira.drive import (PARTS, Current, DriveRun, far_end, kit_files, line_check, print_result, r_factor,
+                          read_inputs, run_drive, worst)
+from suvira.drive_report import far_end_rows, summary_lines, write_outputs
+from suvira.drivers import DriveError, driver_supply, read_drive
+from suvira.errors import SuviraError
+from suvira.kit.cells import parse_device, read_subckt
+from suvira.kit.devices import device_class
+from suvira.ngspice import Deck, Result, run_decks
+
+CONFIG = ROOT / "suvira.toml"
+LIMITS = ROOT / "signoff" / "suvira.limits.toml"
+CASE_STACK = CASES / "mc" / "stack"
+DRIVE_CASES = CASES / "drive"
+PREFIX = "sky130_fd_pr__"
+HD = ("nfet_01v8", "pfet_01v8_hvt")
+WIRE = "met1:1500um"
+LOW_CORNER = "tt_025C_1v20"
+NOMINAL_CORNER = "tt_025C_1v80"
+COMMAND = "suvira drive (tests/test_drive.py)"
+FAR_END_NAMES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise")
+LEFT_OUT_REASON = "marked left out by the drive tests"
+
+# Line of known R and C for the hand checks: 1000 ohm and 100 fF over 1000 um
+KNOWN = LinePoint("known", 1.0, 100.0)
+KNOWN_LENGTH_UM = 1000.0
+KNOWN_HAND_S = 0.3787 * 1000.0 * 100e-15
+
+# One inv_4 finger of each side at Vgs = Vds = supply, sizes as the kit's cell netlist draws them
+FINGER_DECK = """* one finger of each hd side at {supply} V
+.lib "{spice_lib}" {process}
+.temp {temp}
+
+vn_drain n_drain 0 {supply}
+vn_gate n_gate 0 {supply}
+xn n_drain n_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+vp_source p_source 0 {supply}
+vp_drain p_drain 0 0
+xp p_drain 0 p_source p_source sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+
+.control
+set num_threads=1
+set numdgt=9
+op
+let finger_n = -i(vn_drain)
+let finger_p = i(vp_drain)
+print finger_n finger_p
+.endc
+.end
+"""
+
+# An ngspice that answers -v and prints OUTPUT for any deck
+STAND_IN_NGSPICE = """#!/bin/sh
+if [ "$1" = "-v" ]; then
+  echo "ngspice-45 stand-in of the drive tests"
+  exit 0
+fi
+printf '%s\\n' "{output}"
+"""
+
+
+def by_name(items):
+    return {item.name: item for item in items}
+
+
+def figures_of(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"{path}: unreadable figure line {line!r}"
+        figures[name] = float(value)
+    return figures
+
+
+def kit_coefficients(rc_models, layer):
+    """tc1, tc2 and tnom of a metal layer, read straight from the kit's .param and .model lines."""
+    text = Path(rc_models).read_text()
+    code = layer.removeprefix("met")
+    found = {}
+    for name, pattern in (("tc1", rf"^\.param\s+tc1rm{code}\s*=\s*(\S+)"),
+                          ("tc2", rf"^\.param\s+tc2rm{code}\s*=\s*(\S+)"),
+                          ("tnom", rf"^\.model\s+sky130_fd_pr__res_generic_m{code}\s+r\s.*\btnom\s*=\s*(\S+)")):
+        match = re.search(pattern, text, re.MULTILINE)
+        if match is None:
+            pytest.fail(f"{rc_models} has no {name} line for {layer}")
+        found[name] = float(match.group(1))
+    return found["tc1"], found["tc2"], found["tnom"]
+
+
+def copy_stack(folder, edit_info=None, keep_row=None, edit_row=None):
+    """A copy of the case stack, its stack.json and samples.csv rows altered."""
+    shutil.copytree(CASE_STACK, folder)
+    if edit_info is not None:
+        path = folder / "stack.json"
+        info = json.loads(path.read_text())
+        edit_info(info)
+        path.write_text(json.dumps(info, indent=1))
+    if keep_row is not None or edit_row is not None:
+        path = folder / "samples.csv"
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            columns, rows = reader.fieldnames, list(reader)
+        rows = [edit_row(row) if edit_row else row for row in rows if keep_row is None or keep_row(row)]
+        with open(path, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, columns, lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(rows)
+    return folder
+
+
+def met2_stack(folder):
+    """The case slice with its met1 wires renamed to met2."""
+    def rename(row):
+        return dict(row, structure=row["structure"].replace("met1", "met2"), layer="met2")
+
+    def layers(info):
+        info["layers"] = {"met2": "kept"}
+
+    return copy_stack(folder, edit_info=layers, edit_row=rename)
+
+
+def altered_config(folder, old, new, count=1):
+    text = CONFIG.read_text()
+    altered, found = re.subn(old, new, text)
+    assert found == count, f"{old!r} found {found} times in {CONFIG}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "suvira.toml"
+    path.write_text(altered)
+    return path
+
+
+def without_low_corners(folder):
+    pattern = r'\[\[drive\.corner\]\]\nname = "[^"]+"\nprocess = "[^"]+"\nvdd = 1\.2\ntemp = -?\d+\n\n?'
+    return altered_config(folder, pattern, "", count=2)
+
+
+# Shared setup and runs
+
+@pytest.fixture(scope="module")
+def config(pdk_root):
+    return load_config(CONFIG)
+
+
+@pytest.fixture(scope="module")
+def setup(config):
+    return read_drive(config)
+
+
+@pytest.fixture(scope="module")
+def files(config, setup):
+    return kit_files(config, setup)
+
+
+@pytest.fixture(scope="module")
+def cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("drive_cache")
+
+
+@pytest.fixture(scope="module")
+def hand_runs(setup, files, cache, tmp_path_factory):
+    """The known line in 20 and 40 sections, and the hd and g5 on-currents beside one hand-written hd finger."""
+    corner = by_name(setup.corners)[NOMINAL_CORNER]
+    drivers = by_name(setup.drivers)
+    hd, g5 = drivers["hd"], drivers["g5"]
+    decks = []
+    for sections in (20, 40):
+        text, hand = line_deck(KNOWN, KNOWN_LENGTH_UM, sections)
+        assert hand == pytest.approx(KNOWN_HAND_S, rel=1e-12)
+        decks.append(Deck(f"line_{sections}", text, ("line_far_end_v", "line_delay")))
+    supplies = {driver.name: driver_supply(setup, corner, device_class(driver.n)[1]) for driver in (hd, g5)}
+    text, names = current_deck(corner, files["spice_lib"], (hd, g5), supplies)
+    decks.append(Deck("current", text, names))
+    finger = FINGER_DECK.format(supply=corner.vdd, spice_lib=files["spice_lib"], process=corner.process,
+                                temp=corner.temp)
+    decks.append(Deck("finger", finger, ("finger_n", "finger_p")))
+
+    start = time.perf_counter()
+    results = run_decks(decks, tmp_path_factory.mktemp("hand_runs"), cache, files["spinit"], workers=2)
+    print(f"hand decks ran in {time.perf_counter() - start:.1f} s: "
+          + ", ".join(f"{name} {result.seconds:.1f} s" for name, result in sorted(results.items())))
+    return results
+
+
+@pytest.fixture(scope="module")
+def end_to_end(config, cache, tmp_path_factory):
+    """The hd pair at the low-supply corner on the case met1 wire, run twice on one cache."""
+    folder = tmp_path_factory.mktemp("end_to_end")
+    runs = []
+    for label in ("first", "second"):
+        out = folder / label
+        log, printout = io.StringIO(), io.StringIO()
+        start = time.perf_counter()
+        run = run_drive(config, PARTS, list(HD), WIRE, [LOW_CORNER], None, CASE_STACK, out, cache, COMMAND, "test",
+                        workers=2, log=log)
+        seconds = time.perf_counter() - start
+        print_result(run, printout)
+        print(f"{label} run: {seconds:.2f} s, decks "
+              + ", ".join(f"{name} {'cached' if cached else f'{deck_seconds:.1f} s'}"
+                          for name, (deck_seconds, cached) in sorted(run.deck_times.items())))
+        runs.append(SimpleNamespace(run=run, seconds=seconds, out=out, log=log.getvalue(),
+                                    printout=printout.getvalue()))
+    return runs
+
+
+@pytest.fixture(scope="module")
+def line_inputs(config):
+    return read_inputs(config, ("line",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+
+
+# Hand values in real runs
+
+@pytest.mark.tools
+@pytest.mark.parametrize("sections, tolerance_pct", [(20, 0.5), (40, 0.05)])
+def test_line_alone_meets_the_hand_value(hand_runs, sections, tolerance_pct):
+    result = hand_runs[f"line_{sections}"]
+    delay = result.values["line_delay"]
+    error_pct = (delay - KNOWN_HAND_S) / KNOWN_HAND_S * 100.0
+    print(f"{sections} sections: far end {result.values['line_far_end_v']:.4f} V, 50 % at {delay * 1e12:.4f} ps "
+          f"against 0.3787 R C = {KNOWN_HAND_S * 1e12:.4f} ps ({error_pct:+.4f} %)")
+    assert not result.cached
+    assert result.values["line_far_end_v"] > 0.9
+    assert abs(error_pct) < tolerance_pct
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("driver, polarity", [("hd", "n"), ("hd", "p"), ("g5", "n"), ("g5", "p")])
+def test_on_current_equals_its_bare_fingers(hand_runs, driver, polarity):
+    current = hand_runs["current"]
+    driver_a = current.values[f"{driver}_{polarity}_driver"]
+    fingers_a = current.values[f"{driver}_{polarity}_fingers"]
+    print(f"{driver} {polarity} at {NOMINAL_CORNER}: driver {driver_a * 1e6:.4f} uA, bare fingers "
+          f"{fingers_a * 1e6:.4f} uA")
+    assert not current.cached
+    assert fingers_a > 1e-6
+    assert abs(driver_a - fingers_a) / fingers_a < 0.01
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_hd_on_current_is_four_hand_written_fingers(hand_runs, polarity):
+    driver_a = hand_runs["current"].values[f"hd_{polarity}_driver"]
+    finger = hand_runs["finger"]
+    one_a = finger.values[f"finger_{polarity}"]
+    print(f"hd {polarity} at {NOMINAL_CORNER}: driver {driver_a * 1e6:.4f} uA, 4 x hand-written finger "
+          f"{4 * one_a * 1e6:.4f} uA")
+    assert not finger.cached
+    assert one_a > 1e-6
+    assert abs(driver_a - 4 * one_a) / (4 * one_a) < 0.001
+
+
+# Limits of the two checks
+
+def line_result(values):
+    return Result("line", values, 0.1, False, Path("runs/line"))
+
+
+@pytest.mark.parametrize("offset_pct, misses", [(-1.01, True), (-0.99, False), (0.99, False), (1.01, True)])
+def test_line_check_limit(line_inputs, offset_pct, misses):
+    hand = hand_line_delay(line_inputs.point, line_inputs.wire.length_um)
+    check = line_check(line_result({"line_far_end_v": 0.98, "line_delay": hand * (1 + offset_pct / 100)}), hand,
+                       line_inputs)
+    run = DriveRun(line_inputs, COMMAND, "test", str(CONFIG), line=check)
+    summary = [line for line in summary_lines(run) if line.startswith("line alone")]
+    print(f"delay {offset_pct:+.2f} % off: hand_error_pct {check.error_pct:.4f}; {summary[0]}")
+    assert line_inputs.setup.line_hand_max_pct == 1.0
+    assert check.limit == 1.0
+    assert check.error_pct == pytest.approx(abs(offset_pct), rel=1e-9)
+    assert check.misses is misses
+    assert summary[0].endswith("misses" if misses else "passes")
+
+
+@pytest.mark.parametrize("values", [
+    {"line_far_end_v": 0.42},
+    {"line_far_end_v": 0.5},
+    {"line_far_end_v": 0.42, "line_delay": 80e-12},
+    {"line_far_end_v": 0.98},
+], ids=["below_half", "at_half", "below_half_with_delay", "no_delay"])
+def test_line_far_end_that_never_crossed_is_100_pct(line_inputs, values):
+    hand = hand_line_delay(line_inputs.point, line_inputs.wire.length_um)
+    check = line_check(line_result(values), hand, line_inputs)
+    print(f"{values}: hand_error_pct {check.error_pct:g}, delay {check.delay_s}")
+    assert check.error_pct == 100.0
+    assert check.delay_s is None
+    assert check.misses
+
+
+@pytest.mark.parametrize("offset_pct, misses", [(-1.01, True), (-0.99, False), (0.99, False), (1.01, True)])
+def test_on_current_limit(line_inputs, offset_pct, misses):
+    item = Current(NOMINAL_CORNER, "hd", "n", 1.8, 400e-6 * (1 + offset_pct / 100), 400e-6)
+    other = Current(NOMINAL_CORNER, "hd", "p", 1.8, 100.2e-6, 100e-6)
+    assert line_inputs.setup.on_current_max_pct == 1.0
+    assert item.error_pct == pytest.approx(abs(offset_pct), rel=1e-9)
+
+    # Judge the worst side with the failing one first and last
+    for order in ((item, other), (other, item)):
+        currents = {(current.corner, current.driver, current.polarity): current for current in order}
+        run = DriveRun(line_inputs, COMMAND, "test", str(CONFIG), currents=currents)
+        assert run.worst_current is item
+        assert run.current_misses is misses
+    print(f"driver {offset_pct:+.2f} % off its fingers: on_current_error_pct {item.error_pct:.4f}, "
+          f"{'misses' if misses else 'passes'}")
+
+
+# Worst picker
+
+def test_worst_picks_the_greatest_and_the_first_of_equals():
+    def value(item):
+        return item[1]
+
+    low, high = ("low", 1.0), ("high", 2.0)
+    assert worst([low, high], value) is high
+    assert worst([high, low], value) is high
+    assert worst([low, high, ("lower", -3.0)], value) is high
+    first, second = ("first", 2.0), ("second", 2.0)
+    assert worst([first, second], value) is first
+    assert worst([second, first], value) is second
+    assert worst([low, first, second], value) is first
+    with pytest.raises(DriveError, match="nothing to pick the worst of"):
+        worst([], value)
+    print("worst: greatest in both orders, first of equal ones, refuses nothing")
+
+
+# Supply rule
+
+def test_configuration_has_a_low_supply_corner(setup):
+    low = [corner.name for corner in setup.corners if corner.vdd == setup.low_v]
+    print(f"low supply {setup.low_v:g} V at {', '.join(low)}")
+    assert setup.low_v == 1.2 and setup.core_v == 1.8
+    assert low == ["tt_025C_1v20", "ss_125C_1v20"]
+
+
+def test_configuration_without_a_low_supply_corner_fails(tmp_path):
+    config = load_config(without_low_corners(tmp_path))
+    with pytest.raises(DriveError) as error:
+        read_drive(config)
+    print(error.value)
+    assert re.search(r"no drive corner runs at the low supply 1\.2 V \(supply\.low_v\); the corners are "
+                     r"tt_025C_1v80 \(1\.8 V\), ff_n40C_1v80 \(1\.8 V\)$", str(error.value))
+
+
+def test_supply_rule(config, setup):
+    corners = by_name(setup.corners)
+    g5 = device_class("nfet_g5v0d10v5")[1]
+    assert g5 == 5.0
+    assert driver_supply(setup, corners["tt_025C_1v80"], g5) == 5.0
+    assert driver_supply(setup, corners["tt_025C_1v20"], g5) == 1.2
+    for corner in setup.corners:
+        assert driver_supply(setup, corner, 1.8) == corner.vdd
+
+    # Check the supplies a run of every driver at every corner is planned with
+    devices = "nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5,pfet_g5v0d10v5".split(",")
+    inputs = read_inputs(config, ("current",), devices, None, (), None, CASE_STACK)
+    expected = {"tt_025C_1v80": (1.8, 5.0), "tt_025C_1v20": (1.2, 1.2), "ss_125C_1v20": (1.2, 1.2),
+                "ff_n40C_1v80": (1.8, 5.0)}
+    assert [driver.name for driver in inputs.drivers] == ["hd", "std", "lvt", "lvt_hvt", "g5"]
+    for corner in inputs.corners:
+        core, g5_supply = expected[corner.name]
+        for driver in inputs.drivers:
+            want = g5_supply if driver.name == "g5" else core
+            assert inputs.supplies[(corner.name, driver.name)] == want, (corner.name, driver.name)
+        print(f"{corner.name}: 1.8 V drivers at {core:g} V, g5 at {g5_supply:g} V")
+
+
+@pytest.mark.tools
+def test_nominal_corner_run_says_the_low_supply_is_not_run(config, cache, end_to_end, tmp_path):
+    log, printout = io.StringIO(), io.StringIO()
+    out = tmp_path / "nominal"
+    run = run_drive(config, ("line",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, out, cache, COMMAND, "test",
+                    workers=2, log=log)
+    print_result(run, printout)
+    report = (out / "report.md").read_text()
+    print(log.getvalue() + printout.getvalue())
+    assert not run.inputs.low_supply_run
+    assert "drive: no corner of this run is at the low supply 1.2 V\n" in log.getvalue()
+    assert "low supply" not in printout.getvalue()
+    assert "No corner of this run is at the low supply 1.2 V, so the low-supply rule is not exercised here." in report
+
+    # Check that the low-supply run says nothing of the kind
+    first = end_to_end[0]
+    assert first.run.inputs.low_supply_run
+    for text in (first.log, first.printout, (first.out / "report.md").read_text()):
+        assert "low supply" not in text.lower()
+
+
+# R(T)
+
+@pytest.mark.parametrize("layer", ["met1", "met2"])
+def test_r_factor_follows_the_kit(config, files, tmp_path, layer):
+    stack = CASE_STACK if layer == "met1" else met2_stack(tmp_path / "stack")
+    inputs = read_inputs(config, ("line",), list(HD), f"{layer}:1500um", [NOMINAL_CORNER], None, stack)
+    tc1, tc2, tnom = kit_coefficients(files["rc_models"], layer)
+    assert inputs.tc == pytest.approx((tc1, tc2, tnom), rel=1e-12)
+    for temp in (-40.0, 30.0, 125.0):
+        delta = temp - tnom
+        closed = 1.0 + tc1 * delta + tc2 * delta * delta
+        factor = r_factor(inputs.tc, temp)
+        print(f"{layer} at {temp:g} C: r_factor {factor:.6f}, closed form {closed:.6f} (tc1 {tc1:g}, tc2 {tc2:g}, "
+              f"tnom {tnom:g})")
+        assert factor == pytest.approx(closed, rel=1e-12)
+    assert tnom == 30.0
+    assert r_factor(inputs.tc, tnom) == 1.0
+
+
+@pytest.mark.parametrize("temps, extrapolated", [("150,-55", True), ("125,-40", False), ("125.5,-40.5", True)])
+def test_extra_temperatures_outside_the_kit_are_extrapolated(config, tmp_path, temps, extrapolated):
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], temps, CASE_STACK)
+    hd = inputs.drivers[0]
+    window = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=4e-9, stop=8e-9, step=2e-13)
+    values = {"nominal_delay_fall": 300e-12, "nominal_slew_fall": 310e-12, "nominal_delay_rise": 900e-12,
+              "nominal_slew_rise": 1100e-12}
+
+    # Build each corner's far end from a made-up deck result
+    run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
+    for corner in inputs.corners:
+        result = Result(f"drive_hd_{corner.name}", values, 7.0, False, tmp_path / "runs" / corner.name)
+        run.far_ends.append(far_end(result, corner, hd, inputs.supplies[(corner.name, "hd")], window,
+                                    r_factor(inputs.tc, corner.temp)))
+    write_outputs(run, tmp_path)
+
+    # Read the marks back from the rows, report.md and results.csv
+    rows = {row[0]: row for row in far_end_rows(run)}
+    report = (tmp_path / "report.md").read_text()
+    with open(tmp_path / "results.csv", newline="") as handle:
+        results = {row["corner"]: row for row in csv.DictReader(handle)}
+    extra = [corner for corner in inputs.corners if corner.extra]
+    assert [corner.temp for corner in extra] == [float(text) for text in temps.split(",")]
+    assert sorted(rows) == sorted(results) == sorted(corner.name for corner in inputs.corners)
+    for corner in inputs.corners:
+        marked = extrapolated and corner.extra
+        temperature = f"{corner.temp:g} *extrapolated*" if marked else f"{corner.temp:g}"
+        print(f"{corner.name}: temperature column {rows[corner.name][3]!r}, results.csv extrapolated "
+              f"{results[corner.name]['extrapolated']}")
+        assert rows[corner.name][3] == temperature
+        assert f"| {corner.name} | hd | 1.8 | {temperature} |" in report
+        assert results[corner.name]["extrapolated"] == str(marked)
+        assert float(results[corner.name]["r_factor"]) == pytest.approx(r_factor(inputs.tc, corner.temp), rel=1e-12)
+    assert ("*extrapolated*" in report) is extrapolated
+
+
+# Bad input
+
+def left_out_stack(folder):
+    def mark(info):
+        info["layers"]["met1"] = "left out"
+        info["left_out"]["met1"] = {"reason": LEFT_OUT_REASON}
+
+    return copy_stack(folder, edit_info=mark)
+
+
+def thresholds_config(folder):
+    liberty = DRIVE_CASES / "no_slew_upper_rise.lib"
+    relative = os.path.relpath(liberty, Path(os.environ["PDK_ROOT"]) / "sky130A")
+    return altered_config(folder, r'(?m)^thresholds = "[^"]*"$', f'thresholds = "{relative}"')
+
+
+BAD_INPUTS = {
+    "device_not_in_kit": (lambda folder: ["--devices", "nfet_nokit,pfet_01v8_hvt"],
+                          r"nfet_nokit is not defined in \S+models_fet\.spice\. Its MOSFETs are"),
+    "lone_device_of_a_class": (lambda folder: ["--devices", "nfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5"],
+                               r"the 5 V class has only nfet_g5v0d10v5; an inverter needs an n and a p device"),
+    "left_out_layer": (lambda folder: ["--stack", str(left_out_stack(folder / "stack"))],
+                       rf"met1 is left out by the stack, so it has no wire model: {LEFT_OUT_REASON}$"),
+    "wire_without_length": (lambda folder: ["--wire", "met1"], r"--wire met1 gives no length"),
+    "zero_length": (lambda folder: ["--wire", "met1:0um"], r"--wire length must be above 0, not 0um$"),
+    "negative_length": (lambda folder: ["--wire", "met1:-5um"], r"--wire length must be above 0, not -5um$"),
+    "unknown_corner": (lambda folder: ["--corner", "tt_025C_nokit"],
+                       r"unknown corner tt_025C_nokit; the configuration has tt_025C_1v80"),
+    "missing_stack": (lambda folder: ["--stack", str(folder / "absent")],
+                      r"no stack folder \S+/absent; suvira stack --out \S+/absent makes it$"),
+    "no_single_of_the_wire": (
+        lambda folder: ["--stack", str(copy_stack(folder / "stack", keep_row=lambda row: row["kind"] != "single"))],
+        r"samples\.csv holds no single wire of met1; rerun suvira stack$"),
+    "layer_not_in_stack": (lambda folder: ["--wire", "met2:1500um"], r"has no layer met2; it holds met1$"),
+    "liberty_without_slew_upper_rise": (lambda folder: ["--config", str(thresholds_config(folder / "config"))],
+                                        r"no_slew_upper_rise\.lib has no slew_upper_threshold_pct_rise$"),
+    "no_low_supply_corner": (lambda folder: ["--config", str(without_low_corners(folder / "config"))],
+                             r"no drive corner runs at the low supply 1\.2 V"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_INPUTS))
+def test_bad_input_fails_and_writes_nothing(pdk_root, tmp_path, capsys, case):
+    extra, match = BAD_INPUTS[case]
+    out = tmp_path / "out"
+    cache = tmp_path / "cache"
+    arguments = ["drive", "--devices", ",".join(HD), "--wire", WIRE, "--corner", LOW_CORNER, "--stack", str(CASE_STACK),
+                 "--out", str(out), "--cache", str(cache), "--config", str(CONFIG)]
+    status = main(arguments + extra(tmp_path))
+    error = capsys.readouterr().err
+    print(f"{case}: exit {status}, {error.strip()}")
+    assert status == 1
+    assert error.startswith("suvira drive: error: ")
+    assert re.search(match, error.strip().removeprefix("suvira drive: error: ")), error
+    assert not out.exists()
+    assert not out.with_name("out.partial").exists()
+    assert not cache.exists()
+
+
+@pytest.mark.parametrize("output, match", [
+    ("line_far_end_v = 0.98x", r"unparsed value in 'line_far_end_v = 0\.98x'"),
+    ("line_far_end_v 0.98", r"not printed: line_far_end_v"),
+], ids=["garbled_value", "garbled_line"])
+def test_garbled_deck_output_fails_and_writes_nothing(config, tmp_path, monkeypatch, output, match):
+    fake_tool(tmp_path / "bin", "ngspice", STAND_IN_NGSPICE.format(output=output), monkeypatch)
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    out = tmp_path / "out"
+    with pytest.raises(SuviraError, match=match) as error:
+        run_drive(config, ("line",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, out, cache, COMMAND, "test",
+                  workers=2, log=io.StringIO())
+    print(f"{output!r}: {error.value}")
+    assert not out.exists()
+    assert not out.with_name("out.partial").exists()
+    assert list(cache.iterdir()) == []
+
+
+# The hd driver and the sign-off corners
+
+def roles(device, ports):
+    """Gate, body and channel ends of a device. The ends are sorted because the kit's cells swap drain and source."""
+    return ports[device.gate], ports[device.body], tuple(sorted((ports[device.drain], ports[device.source])))
+
+
+def test_hd_driver_and_load_are_the_kit_inverters(setup, files):
+    hd = by_name(setup.drivers)["hd"]
+    kit_ports = {"A": "in", "Y": "out", "VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
+    deck_ports = {"in": "in", "out": "out", "vss": "vss", "vdd": "vdd"}
+    for cell, written, fingers, n_w, p_w in (
+            ("sky130_fd_sc_hd__inv_4", driver_subckt(hd), hd.fingers, hd.n_w_um, hd.p_w_um),
+            ("sky130_fd_sc_hd__inv_1", load_subckt(hd), 1, hd.load_n_w_um, hd.load_p_w_um)):
+        kit = read_subckt(files["cell_netlist"], cell)
+        kit_devices = sorted((device.model, device.w_um, device.l_um, roles(device, kit_ports))
+                             for device in kit.devices)
+
+        # Compare the configuration, then the subcircuit the driver writer draws
+        configured = sorted([(PREFIX + hd.n, n_w, hd.l_um, ("in", "vss", ("out", "vss")))] * fingers
+                            + [(PREFIX + hd.p, p_w, hd.l_um, ("in", "vdd", ("out", "vdd")))] * fingers)
+        lines = written.splitlines()
+        assert lines[0].split()[2:] == ["in", "out", "vdd", "vss"]
+        drawn = sorted((device.model, device.w_um, device.l_um, roles(device, deck_ports))
+                       for device in (parse_device(line, cell) for line in lines[1:-1]))
+        print(f"{cell}: {len(kit.devices)} devices, {kit_devices[0][:3]} and {kit_devices[-1][:3]}")
+        assert [device_class(model)[0] for model, *_ in kit_devices].count("n") == fingers
+        assert configured == kit_devices
+        assert drawn == kit_devices
+
+
+def test_drive_corners_are_the_signoff_corners():
+    keys = ("name", "process", "vdd", "temp")
+    drive = [tuple(entry[key] for key in keys) for entry in tomllib.loads(CONFIG.read_text())["drive"]["corner"]]
+    signoff = [tuple(entry[key] for key in keys) for entry in tomllib.loads(LIMITS.read_text())["corner"]]
+    print("corners:", ", ".join(name for name, *_ in signoff))
+    assert signoff
+    assert sorted(drive) == sorted(signoff)
+    assert len(set(drive)) == len(drive)
+
+
+# End to end
+
+@pytest.mark.tools
+def test_end_to_end_writes_its_outputs(end_to_end):
+    first = end_to_end[0]
+    assert sorted(path.name for path in first.out.iterdir() if path.is_file()) == \
+        ["figures.txt", "report.md", "results.csv"]
+    assert not first.out.with_name("first.partial").exists()
+    figures = figures_of(first.out / "figures.txt")
+    print("figures:", figures)
+    wanted = ["hand_error_pct", "on_current_error_pct"] + [f"hd_{name}_ps_{LOW_CORNER}" for name in FAR_END_NAMES]
+    missing = [name for name in wanted if name not in figures]
+    assert not missing, f"figures.txt lacks {missing}"
+    assert figures["hand_error_pct"] < 1.0
+    assert figures["on_current_error_pct"] < 1.0
+    [item] = first.run.far_ends
+    for name in FAR_END_NAMES:
+        assert figures[f"hd_{name}_ps_{LOW_CORNER}"] == pytest.approx(item.values[name] * 1e12, rel=1e-5)
+        assert item.values[name] > 0
+    with open(first.out / "results.csv", newline="") as handle:
+        [row] = list(csv.DictReader(handle))
+    assert (row["corner"], row["driver"], float(row["supply_v"])) == (LOW_CORNER, "hd", 1.2)
+    assert "| tt_025C_1v20 | hd | 1.2 | 25 |" in (first.out / "report.md").read_text()
+
+
+@pytest.mark.tools
+def test_end_to_end_fall_delay_lies_above_the_line_alone(end_to_end, files):
+    run = end_to_end[0].run
+    inputs = run.inputs
+    tc1, tc2, tnom = kit_coefficients(files["rc_models"], inputs.wire.layer)
+    delta = 25.0 - tnom
+    r_ohm = inputs.point.r_ohm_per_um * inputs.wire.length_um * (1 + tc1 * delta + tc2 * delta * delta)
+    c_f = inputs.point.c_af_per_um * 1e-18 * inputs.wire.length_um
+    line_alone = 0.3787 * r_ohm * c_f
+    [item] = run.far_ends
+    fall = item.values["delay_fall"]
+    print(f"fall delay {fall * 1e12:.2f} ps; line alone at 25 C {line_alone * 1e12:.2f} ps ({r_ohm:.1f} ohm, "
+          f"{c_f * 1e15:.2f} fF), ten times {10 * line_alone * 1e12:.1f} ps")
+    assert item.temp == 25.0
+    assert line_alone < fall < 10 * line_alone
+
+
+@pytest.mark.tools
+def test_end_to_end_rerun_reads_the_cache(end_to_end):
+    first, second = end_to_end
+    names = {"line", f"current_{LOW_CORNER}", f"drive_hd_{LOW_CORNER}"}
+    assert set(first.run.deck_times) == set(second.run.deck_times) == names
+    assert not any(cached for _, cached in first.run.deck_times.values())
+    assert all(cached for _, cached in second.run.deck_times.values())
+    assert all(item.cached for item in second.run.far_ends)
+
+    # Read the deck table of the second report
+    report = (second.out / "report.md").read_text()
+    decks = report.split("## Decks", 1)[1]
+    rows = [line.split("|")[1:-1] for line in decks.splitlines() if line.startswith("| ") and "---" not in line]
+    table = {cells[0].strip(): cells[2].strip() for cells in rows[1:]}
+    assert table == {name: "yes" for name in names}
+    assert (second.out / "figures.txt").read_text() == (first.out / "figures.txt").read_text()
+
+    share = second.seconds / first.seconds
+    print(f"first run {first.seconds:.2f} s, cached rerun {second.seconds:.2f} s ({100 * share:.1f} %)")
+    assert share < 0.05
+
+
+# Step against the measured delay
+
+def _far_ends(inputs, tmp_path, delays):
+    """Far ends of the hd driver at made-up (fall, rise) delays, all with a step of 1 ps."""
+    hd, corner = inputs.drivers[0], inputs.corners[0]
+    window = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=4e-9, stop=8e-9, step=1e-12)
+    items = []
+    for index, (fall, rise) in enumerate(delays):
+        values = {"nominal_delay_fall": fall, "nominal_slew_fall": 300e-12, "nominal_delay_rise": rise,
+                  "nominal_slew_rise": 300e-12}
+        result = Result(f"drive_hd_{index}", values, 7.0, False, tmp_path / str(index))
+        items.append(far_end(result, corner, hd, 1.8, window, 1.0))
+    return items
+
+
+@pytest.mark.parametrize("delay_ps, misses", [(499.0, True), (500.0, False), (501.0, False)])
+def test_step_limit(config, tmp_path, delay_ps, misses):
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
+    run.far_ends = _far_ends(inputs, tmp_path, [(delay_ps * 1e-12, 900e-12)])
+    item, share, edge = run.worst_step
+    print(f"step 1 ps against a fall delay of {delay_ps:g} ps: {share * 100:.4f} % ({edge}), misses {run.step_misses}")
+    assert edge == "fall"
+    assert share == pytest.approx(1.0 / delay_ps)
+    assert run.step_misses is misses
+
+
+@pytest.mark.parametrize("order", ["short first", "short last"])
+def test_step_picks_the_shortest_delay_in_both_orders(config, tmp_path, order):
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    delays = [(800e-12, 900e-12), (700e-12, 600e-12)]
+    if order == "short last":
+        delays.reverse()
+    run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
+    run.far_ends = _far_ends(inputs, tmp_path, delays)
+    item, share, edge = run.worst_step
+    print(f"{order}: worst step share {share * 100:.4f} % at the {edge}")
+    assert (item.values["delay_rise"], edge) == (600e-12, "rise")
+    assert share == pytest.approx(1e-12 / 600e-12)
+
+
+@pytest.mark.parametrize("delay_ps", [0.0, -5.0])
+def test_step_against_a_delay_that_is_not_positive_misses(config, tmp_path, delay_ps):
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
+    run.far_ends = _far_ends(inputs, tmp_path, [(900e-12, delay_ps * 1e-12)])
+    item, share, edge = run.worst_step
+    print(f"rise delay {delay_ps:g} ps: share {share}, misses {run.step_misses}")
+    assert share == float("inf") and edge == "rise" and run.step_misses

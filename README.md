@@ -2,7 +2,7 @@
 
 suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first three steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, and that step and the drive step stand in `signoff/pending` until they are built.
+The first three steps and the first half of the drive step are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on the nominal wire in ngspice at every sign-off corner, with two one-point checks of its deck writers. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, and that step and the drive step's polynomial points stand in `signoff/pending` until they are built.
 
 ## Tools you need
 
@@ -10,7 +10,7 @@ The first three steps are built. `suvira stack` reads the kit, draws the test wi
 |---|---|
 | Magic 8.3 | extraction of the test wires |
 | OpenROAD (OpenRCX, `extract_parasitics`) | the lateral fit (band permittivity and sidewall liner) and the OpenRCX column of the report |
-| ngspice | the drive step (not built yet) |
+| ngspice | the drive step |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the package and the packages in `pyproject.toml` |
 | Debian's `libsuitesparse-dev` | CHOLMOD, which the solver's scikit-sparse binding is built against |
@@ -49,10 +49,18 @@ python -m suvira mc build/stack --fit build/fit --samples 200 --seed 7 --out bui
 
 It reads both folders, solves three structures of each kept layer at every sample (about 4 minutes on two cores) and writes `build/mc/` (report, figures, samples and plots). `suvira mc-speed build/stack --fit build/fit` times the polynomial against one direct solve. `scripts/report_mc` runs both and writes the short report `reports/mc.md`.
 
+## Running the drive step
+
+```
+python -m suvira drive --devices nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5,pfet_g5v0d10v5 --wire met2:1500um --stack build/stack --out build/drive
+```
+
+It builds every configured inverter of the named devices, runs it on the nominal met2 line of the stack at every corner of `[drive]` in `suvira.toml`, and writes `build/drive/` (report, results, figures and every deck with its log). Results are cached by deck in `build/cache/ngspice`. `scripts/report_drive` runs it cold and warm, times one deck, and writes the short report `reports/drive.md`.
+
 ## Tests and sign-off
 
 ```
 scripts/check
 ```
 
-This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. The sign-off benches make `build/stack` and `build/fit` once per run and reuse them by a key of their content (`doc/benches.rst`), and the Monte Carlo bench samples them into `build/mc`. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
+This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. The sign-off benches make `build/stack` and `build/fit` once per run and reuse them by a key of their content (`doc/benches.rst`), the Monte Carlo bench samples them into `build/mc`, and the drive, line and current benches run `suvira drive` one part each. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
