@@ -120,7 +120,9 @@ Measurements
 
 The input is a ramp whose time between the slew thresholds is
 ``[drive] input_slew_ps`` (100 ps). Delay runs from the input's 50 % point to
-the far end's, and slew is the far end's time between the slew thresholds.
+the far end's, and slew is the far end's time between the slew thresholds
+over ``slew_derate_from_library`` (1.0 in the kit), as Liberty states a
+transition.
 Every threshold comes from the header of the kit's
 ``sky130_fd_sc_hd__tt_025C_1v80.lib`` (the text before its first ``cell``
 group, read with liberty-parser), and a header without one of them is an

@@ -162,8 +162,9 @@ def measurements(point, thresholds, supply):
         f"targ v(far) val={level['slew_upper_threshold_pct_rise']} rise=1",
     ]
     for edge in EDGES:
+        # Give slew as Liberty states a transition: the time between the thresholds over the derate
         lines.append(f"let {name}_delay_{edge} = m_{name}_delay_{edge}")
-        lines.append(f"let {name}_slew_{edge} = m_{name}_slew_{edge} * {derate}")
+        lines.append(f"let {name}_slew_{edge} = m_{name}_slew_{edge} / {derate}")
         lines.append(f"print {name}_delay_{edge} {name}_slew_{edge}")
     return lines
 

@@ -687,3 +687,18 @@ def test_step_against_a_delay_that_is_not_positive_misses(config, tmp_path, dela
     item, share, edge = run.worst_step
     print(f"rise delay {delay_ps:g} ps: share {share}, misses {run.step_misses}")
     assert share == float("inf") and edge == "rise" and run.step_misses
+
+
+def test_slew_is_divided_by_the_library_derate():
+    from suvira.decks import measurements
+    from suvira.kit.liberty import Thresholds
+
+    thresholds = Thresholds(50, 50, 50, 50, 30, 30, 70, 70, 0.5)
+    lines = measurements(LinePoint("nominal", 1.0, 1.0), thresholds, 1.2)
+    print("\n".join(lines))
+    assert "let nominal_slew_fall = m_nominal_slew_fall / 0.5" in lines
+    assert "let nominal_slew_rise = m_nominal_slew_rise / 0.5" in lines
+
+    # Check the slew thresholds at 30 and 70 % of 1.2 V
+    assert any("trig v(far) val=0.84 fall=1 targ v(far) val=0.36 fall=1" in line for line in lines)
+    assert any("trig v(far) val=0.36 rise=1 targ v(far) val=0.84 rise=1" in line for line in lines)
