@@ -229,6 +229,13 @@ value, never from the deck, and a far end that does not reach 50 % in that
 window counts as a mismatch of 100 %. The twenty-section π line reads about
 0.01 % above 0.3787·R·C.
 
+The far-end figures themselves are held, at one point, to a second deck
+written by hand in ``tests/test_drive.py``
+(``test_far_end_equals_a_hand_deck_of_the_kit_inverters``): the kit's own
+``sky130_fd_sc_hd__inv_4`` and ``inv_1``, included from the cell netlist,
+around a line written section by section. Both delays and both slews of the
+``hd`` driver at ``tt_025C_1v20`` must agree within 0.5 %.
+
 Sign-off benches
 ----------------
 

@@ -702,3 +702,64 @@ def test_slew_is_divided_by_the_library_derate():
     # Check the slew thresholds at 30 and 70 % of 1.2 V
     assert any("trig v(far) val=0.84 fall=1 targ v(far) val=0.36 fall=1" in line for line in lines)
     assert any("trig v(far) val=0.36 rise=1 targ v(far) val=0.84 rise=1" in line for line in lines)
+
+
+# Far end by a second, hand-written deck
+
+KIT_INVERTER_DECK = """* hd far end by hand: the kit's inv_4 and inv_1 around a 20-section line
+.lib "{spice_lib}" {process}
+.include "{cells}"
+.temp {temp}
+
+vsupply vdd 0 {supply}
+vin in 0 pwl(0 0 {rise_at} 0 {rise_end} {supply} {fall_at} {supply} {fall_end} 0)
+xdriver in 0 0 vdd vdd near sky130_fd_sc_hd__inv_4
+{line}
+xload far 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set numdgt=9
+tran {step} {stop} 0 {step}
+meas tran fall trig v(in) val={half} rise=1 targ v(far) val={half} fall=1
+meas tran rise trig v(in) val={half} fall=1 targ v(far) val={half} rise=1
+meas tran slew_fall trig v(far) val={upper} fall=1 targ v(far) val={lower} fall=1
+meas tran slew_rise trig v(far) val={lower} rise=1 targ v(far) val={upper} rise=1
+let hand_delay_fall = fall
+let hand_delay_rise = rise
+let hand_slew_fall = slew_fall
+let hand_slew_rise = slew_rise
+print hand_delay_fall hand_delay_rise hand_slew_fall hand_slew_rise
+.endc
+.end
+"""
+
+
+@pytest.mark.tools
+def test_far_end_equals_a_hand_deck_of_the_kit_inverters(end_to_end, files, tmp_path):
+    run = end_to_end[0].run
+    inputs = run.inputs
+    [item] = run.far_ends
+    corner = inputs.corners[0]
+    supply = inputs.supplies[(corner.name, "hd")]
+
+    # Write the line section by section, with the R and C the step used
+    length, sections = inputs.wire.length_um, inputs.setup.sections
+    r_section = inputs.point.r_ohm_per_um * item.r_factor * length / sections
+    c_half_f = inputs.point.c_af_per_um * 1e-18 * length / sections / 2
+    nodes = ["near"] + [f"n{index}" for index in range(1, sections)] + ["far"]
+    line = "\n".join(f"c{index}a {nodes[index]} 0 {c_half_f!r}\nr{index} {nodes[index]} {nodes[index + 1]} "
+                     f"{r_section!r}\nc{index}b {nodes[index + 1]} 0 {c_half_f!r}" for index in range(sections))
+    window = item.window
+    text = KIT_INVERTER_DECK.format(
+        spice_lib=files["spice_lib"], process=corner.process, cells=files["cell_netlist"], temp=corner.temp,
+        supply=supply, rise_at=window.rise_at, rise_end=window.rise_at + window.ramp, fall_at=window.fall_at,
+        fall_end=window.fall_at + window.ramp, line=line, step=window.step / 2, stop=window.stop,
+        half=supply / 2, lower=0.2 * supply, upper=0.8 * supply)
+    names = ("hand_delay_fall", "hand_delay_rise", "hand_slew_fall", "hand_slew_rise")
+    [result] = run_decks([Deck("hand_far_end", text, names)], tmp_path / "runs", tmp_path / "cache",
+                         files["spinit"], workers=1).values()
+    for name in ("delay_fall", "delay_rise", "slew_fall", "slew_rise"):
+        hand = result.values[f"hand_{name}"]
+        print(f"{name}: drive step {item.values[name] * 1e12:.3f} ps, hand deck of inv_4 {hand * 1e12:.3f} ps")
+        assert item.values[name] == pytest.approx(hand, rel=0.005)
