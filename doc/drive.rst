@@ -132,8 +132,10 @@ The transient's largest step is 1/500 of a hand estimate of the delay, and
 its window after each input edge is ten such estimates. The estimate is an
 Elmore sum of the driver, the line and the load inverter's gate (2 fF per um of
 gate width). It takes the driver's resistance as 0.35 times its supply over the
-on-current measured at the same corner, which keeps the estimate below the
-measured delay. The step is then checked against the measured delays:
+on-current measured at the same corner. That share was set from measured
+runs, below the usual 0.75, so that the estimate stays under the measured
+delay: in the run of ``reports/drive.md`` the largest step is 0.143 % of the
+delay, against 0.2 % allowed. The step is then checked against the measured delays:
 ``step_pct_of_delay`` is the largest step as a share of the delay, worst over
 drivers and edges, and it must stay at or below 0.2 % (1/500).
 

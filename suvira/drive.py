@@ -16,9 +16,9 @@ from suvira.folders import staged
 PARTS = ("line", "current", "wire")
 STACK_MAKER = "suvira stack"
 
-# Hand estimate of a driver's switching resistance, as a share of supply over on-current. It sits below
-# the usual 0.75 so that the estimate of the delay stays under the measured one, which keeps the step at or
-# below 1/500 of the delay.
+# Hand estimate of a driver's switching resistance, as a share of supply over on-current. The share was set
+# from measured runs, below the usual 0.75, so that the estimate of the delay stays under the measured one,
+# which keeps the step at or below 1/500 of the delay.
 DRIVE_RESISTANCE_SHARE = 0.35
 # Gate capacitance of the load inverter for the hand estimate, per um of gate width
 LOAD_GATE_FF_PER_UM = 2.0
