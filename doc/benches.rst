@@ -19,8 +19,9 @@ The ``drive`` and ``line`` benches (``scripts/bench_drive``,
 ``suvira drive`` each on ``build/stack``. The ``current`` bench
 (``scripts/bench_current``) reads no stack. The drive and current benches run
 once per corner, each into ``build/drive/PART_CORNER``, and all three share the
-ngspice cache ``build/cache/ngspice``, whose entries are written whole under a
-temporary name, so benches that run the same deck at once leave one entry.
+ngspice cache ``build/cache/ngspice``. A lock per deck key makes a bench that
+asks for a deck another bench is running wait and then read its entry, so the
+drive and current benches of one corner run that corner's current deck once.
 
 The Monte Carlo bench asks for the fit target and then runs ``suvira mc`` on
 both folders into ``build/mc``, which no other bench reads and which has no

@@ -201,7 +201,9 @@ Results are cached under ``--cache`` by the SHA-256 of the rendered deck, the
 ``.spiceinit``, the output of ``ngspice -v``, and every file that the deck
 reaches through ``.lib`` and ``.include``, followed down the chain. A changed
 model file is therefore never read from the cache. Entries are written to a
-temporary name and renamed, and a failed run leaves no entry.
+temporary name and renamed, and a failed run leaves no entry. A run holds a
+lock file of its key (under ``locks/`` in the cache) while it checks the cache
+and runs, so two runs of one deck at once start ngspice once.
 
 Checks
 ------
@@ -232,10 +234,10 @@ window counts as a mismatch of 100 %. The twenty-section π line reads about
 0.01 % above 0.3787·R·C.
 
 The far-end figures themselves are held, at one point, to a second deck
-written by hand in ``tests/test_drive.py``
-(``test_far_end_equals_a_hand_deck_of_the_kit_inverters``): the kit's own
+that ``tests/test_drive.py`` writes out on its own
+(``test_far_end_equals_a_second_deck_of_the_kit_inverters``): the kit's own
 ``sky130_fd_sc_hd__inv_4`` and ``inv_1``, included from the cell netlist,
-around a line written section by section. Both delays and both slews of the
+around a line written section by section without the project's deck writers. Both delays and both slews of the
 ``hd`` driver at ``tt_025C_1v20`` must agree within 0.5 %.
 
 Sign-off benches

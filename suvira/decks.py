@@ -169,8 +169,9 @@ def measurements(point, thresholds, supply):
     return lines
 
 
-def result_names(point):
-    return tuple(f"{point.name}_{quantity}_{edge}" for edge in EDGES for quantity in ("delay", "slew"))
+def result_names(name):
+    """Names a deck prints for the point NAME."""
+    return tuple(f"{name}_{quantity}_{edge}" for edge in EDGES for quantity in ("delay", "slew"))
 
 
 def drive_deck(driver, corner, supply, spice_lib, thresholds, points, length_um, sections, window):
@@ -202,7 +203,7 @@ def drive_deck(driver, corner, supply, spice_lib, thresholds, points, length_um,
         line=rc_line(sections),
         sweep="\n".join(sweep),
     )
-    names = tuple(name for point in points for name in result_names(point))
+    names = tuple(name for point in points for name in result_names(point.name))
     return text, names
 
 

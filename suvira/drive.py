@@ -220,22 +220,23 @@ def current_plan(inputs, corner):
     return Deck(f"current_{corner.name}", text, names)
 
 
-def wire_plan(inputs, corner, driver, currents):
+def wire_plan(inputs, corner, driver, currents, names=("nominal",)):
+    """DRIVER's deck at CORNER, sweeping the nominal line once under each of NAMES, with its window and R factor."""
     from suvira.ngspice import Deck
 
     supply = inputs.supplies[(corner.name, driver.name)]
     factor = r_factor(inputs.tc, corner.temp)
-    point = LinePoint("nominal", inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um)
+    points = [LinePoint(name, inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um) for name in names]
     length = inputs.wire.length_um
-    r_ohm, c_f = point.r_ohm_per_um * length, point.c_af_per_um * 1e-18 * length
+    r_ohm, c_f = points[0].r_ohm_per_um * length, points[0].c_af_per_um * 1e-18 * length
     load_f = LOAD_GATE_FF_PER_UM * 1e-15 * (driver.load_n_w_um + driver.load_p_w_um)
     estimate = {edge: expected_delay(supply, currents[(corner.name, driver.name, polarity)].driver_a, r_ohm, c_f,
                                      load_f)
                 for edge, polarity in (("fall", "n"), ("rise", "p"))}
     window = drive_window(full_ramp(inputs.setup, inputs.thresholds), estimate["fall"], estimate["rise"])
-    text, names = drive_deck(driver, corner, supply, inputs.files["spice_lib"], inputs.thresholds, [point],
-                             length, inputs.setup.sections, window)
-    return Deck(f"drive_{driver.name}_{corner.name}", text, names), window, factor
+    text, printed = drive_deck(driver, corner, supply, inputs.files["spice_lib"], inputs.thresholds, points,
+                               length, inputs.setup.sections, window)
+    return Deck(f"drive_{driver.name}_{corner.name}", text, printed), window, factor
 
 
 # Judging
@@ -285,8 +286,7 @@ def line_check(result, hand, inputs):
 def far_end(result, corner, driver, supply, window, factor):
     from suvira.kit.rc_models import is_extrapolated
 
-    names = result_names(LinePoint("nominal", 0.0, 0.0))
-    values = {name.removeprefix("nominal_"): result.values[name] for name in names}
+    values = {name.removeprefix("nominal_"): result.values[name] for name in result_names("nominal")}
     return FarEnd(corner.name, driver.name, supply, corner.temp, is_extrapolated(corner.temp), factor, values,
                   window, result.seconds, result.cached)
 

@@ -3,7 +3,6 @@
 import tempfile
 from pathlib import Path
 
-from suvira.decks import LinePoint, drive_deck
 from suvira.drive import current_plan, read_currents, read_inputs, wire_plan
 from suvira.provenance import git_commit
 from suvira.report import markdown_table
@@ -16,16 +15,10 @@ CORNER = "tt_025C_1v80"
 
 def _deck_seconds(inputs, corner, driver, currents, count, folder):
     """Wall time of one uncached ngspice session of DRIVER's deck holding COUNT copies of the nominal point."""
-    from suvira.ngspice import Deck, run_deck
+    from suvira.ngspice import run_deck
 
-    # Take the window of the drive deck, and sweep COUNT copies of its point
-    _, window, factor = wire_plan(inputs, corner, driver, currents)
-    points = [LinePoint(f"copy{index}", inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um)
-              for index in range(1, count + 1)]
-    text, names = drive_deck(driver, corner, inputs.supplies[(corner.name, driver.name)], inputs.files["spice_lib"],
-                             inputs.thresholds, points, inputs.wire.length_um, inputs.setup.sections, window)
-    result = run_deck(Deck(f"speed_{count}", text, names), folder / f"speed_{count}", folder / f"cache_{count}",
-                      inputs.files["spinit"])
+    deck, _, _ = wire_plan(inputs, corner, driver, currents, [f"copy{index}" for index in range(1, count + 1)])
+    result = run_deck(deck, folder / f"speed_{count}", folder / f"cache_{count}", inputs.files["spinit"])
     return result.seconds
 
 

@@ -1,5 +1,6 @@
 """Output folders and JSON inputs."""
 
+import fcntl
 import json
 import shutil
 from contextlib import contextmanager
@@ -30,3 +31,20 @@ def read_json(path, error, make):
         raise error(f"{path} is missing; {make} makes it") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exception:
         raise error(f"{path} can't be read ({exception}); rerun {make}") from None
+
+
+class Lock:
+    """An exclusive lock on a file, held while the with-block runs."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+
+    def __enter__(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.handle = open(self.path, "a")
+        fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *_):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()

@@ -16,10 +16,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from suvira.errors import SuviraError
+from suvira.folders import Lock
 
 DECK_FILE = "deck.sp"
 LOG_FILE = "ngspice.log"
 SPICEINIT_FILE = ".spiceinit"
+# Folder of the cache that holds one lock file per key
+LOCKS = "locks"
 BLOCK = 1 << 20
 
 DECK_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.+-]*")
@@ -390,6 +393,15 @@ def run_deck(deck, folder, cache, spinit, version=None):
     except NgspiceError as error:
         raise NgspiceError(f"{error}; ngspice not started {where}") from None
     key = _key(deck.text, spiceinit_text, version, files)
+
+    # Hold the key's lock, so that a second run of the same deck at once waits and reads the entry
+    with Lock(Path(cache) / LOCKS / f"{key}.lock"):
+        return _cached_or_run(deck, folder, cache, key, version, where)
+
+
+def _cached_or_run(deck, folder, cache, key, version, where):
+    deck_path = folder / DECK_FILE
+    log_path = folder / LOG_FILE
     entry = Path(cache) / f"{key}.json"
     if entry.exists():
         values, seconds = _read_entry(entry, key, version, deck.expected, where)

@@ -2,7 +2,6 @@
 
 import argparse
 import ast
-import fcntl
 import hashlib
 import json
 import subprocess
@@ -12,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from suvira.errors import SuviraError
+from suvira.folders import Lock
 from suvira.kit import sha256
 
 PACKAGE = Path(__file__).resolve().parent
@@ -206,23 +206,6 @@ def ensure(step, expected, make, log=sys.stderr):
                             f"it differs in {', '.join(differences(made, expected))}")
     print(f"upstream: {step.folder} made (key {expected['digest'][:12]})", file=log, flush=True)
     return "made"
-
-
-class Lock:
-    """An exclusive lock on a file, held while the with-block runs."""
-
-    def __init__(self, path):
-        self.path = Path(path)
-
-    def __enter__(self):
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.handle = open(self.path, "a")
-        fcntl.flock(self.handle, fcntl.LOCK_EX)
-        return self
-
-    def __exit__(self, *_):
-        fcntl.flock(self.handle, fcntl.LOCK_UN)
-        self.handle.close()
 
 
 def run_suvira(step):

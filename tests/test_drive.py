@@ -24,6 +24,7 @@ from suvira.drivers import DriveError, driver_supply, read_drive
 from suvira.errors import SuviraError
 from suvira.kit.cells import parse_device, read_subckt
 from suvira.kit.devices import device_class
+from suvira import ngspice
 from suvira.ngspice import Deck, Result, run_decks
 
 CONFIG = ROOT / "suvira.toml"
@@ -177,7 +178,7 @@ def cache(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def hand_runs(setup, files, cache, tmp_path_factory):
-    """The known line in 20 and 40 sections, and the hd and g5 on-currents beside one hand-written hd finger."""
+    """The known line in 20 and 40 sections, and the hd and g5 on-currents beside a deck of one hd finger."""
     corner = by_name(setup.corners)[NOMINAL_CORNER]
     drivers = by_name(setup.drivers)
     hd, g5 = drivers["hd"], drivers["g5"]
@@ -195,7 +196,7 @@ def hand_runs(setup, files, cache, tmp_path_factory):
 
     start = time.perf_counter()
     results = run_decks(decks, tmp_path_factory.mktemp("hand_runs"), cache, files["spinit"], workers=2)
-    print(f"hand decks ran in {time.perf_counter() - start:.1f} s: "
+    print(f"hand-value decks ran in {time.perf_counter() - start:.1f} s: "
           + ", ".join(f"{name} {result.seconds:.1f} s" for name, result in sorted(results.items())))
     return results
 
@@ -260,7 +261,7 @@ def test_hd_on_current_is_four_hand_written_fingers(hand_runs, polarity):
     driver_a = hand_runs["current"].values[f"hd_{polarity}_driver"]
     finger = hand_runs["finger"]
     one_a = finger.values[f"finger_{polarity}"]
-    print(f"hd {polarity} at {NOMINAL_CORNER}: driver {driver_a * 1e6:.4f} uA, 4 x hand-written finger "
+    print(f"hd {polarity} at {NOMINAL_CORNER}: driver {driver_a * 1e6:.4f} uA, 4 x one-finger deck "
           f"{4 * one_a * 1e6:.4f} uA")
     assert not finger.cached
     assert one_a > 1e-6
@@ -530,7 +531,7 @@ def test_garbled_deck_output_fails_and_writes_nothing(config, tmp_path, monkeypa
     print(f"{output!r}: {error.value}")
     assert not out.exists()
     assert not out.with_name("out.partial").exists()
-    assert list(cache.iterdir()) == []
+    assert [path.name for path in cache.iterdir() if path.name != ngspice.LOCKS] == []
 
 
 # The hd driver and the sign-off corners
@@ -704,9 +705,9 @@ def test_slew_is_divided_by_the_library_derate():
     assert any("trig v(far) val=0.36 rise=1 targ v(far) val=0.84 rise=1" in line for line in lines)
 
 
-# Far end by a second, hand-written deck
+# Far end by a second deck, written without the deck writers
 
-KIT_INVERTER_DECK = """* hd far end by hand: the kit's inv_4 and inv_1 around a 20-section line
+KIT_INVERTER_DECK = """* hd far end, second deck: the kit's inv_4 and inv_1 around a 20-section line
 .lib "{spice_lib}" {process}
 .include "{cells}"
 .temp {temp}
@@ -736,7 +737,7 @@ print hand_delay_fall hand_delay_rise hand_slew_fall hand_slew_rise
 
 
 @pytest.mark.tools
-def test_far_end_equals_a_hand_deck_of_the_kit_inverters(end_to_end, files, tmp_path):
+def test_far_end_equals_a_second_deck_of_the_kit_inverters(end_to_end, files, tmp_path):
     run = end_to_end[0].run
     inputs = run.inputs
     [item] = run.far_ends
@@ -761,5 +762,5 @@ def test_far_end_equals_a_hand_deck_of_the_kit_inverters(end_to_end, files, tmp_
                          files["spinit"], workers=1).values()
     for name in ("delay_fall", "delay_rise", "slew_fall", "slew_rise"):
         hand = result.values[f"hand_{name}"]
-        print(f"{name}: drive step {item.values[name] * 1e12:.3f} ps, hand deck of inv_4 {hand * 1e12:.3f} ps")
+        print(f"{name}: drive step {item.values[name] * 1e12:.3f} ps, second deck of inv_4 {hand * 1e12:.3f} ps")
         assert item.values[name] == pytest.approx(hand, rel=0.005)

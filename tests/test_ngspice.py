@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import fake_tool
+from suvira import ngspice
 from suvira.ngspice import (ERROR_PATTERNS, Deck, NgspiceError, _write_entry, cache_key, ngspice_version,
                             parse_results, reached_files, run_deck, run_decks)
 
@@ -45,7 +46,10 @@ def fake_ngspice(folder, monkeypatch, status):
 
 
 def cache_files(cache):
-    return sorted(path.name for path in Path(cache).iterdir()) if Path(cache).exists() else []
+    """Entries and any other file of the cache, leaving out the folder of lock files."""
+    if not Path(cache).exists():
+        return []
+    return sorted(path.name for path in Path(cache).iterdir() if path.name != ngspice.LOCKS)
 
 
 def run_files(folder):
@@ -612,3 +616,32 @@ def test_run_decks_refuses_bad_names_before_any_run(tmp_path, monkeypatch, spini
     print(f"{names}: refused")
     assert not calls.exists()
     assert not (tmp_path / "runs").exists()
+
+
+def _run_in(folder, cache, spinit, version, queue):
+    result = run_deck(Deck("slow", "* slow deck\n.end\n", ("x",)), folder, cache, spinit, version)
+    queue.put(result.cached)
+
+
+def test_one_deck_run_twice_at_once_starts_ngspice_once(tmp_path, monkeypatch, spinit):
+    calls = tmp_path / "ngspice.calls"
+    fake_tool(tmp_path / "bin", "ngspice", f'#!/bin/sh\necho start >> "{calls}"\nsleep 1\necho "x = 1.5"\n',
+              monkeypatch)
+    cache = tmp_path / "cache"
+
+    # Start two runs of one deck in two run folders, as two benches would
+    context = multiprocessing.get_context("fork")
+    queue = context.Queue()
+    workers = [context.Process(target=_run_in, args=(tmp_path / f"run{index}", cache, spinit, FAKE_VERSION, queue))
+               for index in range(2)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    cached = sorted(queue.get() for _ in workers)
+    starts = calls.read_text().splitlines()
+    print(f"two runs at once: cached {cached}, ngspice started {len(starts)} time(s), cache {cache_files(cache)}")
+    assert [worker.exitcode for worker in workers] == [0, 0]
+    assert cached == [False, True]
+    assert len(starts) == 1
+    assert len([name for name in cache_files(cache) if name.endswith(".json")]) == 1
