@@ -44,6 +44,37 @@ step alone.
 Every part that is not built yet stands as a row in ``signoff/pending``, with
 what it must do when it is built.
 
+Each step has a folder of its own in the package. A step calls its report
+writer, and a report never imports its step, so no two modules import each
+other (``tests/test_imports.py`` holds this).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Path
+     - Contents
+   * - ``suvira/cli.py``, ``suvira/arguments.py``
+     - the commands and their arguments
+   * - ``suvira/config.py``, ``suvira/upstream.py``, ``suvira/folders.py``
+     - the team configuration, the upstream folders made once per run, staged
+       output folders and report tables
+   * - ``suvira/kit/``
+     - readers of the PDK's files
+   * - ``suvira/stack/``
+     - the stack step (``run``), test-wire layouts, Magic and OpenRCX runs,
+       the dielectric stack, the solver, sample sets, the Magic gate, the
+       report, the lateral forms, the grid review and the solver's speed
+   * - ``suvira/fit/``
+     - the fit step and its report
+   * - ``suvira/mc/``
+     - the Monte Carlo step, its report and its speed
+   * - ``suvira/spice/``
+     - the ngspice runner and its cache, and the deck templates (``*.sp``)
+   * - ``suvira/drive/``
+     - the drive step, its drivers and corners, the deck writers, the report
+       and the deck speed
+
 Tools
 -----
 

@@ -1,34 +1,16 @@
 """suvira command line."""
 
-import argparse
 import shlex
 import sys
 from pathlib import Path
 
-from suvira.config import load_config, parse_layers, parse_vary
+from suvira.arguments import build_parser, stack_config
+from suvira.config import load_config
 from suvira.errors import SuviraError
 
 
-def stack_config(args):
-    """The configuration with the stack command's options applied."""
-    config = load_config(args.config)
-    if args.pdk is not None:
-        config.pdk = args.pdk
-    if args.layers is not None:
-        config.layers = parse_layers(args.layers)
-    if args.vary is not None:
-        config.vary = parse_vary(args.vary)
-    if args.lateral_form is not None:
-        config.solver["lateral_form"] = args.lateral_form
-    if args.workers is not None:
-        if args.workers < 0:
-            raise SuviraError(f"--workers must be 0 (one per core) or more, not {args.workers}")
-        config.workers = args.workers
-    return config
-
-
 def _stack(args):
-    from suvira.stack import print_summary, run_stack
+    from suvira.stack.run import print_summary, run_stack
     from suvira.upstream import stack_key
 
     config = stack_config(args)
@@ -42,7 +24,7 @@ def _stack(args):
 
 
 def _fit(args):
-    from suvira.fit import parse_orders, print_result, run_fit
+    from suvira.fit.run import parse_orders, print_result, run_fit
     from suvira.provenance import git_commit
     from suvira.upstream import fit_key, recorded_key
 
@@ -60,7 +42,7 @@ def _fit(args):
 
 
 def _mc(args):
-    from suvira.montecarlo import print_result, run_mc
+    from suvira.mc.run import print_result, run_mc
     from suvira.provenance import git_commit
 
     config = load_config(args.config)
@@ -74,14 +56,14 @@ def _mc(args):
 
 
 def _mc_speed(args):
-    from suvira.mc_speed import run_mc_speed
+    from suvira.mc.speed import run_mc_speed
 
     return run_mc_speed(load_config(args.config), Path(args.stack), Path(args.fit), Path(args.out), args.samples,
                         args.seed)
 
 
 def _drive(args):
-    from suvira.drive import PARTS, check_workers, print_result, run_drive
+    from suvira.drive.run import PARTS, check_workers, print_result, run_drive
     from suvira.provenance import git_commit
 
     config = load_config(args.config)
@@ -96,15 +78,15 @@ def _drive(args):
 
 
 def _drive_speed(args):
-    from suvira.drive_speed import run_drive_speed
+    from suvira.drive.speed import run_drive_speed
 
     return run_drive_speed(load_config(args.config), Path(args.stack), args.wire, Path(args.out))
 
 
 def _layouts(args):
     from suvira.kit import open_kit
-    from suvira.layout import structures_for, write_layouts
-    from suvira.stack import layer_geometry
+    from suvira.stack.layout import structures_for, write_layouts
+    from suvira.stack.run import layer_geometry
 
     config = load_config(args.config)
     kit = open_kit(config.pdk, config.kit_files)
@@ -119,86 +101,21 @@ def _layouts(args):
 
 
 def _speed(args):
-    from suvira.speed import run_speed
+    from suvira.stack.speed import run_speed
 
     return run_speed(load_config(args.config), Path(args.out))
 
 
-def _mc_arguments(parser, samples, out):
-    """The inputs and draw of the Monte Carlo commands."""
-    parser.add_argument("stack", help="folder written by suvira stack")
-    parser.add_argument("--fit", default="fit", help="folder written by suvira fit (default: fit)")
-    parser.add_argument("--samples", type=int, default=samples, help=f"number of samples (default: {samples})")
-    parser.add_argument("--seed", type=int, default=7, help="seed of the draw (default: 7)")
-    parser.add_argument("--out", default=out, help=f"output folder (default: {out})")
-    parser.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
-
-
-def build_parser():
-    parser = argparse.ArgumentParser(prog="suvira", description="Wire models of the sky130A stack.")
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    stack = commands.add_parser("stack", help="read the kit, extract and solve the test wires, gate against Magic")
-    stack.add_argument("--pdk", help="kit name under $PDK_ROOT (default: the configuration's)")
-    stack.add_argument("--layers", help="comma-separated layers, e.g. li1,met1,met2,met3")
-    stack.add_argument("--vary", help="varied parameters and range, e.g. w,tm,tox=-20%%..+20%%")
-    stack.add_argument("--out", default="stack", help="output folder (default: stack)")
-    stack.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
-    stack.add_argument("--lateral-form", choices=("band", "liner"),
-                       help="lateral model of the bands (default: the configuration's)")
-    stack.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
-    stack.set_defaults(handler=_stack)
-
-    fit = commands.add_parser("fit", help="fit first- and second-order variation models to a stack's samples")
-    fit.add_argument("stack", help="folder written by suvira stack")
-    fit.add_argument("--order", default="1,2", help="orders to fit, 1, 2 or 1,2 (default: 1,2)")
-    fit.add_argument("--out", default="fit", help="output folder (default: fit)")
-    fit.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
-    fit.add_argument("--stack-key", help="refuse a stack whose stack.json key digest differs from this one")
-    fit.set_defaults(handler=_fit)
-
-    mc = commands.add_parser("mc", help="sample the process on the order-2 polynomial and against direct solves")
-    _mc_arguments(mc, samples=200, out="mc")
-    mc.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
-    mc.set_defaults(handler=_mc)
-
-    mc_speed = commands.add_parser("mc-speed", help="time the polynomial on many samples against one direct solve")
-    _mc_arguments(mc_speed, samples=1_000_000, out="build/mc_speed")
-    mc_speed.set_defaults(handler=_mc_speed)
-
-    drive = commands.add_parser("drive", help="run inverter drivers on the nominal wire in ngspice at every corner")
-    drive.add_argument("--devices", required=True,
-                       help="comma-separated sky130_fd_pr devices; every configured inverter of named n and p is run")
-    drive.add_argument("--wire", help="layer and length, e.g. met2:1500um")
-    drive.add_argument("--out", default="drive", help="output folder (default: drive)")
-    drive.add_argument("--corner", action="append", help="corner to run, repeatable (default: every configured one)")
-    drive.add_argument("--temps", help="extra temperatures in C at typical process and nominal supply, e.g. 150,-55")
-    drive.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
-    drive.add_argument("--part", choices=("line", "current", "wire"), help="run one part only (default: all three)")
-    drive.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
-    drive.add_argument("--cache", default="build/cache/ngspice", help="ngspice result cache (default: build/cache/ngspice)")
-    drive.add_argument("--expect", metavar="PROCESS,VDD,TEMP",
-                       help="fail unless the one corner run has this process, vdd and temperature")
-    drive.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
-    drive.set_defaults(handler=_drive)
-
-    drive_speed = commands.add_parser("drive-speed", help="time one drive deck's model load and line points")
-    drive_speed.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
-    drive_speed.add_argument("--wire", default="met2:1500um", help="layer and length (default: met2:1500um)")
-    drive_speed.add_argument("--out", default="build/drive_speed", help="output folder (default: build/drive_speed)")
-    drive_speed.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
-    drive_speed.set_defaults(handler=_drive_speed)
-
-    layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
-    layouts.add_argument("--out", default="tests/cases/stack")
-    layouts.add_argument("--config", default="suvira.toml")
-    layouts.set_defaults(handler=_layouts)
-
-    speed = commands.add_parser("speed", help="time the solver per structure on one core")
-    speed.add_argument("--out", default="build/speed")
-    speed.add_argument("--config", default="suvira.toml")
-    speed.set_defaults(handler=_speed)
-    return parser
+HANDLERS = {
+    "stack": _stack,
+    "fit": _fit,
+    "mc": _mc,
+    "mc-speed": _mc_speed,
+    "drive": _drive,
+    "drive-speed": _drive_speed,
+    "layouts": _layouts,
+    "speed": _speed,
+}
 
 
 def main(argv=None):
@@ -206,7 +123,7 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     args.argv = argv
     try:
-        return args.handler(args)
+        return HANDLERS[args.command](args)
     except SuviraError as error:
         print(f"suvira {args.command}: error: {error}", file=sys.stderr)
         return 1

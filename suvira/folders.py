@@ -1,4 +1,4 @@
-"""Output folders and JSON inputs."""
+"""Output folders, JSON inputs and report tables."""
 
 import fcntl
 import json
@@ -48,3 +48,9 @@ class Lock:
     def __exit__(self, *_):
         fcntl.flock(self.handle, fcntl.LOCK_UN)
         self.handle.close()
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"

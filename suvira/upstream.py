@@ -138,7 +138,7 @@ def stack_key(config, args, package=PACKAGE, tools=None):
         "command": list(args),
         "config": config_entry(config.source),
         "kit": [{"role": role, "path": path, "sha256": digest} for role, path, digest in kit.manifest()],
-        "modules": module_closure(["suvira.stack"], package, entries=["suvira.__main__", "suvira.cli"]),
+        "modules": module_closure(["suvira.stack.run"], package, entries=["suvira.__main__", "suvira.cli"]),
         "tools": tool_versions(TOOL_VERSIONS) if tools is None else dict(tools),
     })
 
@@ -149,7 +149,7 @@ def fit_key(config, args, stack_digest, package=PACKAGE):
         "step": "fit",
         "command": list(args),
         "config": config_entry(config.source),
-        "modules": module_closure(["suvira.fit"], package, entries=["suvira.__main__", "suvira.cli"]),
+        "modules": module_closure(["suvira.fit.run"], package, entries=["suvira.__main__", "suvira.cli"]),
         "stack": stack_digest,
     })
 
@@ -218,7 +218,7 @@ def run_suvira(step):
 
 
 def _step_config(args):
-    from suvira.cli import build_parser, stack_config
+    from suvira.arguments import build_parser, stack_config
 
     parsed = build_parser().parse_args(list(args))
     return parsed, stack_config(parsed) if parsed.command == "stack" else None
@@ -230,7 +230,7 @@ def expected_stack(args=STACK_ARGS):
 
 
 def expected_fit(stack_digest, args=FIT_ARGS):
-    from suvira.cli import build_parser
+    from suvira.arguments import build_parser
     from suvira.config import load_config
 
     parsed = build_parser().parse_args(list(args))

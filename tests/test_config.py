@@ -84,7 +84,7 @@ def test_missing_kit_file_writes_nothing(tmp_path, capsys):
 @pytest.mark.tools
 def test_garbled_magic_output_stops_the_run(tmp_path, capsys, monkeypatch):
     # A stand-in for Magic that writes a netlist with a garbled capacitor line
-    from suvira.magic import DONE_MARKER
+    from suvira.stack.magic import DONE_MARKER
     fake_tool(tmp_path / "bin", "magic",
               "#!/bin/sh\nfor layout in *.mag; do\n"
               "  printf 'C0 w0 VSUBS 1.2f\\nC1 w0 VSUBS twelve\\n' > \"${layout%.mag}.spice\"\n"
@@ -252,12 +252,12 @@ def test_workers_in_the_configuration(tmp_path):
 
 @pytest.mark.parametrize("workers, accepted", [("-1", False), ("0", True), ("1", True)])
 def test_workers_option(tmp_path, capsys, monkeypatch, workers, accepted):
-    import suvira.stack
+    import suvira.stack.run
 
     # Stand in for the run, so only the option is judged
     seen = {}
-    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command, key=None: seen.setdefault("config", config))
-    monkeypatch.setattr(suvira.stack, "print_summary", lambda context: None)
+    monkeypatch.setattr(suvira.stack.run, "run_stack", lambda config, out, command, key=None: seen.setdefault("config", config))
+    monkeypatch.setattr(suvira.stack.run, "print_summary", lambda context: None)
     code = main(["stack", "--config", str(ROOT / "suvira.toml"), "--out", str(tmp_path / "stack"),
                  "--workers", workers])
     error = capsys.readouterr().err
@@ -273,12 +273,12 @@ def test_workers_option(tmp_path, capsys, monkeypatch, workers, accepted):
 
 @pytest.mark.parametrize("form, accepted", [("band", True), ("liner", True), ("slope", False)])
 def test_lateral_form_option(tmp_path, capsys, monkeypatch, form, accepted):
-    import suvira.stack
+    import suvira.stack.run
 
     # Stand in for the run, so only the option is judged
     seen = {}
-    monkeypatch.setattr(suvira.stack, "run_stack", lambda config, out, command, key=None: seen.setdefault("config", config))
-    monkeypatch.setattr(suvira.stack, "print_summary", lambda context: None)
+    monkeypatch.setattr(suvira.stack.run, "run_stack", lambda config, out, command, key=None: seen.setdefault("config", config))
+    monkeypatch.setattr(suvira.stack.run, "print_summary", lambda context: None)
     arguments = ["stack", "--config", str(ROOT / "suvira.toml"), "--out", str(tmp_path / "stack"),
                  "--lateral-form", form]
     if accepted:

@@ -2,9 +2,9 @@
 
 import pytest
 
-from suvira.dielectric import EPS0_AF_PER_UM, derive_stack, plate_eps, resistance_per_um, varied_slabs
 from suvira.errors import KitError
 from suvira.kit.magic_tech import MagicTech
+from suvira.stack.dielectric import EPS0_AF_PER_UM, derive_stack, plate_eps, resistance_per_um, varied_slabs
 
 
 def test_gap_met1_met2_hand_value(tech):
@@ -143,7 +143,7 @@ def rule_resistance(path, level):
 def test_resistance_at_electrical_width_matches_openrcx_rules(kit):
     from suvira.config import load_config
     from suvira.kit.lef import read_tech_lef
-    from suvira.stack import vertical_stack
+    from suvira.stack.run import vertical_stack
     from conftest import ROOT
 
     stack = vertical_stack(kit, load_config(ROOT / "suvira.toml"))
@@ -189,17 +189,17 @@ PLATE_SLABS = [
 
 def plate_stack():
     """A thin two-slab oxide under met2, so a 50 um plate has under 1 % fringe."""
-    from suvira.dielectric import Slab, Stack
+    from suvira.stack.dielectric import Slab, Stack
 
     slabs = [Slab(name, bottom, top, eps, eps, "test", band_of) for name, bottom, top, eps, band_of in PLATE_SLABS]
     return Stack(slabs, {"met2": (0.05, 0.10)}, {"met2": 0.125}, {"met2": 0.0})
 
 
 def test_varied_plate_against_hand_calculation():
-    from suvira.layout import Structure
-    from suvira.samples import Point
-    from suvira.solver import Domain
-    from suvira.stack import cross_section, solve
+    from suvira.stack.layout import Structure
+    from suvira.stack.run import cross_section, solve
+    from suvira.stack.samples import Point
+    from suvira.stack.solver import Domain
 
     stack = plate_stack()
     plate = Structure("plate", "met2", "single", 50.0, None, (0.0,), 0)

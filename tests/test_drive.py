@@ -16,16 +16,16 @@ import pytest
 from conftest import CASES, ROOT, fake_tool
 from suvira.cli import main
 from suvira.config import load_config
-from suvira.decks import LinePoint, Window, current_deck, driver_subckt, hand_line_delay, line_deck, load_subckt
-from suvira.drive import (PARTS, Current, DriveRun, far_end, kit_files, line_check, print_result, r_factor,
+from suvira.drive.decks import LinePoint, Window, current_deck, driver_subckt, hand_line_delay, line_deck, load_subckt
+from suvira.drive.drivers import DriveError, driver_supply, read_drive
+from suvira.drive.report import far_end_rows, summary_lines, write_outputs
+from suvira.drive.run import (PARTS, Current, DriveRun, far_end, kit_files, line_check, print_result, r_factor,
                           read_inputs, run_drive, worst)
-from suvira.drive_report import far_end_rows, summary_lines, write_outputs
-from suvira.drivers import DriveError, driver_supply, read_drive
 from suvira.errors import SuviraError
 from suvira.kit.cells import parse_device, read_subckt
 from suvira.kit.devices import device_class
-from suvira import ngspice
-from suvira.ngspice import Deck, Result, run_decks
+from suvira.spice import ngspice
+from suvira.spice.ngspice import Deck, Result, run_decks
 
 CONFIG = ROOT / "suvira.toml"
 LIMITS = ROOT / "signoff" / "suvira.limits.toml"
@@ -319,6 +319,17 @@ def test_on_current_limit(line_inputs, offset_pct, misses):
         assert run.current_misses is misses
     print(f"driver {offset_pct:+.2f} % off its fingers: on_current_error_pct {item.error_pct:.4f}, "
           f"{'misses' if misses else 'passes'}")
+
+
+def test_check_bounds_equal_the_locked_rows():
+    # Hold each [drive] bound to the locked row that judges its figure
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    setup = read_drive(load_config(CONFIG))
+    for name, figure, bound in (("drive_line_hand", "line.hand_error_pct", setup.line_hand_max_pct),
+                                ("drive_on_current", "current.on_current_error_pct", setup.on_current_max_pct)):
+        print(f"{name}: locked max {rows[name]['max']}, [drive] {bound}")
+        assert rows[name]["figure"] == figure
+        assert float(rows[name]["max"]) == bound
 
 
 # Worst picker
@@ -691,7 +702,7 @@ def test_step_against_a_delay_that_is_not_positive_misses(config, tmp_path, dela
 
 
 def test_slew_is_divided_by_the_library_derate():
-    from suvira.decks import measurements
+    from suvira.drive.decks import measurements
     from suvira.kit.liberty import Thresholds
 
     thresholds = Thresholds(50, 50, 50, 50, 30, 30, 70, 70, 0.5)

@@ -17,9 +17,9 @@ SOLVE_MIN_PAIR = """
 import json, sys
 from suvira.config import load_config
 from suvira.kit import open_kit
-from suvira.layout import structures_for
-from suvira.samples import nominal
-from suvira.stack import domain_from, solve, vertical_stack
+from suvira.stack.layout import structures_for
+from suvira.stack.run import domain_from, solve, vertical_stack
+from suvira.stack.samples import nominal
 config = load_config(sys.argv[1])
 stack = vertical_stack(open_kit(config.pdk, config.kit_files), config)
 pair = [s for s in structures_for("met2", 0.14, 0.14, 0.46) if s.name == "met2_pair_w1_s1"][0]

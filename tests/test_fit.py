@@ -13,7 +13,7 @@ import pytest
 from conftest import CASES, ROOT
 from suvira.config import load_config, parse_vary
 from suvira.errors import SuviraError
-from suvira.fit import (
+from suvira.fit.run import (
     BOX_TOLERANCE,
     SAMPLE_COLUMNS,
     Deviation,
@@ -27,7 +27,7 @@ from suvira.fit import (
     term_name,
     worst,
 )
-from suvira.samples import fit_set, held_out_set, nominal, paper_set
+from suvira.stack.samples import fit_set, held_out_set, nominal, paper_set
 
 VARY = "w,tm,tox=-20%..+20%"
 COLUMN = {"R": "r_ohm_per_um", "Cg": "cg_af_per_um", "Cp": "cp_af_per_um", "C": "c_af_per_um"}
@@ -283,8 +283,8 @@ def _figures(lines):
 
 
 def test_figure_just_past_the_bound_prints_above_it(tmp_path, capsys):
-    from suvira.fit import print_result
-    from suvira.fit_report import figure_lines
+    from suvira.fit.report import figure_lines
+    from suvira.fit.run import print_result
 
     context = fit_folder(tmp_path, {"met2_single_w1": ("met2", "single", {"R": _off_at(1.0, 6, 5.0004),
                                                                           "Cg": _off_at(40.0, 6, 1.0)})})
@@ -342,7 +342,7 @@ def test_fit_records_are_judged_both_ways(tmp_path, recorded, measured, stale):
 
 
 def test_record_of_a_layer_the_stack_did_not_solve_is_stale(tmp_path, capsys):
-    from suvira.fit import print_result
+    from suvira.fit.run import print_result
 
     record = {"heldout_order2_pct": 6.0, "reason": "order-2 Cp misses at the widest pair"}
     context = fit_folder(tmp_path, {"met1_single_w1": single()}, records={"met3": record})
@@ -408,7 +408,7 @@ def _worst_held_out_pct(model, samples, order):
 
 
 def test_report_holds_no_figure_line_but_the_figures(tmp_path, capsys):
-    from suvira.fit import print_result
+    from suvira.fit.run import print_result
 
     context = fit_folder(tmp_path, {"met1_single_w1": single()})
     model = json.loads((tmp_path / "fit" / "model.json").read_text())
@@ -708,7 +708,7 @@ def test_real_run_figures(real):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_paper_worst_picks_per_order_in_either_order(swap):
-    from suvira.fit_report import paper_worst
+    from suvira.fit.report import paper_worst
 
     rows = [{"structure": "met1_pair_w1_s1", "layer": "met1", "quantity": "Cp", "order0_pct": 9.0, "order1_pct": 1.0},
             {"structure": "met1_pair_w2_s1", "layer": "met1", "quantity": "Cp", "order0_pct": 8.0, "order1_pct": 2.0}]
@@ -731,12 +731,12 @@ def test_figure_is_the_worst_kept_layer_in_either_order(tmp_path, first, second)
 # The report's imports
 
 def test_report_does_not_import_the_fit():
-    script = "import json, sys, suvira.fit_report; print(json.dumps(sorted(sys.modules)))"
+    script = "import json, sys, suvira.fit.report; print(json.dumps(sorted(sys.modules)))"
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     loaded = json.loads(result.stdout)
     print(f"suvira modules after importing the report: {[name for name in loaded if name.startswith('suvira')]}")
-    assert "suvira.fit_report" in loaded and "suvira.fit" not in loaded
+    assert "suvira.fit.report" in loaded and "suvira.fit.run" not in loaded
 
 
 # Keys and provenance

@@ -3,7 +3,7 @@
 import pytest
 
 from suvira.errors import GateError
-from suvira.gate import Item, Limits, error_pct, greatest, judge, layer_verdict, misses
+from suvira.stack.gate import Item, Limits, error_pct, greatest, judge, layer_verdict, misses
 
 LIMITS = Limits(median=10.0, min_spacing=25.0, bus=10.0)
 

@@ -4,13 +4,11 @@ import numpy as np
 import pandas
 import pytest
 
-from suvira import gate
 from suvira.config import load_config
 from suvira.errors import SuviraError
-from suvira.layout import calibration_patterns, structures_for
-from suvira.samples import nominal
-from suvira.solver import SIDEWALL_STEPS, Domain, maxwell_matrix
-from suvira.stack import (
+from suvira.stack import gate
+from suvira.stack.layout import calibration_patterns, structures_for
+from suvira.stack.run import (
     LATERAL_RANGE,
     LateralModel,
     check_mismatch,
@@ -24,6 +22,8 @@ from suvira.stack import (
     solve,
     vertical_stack,
 )
+from suvira.stack.samples import nominal
+from suvira.stack.solver import SIDEWALL_STEPS, Domain, maxwell_matrix
 from suvira.values import WireCaps
 from conftest import CASES, ROOT
 

@@ -4,13 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from suvira import magic
+from suvira.stack import magic
 from conftest import fake_tool
 from suvira.errors import ExtractionError, SuviraError
 from suvira.kit import open_kit
 from suvira.kit.lef import read_tech_lef
 from suvira.kit.tracks import read_tracks, routing_pitch
-from suvira.layout import Structure, structures_for, write_layouts, write_mag
+from suvira.stack.layout import Structure, structures_for, write_layouts, write_mag
 from suvira.values import WireCaps
 
 CASES = Path(__file__).parent / "cases" / "magic"
@@ -270,7 +270,7 @@ def test_extract_all_runs_two_workers(kit, tmp_path):
 
 
 def test_bias_widens_each_wire_about_its_centre():
-    from suvira.layout import structures_for
+    from suvira.stack.layout import structures_for
 
     pair = [s for s in structures_for("met2", 0.14, 0.14, 0.46) if s.name == "met2_pair_w1_s1"][0]
     (left0, right0), (left1, right1) = pair.wires(0.1, -0.039)

@@ -17,10 +17,10 @@ import pytest
 from conftest import CASES, ROOT
 from suvira.config import PARAMETERS, load_config
 from suvira.errors import GateError, SuviraError
-from suvira.fit import evaluate
-from suvira.montecarlo import (
+from suvira.fit.run import evaluate
+from suvira.mc import RECORD_TOLERANCE
+from suvira.mc.run import (
     CLASSES,
-    RECORD_TOLERANCE,
     ClassResult,
     MonteCarloInputError,
     check_sigma,
@@ -237,11 +237,11 @@ def test_missing_kept_layer_is_unlisted():
 
 @pytest.mark.parametrize("old, new, message", [
     ("[mc]\n", "", r"has no \[mc\] table"),
-    ("sigma_error_max_C_af_per_um = 0.8\n", "", "has no sigma_error_max_C_af_per_um"),
+    ("sigma_error_max_C_af_per_um = 0.1\n", "", "has no sigma_error_max_C_af_per_um"),
     ("met1 = 12.4, ", "", "sigma_error_max_R_mohm_per_um has no bound for met1"),
-    ("sigma_error_max_Cp_af_per_um = 1.1", "sigma_error_max_Cp_af_per_um = -1.1",
-     "must be a positive number of aF/um, not -1.1"),
-    ("sigma_error_max_bus_af_per_um = 2.0", 'sigma_error_max_bus_af_per_um = "2.0"', "not '2.0'"),
+    ("sigma_error_max_Cp_af_per_um = 0.1", "sigma_error_max_Cp_af_per_um = -0.1",
+     "must be a positive number of aF/um, not -0.1"),
+    ("sigma_error_max_bus_af_per_um = 0.1", 'sigma_error_max_bus_af_per_um = "0.1"', "not '0.1'"),
 ])
 def test_bad_mc_bound_fails(tmp_path, old, new, message):
     settings = config_with(tmp_path, old, new)
@@ -442,33 +442,53 @@ def test_evaluate_many_equals_evaluate():
 
 # Sign-off rows
 
-def signoff_rows():
-    bench = tomllib.loads((ROOT / "signoff" / "suvira.toml").read_text())
-    rows = list(bench.get("spec", []))
-    if "include" in bench:
-        rows += tomllib.loads((ROOT / bench["include"]).read_text()).get("spec", [])
+def mc_rows():
+    """{(class, layer): [(row name, max, locked)]} of every mc_sigma_* row of the sign-off."""
+    rows = {}
+    for row, locked in signoff_rows_with_origin():
+        match = re.fullmatch(r"mc_sigma_(R|C|Cp|bus)_([a-z0-9]+)(_tenth)?", row["name"])
+        if match:
+            name, layer, _ = match.groups()
+            assert row["figure"] == f"mc.sigma_error_{name}_{layer}", row["name"]
+            rows.setdefault((name, layer), []).append((row["name"], float(row["max"]), locked))
     return rows
 
 
+def signoff_rows_with_origin():
+    bench = tomllib.loads((ROOT / "signoff" / "suvira.toml").read_text())
+    locked = tomllib.loads((ROOT / bench["include"]).read_text())
+    return [(row, False) for row in bench.get("spec", [])] + [(row, True) for row in locked.get("spec", [])]
+
+
 def test_mc_bounds_equal_the_rows():
-    # Compare every mc_sigma_* row with the bound of its class and layer
+    # Hold each [mc] bound to the tightest row on its figure, and never looser than the locked row
     settings = config()
-    found = 0
-    for row in signoff_rows():
-        match = re.fullmatch(r"mc_sigma_(R|C|Cp|bus)_(\w+)", row["name"])
-        if not match:
-            continue
-        name, layer = match.groups()
+    rows = mc_rows()
+    assert rows, "the sign-off holds no mc_sigma_* row"
+    for (name, layer), found in sorted(rows.items()):
         bound = mc_limits(settings, [layer])[(name, layer)]
-        print(f"{row['name']}: row max {row['max']}, [mc] {bound} {UNITS[name]}")
-        assert row["figure"] == f"mc.sigma_error_{name}_{layer}"
-        assert float(row["max"]) == bound
-        found += 1
-    assert found, "signoff/suvira.toml holds no mc_sigma_* row"
+        print(f"{name} {layer}: [mc] {bound} {UNITS[name]}; rows {found}")
+        assert bound == min(value for _, value, _ in found)
+        assert any(locked for _, _, locked in found), f"no locked row holds {name} on {layer}"
+        assert all(bound <= value for _, value, locked in found if locked)
+
+
+@pytest.mark.parametrize("name", ["C", "Cp", "bus"])
+@pytest.mark.parametrize("sigma_error, misses", [(0.099, False), (0.101, True)])
+def test_capacitance_bounds_are_a_tenth_of_an_af_per_um(name, sigma_error, misses):
+    # Read the bound of each kept layer from the rows, and judge a class just under and just past it
+    for layer in ("li1", "met1", "met2"):
+        bound = min(value for _, value, _ in mc_rows()[(name, layer)])
+        assert bound == 0.1
+        item = class_result(name, bound, sigma_error, layer)
+        print(f"{name} {layer}: sigma_error {item.sigma_error:.6f} against {bound} aF/um, "
+              f"{'misses' if item.misses else 'passes'}")
+        assert item.sigma_error == pytest.approx(sigma_error, rel=1e-9)
+        assert item.misses is misses
 
 
 def test_class_without_spread_is_reported_and_plotted(tmp_path, case_run):
-    from suvira.mc_report import report_text, write_plots
+    from suvira.mc.report import report_text, write_plots
 
     # Give R no spread in either kind, as a stack that varies dtox alone would
     _, context = case_run
@@ -486,10 +506,37 @@ def test_rows_stand_for_the_kept_layers_alone():
     # Expect four rows for each configured layer that no left_out record of any gate names
     settings = config()
     kept = [layer for layer in settings.layers if layer not in settings.left_out]
-    expected = {f"mc_sigma_{spread.name}_{layer}" for layer in kept for spread in CLASSES}
-    found = {row["name"] for row in signoff_rows() if row["name"].startswith("mc_sigma_")}
-    print(f"kept layers {kept}; {len(found)} mc_sigma rows")
-    assert found == expected
+    expected = {(spread.name, layer) for layer in kept for spread in CLASSES}
+    found = mc_rows()
+    print(f"kept layers {kept}; {sum(len(rows) for rows in found.values())} mc_sigma rows")
+    assert set(found) == expected
     pending = (ROOT / "signoff" / "pending").read_text()
     for layer in settings.left_out:
         assert f"plan:layer_{layer}" in pending
+
+
+# Speed of the polynomial
+
+def speed_row(name, speedup, targeted):
+    return {"layer": "met1", "class": name, "structure": STRUCTURES[name], "poly_s": 0.09, "direct_s": 0.1,
+            "direct": "solve" if targeted else "closed form Rs / (w_e t)", "speedup": speedup, "targeted": targeted}
+
+
+@pytest.mark.parametrize("speedup, met", [(0.99e5, False), (1.01e5, True)])
+def test_solved_classes_carry_the_speed_target(speedup, met):
+    from suvira.mc.speed import missed, speed_text, verdict
+
+    rows = [speed_row("C", speedup, True), speed_row("R", 12.0, False)]
+    text = speed_text(rows, 1_000_000, "suvira mc-speed (test)", "test")
+    print(f"C at {speedup:.3g}: {verdict(rows[0])}; R at 12: {verdict(rows[1])}; missed {missed(rows)}")
+    assert verdict(rows[0]) == ("met" if met else "not met")
+    assert missed(rows) == ([] if met else ["met1 C"])
+    assert verdict(rows[1]) == "none, for information"
+    assert "| met1 | R | met1_single_w1 |" in text and "for information" in text
+
+
+def test_R_is_printed_without_a_target_in_either_order():
+    from suvira.mc.speed import missed
+
+    rows = [speed_row("R", 9.4, False), speed_row("Cp", 2.4e6, True)]
+    assert missed(rows) == [] and missed(rows[::-1]) == []

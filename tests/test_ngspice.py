@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from conftest import fake_tool
-from suvira import ngspice
-from suvira.ngspice import (ERROR_PATTERNS, Deck, NgspiceError, _write_entry, cache_key, ngspice_version,
+from suvira.spice import ngspice
+from suvira.spice.ngspice import (ERROR_PATTERNS, Deck, NgspiceError, _write_entry, cache_key, ngspice_version,
                             parse_results, reached_files, run_deck, run_decks)
 
 CASES = Path(__file__).parent / "cases" / "ngspice"

@@ -10,8 +10,8 @@ from conftest import fake_tool
 from suvira.errors import ExtractionError, KitError
 from suvira.kit import Kit, open_kit
 from suvira.kit.lef import RoutingLayer, read_tech_lef
-from suvira.layout import Structure, calibration_patterns, structures_for
-from suvira.openrcx import (caps_of, extract_structures, net_name, parse_spef,
+from suvira.stack.layout import Structure, calibration_patterns, structures_for
+from suvira.stack.openrcx import (caps_of, extract_structures, net_name, parse_spef,
                             run_openrcx, write_def)
 
 CASES = Path(__file__).parent / "cases" / "openrcx"

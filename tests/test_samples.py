@@ -4,7 +4,7 @@ import pytest
 
 from suvira.config import parse_vary
 from suvira.errors import SuviraError
-from suvira.samples import fit_set, held_out_set, paper_set
+from suvira.stack.samples import fit_set, held_out_set, paper_set
 
 
 def test_fit_set_is_full_factorial():

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from suvira.errors import SolverError
-from suvira.solver import (
+from suvira.stack.solver import (
     SIDEWALL_STEPS,
     Conductor,
     Domain,

@@ -10,7 +10,7 @@ import scipy.sparse as sparse
 
 from suvira.config import load_config
 from suvira.errors import SolverError, SuviraError
-from suvira.grid_review import (
+from suvira.stack.grid_review import (
     LIMIT_PCT,
     deviation_pct,
     fitted_stack,
@@ -19,7 +19,8 @@ from suvira.grid_review import (
     victim_caps,
     worst_row,
 )
-from suvira.solver import (
+from suvira.stack.run import cross_section, domain_from, usable_cores
+from suvira.stack.solver import (
     Conductor,
     Domain,
     Region,
@@ -32,8 +33,7 @@ from suvira.solver import (
     maxwell_matrix,
     maxwell_sensitivities,
 )
-from suvira.speed import best_time, slowest
-from suvira.stack import cross_section, domain_from, usable_cores
+from suvira.stack.speed import best_time, slowest
 
 from conftest import ROOT
 

@@ -4,11 +4,11 @@ import tomllib
 
 import pytest
 
-from suvira import stack as bench
 from suvira.errors import GateError
-from suvira.gate import GateResult
-from suvira.layout import Structure, structures_for
-from suvira.samples import nominal
+from suvira.stack import run as bench
+from suvira.stack.gate import GateResult
+from suvira.stack.layout import Structure, structures_for
+from suvira.stack.samples import nominal
 from suvira.values import WireCaps
 from conftest import ROOT
 
@@ -109,7 +109,7 @@ def _trio_caps(coupling, ground=30.0):
 
 
 def test_floor_pairs_each_pattern_with_the_magic_pair_at_its_spacing():
-    from suvira.layout import calibration_patterns
+    from suvira.stack.layout import calibration_patterns
 
     structures = structures_for("met2", 0.14, 0.14, 0.46)
     patterns = {"met2": calibration_patterns("met2", 0.14, 0.14)}
@@ -153,7 +153,7 @@ def _run(folder, form, layers):
 
 
 def test_forms_table_gives_every_run_and_layer(tmp_path):
-    from suvira.forms import forms_table
+    from suvira.stack.forms import forms_table
 
     table = forms_table([_run(tmp_path / "a", "liner", {"li1": 7.81, "met1": 8.48}),
                          _run(tmp_path / "b", "band", {"li1": 8.36, "met1": 7.59})])
@@ -170,7 +170,7 @@ def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
     import json
 
     from suvira.errors import SuviraError
-    from suvira.forms import forms_table
+    from suvira.stack.forms import forms_table
 
     folder = _run(tmp_path / "a", "liner", {"li1": 7.81, "met1": 8.48})
     if spoil == "no verdicts":
@@ -198,7 +198,7 @@ def test_forms_table_refuses_an_unfinished_run(tmp_path, spoil):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_floor_summary_picks_least_greatest_and_largest_in_either_order(order):
-    from suvira.report import floor_summary
+    from suvira.stack.report import floor_summary
 
     rows = [{"layer": "met3", "difference_pct": value} for value in (4.29, 14.89, 6.96)]
     rows += [{"layer": "met2", "difference_pct": value} for value in (-8.05, -11.66, -7.08, 2.5)]

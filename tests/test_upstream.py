@@ -77,7 +77,7 @@ def _counting(expected):
     ("config", {"sha256": "d"}),
     ("kit", [{"role": "magic_tech", "path": "sky130A/libs.tech/magic/sky130A.tech", "sha256": "e"}]),
     ("tools", {"magic": "8.3.630"}),
-    ("modules", {"suvira/solver.py": "f"}),
+    ("modules", {"suvira/stack/solver.py": "f"}),
 ])
 def test_a_folder_whose_key_differs_is_made_again(tmp_path, part, value):
     expected = _key()
@@ -127,7 +127,7 @@ def test_a_made_folder_with_another_key_is_refused(tmp_path):
 def test_digest_covers_every_part():
     base = _key()
     assert sealed(base) == base
-    for part, value in [("command", ["fit"]), ("tools", {}), ("modules", {"suvira/fit.py": "0"})]:
+    for part, value in [("command", ["fit"]), ("tools", {}), ("modules", {"suvira/fit/run.py": "0"})]:
         assert _key(**{part: value})["digest"] != base["digest"]
 
 
@@ -145,34 +145,35 @@ def _touch(path):
 
 
 def test_stack_modules_hold_the_solver_and_not_the_fit():
-    modules = module_closure(["suvira.stack"], PACKAGE, entries=ENTRIES)
+    modules = module_closure(["suvira.stack.run"], PACKAGE, entries=ENTRIES)
     print(f"stack modules: {', '.join(modules)}")
-    assert {"suvira/stack.py", "suvira/solver.py", "suvira/cli.py", "suvira/__init__.py",
-            "suvira/kit/__init__.py", "suvira/samples.py"} <= set(modules)
-    assert "suvira/fit.py" not in modules and "suvira/fit_report.py" not in modules
+    assert {"suvira/stack/run.py", "suvira/stack/solver.py", "suvira/cli.py", "suvira/__init__.py",
+            "suvira/kit/__init__.py", "suvira/stack/samples.py"} <= set(modules)
+    assert "suvira/fit/run.py" not in modules and "suvira/fit/report.py" not in modules
 
 
 def test_a_stack_module_change_changes_the_stack_key_and_a_fit_change_does_not(package_copy):
-    before = module_closure(["suvira.stack"], package_copy, entries=ENTRIES)
-    _touch(package_copy / "fit.py")
-    assert module_closure(["suvira.stack"], package_copy, entries=ENTRIES) == before
-    _touch(package_copy / "solver.py")
-    after = module_closure(["suvira.stack"], package_copy, entries=ENTRIES)
+    before = module_closure(["suvira.stack.run"], package_copy, entries=ENTRIES)
+    _touch(package_copy / "fit" / "run.py")
+    assert module_closure(["suvira.stack.run"], package_copy, entries=ENTRIES) == before
+    _touch(package_copy / "stack" / "solver.py")
+    after = module_closure(["suvira.stack.run"], package_copy, entries=ENTRIES)
     print(f"changed: {[name for name in after if after[name] != before[name]]}")
-    assert [name for name in after if after[name] != before[name]] == ["suvira/solver.py"]
+    assert [name for name in after if after[name] != before[name]] == ["suvira/stack/solver.py"]
 
 
 def test_a_fit_module_change_changes_the_fit_modules(package_copy):
-    before = module_closure(["suvira.fit"], package_copy, entries=ENTRIES)
-    assert "suvira/fit.py" in before
-    _touch(package_copy / "fit.py")
-    assert module_closure(["suvira.fit"], package_copy, entries=ENTRIES)["suvira/fit.py"] != before["suvira/fit.py"]
+    before = module_closure(["suvira.fit.run"], package_copy, entries=ENTRIES)
+    assert "suvira/fit/run.py" in before
+    _touch(package_copy / "fit" / "run.py")
+    after = module_closure(["suvira.fit.run"], package_copy, entries=ENTRIES)
+    assert after["suvira/fit/run.py"] != before["suvira/fit/run.py"]
 
 
 def test_a_module_that_does_not_parse_fails(package_copy):
-    (package_copy / "solver.py").write_text("def broken(:\n")
+    (package_copy / "stack" / "solver.py").write_text("def broken(:\n")
     with pytest.raises(UpstreamError, match="can't read module"):
-        module_closure(["suvira.stack"], package_copy, entries=ENTRIES)
+        module_closure(["suvira.stack.run"], package_copy, entries=ENTRIES)
 
 
 # Whole keys

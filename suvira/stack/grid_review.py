@@ -9,13 +9,13 @@ from pathlib import Path
 
 from suvira.config import load_config
 from suvira.errors import SuviraError
-from suvira.gate import greatest
 from suvira.kit import open_kit
-from suvira.layout import calibration_patterns, structures_for
 from suvira.provenance import git_commit
-from suvira.speed import variant_domain
-from suvira.solver import SIDEWALL_STEPS, ground_and_coupling, grid_size, maxwell_matrix
-from suvira.stack import cross_section, domain_from, layer_geometry, usable_cores, vertical_stack
+from suvira.stack.gate import greatest
+from suvira.stack.layout import calibration_patterns, structures_for
+from suvira.stack.run import cross_section, domain_from, layer_geometry, usable_cores, vertical_stack
+from suvira.stack.solver import SIDEWALL_STEPS, ground_and_coupling, grid_size, maxwell_matrix
+from suvira.stack.speed import variant_domain
 
 # Largest deviation of Cg or Cp from the bisected grid, percent
 LIMIT_PCT = 0.1
@@ -122,7 +122,7 @@ lines. The side walls take the step of that grading too, and no step is larger t
 configured coarsest step ({coarsest:g} um). The old grid (grading "interfaces") started at the
 finest step (10 nm) on every line and grew by 1.25 up to 0.5 um.
 
-You can check the grid with `scripts/report_grid`, which runs `python -m suvira.grid_review`.
+You can check the grid with `scripts/report_grid`, which runs `python -m suvira.stack.grid_review`.
 It solves every stack structure and calibration pattern of the default configuration at nominal on the new grid and on
 the same grid with every cell bisected (`Domain(refine=1)`), and compares the victim's Cg and
 Cp. The stack is the vertical stack with the liner-form lateral fit of `{stack}/stack.json`
@@ -139,7 +139,7 @@ that command on this machine at commit {commit}. A structure must come within {L
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m suvira.grid_review",
+    parser = argparse.ArgumentParser(prog="python -m suvira.stack.grid_review",
                                      description="Compare the solver grid with the bisected grid.")
     parser.add_argument("--config", default="suvira.toml")
     parser.add_argument("--out", default="reports/grid.md")

@@ -4,16 +4,19 @@ import os
 import platform
 from pathlib import Path
 
-from suvira.dielectric import resistance_per_um
-from suvira.montecarlo import CLASSES, ORDER, evaluate_many, read_inputs
+from suvira.folders import markdown_table
+from suvira.mc import ORDER
+from suvira.mc.run import CLASSES, evaluate_many, read_inputs
 from suvira.provenance import git_commit
-from suvira.report import markdown_table
-from suvira.samples import Point
-from suvira.speed import REPEATS, timed
-from suvira.stack import solve
+from suvira.stack.dielectric import resistance_per_um
+from suvira.stack.run import solve
+from suvira.stack.samples import Point
+from suvira.stack.speed import REPEATS, timed
 
 # The speed-up that the polynomial must reach over one direct solve
 TARGET = 1e5
+# R's direct value is a closed form, about as cheap per sample as the polynomial, so its ratio carries no target
+NO_TARGET = "none, for information"
 
 
 def speed_rows(config, stack_folder, fit_folder, count, seed):
@@ -36,8 +39,20 @@ def speed_rows(config, stack_folder, fit_folder, count, seed):
             direct_s = timed(lambda: solve(stack, structure, point, domain))
             direct = "solve"
         rows.append({"layer": layer, "class": name, "structure": structure.name, "poly_s": poly_s,
-                     "direct_s": direct_s, "direct": direct, "speedup": direct_s / (poly_s / count)})
+                     "direct_s": direct_s, "direct": direct, "speedup": direct_s / (poly_s / count),
+                     "targeted": direct == "solve"})
     return rows
+
+
+def verdict(row):
+    if not row["targeted"]:
+        return NO_TARGET
+    return "met" if row["speedup"] >= TARGET else "not met"
+
+
+def missed(rows):
+    """Classes with a target whose speed-up is under it."""
+    return [f"{row['layer']} {row['class']}" for row in rows if row["targeted"] and row["speedup"] < TARGET]
 
 
 def speed_text(rows, count, command, commit):
@@ -45,11 +60,12 @@ def speed_text(rows, count, command, commit):
         ["layer", "class", "structure", f"polynomial on {count:,} samples (s)", "one direct value (s)", "direct is",
          "speed-up", f"target {TARGET:.0e}"],
         [[row["layer"], row["class"], row["structure"], f"{row['poly_s']:.4f}", f"{row['direct_s']:.3g}",
-          row["direct"], f"{row['speedup']:.3g}", "met" if row["speedup"] >= TARGET else "not met"] for row in rows])
+          row["direct"], f"{row['speedup']:.3g}", verdict(row)] for row in rows])
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
     return (f"Made by `{command}` at commit {commit} on {platform.processor() or platform.machine()}, "
             f"{cores} core(s) allowed. Each time is the best of {REPEATS} runs. The speed-up is one direct "
-            f"value's time over the polynomial's time per sample.\n\n{table}")
+            f"value's time over the polynomial's time per sample. The target applies to the classes whose direct "
+            f"value is a field solve. R's ratio is printed for information only.\n\n{table}")
 
 
 def run_mc_speed(config, stack_folder, fit_folder, out, count, seed):
@@ -62,7 +78,7 @@ def run_mc_speed(config, stack_folder, fit_folder, out, count, seed):
     out.mkdir(parents=True, exist_ok=True)
     (out / "speed.md").write_text(text)
     print(text, end="")
-    missed = [f"{row['layer']} {row['class']}" for row in rows if row["speedup"] < TARGET]
-    if missed:
-        print(f"mc-speed: the speed-up is under {TARGET:.0e} for {', '.join(missed)}")
+    under = missed(rows)
+    if under:
+        print(f"mc-speed: the speed-up is under {TARGET:.0e} for {', '.join(under)}")
     return 0

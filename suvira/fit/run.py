@@ -13,8 +13,8 @@ import numpy as np
 from suvira.config import PARAMETERS
 from suvira.errors import GateError, SuviraError
 from suvira.folders import read_json, staged
-from suvira.gate import RECORD_TOLERANCE, greatest
-from suvira.samples import PAPER_POINTS
+from suvira.stack.gate import RECORD_TOLERANCE, greatest
+from suvira.stack.samples import PAPER_POINTS
 
 ORDERS = (1, 2)
 PARAMETER_COLUMNS = {name: f"d{name}" for name in PARAMETERS}
@@ -563,7 +563,7 @@ def run_fit(config, stack_folder, out, orders, command_line, commit, *, stack_di
                    "tangent": tangent, "table": table, "corners": corners, "elapsed_s": elapsed, "states": states,
                    "records": fit_records, "config": config.source,
                    "paper": {"tangent_pct": PAPER_TANGENT_PCT, "table_i_pct": PAPER_TABLE_I_PCT}}
-        from suvira.fit_report import figure_lines, report_text, summary_text
+        from suvira.fit.report import figure_lines, report_text, summary_text
 
         (partial / "report.md").write_text(report_text(context))
         (partial / "summary.md").write_text(summary_text(context))
@@ -572,7 +572,7 @@ def run_fit(config, stack_folder, out, orders, command_line, commit, *, stack_di
 
 
 def print_result(context, stream=None):
-    from suvira.fit_report import figure_lines, messages, report_text
+    from suvira.fit.report import figure_lines, messages, report_text
 
     stream = stream or sys.stdout
     stream.write(report_text(context))

@@ -10,8 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-from suvira import gate, samples
-from suvira.dielectric import derive_stack, resistance_per_um, varied_slabs
 from suvira.errors import GateError, SuviraError
 from suvira.folders import staged
 from suvira.kit import open_kit
@@ -19,12 +17,14 @@ from suvira.kit.lef import read_tech_lef
 from suvira.kit.magic_tech import read_magic_tech
 from suvira.kit.rc_models import read_width_bias
 from suvira.kit.tracks import read_tracks, routing_pitch
-from suvira.layout import calibration_patterns, structures_for, write_layouts
-from suvira.magic import extract_structure
-from suvira.openrcx import extract_structures
 from suvira.provenance import git_commit
-from suvira.report import write_report
-from suvira.solver import (
+from suvira.stack import gate, samples
+from suvira.stack.dielectric import derive_stack, resistance_per_um, varied_slabs
+from suvira.stack.layout import calibration_patterns, structures_for, write_layouts
+from suvira.stack.magic import extract_structure
+from suvira.stack.openrcx import extract_structures
+from suvira.stack.report import write_report
+from suvira.stack.solver import (
     SIDEWALL_STEPS,
     Conductor,
     Domain,

@@ -7,8 +7,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from suvira.decks import EDGES, LinePoint, Window, current_deck, drive_deck, line_deck, result_names
-from suvira.drivers import (DriveError, driver_supply, parse_temps, parse_wire, pick_corners, pick_drivers,
+from suvira.drive.decks import (EDGES, STEP_MAX_PCT, STEP_SHARE, LinePoint, Window, current_deck, drive_deck,
+                                line_deck, result_names)
+from suvira.drive.drivers import (DriveError, driver_supply, parse_temps, parse_wire, pick_corners, pick_drivers,
                             read_drive)
 from suvira.errors import SuviraError
 from suvira.folders import staged
@@ -24,9 +25,6 @@ DRIVE_RESISTANCE_SHARE = 0.35
 LOAD_GATE_FF_PER_UM = 2.0
 # Transient window after each input edge, in hand estimates of the delay
 WINDOW_ESTIMATES = 10
-# Largest step, as a share of the expected delay, and the most it may take of the measured one
-STEP_SHARE = 1 / 500
-STEP_MAX_PCT = 100 * STEP_SHARE
 
 
 @dataclass
@@ -103,7 +101,7 @@ def kit_files(config, setup):
 
 def read_wire_point(stack_folder, wire):
     """The nominal R and Cg of the wire layer's minimum single, from the stack folder."""
-    from suvira.fit import read_stack
+    from suvira.fit.run import read_stack
 
     folder = Path(stack_folder)
     if not folder.is_dir():
@@ -206,14 +204,14 @@ def drive_window(ramp, fall_estimate, rise_estimate):
 # Decks
 
 def line_plan(inputs):
-    from suvira.ngspice import Deck
+    from suvira.spice.ngspice import Deck
 
     text, hand = line_deck(inputs.point, inputs.wire.length_um, inputs.setup.sections)
     return Deck("line", text, ("line_far_end_v",)), hand
 
 
 def current_plan(inputs, corner):
-    from suvira.ngspice import Deck
+    from suvira.spice.ngspice import Deck
 
     supplies = {driver.name: inputs.supplies[(corner.name, driver.name)] for driver in inputs.drivers}
     text, names = current_deck(corner, inputs.files["spice_lib"], inputs.drivers, supplies)
@@ -222,7 +220,7 @@ def current_plan(inputs, corner):
 
 def wire_plan(inputs, corner, driver, currents, names=("nominal",)):
     """DRIVER's deck at CORNER, sweeping the nominal line once under each of NAMES, with its window and R factor."""
-    from suvira.ngspice import Deck
+    from suvira.spice.ngspice import Deck
 
     supply = inputs.supplies[(corner.name, driver.name)]
     factor = r_factor(inputs.tc, corner.temp)
@@ -340,8 +338,8 @@ class DriveRun:
 def run_drive(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, out, cache, command,
               commit, workers=None, expect=None, log=sys.stdout):
     """Run the asked parts into OUT; the folder appears only when every deck ran and parsed."""
-    from suvira.drive_report import write_outputs
-    from suvira.ngspice import run_decks
+    from suvira.drive.report import write_outputs
+    from suvira.spice.ngspice import run_decks
 
     started = time.monotonic()
     inputs = read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect)
@@ -389,33 +387,10 @@ def run_drive(config, parts, devices, wire_text, corner_names, temps_text, stack
     return run
 
 
-# Figures
-
-def figure_lines(run):
-    """The figures a bench reads, as name = value, with every digit judged."""
-    lines = []
-    inputs = run.inputs
-    if run.line is not None:
-        lines.append(f"hand_error_pct = {run.line.error_pct!r}")
-        lines.append(f"hand_delay_ps = {run.line.hand_s * 1e12!r}")
-        if run.line.delay_s is not None:
-            lines.append(f"line_delay_ps = {run.line.delay_s * 1e12!r}")
-    if run.currents and "current" in inputs.parts:
-        lines.append(f"on_current_error_pct = {run.worst_current.error_pct!r}")
-        for item in run.currents.values():
-            stem = f"{item.driver}_{item.polarity}"
-            lines.append(f"{stem}_driver_ua_{item.corner} = {item.driver_a * 1e6!r}")
-            lines.append(f"{stem}_fingers_ua_{item.corner} = {item.fingers_a * 1e6!r}")
-    if run.far_ends:
-        lines.append(f"step_pct_of_delay = {run.worst_step[1] * 100!r}")
-    for item in run.far_ends:
-        for name, value in item.values.items():
-            lines.append(f"{item.driver}_{name}_ps_{item.corner} = {value * 1e12!r}")
-    return lines
-
+# Output
 
 def print_result(run, stream=None):
-    from suvira.drive_report import summary_lines
+    from suvira.drive.report import figure_lines, summary_lines
 
     stream = stream or sys.stdout
     for line in summary_lines(run):

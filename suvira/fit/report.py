@@ -1,7 +1,7 @@
 """Fit report and figures."""
 
-from suvira.gate import greatest
-from suvira.report import markdown_table as _table
+from suvira.folders import markdown_table as _table
+from suvira.stack.gate import greatest
 
 
 def _point(point):

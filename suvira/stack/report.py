@@ -2,14 +2,9 @@
 
 import statistics
 
-from suvira.dielectric import resistance_per_um
-from suvira.gate import misses
-
-
-def markdown_table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines) + "\n"
+from suvira.folders import markdown_table
+from suvira.stack.dielectric import resistance_per_um
+from suvira.stack.gate import misses
 
 
 def _num(value, digits=2):

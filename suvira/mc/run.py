@@ -1,6 +1,5 @@
 """The Monte Carlo step: process spread from the order-2 polynomial against direct solves."""
 
-import csv
 import math
 import sys
 import time
@@ -12,16 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from suvira.config import LEFT_OUT_FIGURES, PARAMETERS
-from suvira.dielectric import Slab, Stack
 from suvira.errors import GateError, SuviraError
-from suvira.fit import BOX_TOLERANCE, config_sigma, read_stack
+from suvira.fit.run import BOX_TOLERANCE, config_sigma, read_stack
 from suvira.folders import read_json, staged
-from suvira.gate import greatest
-from suvira.layout import structures_for
-from suvira.samples import Point
-from suvira.stack import domain_from, solve_rows, usable_cores
-
-ORDER = 2
+from suvira.mc import ORDER, RECORD_TOLERANCE
+from suvira.stack.dielectric import Slab, Stack
+from suvira.stack.gate import greatest
+from suvira.stack.layout import structures_for
+from suvira.stack.run import domain_from, solve_rows, usable_cores
+from suvira.stack.samples import Point
 
 # The fit box must hold the mean +- SIGMA_SPAN sigma (Sathanur and Jandhyala, section 3)
 SIGMA_SPAN = 5.0
@@ -32,9 +30,6 @@ REDRAW_ROUNDS = 100
 # Largest relative difference of the direct nominal solve from the stack's nominal value, which
 # samples.csv holds to six significant digits
 NOMINAL_TOLERANCE = 1e-5
-
-# Largest difference, in the class's unit, between an mc left_out record and the run
-RECORD_TOLERANCE = 0.01
 
 # Sample points per task of the worker pool
 CHUNK = 10
@@ -520,31 +515,6 @@ def judge(classes, records):
     return McResult(tuple(classes), dict(records), unlisted, tuple(stale), tuple(drift), tuple(unmeasured))
 
 
-def figure_lines(result):
-    """The bench's figures, as 'name = value' lines for sign-off, each value in full."""
-    lines = [f"{item.figure} = {float(item.sigma_error)!r}" for item in result.judged()]
-    lines.append(f"left_out_stale_layers = {len(result.stale_layers)}")
-    return lines
-
-
-def messages(result):
-    """What the user must act on: misses not named, and mc records that are no longer true."""
-    lines = []
-    for layer in result.unlisted:
-        missed = [f"{item.name} {item.sigma_error:.4g} {item.unit} against {item.limit:g}"
-                  for item in result.classes if item.layer == layer and item.misses]
-        lines.append(f"{layer} misses {', '.join(missed)} and has no left_out record with gate mc")
-    for layer in result.stale:
-        lines.append(f"{layer} has an mc left_out record but every class passes now; remove the record")
-    for layer, key, recorded, measured in result.drift:
-        lines.append(f"{layer} mc left_out record {key} is {recorded:.4g} but the run gives {measured:.4g}; "
-                     f"correct the record")
-    for layer in result.unmeasured:
-        lines.append(f"{layer} has an mc left_out record but the run did not measure it, so the record can't be "
-                     f"judged; remove it or keep the layer")
-    return lines
-
-
 # The step
 
 @dataclass(frozen=True)
@@ -573,7 +543,7 @@ def read_inputs(config, stack_folder, fit_folder, count, seed):
 
 def run_mc(config, stack_folder, fit_folder, out, count, seed, command_line, commit, workers=None, log=sys.stdout):
     """Sample, evaluate and solve into OUT; the folder appears only when every part succeeded."""
-    from suvira.mc_report import write_outputs
+    from suvira.mc.report import write_outputs
 
     started = time.monotonic()
     out = Path(out)
@@ -628,27 +598,13 @@ def config_sigma_or_error(config):
         raise MonteCarloInputError(str(error)) from None
 
 
-def write_samples(path, context):
-    """One row per sample: its point, and each class's polynomial and direct values."""
-    result, points = context["result"], context["draw"].points
-    header = ["index", "dw", "dtm", "dtox"]
-    for item in result.classes:
-        header += [f"{item.name}_{item.layer}_poly", f"{item.name}_{item.layer}_direct"]
-    with open(path, "w", newline="", encoding="utf-8") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        for index, point in enumerate(points):
-            row = [index] + [f"{value:.9g}" for value in point]
-            for item in result.classes:
-                row += [f"{item.poly[index]:.9g}", f"{item.direct[index]:.9g}"]
-            writer.writerow(row)
-
-
 def _ratio(item):
     return "none, because the direct values do not spread" if item.sigma_ratio is None else f"{item.sigma_ratio:.4f}"
 
 
 def print_result(context, stream=None):
+    from suvira.mc.report import figure_lines, messages
+
     stream = stream or sys.stdout
     result = context["result"]
     for item in result.classes:

@@ -6,14 +6,14 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from suvira import samples
 from suvira.errors import SuviraError
-from suvira.gate import greatest
 from suvira.kit import open_kit
-from suvira.layout import structures_for
 from suvira.provenance import git_commit
-from suvira.solver import free_node_count, grid_size
-from suvira.stack import cross_section, domain_from, layer_geometry, solve, vertical_stack
+from suvira.stack import samples
+from suvira.stack.gate import greatest
+from suvira.stack.layout import structures_for
+from suvira.stack.run import cross_section, domain_from, layer_geometry, solve, vertical_stack
+from suvira.stack.solver import free_node_count, grid_size
 
 REPEATS = 3
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from suvira.errors import ExtractionError
 from suvira.kit.lef import read_tech_lef
-from suvira.layout import LENGTHS_UM
+from suvira.stack.layout import LENGTHS_UM
 from suvira.values import WireCaps, per_length
 
 DBU_PER_UM = 1000

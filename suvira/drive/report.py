@@ -2,9 +2,8 @@
 
 import csv
 
-from suvira.decks import LINE_STOP
-from suvira.drive import STEP_MAX_PCT
-from suvira.report import markdown_table
+from suvira.drive.decks import LINE_STOP, STEP_MAX_PCT
+from suvira.folders import markdown_table
 
 
 def temperature(value, extrapolated):
@@ -141,8 +140,29 @@ def write_results(run, path):
 
 
 def write_outputs(run, folder):
-    from suvira.drive import figure_lines
-
     write_report(run, folder / "report.md")
     write_results(run, folder / "results.csv")
     (folder / "figures.txt").write_text("\n".join(figure_lines(run)) + "\n", encoding="utf-8")
+
+
+def figure_lines(run):
+    """The figures a bench reads, as name = value, with every digit judged."""
+    lines = []
+    inputs = run.inputs
+    if run.line is not None:
+        lines.append(f"hand_error_pct = {run.line.error_pct!r}")
+        lines.append(f"hand_delay_ps = {run.line.hand_s * 1e12!r}")
+        if run.line.delay_s is not None:
+            lines.append(f"line_delay_ps = {run.line.delay_s * 1e12!r}")
+    if run.currents and "current" in inputs.parts:
+        lines.append(f"on_current_error_pct = {run.worst_current.error_pct!r}")
+        for item in run.currents.values():
+            stem = f"{item.driver}_{item.polarity}"
+            lines.append(f"{stem}_driver_ua_{item.corner} = {item.driver_a * 1e6!r}")
+            lines.append(f"{stem}_fingers_ua_{item.corner} = {item.fingers_a * 1e6!r}")
+    if run.far_ends:
+        lines.append(f"step_pct_of_delay = {run.worst_step[1] * 100!r}")
+    for item in run.far_ends:
+        for name, value in item.values.items():
+            lines.append(f"{item.driver}_{name}_ps_{item.corner} = {value * 1e12!r}")
+    return lines

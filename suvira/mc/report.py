@@ -1,7 +1,9 @@
 """Monte Carlo report, figures and plots."""
 
-from suvira.montecarlo import ORDER, RECORD_TOLERANCE, figure_lines, messages, write_samples
-from suvira.report import markdown_table
+import csv
+
+from suvira.folders import markdown_table
+from suvira.mc import ORDER, RECORD_TOLERANCE
 
 
 def _point(point):
@@ -151,3 +153,43 @@ def write_outputs(folder, context):
     (folder / "report.md").write_text(report_text(context))
     (folder / "summary.md").write_text(summary_text(context))
 
+
+def figure_lines(result):
+    """The bench's figures, as 'name = value' lines for sign-off, each value in full."""
+    lines = [f"{item.figure} = {float(item.sigma_error)!r}" for item in result.judged()]
+    lines.append(f"left_out_stale_layers = {len(result.stale_layers)}")
+    return lines
+
+
+def messages(result):
+    """What the user must act on: misses not named, and mc records that are no longer true."""
+    lines = []
+    for layer in result.unlisted:
+        missed = [f"{item.name} {item.sigma_error:.4g} {item.unit} against {item.limit:g}"
+                  for item in result.classes if item.layer == layer and item.misses]
+        lines.append(f"{layer} misses {', '.join(missed)} and has no left_out record with gate mc")
+    for layer in result.stale:
+        lines.append(f"{layer} has an mc left_out record but every class passes now; remove the record")
+    for layer, key, recorded, measured in result.drift:
+        lines.append(f"{layer} mc left_out record {key} is {recorded:.4g} but the run gives {measured:.4g}; "
+                     f"correct the record")
+    for layer in result.unmeasured:
+        lines.append(f"{layer} has an mc left_out record but the run did not measure it, so the record can't be "
+                     f"judged; remove it or keep the layer")
+    return lines
+
+
+def write_samples(path, context):
+    """One row per sample: its point, and each class's polynomial and direct values."""
+    result, points = context["result"], context["draw"].points
+    header = ["index", "dw", "dtm", "dtox"]
+    for item in result.classes:
+        header += [f"{item.name}_{item.layer}_poly", f"{item.name}_{item.layer}_direct"]
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for index, point in enumerate(points):
+            row = [index] + [f"{value:.9g}" for value in point]
+            for item in result.classes:
+                row += [f"{item.poly[index]:.9g}", f"{item.direct[index]:.9g}"]
+            writer.writerow(row)

@@ -7,11 +7,14 @@ from string import Template
 
 from suvira.errors import SuviraError
 
-SPICE = Path(__file__).resolve().parent / "spice"
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 PREFIX = "sky130_fd_pr__"
 EDGES = ("fall", "rise")
 # Stop time of the line check, in hand values
 LINE_STOP = 4
+# Largest step, as a share of the expected delay, and the most it may take of the measured one
+STEP_SHARE = 1 / 500
+STEP_MAX_PCT = 100 * STEP_SHARE
 
 
 @dataclass(frozen=True)

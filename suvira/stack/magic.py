@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from suvira.errors import ExtractionError, KitError
-from suvira.layout import LENGTHS_UM, mag_name
+from suvira.stack.layout import LENGTHS_UM, mag_name
 from suvira.values import WireCaps, per_length
 
 # Substrate net that ext2spice writes for bare substrate ($SUB in the kit's rc file)

@@ -46,13 +46,13 @@ def forms_table(folders):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m suvira.forms", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m suvira.stack.forms", description=__doc__)
     parser.add_argument("runs", nargs="+", help="stack run folders, one per lateral form")
     args = parser.parse_args(argv)
     try:
         sys.stdout.write(forms_table(args.runs))
     except SuviraError as error:
-        print(f"suvira.forms: error: {error}", file=sys.stderr)
+        print(f"suvira.stack.forms: error: {error}", file=sys.stderr)
         return 1
     return 0
 

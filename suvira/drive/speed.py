@@ -3,9 +3,9 @@
 import tempfile
 from pathlib import Path
 
-from suvira.drive import current_plan, read_currents, read_inputs, wire_plan
+from suvira.drive.run import current_plan, read_currents, read_inputs, wire_plan
+from suvira.folders import markdown_table
 from suvira.provenance import git_commit
-from suvira.report import markdown_table
 
 # Points of the longer deck; the shorter holds one
 POINTS = 6
@@ -15,7 +15,7 @@ CORNER = "tt_025C_1v80"
 
 def _deck_seconds(inputs, corner, driver, currents, count, folder):
     """Wall time of one uncached ngspice session of DRIVER's deck holding COUNT copies of the nominal point."""
-    from suvira.ngspice import run_deck
+    from suvira.spice.ngspice import run_deck
 
     deck, _, _ = wire_plan(inputs, corner, driver, currents, [f"copy{index}" for index in range(1, count + 1)])
     result = run_deck(deck, folder / f"speed_{count}", folder / f"cache_{count}", inputs.files["spinit"])
@@ -23,7 +23,7 @@ def _deck_seconds(inputs, corner, driver, currents, count, folder):
 
 
 def speed_rows(config, stack_folder, wire_text):
-    from suvira.ngspice import run_decks
+    from suvira.spice.ngspice import run_decks
 
     inputs = read_inputs(config, ("wire",), list(DEVICES), wire_text, [CORNER], None, stack_folder)
     corner, driver = inputs.corners[0], inputs.drivers[0]
