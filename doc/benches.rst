@@ -54,6 +54,10 @@ Part           Contents
 ``digest``     the SHA-256 of all the parts above
 =============  ==========================================================================
 
+The stack key walks the imports of ``suvira.stack.run`` and the fit key those
+of ``suvira.fit.run``. Each module is named by its path in the project (such
+as ``suvira/stack/solver.py``), so a module that moves makes the folder again.
+
 The key is made from content and not from the commit, because ``signoff``
 plants each fault in a copy of the project whose tree always differs. The
 swap fault patches the solver, which the stack step imports, so its copy

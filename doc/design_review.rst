@@ -2,13 +2,13 @@ Design review findings
 ======================
 
 The table lists every finding of the design review of the architecture (its
-sections Serious, Minor, Second review, turn 2, and Third review, turn 3),
-and the three cases of the issue "Cases from a second review of the plan",
-with the case that failed,
-the fix, and whether that fix is built or planned. For a built fix you can run
-the test or bench named in the last column. For a planned one the column names
-its row in ``signoff/pending`` (``plan:PART``), which stays there until the
-part is built.
+sections Serious, Minor, Second review, turn 2, Third review, turn 3, and
+Fourth review, turn 4), and the three cases of the issue "Cases from a
+second review of the plan", with the case that failed, the fix, and whether
+that fix is built or planned. For a built fix you can run the test or bench
+named in the last column. For a planned one the column names its row in
+``signoff/pending`` (``plan:PART``), which stays there until the part is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +302,7 @@ part is built.
      - The calibration reads coupling as the negated off-diagonal term of
        the Maxwell matrix.
      - built
-     - ``tests/test_lateral.py::test_pattern_coupling_matches_the_split``;
+     - ``tests/test_lateral.py::test_pattern_coupling_is_the_negated_maxwell_term``;
        the sign-off fault run, where ``swap_ground_coupling`` is caught by
        ``spec:magic_min_spacing``
    * - Paper point at −10 %
@@ -433,3 +433,196 @@ part is built.
        varied point), ``test_new_grid_is_within_the_limit_of_the_bisected_grid``;
        ``reports/grid.md`` (every structure and pattern within 0.1 % of the
        bisected grid, worst 0.0915 %)
+   * - U1 ``wlm_lengths`` fails on the clock net
+     - The router counts ``clk`` in its per-layer totals, but the recorded
+       lengths left clock nets out. On gcd ``clk`` is 5.9 % of met1 and 7.2 %
+       of met2, and on the counter 13.8 and 14.8 %, against a limit of 1 %
+       (trial figures of the fourth review).
+     - serious
+     - Every routed net is recorded with a clock flag, and the sums run over
+       all of them. Clock nets are left out of the medians and the held-out
+       histogram only.
+     - planned
+     - ``plan:wlm``
+   * - U2 ``wlm_units`` through ``report_layer_rc``
+     - ``report_layer_rc`` prints three significant figures, so rounding
+       alone moves 1.2376e-3 kΩ/um by +0.19 % and 1.23456e-4 pF/um by
+       −0.37 %, past the 0.1 % limit. OpenSTA prints no wire-load
+       resistance at all.
+     - serious
+     - OpenROAD's values are read back at full precision in SI units with
+       ``est::layer_resistance`` and ``est::layer_capacitance``. The
+       wire-load group's C is read through a net's wire capacitance in
+       OpenSTA and its R with liberty-parser, and the report says so.
+     - planned
+     - ``plan:wlm``
+   * - U3 ``paths_delay`` blind to suvira's models
+     - Both sides took their nets from the same estimate of suvira's file, so
+       doubling met2's C moved both alike and left the figure unchanged. A
+       lasting miss of the kit's own tables would still fail CI.
+     - serious
+     - OpenSTA times with suvira's file of each wire corner. The ngspice side
+       builds each net from its routed segments with per-um values from
+       direct solves at that corner's point, so an error of the writer or of
+       the polynomial shows. A column timed with the wire-load group is
+       printed and gates nothing.
+     - planned
+     - ``plan:timed_paths``
+   * - U4 non-controlling side inputs on gcd's worst paths
+     - All ten worst gcd paths pass ``maj3_1`` from C to X, where no single
+       value of A or B is non-controlling and only A ≠ B lets C through, and
+       end in ``a221o_1``, where B1 and B2 tied to 1 hold X at 1. The deck
+       would have no edge, and the bench would end in an error.
+     - serious
+     - Side inputs come from enumerating the cell's Liberty function. The
+       settings that give OpenSTA's output edge are kept, and of those the
+       arc's ``when`` condition is used, or else the slowest. The tests cover
+       ``maj3_1``, ``a221o_1``, ``xor2_1`` and ``mux2_1`` through S.
+     - planned
+     - ``plan:timed_paths``
+   * - U5 timed paths outside the kit's tables
+     - The ten worst gcd paths all pass a ``nor3_1`` of fanout 16 that drives
+       82 fF at 2.26 ns of slew, against last indices of 52.2 fF
+       (``max_capacitance`` 0.05 pF) and 1.5 ns (also ``max_transition``).
+       That stage is 30 % of each path (trial figures of the fourth review).
+     - serious
+     - The shared OpenROAD script runs ``repair_design`` before global
+       routing, as OpenROAD-flow-scripts does. A path with a stage outside
+       its tables is left out and listed by name.
+     - planned
+     - ``plan:timed_paths``
+   * - gcd's SDC
+     - gcd's constraints are not beside its Verilog.
+     - minor
+     - The SDC is read from ``designs/sky130hd/gcd/constraint.sdc`` of
+       OpenROAD-flow-scripts.
+     - planned
+     - ``plan:wlm``
+   * - ``paths_delay`` corner
+     - Of the sign-off corners, the kit ships hd tables at ``tt_025C_1v80``
+       only.
+     - minor
+     - ``paths_delay`` holds at ``tt_025C_1v80`` only.
+     - planned
+     - ``plan:timed_paths``
+   * - Units of the Tcl file
+     - The Tcl file sets its own units, which would stay in force for
+       whatever the session reads after it.
+     - minor
+     - The file restores the session's units after setting its own.
+     - planned
+     - ``plan:wlm``
+   * - Left-out routing layers and congestion
+     - ``wlm`` could run with met1 or met2 left out of the models, and could
+       route with ``-allow_congestion``.
+     - minor
+     - ``wlm`` refuses a left-out met1 or met2 with its reason, and never
+       routes with ``-allow_congestion``.
+     - planned
+     - ``plan:wlm``
+   * - SPEF read back
+     - A SPEF file that the project writes was not read by any timer.
+     - minor
+     - OpenSTA reads back every SPEF file the project writes, and its
+       errors and warnings count in ``wlm_read``.
+     - planned
+     - ``plan:wlm``
+   * - Kit bench and fault budget
+     - The budget left out the kit bench's model load, which makes that
+       bench 1 to 2 minutes, and the second dR_tm fault entry, which runs
+       the 20 drive decks again.
+     - minor
+     - Both are counted, and the fault runs come to about 10 minutes.
+     - planned
+     - ``plan:kit_reference``, ``plan:fault_dR_tm_drive``
+   * - Drive transient step and windows
+     - The rule of a step at most 1/500 of the delay came from a trial with
+       no maximum step. At 0.80 s per point it would make the drive gate's
+       78 points per deck cost about 17 minutes of two cores, and as much
+       again in its fault copy (trial figures of the fourth review).
+     - serious
+     - The maximum step is 1/50 of the smaller edge's hand estimate, with
+       windows of ten hand estimates after the first edge and three after
+       the second. The step is held by measurement. Each deck's nominal
+       point runs again in the same ngspice session at a tenth of the step
+       and twice the windows, and row ``drive_step`` holds the change
+       (``drive.step_error_pct``, max 0.05 %). The sweep alters the line's
+       elements instead of resetting the parameters. Two changes came from
+       this project's runs. The hand estimate takes the usual 0.75 of supply
+       over on-current, because with 0.35 the slow rises at 1.2 V lost their
+       slew measurement after three estimates. The step is also at most 1/20
+       of the input ramp, because with 1/50 of the estimate alone ``g5`` at
+       1.2 V moved 0.066 % (:doc:`drive`).
+     - built
+     - ``tests/test_drive.py``: ``test_step_error_limit`` (0.049 % passes
+       and 0.051 % fails, either sign, on each delay and slew),
+       ``test_step_error_picks_the_worst_over_decks_and_edges``,
+       ``test_fine_run_without_a_measurement_fails_the_deck``,
+       ``test_fine_step_and_windows_are_a_tenth_and_twice_the_decks``,
+       ``test_far_end_equals_a_second_deck_of_the_kit_inverters`` (a second
+       deck of the kit's inv_4 and inv_1 at ``tt_025C_1v80`` agrees within
+       0.05 % for a point reached by altering the line's elements and for
+       the step check's rerun), ``test_step_bound_equals_its_row``; drive
+       bench row ``drive_step``
+   * - Monte Carlo C limits too loose
+     - The limits on C, Cp and the bus total (0.8, 1.1 and 2.0 aF/um) were
+       too loose for the σ they judge. C's limit was more than half of its
+       σ, which is 1.08 to 1.29 aF/um on the kept layers in the run of
+       ``reports/mc.md`` (200 samples, seed 7, commit 2dc8294), so a σ of C
+       off by half would pass.
+     - serious
+     - Each limit is 0.1 aF/um in ``[mc]`` of ``suvira.toml``, under a tenth
+       of every kept class's σ. The largest of these errors in that run is
+       0.0381 aF/um (Cp on li1). Note that the locked rows ``mc_sigma_C_*``,
+       ``mc_sigma_Cp_*`` and ``mc_sigma_bus_*`` of
+       ``signoff/suvira.limits.toml`` still hold 0.8, 1.1 and 2.0 aF/um.
+       Until they move into the locked file, rows
+       ``mc_sigma_C_LAYER_tenth``, ``mc_sigma_Cp_LAYER_tenth`` and
+       ``mc_sigma_bus_LAYER_tenth`` at 0.1 aF/um stand beside them in
+       ``signoff/suvira.toml``.
+     - built, beside the locked rows
+     - ``tests/test_montecarlo.py``: ``test_mc_bounds_equal_the_rows``,
+       ``test_capacitance_bounds_are_a_tenth_of_an_af_per_um`` (0.099 passes
+       and 0.101 fails on li1, met1 and met2),
+       ``test_rows_stand_for_the_kept_layers_alone``; mc bench rows
+       ``mc_sigma_C_LAYER_tenth``, ``mc_sigma_Cp_LAYER_tenth`` and
+       ``mc_sigma_bus_LAYER_tenth``
+   * - Speed target on R
+     - The speed target of 10\ :sup:`5` cannot apply to R, whose direct value
+       is the closed form Rs/(w_e t) and costs about as much per sample as the
+       polynomial. In the run of ``reports/mc.md`` (commit 2dc8294) R's
+       speed-up was 9.37 to 15.8 and was marked not met.
+     - minor
+     - The target applies to the solved classes (C, Cp and the bus total),
+       and ``suvira mc-speed`` prints R's ratio for information.
+     - built
+     - ``tests/test_montecarlo.py``: ``test_solved_classes_carry_the_speed_target``
+       (0.99e5 is not met and 1.01e5 is met),
+       ``test_R_is_printed_without_a_target_in_either_order``
+   * - Modules that import each other
+     - Three pairs of modules imported each other: the drive step and its
+       report, the Monte Carlo step and its report, and the command line and
+       the upstream step.
+     - minor
+     - Each step has a folder of its own (``suvira/stack/``, ``suvira/fit/``,
+       ``suvira/mc/``, ``suvira/spice/``, ``suvira/drive/``). The drive and
+       Monte Carlo reports now hold the figure lines and messages that they
+       took from their steps, and the argument parser moved to
+       ``suvira/arguments.py``. The grid review now runs as
+       ``python -m suvira.stack.grid_review``.
+     - built
+     - ``tests/test_imports.py::test_no_module_of_the_package_imports_one_that_imports_it_back``
+       (any import cycle, relative imports and imports inside functions
+       included), with the checker's own cases
+       ``test_a_pair_that_imports_each_other_is_found``,
+       ``test_a_relative_import_counts`` and ``test_a_longer_cycle_is_found``,
+       which plant a pair, a relative pair and a three-module cycle in a
+       small package; ``test_every_step_has_a_folder_of_its_own``
+   * - No pending row for the timed paths
+     - ``signoff/pending`` had no row for the timed paths, which the
+       specification asks for and which are not built.
+     - minor
+     - ``plan:timed_paths`` stands in ``signoff/pending`` until they are
+       built.
+     - row built, part planned
+     - ``plan:timed_paths``

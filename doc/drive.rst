@@ -128,16 +128,44 @@ Every threshold comes from the header of the kit's
 group, read with liberty-parser), and a header without one of them is an
 error. A fall is the far end falling, which is the input rising.
 
-The transient's largest step is 1/500 of a hand estimate of the delay, and
-its window after each input edge is ten such estimates. The estimate is an
-Elmore sum of the driver, the line and the load inverter's gate (2 fF per um of
-gate width). It takes the driver's resistance as 0.35 times its supply over the
-on-current measured at the same corner. That share was set from measured
-runs, below the usual 0.75, so that the estimate stays under the measured
-delay: in the run of ``reports/drive.md`` the largest step is 0.143 % of the
-delay, against 0.2 % allowed. The step is then checked against the measured delays:
-``step_pct_of_delay`` is the largest step as a share of the delay, worst over
-drivers and edges, and it must stay at or below 0.2 % (1/500).
+Both edges run in one transient, and each edge has a hand estimate of its
+delay. The estimate is an Elmore sum of the driver, the line and the load
+inverter's gate (2 fF per um of gate width). It takes the driver's resistance
+as the usual 0.75 times its supply over the on-current measured at the same
+corner. The report's column *estimate / delay* gives, for each deck, the lesser
+of the two edges' estimates over their measured delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Value
+   * - largest step
+     - 1/50 of the smaller edge's estimate, or 1/20 of the input ramp (0 to
+       100 %) where that is less, given to ngspice as the maximum step
+   * - window after the input rises (far end falls)
+     - ten estimates of the fall
+   * - window after the input falls (far end rises)
+     - three estimates of the rise
+
+The first window is long because the far end must settle before the input
+turns. The second window must reach past the second edge's last threshold
+crossing, and the step check below, whose rerun has twice the windows, shows
+a window that is too short. The step must resolve the input edge as well as
+the far end. With 1/50 of the estimate alone, the ``g5`` driver at 1.2 V,
+whose estimates reach 1 to 2 ns, took about nine steps over the 167 ps input
+ramp, and its fall delay moved 0.066 % at a tenth of the step (0.025 % with a
+ramp three times slower). ngspice must be given the maximum step,
+because without one it caps the step at the span over 50 and its measurements
+interpolate between few points.
+
+The step is held by measurement. After the sweep, each deck runs its nominal
+point again in the same session at a tenth of the step and twice both windows,
+and ``step_error_pct`` is the greatest change of a far-end delay or slew,
+|value − fine value| / fine value, over decks, edges and the two quantities.
+It must stay at or below ``[drive] step_error_max_pct`` (0.05 %). A fine run
+that lacks a measurement fails its deck.
 
 Running the step
 ----------------
@@ -187,8 +215,12 @@ The deck templates are in ``suvira/spice/``: ``drive.sp`` (driver, line, load
 and the sweep), ``line.sp`` (the line alone) and ``current.sp`` (the
 on-currents). Loading the sky130A models costs several seconds per ngspice
 session, while a line point costs a fraction of a second, so a deck holds one
-driver at one corner and sweeps its line points with ``alterparam`` and
-``reset``, which does not load the models again.
+driver at one corner and sweeps its line points. The first point takes the
+deck's parameters, and each later point alters the line's resistors and
+capacitors (``alter``), which gives the same far-end values as ``alterparam``
+and ``reset`` without re-reading the netlist. The step check moves the second
+input edge, which only a ``reset`` of the parameters can do, and then alters
+the line back to the nominal point.
 
 Each deck runs in its own ngspice session in a run folder of its own, with one
 thread, and a local process pool runs one session per core. The run folder
@@ -233,12 +265,16 @@ value, never from the deck, and a far end that does not reach 50 % in that
 window counts as a mismatch of 100 %. The twenty-section π line reads about
 0.01 % above 0.3787·R·C.
 
-The far-end figures themselves are held, at one point, to a second deck
-that ``tests/test_drive.py`` writes out on its own
+The far-end figures themselves are held to second decks that
+``tests/test_drive.py`` writes out on its own
 (``test_far_end_equals_a_second_deck_of_the_kit_inverters``): the kit's own
 ``sky130_fd_sc_hd__inv_4`` and ``inv_1``, included from the cell netlist,
-around a line written section by section without the project's deck writers. Both delays and both slews of the
-``hd`` driver at ``tt_025C_1v20`` must agree within 0.5 %.
+around a line written section by section without the project's deck writers,
+at the deck's step and windows. The project's deck of the ``hd`` driver at
+``tt_025C_1v80`` sweeps the nominal line and a second line with R 20 % higher
+and C 15 % lower, which it reaches by altering the line's elements. Both delays
+and both slews of both points, and of the step check's rerun, must agree with
+the second decks within 0.05 %.
 
 Sign-off benches
 ----------------
@@ -256,7 +292,7 @@ a deck writer fails its own row rather than ending the drive bench in an error.
    * - ``drive``
      - ``--part wire`` once per corner, held to signoff's process, supply and
        temperature
-     - ``drive_step``, max 0.2 %; a missing crossing is an error
+     - ``drive_step``, max 0.05 %; a missing crossing is an error
    * - ``line``
      - ``--part line``, once (``no_corners``)
      - ``drive_line_hand``, max 1 %

@@ -111,9 +111,12 @@ Figures and rows
 The bench ``mc`` of ``signoff/suvira.toml`` runs ``scripts/bench_mc``, which
 makes or reuses ``build/stack`` and ``build/fit`` (see :doc:`benches`) and
 then runs the step with 200 samples and seed 7 into ``build/mc``. Each kept
-layer has one row per class. The team states each figure as about 1 % of
-the class's nominal value, so that a 3σ spread read from the polynomial is
-off by at most about 3 % of nominal.
+layer has one row per class in the locked file, and C, Cp and the bus total
+have a second row in ``signoff/suvira.toml``. R's figure is about 1 % of its
+nominal value, so that a 3σ spread read from the polynomial is off by at most
+about 3 % of nominal. C, Cp and the bus total are held to 0.1 aF/um, under a
+tenth of every kept class's σ (1.1 to 5.6 aF/um in the run of
+``reports/mc.md``), so that a σ off by a tenth fails.
 
 .. list-table::
    :header-rows: 1
@@ -125,21 +128,24 @@ off by at most about 3 % of nominal.
    * - ``mc_sigma_R_LAYER``
      - ``mc.sigma_error_R_LAYER``
      - li1 685, met1 and met2 12.4, met3 1.71 mΩ/um
-   * - ``mc_sigma_C_LAYER``
+   * - ``mc_sigma_C_LAYER``, ``mc_sigma_C_LAYER_tenth``
      - ``mc.sigma_error_C_LAYER``
-     - 0.8 aF/um
-   * - ``mc_sigma_Cp_LAYER``
+     - 0.8 aF/um (locked), 0.1 aF/um
+   * - ``mc_sigma_Cp_LAYER``, ``mc_sigma_Cp_LAYER_tenth``
      - ``mc.sigma_error_Cp_LAYER``
-     - 1.1 aF/um
-   * - ``mc_sigma_bus_LAYER``
+     - 1.1 aF/um (locked), 0.1 aF/um
+   * - ``mc_sigma_bus_LAYER``, ``mc_sigma_bus_LAYER_tenth``
      - ``mc.sigma_error_bus_LAYER``
-     - 2.0 aF/um
+     - 2.0 aF/um (locked), 0.1 aF/um
    * - ``mc_left_out_current``
      - ``mc.left_out_stale_layers``
      - 0
 
-The same bounds are in ``[mc]`` of ``suvira.toml``, and a test holds them
-equal to the rows. A least-squares order-2 fit over the ±5σ box overstates
+The locked rows of C, Cp and the bus total still hold the earlier bounds, so
+the rows at 0.1 aF/um stand beside them in ``signoff/suvira.toml`` until they
+move into the locked file. ``[mc]`` of ``suvira.toml`` holds the tightest
+bound of each figure, and a test holds it equal to the rows and never looser
+than the locked one. A least-squares order-2 fit over the ±5σ box overstates
 σ of R, because R has cubic terms in dw and dtm. The report prints
 σ_poly / σ_direct for every class so that you can see how far. In the run of
 ``reports/mc.md`` it is 1.057 for li1 and 1.098 for met1 and met2, whose

@@ -18,9 +18,9 @@ from suvira.cli import main
 from suvira.config import load_config
 from suvira.drive.decks import LinePoint, Window, current_deck, driver_subckt, hand_line_delay, line_deck, load_subckt
 from suvira.drive.drivers import DriveError, driver_supply, read_drive
-from suvira.drive.report import far_end_rows, summary_lines, write_outputs
-from suvira.drive.run import (PARTS, Current, DriveRun, far_end, kit_files, line_check, print_result, r_factor,
-                          read_inputs, run_drive, worst)
+from suvira.drive.report import far_end_rows, figure_lines, summary_lines, write_outputs
+from suvira.drive.run import (PARTS, Current, DriveRun, current_plan, far_end, kit_files, line_check, print_result,
+                              r_factor, read_currents, read_inputs, run_drive, wire_plan, worst)
 from suvira.errors import SuviraError
 from suvira.kit.cells import parse_device, read_subckt
 from suvira.kit.devices import device_class
@@ -332,6 +332,15 @@ def test_check_bounds_equal_the_locked_rows():
         assert float(rows[name]["max"]) == bound
 
 
+def test_step_bound_equals_its_row():
+    # Hold [drive] step_error_max_pct to the project's row drive_step, which is not locked yet
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "suvira.toml").read_text())["spec"]}
+    bound = read_drive(load_config(CONFIG)).step_error_max_pct
+    print(f"drive_step: max {rows['drive_step']['max']}, [drive] {bound}")
+    assert rows["drive_step"]["figure"] == "drive.step_error_pct"
+    assert float(rows["drive_step"]["max"]) == bound == 0.05
+
+
 # Worst picker
 
 def test_worst_picks_the_greatest_and_the_first_of_equals():
@@ -436,16 +445,17 @@ def test_r_factor_follows_the_kit(config, files, tmp_path, layer):
 def test_extra_temperatures_outside_the_kit_are_extrapolated(config, tmp_path, temps, extrapolated):
     inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], temps, CASE_STACK)
     hd = inputs.drivers[0]
-    window = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=4e-9, stop=8e-9, step=2e-13)
-    values = {"nominal_delay_fall": 300e-12, "nominal_slew_fall": 310e-12, "nominal_delay_rise": 900e-12,
-              "nominal_slew_rise": 1100e-12}
+    window = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=4e-9, stop=8e-9, step=2e-12)
+    fine = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=7.9e-9, stop=15.8e-9, step=2e-13)
+    values = {f"{point}_{name}": value for point in ("nominal", "fine") for name, value in (
+        ("delay_fall", 300e-12), ("slew_fall", 310e-12), ("delay_rise", 900e-12), ("slew_rise", 1100e-12))}
 
     # Build each corner's far end from a made-up deck result
     run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
     for corner in inputs.corners:
         result = Result(f"drive_hd_{corner.name}", values, 7.0, False, tmp_path / "runs" / corner.name)
         run.far_ends.append(far_end(result, corner, hd, inputs.supplies[(corner.name, "hd")], window,
-                                    r_factor(inputs.tc, corner.temp)))
+                                    r_factor(inputs.tc, corner.temp), fine))
     write_outputs(run, tmp_path)
 
     # Read the marks back from the rows, report.md and results.csv
@@ -650,55 +660,155 @@ def test_end_to_end_rerun_reads_the_cache(end_to_end):
     assert share < 0.05
 
 
-# Step against the measured delay
+# Step check
 
-def _far_ends(inputs, tmp_path, delays):
-    """Far ends of the hd driver at made-up (fall, rise) delays, all with a step of 1 ps."""
-    hd, corner = inputs.drivers[0], inputs.corners[0]
-    window = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=4e-9, stop=8e-9, step=1e-12)
-    items = []
-    for index, (fall, rise) in enumerate(delays):
-        values = {"nominal_delay_fall": fall, "nominal_slew_fall": 300e-12, "nominal_delay_rise": rise,
-                  "nominal_slew_rise": 300e-12}
-        result = Result(f"drive_hd_{index}", values, 7.0, False, tmp_path / str(index))
-        items.append(far_end(result, corner, hd, 1.8, window, 1.0))
-    return items
+QUANTITIES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise")
+COARSE = Window(rise_at=1.7e-10, ramp=1.7e-10, fall_at=2.3e-9, stop=3.4e-9, step=2.7e-12)
+FINE = Window(rise_at=1.7e-10, ramp=1.7e-10, fall_at=4.4e-9, stop=6.5e-9, step=2.7e-13)
 
 
-@pytest.mark.parametrize("delay_ps, misses", [(499.0, True), (500.0, False), (501.0, False)])
-def test_step_limit(config, tmp_path, delay_ps, misses):
+def made_up_far_end(corner, driver, values, fine, folder):
+    """A far end built from a made-up deck result of VALUES and their FINE rerun, both in ps by quantity."""
+    printed = {f"nominal_{name}": value * 1e-12 for name, value in values.items()}
+    printed.update({f"fine_{name}": value * 1e-12 for name, value in fine.items()})
+    result = Result(f"drive_{driver.name}_{corner.name}", printed, 7.0, False, folder)
+    return far_end(result, corner, driver, 1.8, COARSE, 1.0, FINE)
+
+
+def step_run(config, tmp_path, decks):
+    """A run of made-up decks, each a (values, fine) pair in ps, at the nominal corner."""
     inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
     run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
-    run.far_ends = _far_ends(inputs, tmp_path, [(delay_ps * 1e-12, 900e-12)])
-    item, share, edge = run.worst_step
-    print(f"step 1 ps against a fall delay of {delay_ps:g} ps: {share * 100:.4f} % ({edge}), misses {run.step_misses}")
-    assert edge == "fall"
-    assert share == pytest.approx(1.0 / delay_ps)
+    for index, (values, fine) in enumerate(decks):
+        run.far_ends.append(made_up_far_end(inputs.corners[0], inputs.drivers[0], values, fine, tmp_path / str(index)))
+    return run
+
+
+def quantities(**changed):
+    values = {"delay_fall": 200.0, "slew_fall": 210.0, "delay_rise": 350.0, "slew_rise": 400.0}
+    return {**values, **changed}
+
+
+@pytest.mark.parametrize("quantity", QUANTITIES)
+@pytest.mark.parametrize("error_pct, misses", [(0.049, False), (0.051, True), (-0.049, False), (-0.051, True)])
+def test_step_error_limit(config, tmp_path, quantity, error_pct, misses):
+    fine = quantities()
+    values = quantities(**{quantity: fine[quantity] * (1 + error_pct / 100)})
+    run = step_run(config, tmp_path, [(values, fine)])
+    error = run.worst_step
+    print(f"{quantity} {error_pct:+.3f} % off the fine run: step_error_pct {error.error_pct:.5f}, "
+          f"{'misses' if run.step_misses else 'passes'}")
+    assert run.inputs.setup.step_error_max_pct == 0.05
+    assert error.name == quantity
+    assert error.error_pct == pytest.approx(abs(error_pct), rel=1e-9)
     assert run.step_misses is misses
+    assert f"step_error_pct = {error.error_pct!r}" in figure_lines(run)
 
 
-@pytest.mark.parametrize("order", ["short first", "short last"])
-def test_step_picks_the_shortest_delay_in_both_orders(config, tmp_path, order):
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_step_error_picks_the_worst_over_decks_and_edges(config, tmp_path, order):
+    # Give the first deck its worst at the rise delay and the second at the fall slew, a little larger
+    fine = quantities()
+    first = quantities(delay_rise=350.0 * 1.0003, slew_fall=210.0 * 1.0001)
+    second = quantities(slew_fall=210.0 * (1 - 0.0004), delay_rise=350.0 * 1.0002)
+    decks = [(first, fine), (second, fine)]
+    if order == "worst first":
+        decks.reverse()
+    run = step_run(config, tmp_path, decks)
+    error = run.worst_step
+    print(f"{order}: worst step error {error.error_pct:.5f} % at the {error.name}")
+    assert (error.name, error.value) == ("slew_fall", 210.0 * (1 - 0.0004) * 1e-12)
+    assert error.error_pct == pytest.approx(0.04, rel=1e-6)
+    assert not run.step_misses
+
+    # Swap the edges within one deck, so the worst sits at the other edge
+    swapped = quantities(delay_rise=350.0 * 1.0001, slew_fall=210.0 * 1.0003)
+    for pair in ([(first, fine)], [(swapped, fine)]):
+        picked = step_run(config, tmp_path, pair).worst_step
+        assert picked.name == ("delay_rise" if pair[0][0] is first else "slew_fall")
+
+
+@pytest.mark.parametrize("fine_ps", [0.0, -5.0])
+def test_fine_value_that_is_not_positive_misses(config, tmp_path, fine_ps):
+    run = step_run(config, tmp_path, [(quantities(), quantities(delay_rise=fine_ps))])
+    error = run.worst_step
+    print(f"fine rise delay {fine_ps:g} ps: step_error_pct {error.error_pct}, misses {run.step_misses}")
+    assert error.error_pct == float("inf") and error.name == "delay_rise" and run.step_misses
+
+
+def test_fine_run_without_a_measurement_fails_the_deck(config, tmp_path):
+    from suvira.drive.decks import FINE as FINE_POINT
+    from suvira.spice.ngspice import NgspiceError, parse_results
+
+    # Print every value of the sweep and all but one of the fine run
+    names = tuple(f"nominal_{name}" for name in QUANTITIES) + tuple(f"{FINE_POINT}_{name}" for name in QUANTITIES)
+    output = "\n".join(f"{name} = 2.0e-10" for name in names if name != "fine_slew_rise")
+    with pytest.raises(NgspiceError, match="not printed: fine_slew_rise"):
+        parse_results(output, names, tmp_path / "deck.sp", tmp_path / "deck.log")
+
+    # Refuse a result that lacks it, as a cached entry of an older deck would
     inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
-    delays = [(800e-12, 900e-12), (700e-12, 600e-12)]
-    if order == "short last":
-        delays.reverse()
-    run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
-    run.far_ends = _far_ends(inputs, tmp_path, delays)
-    item, share, edge = run.worst_step
-    print(f"{order}: worst step share {share * 100:.4f} % at the {edge}")
-    assert (item.values["delay_rise"], edge) == (600e-12, "rise")
-    assert share == pytest.approx(1e-12 / 600e-12)
+    values = {name: 2.0e-10 for name in names if name != "fine_slew_rise"}
+    result = Result("drive_hd_x", values, 7.0, False, tmp_path)
+    with pytest.raises(DriveError, match="did not print fine_slew_rise"):
+        far_end(result, inputs.corners[0], inputs.drivers[0], 1.8, COARSE, 1.0, FINE)
 
 
-@pytest.mark.parametrize("delay_ps", [0.0, -5.0])
-def test_step_against_a_delay_that_is_not_positive_misses(config, tmp_path, delay_ps):
+@pytest.mark.parametrize("fall_ps, rise_ps, step_ps", [
+    (200.0, 300.0, 4.0), (300.0, 200.0, 4.0),                   # the smaller estimate rules
+    (1000.0, 1600.0, 8.0), (1600.0, 1000.0, 8.0),               # the input ramp rules
+    (399.0, 900.0, 7.98), (401.0, 900.0, 8.0),                  # just either side of the change-over
+])
+def test_step_is_the_lesser_of_the_estimate_and_ramp_shares(fall_ps, rise_ps, step_ps):
+    from suvira.drive.decks import drive_window
+
+    # Take a ramp of 160 ps, whose twentieth is 8 ps, the step of an estimate of 400 ps
+    window = drive_window(160e-12, fall_ps * 1e-12, rise_ps * 1e-12)
+    fine = drive_window(160e-12, fall_ps * 1e-12, rise_ps * 1e-12, 10, 2)
+    print(f"estimates {fall_ps:g} and {rise_ps:g} ps: step {window.step * 1e12:.4f} ps, fine {fine.step * 1e12:.4f} ps")
+    assert window.step == pytest.approx(step_ps * 1e-12, rel=1e-12)
+    assert fine.step == pytest.approx(step_ps * 1e-13, rel=1e-12)
+    assert window.fall_at == pytest.approx(2 * 160e-12 + 10 * fall_ps * 1e-12, rel=1e-12)
+    assert window.stop == pytest.approx(window.fall_at + 160e-12 + 3 * rise_ps * 1e-12, rel=1e-12)
+
+
+def deck_numbers(text):
+    """The input's edges and the transient lines of a rendered drive deck, read from its text."""
+    params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param vdd=.*$", text, re.MULTILINE).group(0)))
+    sections = text.split("\n* fine: ")
+    assert len(sections) == 2, "the deck holds no step check"
+    sweep, fine = sections
+    transients = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", sweep, re.MULTILINE)
+    [fine_transient] = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", fine, re.MULTILINE)
+    fine_fall = float(re.search(r"^alterparam tfall=(\S+)$", fine, re.MULTILINE).group(1))
+    return params, transients, fine_transient, fine_fall
+
+
+def test_fine_step_and_windows_are_a_tenth_and_twice_the_decks(config, tmp_path):
     inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
-    run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
-    run.far_ends = _far_ends(inputs, tmp_path, [(900e-12, delay_ps * 1e-12)])
-    item, share, edge = run.worst_step
-    print(f"rise delay {delay_ps:g} ps: share {share}, misses {run.step_misses}")
-    assert share == float("inf") and edge == "rise" and run.step_misses
+    corner, driver = inputs.corners[0], inputs.drivers[0]
+    currents = {(corner.name, driver.name, "n"): Current(corner.name, driver.name, "n", 1.8, 2.4e-3, 2.4e-3),
+                (corner.name, driver.name, "p"): Current(corner.name, driver.name, "p", 1.8, 1.1e-3, 1.1e-3)}
+    plan = wire_plan(inputs, corner, driver, currents, ("nominal", "again"))
+    deck, window, fine = plan.deck, plan.window, plan.fine
+    params, transients, fine_transient, fine_fall = deck_numbers(deck.text)
+
+    # Read the windows after each input edge from the deck
+    ramp, rise_at, fall_at = (float(params[name]) for name in ("tramp", "trise", "tfall"))
+    step, stop = float(transients[0][0]), float(transients[0][1])
+    fine_step, fine_stop = float(fine_transient[0]), float(fine_transient[1])
+    first, second = fall_at - rise_at - ramp, stop - fall_at - ramp
+    fine_first, fine_second = fine_fall - rise_at - ramp, fine_stop - fine_fall - ramp
+    print(f"deck: step {step * 1e12:.4f} ps, windows {first * 1e9:.4f} and {second * 1e9:.4f} ns; fine: step "
+          f"{fine_step * 1e12:.4f} ps, windows {fine_first * 1e9:.4f} and {fine_second * 1e9:.4f} ns")
+    assert len(transients) == 2 and len(set(transients)) == 1
+    assert all(transient[0] == transient[2] for transient in transients + [fine_transient])
+    assert fine_step == pytest.approx(step / 10, rel=1e-8)
+    assert fine_first == pytest.approx(2 * first, rel=1e-8)
+    assert fine_second == pytest.approx(2 * second, rel=1e-8)
+    assert (step, stop, fine_step, fine_stop) == pytest.approx((window.step, window.stop, fine.step, fine.stop),
+                                                              rel=1e-8)
+    assert sorted(deck.expected[-4:]) == sorted(f"fine_{name}" for name in QUANTITIES)
 
 
 def test_slew_is_divided_by_the_library_derate():
@@ -747,31 +857,61 @@ print hand_delay_fall hand_delay_rise hand_slew_fall hand_slew_rise
 """
 
 
-@pytest.mark.tools
-def test_far_end_equals_a_second_deck_of_the_kit_inverters(end_to_end, files, tmp_path):
-    run = end_to_end[0].run
-    inputs = run.inputs
-    [item] = run.far_ends
-    corner = inputs.corners[0]
+def kit_inverter_deck(inputs, corner, point, window, files):
+    """A deck of the kit's inv_4 and inv_1 around a line written section by section, at POINT's R and C."""
     supply = inputs.supplies[(corner.name, "hd")]
-
-    # Write the line section by section, with the R and C the step used
     length, sections = inputs.wire.length_um, inputs.setup.sections
-    r_section = inputs.point.r_ohm_per_um * item.r_factor * length / sections
-    c_half_f = inputs.point.c_af_per_um * 1e-18 * length / sections / 2
+    r_section = point.r_ohm_per_um * length / sections
+    c_half_f = point.c_af_per_um * 1e-18 * length / sections / 2
     nodes = ["near"] + [f"n{index}" for index in range(1, sections)] + ["far"]
     line = "\n".join(f"c{index}a {nodes[index]} 0 {c_half_f!r}\nr{index} {nodes[index]} {nodes[index + 1]} "
                      f"{r_section!r}\nc{index}b {nodes[index + 1]} 0 {c_half_f!r}" for index in range(sections))
-    window = item.window
-    text = KIT_INVERTER_DECK.format(
+    return KIT_INVERTER_DECK.format(
         spice_lib=files["spice_lib"], process=corner.process, cells=files["cell_netlist"], temp=corner.temp,
         supply=supply, rise_at=window.rise_at, rise_end=window.rise_at + window.ramp, fall_at=window.fall_at,
-        fall_end=window.fall_at + window.ramp, line=line, step=window.step / 2, stop=window.stop,
+        fall_end=window.fall_at + window.ramp, line=line, step=window.step, stop=window.stop,
         half=supply / 2, lower=0.2 * supply, upper=0.8 * supply)
-    names = ("hand_delay_fall", "hand_delay_rise", "hand_slew_fall", "hand_slew_rise")
-    [result] = run_decks([Deck("hand_far_end", text, names)], tmp_path / "runs", tmp_path / "cache",
-                         files["spinit"], workers=1).values()
-    for name in ("delay_fall", "delay_rise", "slew_fall", "slew_rise"):
-        hand = result.values[f"hand_{name}"]
-        print(f"{name}: drive step {item.values[name] * 1e12:.3f} ps, second deck of inv_4 {hand * 1e12:.3f} ps")
-        assert item.values[name] == pytest.approx(hand, rel=0.005)
+
+
+@pytest.fixture(scope="module")
+def second_decks(config, files, cache, tmp_path_factory):
+    """hd at the nominal corner: the project's deck of two points and its step check, and a second deck of each."""
+    from suvira.drive.decks import drive_deck
+
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    corner, driver = inputs.corners[0], inputs.drivers[0]
+    folder = tmp_path_factory.mktemp("second_decks")
+    results = run_decks([current_plan(inputs, corner)], folder / "runs", cache, files["spinit"], workers=1)
+    currents = read_currents(results, inputs, inputs.corners)
+    plan = wire_plan(inputs, corner, driver, currents)
+    window, fine, factor = plan.window, plan.fine, plan.factor
+
+    # Sweep the nominal line and a second one, which the deck reaches by altering the line's elements
+    nominal = LinePoint("nominal", inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um)
+    other = LinePoint("other", nominal.r_ohm_per_um * 1.2, nominal.c_af_per_um * 0.85)
+    supply = inputs.supplies[(corner.name, driver.name)]
+    text, names = drive_deck(driver, corner, supply, files["spice_lib"], inputs.thresholds, [nominal, other],
+                             inputs.wire.length_um, inputs.setup.sections, window, fine)
+    second = ("hand_delay_fall", "hand_delay_rise", "hand_slew_fall", "hand_slew_rise")
+    decks = [Deck("project", text, names)]
+    decks += [Deck(f"kit_{point.name}", kit_inverter_deck(inputs, corner, point, window, files), second)
+              for point in (nominal, other)]
+    start = time.perf_counter()
+    results = run_decks(decks, folder / "runs", cache, files["spinit"], workers=2)
+    print(f"second decks ran in {time.perf_counter() - start:.1f} s; step {window.step * 1e12:.4f} ps, stop "
+          f"{window.stop * 1e9:.3f} ns")
+    return results
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("point", ["nominal", "other", "fine"])
+def test_far_end_equals_a_second_deck_of_the_kit_inverters(second_decks, point):
+    # Hold the sweep's points and the step check's rerun of the nominal one to the kit's own inverters
+    project = second_decks["project"].values
+    kit = second_decks[f"kit_{'nominal' if point == 'fine' else point}"].values
+    for name in QUANTITIES:
+        ours, theirs = project[f"{point}_{name}"], kit[f"hand_{name}"]
+        error = abs(ours - theirs) / theirs * 100
+        print(f"{point} {name}: project {ours * 1e12:.4f} ps, second deck of inv_4 {theirs * 1e12:.4f} ps, "
+              f"{error:.4f} %")
+        assert error < 0.05

@@ -12,9 +12,20 @@ PREFIX = "sky130_fd_pr__"
 EDGES = ("fall", "rise")
 # Stop time of the line check, in hand values
 LINE_STOP = 4
-# Largest step, as a share of the expected delay, and the most it may take of the measured one
-STEP_SHARE = 1 / 500
-STEP_MAX_PCT = 100 * STEP_SHARE
+# Point name of the step check's rerun of the nominal point
+FINE = "fine"
+# Largest step, as a share of the smaller edge's hand estimate, and at most a share of the input ramp. The
+# ramp share holds the input edge to twenty steps: without it g5 at 1.2 V moved 0.066 % at a tenth of the
+# step, and 0.025 % with a ramp three times slower.
+STEP_SHARE = 1 / 50
+RAMP_STEP_SHARE = 1 / 20
+# Window after each input edge, in hand estimates. The first is long because the far end must settle
+# before the input turns, or the second edge starts from a level short of the rail.
+FIRST_WINDOW = 10
+SECOND_WINDOW = 3
+# The step check runs the nominal point again at a tenth of the step and twice the windows
+FINE_STEP = 10
+FINE_WINDOW = 2
 
 
 @dataclass(frozen=True)
@@ -50,6 +61,18 @@ def number(value):
     if not math.isfinite(value):
         raise SuviraError(f"a deck value must be finite, not {value}")
     return f"{value:.9g}"
+
+
+# Transient window
+
+def drive_window(ramp, fall_estimate, rise_estimate, step_divisor=1, window_factor=1):
+    """Input edges, stop and step of a deck; the input rises first, so the far end falls first."""
+    rise_at = ramp
+    fall_at = rise_at + ramp + window_factor * FIRST_WINDOW * fall_estimate
+    stop = fall_at + ramp + window_factor * SECOND_WINDOW * rise_estimate
+    step = min(STEP_SHARE * min(fall_estimate, rise_estimate), RAMP_STEP_SHARE * ramp)
+    return Window(rise_at, ramp, fall_at, stop, step / step_divisor)
+
 
 
 # Driver writer
@@ -122,6 +145,18 @@ def rc_line(sections, near="near", far="far"):
     return "\n".join(lines)
 
 
+def line_alters(point, length_um, sections):
+    """Control lines that give every element of the line POINT's values, without a reset."""
+    r_section = point.r_ohm_per_um * length_um / sections
+    c_half_ff = point.c_af_per_um * 1e-3 * length_um / sections / 2
+    lines = []
+    for index in range(1, sections + 1):
+        lines.append(f"alter cl{index}a = {capacitance(c_half_ff)}")
+        lines.append(f"alter rl{index} = {number(r_section)}")
+        lines.append(f"alter cl{index}b = {capacitance(c_half_ff)}")
+    return lines
+
+
 def hand_line_delay(point, length_um):
     """The distributed line's far-end 50 % delay for an ideal step, 0.3787 R C, in seconds."""
     return 0.3787 * point.r_ohm_per_um * length_um * point.c_af_per_um * 1e-18 * length_um
@@ -177,16 +212,33 @@ def result_names(name):
     return tuple(f"{name}_{quantity}_{edge}" for edge in EDGES for quantity in ("delay", "slew"))
 
 
-def drive_deck(driver, corner, supply, spice_lib, thresholds, points, length_um, sections, window):
-    """One deck of DRIVER at CORNER that sweeps POINTS of the line with alterparam and reset."""
+def transient(window):
+    return f"tran {number(window.step)} {number(window.stop)} 0 {number(window.step)}"
+
+
+def drive_deck(driver, corner, supply, spice_lib, thresholds, points, length_um, sections, window, fine=None):
+    """One deck of DRIVER at CORNER that sweeps POINTS of the line by altering its elements.
+
+    With FINE, a window at a finer step and longer edges, the first point is run once more in it after the
+    sweep, under the name FINE.
+    """
     sweep = []
-    for point in points:
-        params = line_params(point, length_um, sections)
+    for index, point in enumerate(points):
         sweep.append(f"* {point.name}")
-        sweep += [f"alterparam {name}={value}" for name, value in params.items()]
-        sweep.append("reset")
-        sweep.append(f"tran {number(window.step)} {number(window.stop)} 0 {number(window.step)}")
+        # Take the first point from the deck's parameters, and alter the line's elements for the others
+        if index:
+            sweep += line_alters(point, length_um, sections)
+        sweep.append(transient(window))
         sweep += measurements(point, thresholds, supply)
+    if fine is not None:
+        # Move the second edge with the longer first window, which only a reset of the parameters can do
+        again = LinePoint(FINE, points[0].r_ohm_per_um, points[0].c_af_per_um)
+        sweep.append(f"* {FINE}: {points[0].name} again at a finer step and longer windows")
+        sweep.append(f"alterparam tfall={number(fine.fall_at)}")
+        sweep.append("reset")
+        sweep += line_alters(again, length_um, sections)
+        sweep.append(transient(fine))
+        sweep += measurements(again, thresholds, supply)
     text = template("drive.sp").substitute(
         title=f"* suvira drive: {driver.name} at {corner.name}, {supply:g} V",
         sections=sections,
@@ -206,8 +258,10 @@ def drive_deck(driver, corner, supply, spice_lib, thresholds, points, length_um,
         line=rc_line(sections),
         sweep="\n".join(sweep),
     )
-    names = tuple(name for point in points for name in result_names(point.name))
-    return text, names
+    names = [name for point in points for name in result_names(point.name)]
+    if fine is not None:
+        names += result_names(FINE)
+    return text, tuple(names)
 
 
 def current_deck(corner, spice_lib, drivers, supplies):

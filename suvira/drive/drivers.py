@@ -52,6 +52,7 @@ class DriveSetup:
     sections: int
     line_hand_max_pct: float
     on_current_max_pct: float
+    step_error_max_pct: float
     low_v: float
     core_v: float
     drivers: tuple
@@ -131,6 +132,7 @@ def read_drive(config):
         sections=sections,
         line_hand_max_pct=_number(raw.get("line_hand_max_pct"), f"{where}: [drive] line_hand_max_pct"),
         on_current_max_pct=_number(raw.get("on_current_max_pct"), f"{where}: [drive] on_current_max_pct"),
+        step_error_max_pct=_number(raw.get("step_error_max_pct"), f"{where}: [drive] step_error_max_pct"),
         low_v=_number(supply.get("low_v"), f"{where}: [drive.supply] low_v"),
         core_v=_number(supply.get("core_v"), f"{where}: [drive.supply] core_v"),
         drivers=tuple(drivers),

@@ -2,7 +2,8 @@
 
 import csv
 
-from suvira.drive.decks import LINE_STOP, STEP_MAX_PCT
+from suvira.drive.decks import (FINE_STEP, FINE_WINDOW, FIRST_WINDOW, LINE_STOP, RAMP_STEP_SHARE, SECOND_WINDOW,
+                                STEP_SHARE)
 from suvira.folders import markdown_table
 
 
@@ -19,6 +20,15 @@ def _ps(value):
     return f"{value * 1e12:.2f}"
 
 
+def _share(item):
+    return "" if item.estimates is None else f"{item.least_estimate_share:.3f}"
+
+
+def _quantity(name):
+    quantity, edge = name.split("_")
+    return f"{edge} {quantity}"
+
+
 def far_end_rows(run):
     rows = []
     for item in run.far_ends:
@@ -26,14 +36,15 @@ def far_end_rows(run):
         rows.append([item.corner, item.driver, f"{item.supply:g}", temperature(item.temp, item.extrapolated),
                      f"{item.r_factor:.4f}", _ps(values["delay_fall"]), _ps(values["slew_fall"]),
                      _ps(values["delay_rise"]), _ps(values["slew_rise"]), f"{item.window.step * 1e12:.4f}",
-                     f"{item.window.stop * 1e9:.3f}", f"{item.deck_seconds:.1f}",
+                     f"{item.window.stop * 1e9:.3f}", _share(item),
+                     f"{max(error.error_pct for error in item.step_errors):.4f}", f"{item.deck_seconds:.1f}",
                      "yes" if item.cached else "no"])
     return rows
 
 
 FAR_END_HEADER = ["corner", "driver", "supply (V)", "temperature (C)", "R(T) / R", "delay fall (ps)",
-                  "slew fall (ps)", "delay rise (ps)", "slew rise (ps)", "step (ps)", "stop (ns)", "deck (s)",
-                  "from cache"]
+                  "slew fall (ps)", "delay rise (ps)", "slew rise (ps)", "step (ps)", "stop (ns)",
+                  "estimate / delay", "step error (%)", "deck (s)", "from cache"]
 
 
 def current_rows(run):
@@ -61,9 +72,10 @@ def summary_lines(run):
                      f"against {item.fingers_a * 1e6:.4f} uA of its bare fingers, on_current_error_pct "
                      f"{item.error_pct:.4g} (max {inputs.setup.on_current_max_pct:g}), {_verdict(run.current_misses)}")
     if run.far_ends:
-        item, share, edge = run.worst_step
-        lines.append(f"largest step {share * 100:.4g} % of the {edge} delay of {item.driver} at {item.corner}, "
-                     f"step_pct_of_delay (max {STEP_MAX_PCT:g}), {_verdict(run.step_misses)}")
+        error = run.worst_step
+        lines.append(f"step check: {_quantity(error.name)} of {error.driver} at {error.corner} {_ps(error.value)} ps "
+                     f"against {_ps(error.fine)} ps at 1/{FINE_STEP} of the step, step_error_pct {error.error_pct:.4g} "
+                     f"(max {inputs.setup.step_error_max_pct:g}), {_verdict(run.step_misses)}")
     for item in run.far_ends:
         values = item.values
         lines.append(f"{item.corner} {item.driver} at {item.supply:g} V, "
@@ -96,11 +108,17 @@ def write_report(run, path):
                    f"the slew thresholds, both from the sky130_fd_sc_hd tt Liberty header. The input ramp's 20-80 % "
                    f"time is {setup.input_slew_ps:g} ps. A fall is the far end falling.\n")
         out.append(markdown_table(FAR_END_HEADER, far_end_rows(run)))
-        item, share, edge = run.worst_step
-        out.append(f"The transient's largest step comes from a hand estimate of the delay made before the run. "
-                   f"Against the measured delays it is at most {share * 100:.4g} % (`step_pct_of_delay`, at the "
-                   f"{edge} of {item.driver} at {item.corner}; max {STEP_MAX_PCT:g} %, which is 1/500), so the "
-                   f"check {_verdict(run.step_misses)}.\n")
+        error = run.worst_step
+        out.append(f"The largest step is 1/{1 / STEP_SHARE:g} of the smaller edge's hand estimate of the delay, or "
+                   f"1/{1 / RAMP_STEP_SHARE:g} of the input ramp where that is less, and the windows after the two "
+                   f"input edges are {FIRST_WINDOW} and {SECOND_WINDOW} estimates long. "
+                   f"Each deck runs its nominal point again at 1/{FINE_STEP} of the step and {FINE_WINDOW} times "
+                   f"the windows. The greatest change of a far-end delay or "
+                   f"slew is {error.error_pct:.4g} % (`step_error_pct`, the {_quantity(error.name)} of "
+                   f"{error.driver} at {error.corner}, {_ps(error.value)} ps against {_ps(error.fine)} ps; max "
+                   f"{setup.step_error_max_pct:g} %), so the check {_verdict(run.step_misses)}. The column "
+                   f"estimate / delay gives the lesser of the two edges' hand estimates over their measured "
+                   f"delays.\n")
 
     out.append("## Checks\n")
     if run.line is not None:
@@ -130,13 +148,15 @@ def write_report(run, path):
 def write_results(run, path):
     with open(path, "w", newline="", encoding="utf-8") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "driver", "supply_v", "temp_c", "extrapolated", "r_factor", "delay_fall_s",
-                         "slew_fall_s", "delay_rise_s", "slew_rise_s", "step_s", "stop_s"])
+        names = ("delay_fall", "slew_fall", "delay_rise", "slew_rise")
+        writer.writerow(["corner", "driver", "supply_v", "temp_c", "extrapolated", "r_factor"]
+                        + [f"{name}_s" for name in names] + ["step_s", "stop_s"]
+                        + [f"fine_{name}_s" for name in names] + ["fine_step_s", "fine_stop_s"])
         for item in run.far_ends:
-            values = item.values
-            writer.writerow([item.corner, item.driver, item.supply, item.temp, item.extrapolated, item.r_factor,
-                             values["delay_fall"], values["slew_fall"], values["delay_rise"], values["slew_rise"],
-                             item.window.step, item.window.stop])
+            writer.writerow([item.corner, item.driver, item.supply, item.temp, item.extrapolated, item.r_factor]
+                            + [item.values[name] for name in names] + [item.window.step, item.window.stop]
+                            + [item.fine_values[name] for name in names]
+                            + [item.fine_window.step, item.fine_window.stop])
 
 
 def write_outputs(run, folder):
@@ -161,7 +181,7 @@ def figure_lines(run):
             lines.append(f"{stem}_driver_ua_{item.corner} = {item.driver_a * 1e6!r}")
             lines.append(f"{stem}_fingers_ua_{item.corner} = {item.fingers_a * 1e6!r}")
     if run.far_ends:
-        lines.append(f"step_pct_of_delay = {run.worst_step[1] * 100!r}")
+        lines.append(f"step_error_pct = {run.worst_step.error_pct!r}")
     for item in run.far_ends:
         for name, value in item.values.items():
             lines.append(f"{item.driver}_{name}_ps_{item.corner} = {value * 1e12!r}")

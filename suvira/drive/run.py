@@ -7,8 +7,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from suvira.drive.decks import (EDGES, STEP_MAX_PCT, STEP_SHARE, LinePoint, Window, current_deck, drive_deck,
-                                line_deck, result_names)
+from suvira.drive.decks import (EDGES, FINE, FINE_STEP, FINE_WINDOW, LinePoint, Window, current_deck,
+                                drive_deck, drive_window, line_deck, result_names)
 from suvira.drive.drivers import (DriveError, driver_supply, parse_temps, parse_wire, pick_corners, pick_drivers,
                             read_drive)
 from suvira.errors import SuviraError
@@ -17,14 +17,13 @@ from suvira.folders import staged
 PARTS = ("line", "current", "wire")
 STACK_MAKER = "suvira stack"
 
-# Hand estimate of a driver's switching resistance, as a share of supply over on-current. The share was set
-# from measured runs, below the usual 0.75, so that the estimate of the delay stays under the measured one,
-# which keeps the step at or below 1/500 of the delay.
-DRIVE_RESISTANCE_SHARE = 0.35
+# Hand estimate of a driver's switching resistance, as a share of supply over on-current. The usual 0.75
+# keeps every estimate near its measured delay (column estimate / delay of reports/drive.md). With 0.35 the
+# slow rises at 1.2 V fell to 0.43 of their delay, and three estimates after the second edge ended before
+# its slew was measured.
+DRIVE_RESISTANCE_SHARE = 0.75
 # Gate capacitance of the load inverter for the hand estimate, per um of gate width
 LOAD_GATE_FF_PER_UM = 2.0
-# Transient window after each input edge, in hand estimates of the delay
-WINDOW_ESTIMATES = 10
 
 
 @dataclass
@@ -73,6 +72,42 @@ class FarEnd:
     window: Window
     deck_seconds: float
     cached: bool
+    fine_values: dict = None      # the same at the step check's finer step and longer windows
+    fine_window: Window = None
+    estimates: dict = None        # "fall" and "rise" -> hand estimate of the delay, seconds
+
+    @property
+    def least_estimate_share(self):
+        """The smaller of the two edges' hand estimates over their measured delays."""
+        shares = [self.estimates[edge] / self.values[f"delay_{edge}"] if self.values[f"delay_{edge}"] > 0 else 0.0
+                  for edge in EDGES]
+        return min(shares)
+
+    @property
+    def step_errors(self):
+        """The nominal point's delays and slews against the step check's rerun, one per quantity and edge."""
+        if self.fine_values is None:
+            raise DriveError(f"the deck of {self.driver} at {self.corner} has no step check")
+        return [StepError(self.corner, self.driver, name, self.values[name], self.fine_values[name])
+                for edge in EDGES for name in (f"delay_{edge}", f"slew_{edge}")]
+
+
+@dataclass(frozen=True)
+class StepError:
+    """One far-end quantity of a deck's nominal point, at the deck's step and at the fine one."""
+
+    corner: str
+    driver: str
+    name: str                     # "delay_fall" and so on
+    value: float
+    fine: float
+
+    @property
+    def error_pct(self):
+        # Count a fine value that is not positive as an endless error, so it always misses
+        if not self.fine > 0:
+            return math.inf
+        return abs(self.value - self.fine) / self.fine * 100.0
 
 
 @dataclass
@@ -194,13 +229,6 @@ def expected_delay(supply, on_current, r_ohm, c_f, load_f):
     return math.log(2) * resistance * (c_f + load_f) + 0.3787 * r_ohm * c_f + math.log(2) * r_ohm * load_f
 
 
-def drive_window(ramp, fall_estimate, rise_estimate):
-    rise_at = ramp
-    fall_at = rise_at + ramp + WINDOW_ESTIMATES * fall_estimate
-    stop = fall_at + ramp + WINDOW_ESTIMATES * rise_estimate
-    return Window(rise_at, ramp, fall_at, stop, STEP_SHARE * min(fall_estimate, rise_estimate))
-
-
 # Decks
 
 def line_plan(inputs):
@@ -218,8 +246,20 @@ def current_plan(inputs, corner):
     return Deck(f"current_{corner.name}", text, names)
 
 
-def wire_plan(inputs, corner, driver, currents, names=("nominal",)):
-    """DRIVER's deck at CORNER, sweeping the nominal line once under each of NAMES, with its window and R factor."""
+@dataclass(frozen=True)
+class WirePlan:
+    deck: object
+    window: Window
+    fine: Window                  # None without the step check
+    factor: float                 # R(T) / R
+    estimates: dict               # "fall" and "rise" -> seconds
+
+
+def wire_plan(inputs, corner, driver, currents, names=("nominal",), step_check=True):
+    """DRIVER's deck at CORNER, sweeping the nominal line once under each of NAMES, with its windows and R factor.
+
+    With STEP_CHECK the first point is run again at the fine step and windows.
+    """
     from suvira.spice.ngspice import Deck
 
     supply = inputs.supplies[(corner.name, driver.name)]
@@ -231,10 +271,12 @@ def wire_plan(inputs, corner, driver, currents, names=("nominal",)):
     estimate = {edge: expected_delay(supply, currents[(corner.name, driver.name, polarity)].driver_a, r_ohm, c_f,
                                      load_f)
                 for edge, polarity in (("fall", "n"), ("rise", "p"))}
-    window = drive_window(full_ramp(inputs.setup, inputs.thresholds), estimate["fall"], estimate["rise"])
+    ramp = full_ramp(inputs.setup, inputs.thresholds)
+    window = drive_window(ramp, estimate["fall"], estimate["rise"])
+    fine = drive_window(ramp, estimate["fall"], estimate["rise"], FINE_STEP, FINE_WINDOW) if step_check else None
     text, printed = drive_deck(driver, corner, supply, inputs.files["spice_lib"], inputs.thresholds, points,
-                               length, inputs.setup.sections, window)
-    return Deck(f"drive_{driver.name}_{corner.name}", text, printed), window, factor
+                               length, inputs.setup.sections, window, fine)
+    return WirePlan(Deck(f"drive_{driver.name}_{corner.name}", text, printed), window, fine, factor, estimate)
 
 
 # Judging
@@ -281,23 +323,20 @@ def line_check(result, hand, inputs):
                      inputs.point.c_af_per_um * 1e-18 * length, inputs.setup.sections, inputs.setup.line_hand_max_pct)
 
 
-def far_end(result, corner, driver, supply, window, factor):
+def point_values(result, name):
+    """Far-end delays and slews that RESULT printed for the point NAME, by quantity and edge."""
+    missing = [printed for printed in result_names(name) if printed not in result.values]
+    if missing:
+        raise DriveError(f"deck {result.deck} did not print {', '.join(missing)}; see {result.folder}")
+    return {printed.removeprefix(f"{name}_"): result.values[printed] for printed in result_names(name)}
+
+
+def far_end(result, corner, driver, supply, window, factor, fine_window=None, estimates=None):
     from suvira.kit.rc_models import is_extrapolated
 
-    values = {name.removeprefix("nominal_"): result.values[name] for name in result_names("nominal")}
-    return FarEnd(corner.name, driver.name, supply, corner.temp, is_extrapolated(corner.temp), factor, values,
-                  window, result.seconds, result.cached)
-
-
-def step_share(item):
-    """Edge and share of the delay that the transient's largest step takes, the larger of the two edges."""
-    shares = []
-    for edge in EDGES:
-        delay = item.values[f"delay_{edge}"]
-
-        # Count a delay that is not positive as infinitely short, so it always misses
-        shares.append((item.window.step / delay if delay > 0 else math.inf, edge))
-    return worst(shares, lambda pair: pair[0])
+    fine = point_values(result, FINE) if fine_window is not None else None
+    return FarEnd(corner.name, driver.name, supply, corner.temp, is_extrapolated(corner.temp), factor,
+                  point_values(result, "nominal"), window, result.seconds, result.cached, fine, fine_window, estimates)
 
 
 # Running
@@ -320,15 +359,14 @@ class DriveRun:
 
     @property
     def worst_step(self):
-        """Far end, share and edge of the largest step against its delay, worst over drivers and edges."""
+        """The greatest step error, over decks, edges and the delay and slew of each."""
         if not self.far_ends:
             return None
-        item = worst(self.far_ends, lambda far: step_share(far)[0])
-        return (item, *step_share(item))
+        return worst([error for item in self.far_ends for error in item.step_errors], lambda error: error.error_pct)
 
     @property
     def step_misses(self):
-        return self.worst_step[1] * 100 > STEP_MAX_PCT
+        return self.worst_step.error_pct > self.inputs.setup.step_error_max_pct
 
     @property
     def current_misses(self):
@@ -374,14 +412,15 @@ def run_drive(config, parts, devices, wire_text, corner_names, temps_text, stack
             plans = {}
             for corner in inputs.corners:
                 for driver in inputs.drivers:
-                    deck, window, factor = wire_plan(inputs, corner, driver, run.currents)
-                    plans[deck.name] = (deck, corner, driver, window, factor)
-            results = run_decks([plan[0] for plan in plans.values()], runs, cache, inputs.files["spinit"], workers)
-            for name, (deck, corner, driver, window, factor) in plans.items():
+                    plan = wire_plan(inputs, corner, driver, run.currents)
+                    plans[plan.deck.name] = (plan, corner, driver)
+            results = run_decks([plan.deck for plan, _, _ in plans.values()], runs, cache, inputs.files["spinit"],
+                                workers)
+            for name, (plan, corner, driver) in plans.items():
                 result = results[name]
                 run.deck_times[name] = (result.seconds, result.cached)
                 run.far_ends.append(far_end(result, corner, driver, inputs.supplies[(corner.name, driver.name)],
-                                            window, factor))
+                                            plan.window, plan.factor, plan.fine, plan.estimates))
         run.seconds = time.monotonic() - started
         write_outputs(run, folder)
     return run

@@ -13,12 +13,14 @@ DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
 CORNER = "tt_025C_1v80"
 
 
-def _deck_seconds(inputs, corner, driver, currents, count, folder):
+def _deck_seconds(inputs, corner, driver, currents, count, step_check, folder):
     """Wall time of one uncached ngspice session of DRIVER's deck holding COUNT copies of the nominal point."""
     from suvira.spice.ngspice import run_deck
 
-    deck, _, _ = wire_plan(inputs, corner, driver, currents, [f"copy{index}" for index in range(1, count + 1)])
-    result = run_deck(deck, folder / f"speed_{count}", folder / f"cache_{count}", inputs.files["spinit"])
+    names = [f"copy{index}" for index in range(1, count + 1)]
+    deck = wire_plan(inputs, corner, driver, currents, names, step_check=step_check).deck
+    label = f"{count}{'_check' if step_check else ''}"
+    result = run_deck(deck, folder / f"speed_{label}", folder / f"cache_{label}", inputs.files["spinit"])
     return result.seconds
 
 
@@ -31,25 +33,29 @@ def speed_rows(config, stack_folder, wire_text):
         folder = Path(scratch)
         results = run_decks([current_plan(inputs, corner)], folder / "runs", folder / "cache", inputs.files["spinit"], 1)
         currents = read_currents(results, inputs, inputs.corners)
-        one = _deck_seconds(inputs, corner, driver, currents, 1, folder)
-        many = _deck_seconds(inputs, corner, driver, currents, POINTS, folder)
+        one = _deck_seconds(inputs, corner, driver, currents, 1, False, folder)
+        many = _deck_seconds(inputs, corner, driver, currents, POINTS, False, folder)
+        checked = _deck_seconds(inputs, corner, driver, currents, 1, True, folder)
     per_point = (many - one) / (POINTS - 1)
-    return {"driver": driver.name, "corner": corner.name, "one_s": one, "many_s": many, "per_point_s": per_point,
-            "load_s": one - per_point}
+    return {"driver": driver.name, "corner": corner.name, "one_s": one, "many_s": many, "checked_s": checked,
+            "per_point_s": per_point, "load_s": one - per_point, "check_s": checked - one}
 
 
 def run_drive_speed(config, stack_folder, wire_text, out):
     command = f"suvira drive-speed --stack {stack_folder} --wire {wire_text} --out {out} --config {config.source}"
-    print(f"drive-speed: timing the {DEVICES[0]}/{DEVICES[1]} deck at {CORNER} with 1 and {POINTS} points", flush=True)
+    print(f"drive-speed: timing the {DEVICES[0]}/{DEVICES[1]} deck at {CORNER} with 1 and {POINTS} points, and with "
+          f"1 point and the step check", flush=True)
     row = speed_rows(config, stack_folder, wire_text)
     table = markdown_table(
-        ["driver", "corner", "deck of 1 point (s)", f"deck of {POINTS} points (s)", "per point (s)",
-         "model load and set-up (s)"],
-        [[row["driver"], row["corner"], f"{row['one_s']:.2f}", f"{row['many_s']:.2f}", f"{row['per_point_s']:.3f}",
-          f"{row['load_s']:.2f}"]])
+        ["driver", "corner", "deck of 1 point (s)", f"deck of {POINTS} points (s)", "1 point and step check (s)",
+         "per point (s)", "model load and set-up (s)", "step check (s)"],
+        [[row["driver"], row["corner"], f"{row['one_s']:.2f}", f"{row['many_s']:.2f}", f"{row['checked_s']:.2f}",
+          f"{row['per_point_s']:.3f}", f"{row['load_s']:.2f}", f"{row['check_s']:.2f}"]])
     text = (f"Made by `{command}` at commit {git_commit(Path.cwd())}, one ngspice session each, uncached. The "
-            f"time per point is the difference of the two decks over {POINTS - 1} points, and the rest of the "
-            f"one-point deck is the model load and set-up.\n\n{table}")
+            f"time per point is the difference of the two decks without the step check over {POINTS - 1} points, "
+            f"and the rest of the one-point deck is the model load and set-up. The step check's rerun of the "
+            f"nominal point at a tenth of the step and twice the windows is the third deck's time over the "
+            f"first's.\n\n{table}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "speed.md").write_text(text)
