@@ -567,8 +567,8 @@ built.
    * - Monte Carlo C limits too loose
      - The limits on C, Cp and the bus total (0.8, 1.1 and 2.0 aF/um) were
        too loose for the σ they judge. C's limit was more than half of its
-       σ, which is 1.08 to 1.29 aF/um on the kept layers in the run of
-       ``reports/mc.md`` (200 samples, seed 7, commit 2dc8294), so a σ of C
+       σ, which is 1.08 to 1.29 aF/um on the kept layers in the
+       Monte Carlo report at 2dc8294 (200 samples, seed 7), so a σ of C
        off by half would pass.
      - serious
      - Each limit is 0.1 aF/um in ``[mc]`` of ``suvira.toml``, under a tenth
@@ -590,7 +590,7 @@ built.
    * - Speed target on R
      - The speed target of 10\ :sup:`5` cannot apply to R, whose direct value
        is the closed form Rs/(w_e t) and costs about as much per sample as the
-       polynomial. In the run of ``reports/mc.md`` (commit 2dc8294) R's
+       polynomial. In the Monte Carlo report at 2dc8294 R's
        speed-up was 9.37 to 15.8 and was marked not met.
      - minor
      - The target applies to the solved classes (C, Cp and the bus total),

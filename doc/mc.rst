@@ -187,9 +187,9 @@ Speed
 best of three runs, and prints the speed-up per sample. Run it with
 ``taskset -c N`` so that it keeps one core. ``reports/mc.md`` records the
 run. For C, Cp and the bus total the direct value is a solve, and in that
-run the polynomial is 9.1·10\ :sup:`5` to 2.4·10\ :sup:`6` times faster
+run the polynomial is 1.08·10\ :sup:`6` to 3.14·10\ :sup:`6` times faster
 per sample, over the target of 10\ :sup:`5`. The target applies to the
 classes whose direct value is a field solve. R's direct value is the closed
 form Rs/(w_e t), which costs about as much per sample as the polynomial, so
-its ratio (9.4 to 15.8 in that run) is printed for information and carries
+its ratio (12.7 to 16.8 in that run) is printed for information and carries
 no target.

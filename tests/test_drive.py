@@ -341,6 +341,22 @@ def test_step_bound_equals_its_row():
     assert float(rows["drive_step"]["max"]) == bound == 0.05
 
 
+@pytest.mark.parametrize("many_s, expected", [(10.0, 0.1), (6.004, 1e-4)])
+def test_time_per_point_from_two_decks(many_s, expected):
+    from suvira.drive.speed import per_point
+
+    print(f"41 points in {many_s} s, one in 6.0 s: {per_point(6.0, many_s, 41):.6f} s per point")
+    assert per_point(6.0, many_s, 41) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("many_s", [6.0, 5.78])
+def test_time_per_point_that_is_not_resolved_fails(many_s):
+    from suvira.drive.speed import per_point
+
+    with pytest.raises(DriveError, match="not resolved"):
+        per_point(6.0, many_s, 41)
+
+
 # Worst picker
 
 def test_worst_picks_the_greatest_and_the_first_of_equals():
