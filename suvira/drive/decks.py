@@ -74,7 +74,6 @@ def drive_window(ramp, fall_estimate, rise_estimate, step_divisor=1, window_fact
     return Window(rise_at, ramp, fall_at, stop, step / step_divisor)
 
 
-
 # Driver writer
 
 def inverter(name, n, p, fingers, n_w_um, p_w_um, l_um):

@@ -48,7 +48,8 @@ def speed_rows(config, stack_folder, wire_text):
     corner, driver = inputs.corners[0], inputs.drivers[0]
     with tempfile.TemporaryDirectory(prefix="suvira-drive-speed-") as scratch:
         folder = Path(scratch)
-        results = run_decks([current_plan(inputs, corner)], folder / "runs", folder / "cache", inputs.files["spinit"], 1)
+        results = run_decks([current_plan(inputs, corner)], folder / "runs", folder / "cache", inputs.files["spinit"],
+                            1)
         currents = read_currents(results, inputs, inputs.corners)
         one = _deck_seconds(inputs, corner, driver, currents, 1, False, folder)
         many = _deck_seconds(inputs, corner, driver, currents, POINTS, False, folder)
