@@ -219,8 +219,10 @@ driver at one corner and sweeps its line points. The first point takes the
 deck's parameters, and each later point alters the line's resistors and
 capacitors (``alter``), which gives the same far-end values as ``alterparam``
 and ``reset`` without re-reading the netlist. The step check moves the second
-input edge, which only a ``reset`` of the parameters can do, and then alters
-the line back to the nominal point.
+input edge, which only a ``reset`` of the parameters can do. The reset also
+drops the sweep's alters, so the rerun sees the first point's line again, and
+a test whose sweep ends on another line holds the rerun to a second deck of
+the nominal one.
 
 Each deck runs in its own ngspice session in a run folder of its own, with one
 thread, and a local process pool runs one session per core. The run folder

@@ -230,12 +230,12 @@ def drive_deck(driver, corner, supply, spice_lib, thresholds, points, length_um,
         sweep.append(transient(window))
         sweep += measurements(point, thresholds, supply)
     if fine is not None:
-        # Move the second edge with the longer first window, which only a reset of the parameters can do
+        # Move the second edge with the longer first window; the reset also drops the sweep's alters, so
+        # the line is back at the first point's parameters
         again = LinePoint(FINE, points[0].r_ohm_per_um, points[0].c_af_per_um)
         sweep.append(f"* {FINE}: {points[0].name} again at a finer step and longer windows")
         sweep.append(f"alterparam tfall={number(fine.fall_at)}")
         sweep.append("reset")
-        sweep += line_alters(again, length_um, sections)
         sweep.append(transient(fine))
         sweep += measurements(again, thresholds, supply)
     text = template("drive.sp").substitute(
