@@ -11,12 +11,14 @@ Target      What it makes or reuses                         Bench script
 ==========  ==============================================  ==============================
 ``stack``   ``build/stack``                                 ``scripts/bench_stack``
 ``fit``     ``build/stack``, then ``build/fit`` from it     ``scripts/bench_fit``,
-                                                            ``scripts/bench_mc``
+                                                            ``scripts/bench_mc``,
+                                                            ``scripts/bench_drive``
 ==========  ==============================================  ==============================
 
-The ``drive`` and ``line`` benches (``scripts/bench_drive``,
-``scripts/bench_line``) ask for the stack target and run one part of
-``suvira drive`` each on ``build/stack``. The ``current`` bench
+The ``drive`` bench (``scripts/bench_drive``) asks for the fit target and runs
+the wire part of ``suvira drive`` on ``build/stack`` and ``build/fit``. The
+``line`` bench (``scripts/bench_line``) asks for the stack target and runs the
+line part on ``build/stack``. The ``current`` bench
 (``scripts/bench_current``) reads no stack. The drive and current benches run
 once per corner, each into ``build/drive/PART_CORNER``, and all three share the
 ngspice cache ``build/cache/ngspice``. A lock per deck key makes a bench that
@@ -61,8 +63,9 @@ as ``suvira/stack/solver.py``), so a module that moves makes the folder again.
 The key is made from content and not from the commit, because ``signoff``
 plants each fault in a copy of the project whose tree always differs. The
 swap fault patches the solver, which the stack step imports, so its copy
-makes the stack again. The dR_tm fault patches only the fit, so its copy
-reuses the stack and makes the fit again.
+makes the stack again. The dR_tm fault patches only the fit, so its copies
+reuse the stack and make the fit again, and the drive bench of the second copy
+runs every deck again, because the polynomial points in them change.
 
 The fit bench runs ``suvira fit build/stack --out build/fit --stack-key
 DIGEST`` with the digest of the stack key it expects, and the fit refuses a
@@ -85,9 +88,12 @@ Planted faults
    * - ``tests/faults/swap_ground_coupling.patch``
      - none, because the stack bench makes the stack again
      - ``magic_min_spacing``
-   * - ``tests/faults/flip_dR_tm.patch``
+   * - ``tests/faults/flip_dR_tm.patch`` (entry ``flip_dR_tm_fit``)
      - ``python -m suvira.upstream fit``
      - ``fit_heldout_order2``
+   * - ``tests/faults/flip_dR_tm.patch`` (entry ``flip_dR_tm_drive``)
+     - ``python -m suvira.upstream fit``
+     - ``drive_delay``
    * - ``tests/faults/pf_for_ff.patch``
      - none; the patch touches only the deck writer, so the copy reuses the
        stack

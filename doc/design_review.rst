@@ -37,7 +37,7 @@ built.
      - serious
      - Each bench builds the folders it needs under ``build/``, and a fault
        that patches an upstream step has a build command that reruns it.
-     - built for the stack and the fit, planned for drive
+     - built
      - A bench reuses ``build/stack`` or ``build/fit`` only when its
        content key, which holds every module the step imports, equals the
        bench's own (finding T1 below), so a patched copy makes again every
@@ -48,14 +48,24 @@ built.
        checks that ``spec:fit_heldout_order2`` fails there.
        ``tests/test_faults.py::test_dR_tm_patch_changes_dR_tm_only`` shows
        that the patched fit's ``model.json`` differs from the clean one in
-       dR_tm alone. The drive part is ``plan:fault_dR_tm_drive``.
+       dR_tm alone. A second fault entry, ``flip_dR_tm_drive``, plants the
+       same patch, reruns the fit in the copy and must fail
+       ``spec:drive_delay``.
+       ``tests/test_faults.py::test_dR_tm_patch_fails_the_drive_gate`` fits
+       the case stack in a clean and a patched copy and runs ``hd`` on met2
+       at ``tt_025C_1v80`` in each: ``delay_error_pct`` was 0.67 % clean and
+       14.8 % patched when it was written.
    * - R3 drive has no direct values
      - ``fit/`` holds coefficients only, so drive has no solved lines to
        compare with.
      - serious
      - drive reads the held-out solves from ``stack/``.
-     - planned
-     - ``plan:drive``
+     - built
+     - ``suvira/drive/points.py`` reads the nominal and held-out rows of the
+       minimum single and minimum pair from ``samples.csv`` and the two
+       orders from ``model.json``, refusing a fit of another stack;
+       ``tests/test_drive.py::test_bad_input_fails_and_writes_nothing`` (the
+       fit's cases) and ``test_exact_model_gives_no_error``
    * - R4 wire-load comparison blind to C
      - Both sides of the comparison used suvira's own Tcl file, so a wrong
        per-length C moved both alike. An isolated met2 wire (about 66 aF/um)
@@ -92,14 +102,15 @@ built.
      - serious
      - Timing models are order 2. Order 1 is run and printed beside them and
        gates nothing.
-     - built for the fit, planned for drive
+     - built
      - ``tests/test_fit.py::test_order_2_holds_the_box_corner_where_order_1_misses``
        (order 1 −17.7 %, order 2 within 0.9 % at (+20 %, +20 %, 0) for
        a = 1), ``test_corner_table_gives_a_and_the_signed_error``. In
        ``reports/fit.md`` minimum met1 and met2 R (a = 1.386) are 27.7 % low
        at that corner in order 1 and 1.4 % high in order 2, order 1 is
        13.6 % off at a held-out point, and order 2 is 1.77 %. The drive
-       part is ``plan:drive``.
+       bench prints ``delay_error_order1_pct`` and ``slew_error_order1_pct``
+       beside the gated order-2 figures (:doc:`drive`).
    * - R7 vertical permittivity misses Magic
      - With vertical values only, the medians against Magic were 16.3 % on
        li1 and 11.3 % on met2, and li1 coupling was about 35 % low (trial
@@ -166,9 +177,13 @@ built.
        decks lose the cache after a fit change.
      - minor
      - Direct and polynomial lines go in separate decks, and ``minutes``
-       comes from a timed deck.
-     - planned
-     - ``plan:drive``
+       comes from a timed deck. The architecture later chose one deck per
+       driver and corner that holds every point of both lines, because a
+       model load costs more than the points it would save from the cache.
+     - built as the architecture now has it
+     - ``reports/drive.md`` times every deck; each far-end edge runs in a
+       transient of its own, which took a deck of 78 points from about 42 s
+       to about 20 s (:doc:`drive`)
    * - m7 pF-for-fF window
      - The pF-for-fF check sized its window from the faulty deck.
      - minor
@@ -533,8 +548,8 @@ built.
        the 20 drive decks again.
      - minor
      - Both are counted, and the fault runs come to about 10 minutes.
-     - planned
-     - ``plan:kit_reference``, ``plan:fault_dR_tm_drive``
+     - built for the second dR_tm entry, planned for the kit bench
+     - ``plan:kit_reference``; fault entry ``flip_dR_tm_drive``
    * - Drive transient step and windows
      - The rule of a step at most 1/500 of the delay came from a trial with
        no maximum step. At 0.80 s per point it would make the drive gate's

@@ -34,9 +34,9 @@ step alone.
      - Monte Carlo spread of the polynomial against direct solves
      - built (:doc:`mc`)
    * - drive
-     - delay and slew of driven RC lines in ngspice
-     - the nominal single line is built (:doc:`drive`); the polynomial
-       points and the coupled line are not, ``plan:drive``
+     - delay and slew of driven single and coupled RC lines in ngspice, and
+       the polynomial's far ends against the direct solves
+     - built (:doc:`drive`); the kit reference is not, ``plan:kit_reference``
    * - wlm
      - wire-load models and ``set_layer_rc`` files per corner
      - not built, ``plan:wlm``
@@ -72,8 +72,9 @@ other (``tests/test_imports.py`` holds this).
    * - ``suvira/spice/``
      - the ngspice runner and its cache, and the deck templates (``*.sp``)
    * - ``suvira/drive/``
-     - the drive step, its drivers and corners, the deck writers, the report
-       and the deck speed
+     - the drive step, its drivers and corners, the deck writers, the wire
+       points from the stack and the fit, the drive gate, the worst-corner
+       picker, the report, the plots and the deck speed
 
 Tools
 -----

@@ -62,7 +62,8 @@ def build_parser():
     mc_speed = commands.add_parser("mc-speed", help="time the polynomial on many samples against one direct solve")
     _mc_arguments(mc_speed, samples=1_000_000, out="build/mc_speed")
 
-    drive = commands.add_parser("drive", help="run inverter drivers on the nominal wire in ngspice at every corner")
+    drive = commands.add_parser("drive", help="run inverter drivers on the wire's direct and polynomial points in "
+                                              "ngspice at every corner")
     drive.add_argument("--devices", required=True,
                        help="comma-separated sky130_fd_pr devices; every configured inverter of named n and p is run")
     drive.add_argument("--wire", help="layer and length, e.g. met2:1500um")
@@ -70,6 +71,7 @@ def build_parser():
     drive.add_argument("--corner", action="append", help="corner to run, repeatable (default: every configured one)")
     drive.add_argument("--temps", help="extra temperatures in C at typical process and nominal supply, e.g. 150,-55")
     drive.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
+    drive.add_argument("--fit", default="fit", help="folder written by suvira fit from that stack (default: fit)")
     drive.add_argument("--part", choices=("line", "current", "wire"), help="run one part only (default: all three)")
     drive.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
     drive.add_argument("--cache", default="build/cache/ngspice", help="ngspice result cache (default: build/cache/ngspice)")
@@ -79,6 +81,7 @@ def build_parser():
 
     drive_speed = commands.add_parser("drive-speed", help="time one drive deck's model load and line points")
     drive_speed.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
+    drive_speed.add_argument("--fit", default="fit", help="folder written by suvira fit from that stack (default: fit)")
     drive_speed.add_argument("--wire", default="met2:1500um", help="layer and length (default: met2:1500um)")
     drive_speed.add_argument("--out", default="build/drive_speed", help="output folder (default: build/drive_speed)")
     drive_speed.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")

@@ -72,7 +72,7 @@ def _drive(args):
     parts = (args.part,) if args.part else PARTS
     run = run_drive(config, parts, args.devices.split(","), args.wire, args.corner or (), args.temps, Path(args.stack),
                     Path(args.out), Path(args.cache), command, git_commit(Path.cwd()), workers=args.workers or None,
-                    expect=args.expect)
+                    expect=args.expect, fit_folder=Path(args.fit))
     print_result(run)
     return 0
 
@@ -80,7 +80,7 @@ def _drive(args):
 def _drive_speed(args):
     from suvira.drive.speed import run_drive_speed
 
-    return run_drive_speed(load_config(args.config), Path(args.stack), args.wire, Path(args.out))
+    return run_drive_speed(load_config(args.config), Path(args.stack), Path(args.fit), args.wire, Path(args.out))
 
 
 def _layouts(args):

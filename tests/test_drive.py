@@ -17,10 +17,10 @@ from conftest import CASES, ROOT, fake_tool
 from suvira.cli import main
 from suvira.config import load_config
 from suvira.drive.decks import LinePoint, Window, current_deck, driver_subckt, hand_line_delay, line_deck, load_subckt
-from suvira.drive.drivers import DriveError, driver_supply, read_drive
+from suvira.drive.drivers import Corner, DriveError, driver_supply, read_drive
 from suvira.drive.report import far_end_rows, figure_lines, summary_lines, write_outputs
-from suvira.drive.run import (PARTS, Current, DriveRun, current_plan, far_end, kit_files, line_check, print_result,
-                              r_factor, read_currents, read_inputs, run_drive, wire_plan, worst)
+from suvira.drive.run import (PARTS, Current, DriveRun, WirePlan, current_plan, far_end, kit_files, line_check,
+                              print_result, r_factor, read_currents, read_inputs, run_drive, wire_plan, worst)
 from suvira.errors import SuviraError
 from suvira.kit.cells import parse_device, read_subckt
 from suvira.kit.devices import device_class
@@ -30,6 +30,7 @@ from suvira.spice.ngspice import Deck, Result, run_decks
 CONFIG = ROOT / "suvira.toml"
 LIMITS = ROOT / "signoff" / "suvira.limits.toml"
 CASE_STACK = CASES / "mc" / "stack"
+CASE_FIT = CASES / "mc" / "fit"
 DRIVE_CASES = CASES / "drive"
 PREFIX = "sky130_fd_pr__"
 HD = ("nfet_01v8", "pfet_01v8_hvt")
@@ -211,7 +212,7 @@ def end_to_end(config, cache, tmp_path_factory):
         log, printout = io.StringIO(), io.StringIO()
         start = time.perf_counter()
         run = run_drive(config, PARTS, list(HD), WIRE, [LOW_CORNER], None, CASE_STACK, out, cache, COMMAND, "test",
-                        workers=2, log=log)
+                        workers=2, log=log, fit_folder=CASE_FIT)
         seconds = time.perf_counter() - start
         print_result(run, printout)
         print(f"{label} run: {seconds:.2f} s, decks "
@@ -459,19 +460,22 @@ def test_r_factor_follows_the_kit(config, files, tmp_path, layer):
 
 @pytest.mark.parametrize("temps, extrapolated", [("150,-55", True), ("125,-40", False), ("125.5,-40.5", True)])
 def test_extra_temperatures_outside_the_kit_are_extrapolated(config, tmp_path, temps, extrapolated):
-    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], temps, CASE_STACK)
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], temps, CASE_STACK,
+                         fit_folder=CASE_FIT)
     hd = inputs.drivers[0]
-    window = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=4e-9, stop=8e-9, step=2e-12)
-    fine = Window(rise_at=1e-10, ramp=1.7e-10, fall_at=7.9e-9, stop=15.8e-9, step=2e-13)
-    values = {f"{point}_{name}": value for point in ("nominal", "fine") for name, value in (
+    window = Window(edge_at=1.7e-10, ramp=1.7e-10, stop={"fall": 1.3e-9, "rise": 3e-9},
+                    step={"fall": 2e-12, "rise": 4e-12})
+    fine = Window(edge_at=1.7e-10, ramp=1.7e-10, stop={"fall": 2.4e-9, "rise": 5.7e-9},
+                  step={"fall": 2e-13, "rise": 4e-13})
+    values = {f"{point}_single_{name}": value for point in ("nominal", "fine") for name, value in (
         ("delay_fall", 300e-12), ("slew_fall", 310e-12), ("delay_rise", 900e-12), ("slew_rise", 1100e-12))}
 
     # Build each corner's far end from a made-up deck result
     run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
     for corner in inputs.corners:
         result = Result(f"drive_hd_{corner.name}", values, 7.0, False, tmp_path / "runs" / corner.name)
-        run.far_ends.append(far_end(result, corner, hd, inputs.supplies[(corner.name, "hd")], window,
-                                    r_factor(inputs.tc, corner.temp), fine))
+        plan = made_up_plan(window, fine, r_factor(inputs.tc, corner.temp))
+        run.far_ends.append(far_end(result, corner, hd, inputs.supplies[(corner.name, "hd")], plan))
     write_outputs(run, tmp_path)
 
     # Read the marks back from the rows, report.md and results.csv
@@ -510,7 +514,74 @@ def thresholds_config(folder):
     return altered_config(folder, r'(?m)^thresholds = "[^"]*"$', f'thresholds = "{relative}"')
 
 
+def edited_fit(folder, edit=None, text=None):
+    """A copy of the case fit, its model.json edited in place or replaced by TEXT."""
+    shutil.copytree(CASE_FIT, folder)
+    path = folder / "model.json"
+    if text is not None:
+        path.write_text(text)
+    else:
+        model = json.loads(path.read_text())
+        edit(model)
+        path.write_text(json.dumps(model, indent=1))
+    return ["--fit", str(folder)]
+
+
+def fit_without_model(folder):
+    arguments = edited_fit(folder, text="")
+    (folder / "model.json").unlink()
+    return arguments
+
+
+def drop_models(structure, quantity=None):
+    def edit(model):
+        model["models"] = [entry for entry in model["models"] if not (
+            entry["structure"] == structure and quantity in (None, entry["quantity"]))]
+    return edit
+
+
+def set_stack(key, value):
+    def edit(model):
+        model["stack"][key] = value
+    return edit
+
+
+def set_coefficient(structure, quantity, order, term, value):
+    def edit(model):
+        [entry] = [entry for entry in model["models"]
+                   if entry["structure"] == structure and entry["quantity"] == quantity]
+        entry["coefficients"][order][term] = value
+    return edit
+
+
 BAD_INPUTS = {
+    "missing_fit": (lambda folder: ["--fit", str(folder / "absent")],
+                    r"no fit folder \S+/absent; suvira fit \S+/stack --out \S+/absent makes it$"),
+    "fit_without_model": (lambda folder: fit_without_model(folder / "fit"),
+                          r"fit/model\.json is missing; suvira fit \S+/stack --out \S+/fit makes it$"),
+    "empty_model": (lambda folder: edited_fit(folder / "fit", text=""), r"model\.json can't be read \(Expecting value"),
+    "garbled_model": (lambda folder: edited_fit(folder / "fit", text='{"stack": {"command": "suvira stack"'),
+                      r"model\.json can't be read \(Expecting"),
+    "model_without_models": (lambda folder: edited_fit(folder / "fit", text='{"stack": {}}'),
+                             r"model\.json holds no stack table and models list; rerun suvira fit"),
+    "model_without_the_pair": (lambda folder: edited_fit(folder / "fit", drop_models("met1_pair_w1_s1")),
+                               r"holds 0 models of Cg of met1_pair_w1_s1, not one; rerun suvira fit$"),
+    "model_without_R": (lambda folder: edited_fit(folder / "fit", drop_models("met1_single_w1", "R")),
+                        r"holds 0 models of R of met1_single_w1, not one; rerun suvira fit$"),
+    "model_without_order_2": (
+        lambda folder: edited_fit(folder / "fit", lambda model: [entry["coefficients"].pop("2")
+                                                                 for entry in model["models"]]),
+        r"R of met1_single_w1 has no order-2 coefficients; rerun suvira fit$"),
+    "garbled_coefficient": (lambda folder: edited_fit(folder / "fit", set_coefficient("met1_pair_w1_s1", "Cp", "2",
+                                                                                      "dCp_w_tm", "0.1")),
+                            r"Cp of met1_pair_w1_s1 has dCp_w_tm = '0\.1', not a number; rerun suvira fit$"),
+    "fit_of_another_commit": (lambda folder: edited_fit(folder / "fit", set_stack("commit", "0123456789ab")),
+                              r"fitted to the stack made by `suvira stack [^`]+` at commit 0123456789ab, but \S+ "
+                              r"was made by `suvira stack [^`]+` at commit b68a5d1037b2; rerun suvira fit"),
+    "fit_of_another_command": (lambda folder: edited_fit(folder / "fit", set_stack("command", "suvira stack --pdk "
+                                                                                   "nokit --out build/stack")),
+                               r"fitted to the stack made by `suvira stack --pdk nokit --out build/stack` at commit "
+                               r"b68a5d1037b2, but"),
     "device_not_in_kit": (lambda folder: ["--devices", "nfet_nokit,pfet_01v8_hvt"],
                           r"nfet_nokit is not defined in \S+models_fet\.spice\. Its MOSFETs are"),
     "lone_device_of_a_class": (lambda folder: ["--devices", "nfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5"],
@@ -541,7 +612,7 @@ def test_bad_input_fails_and_writes_nothing(pdk_root, tmp_path, capsys, case):
     out = tmp_path / "out"
     cache = tmp_path / "cache"
     arguments = ["drive", "--devices", ",".join(HD), "--wire", WIRE, "--corner", LOW_CORNER, "--stack", str(CASE_STACK),
-                 "--out", str(out), "--cache", str(cache), "--config", str(CONFIG)]
+                 "--fit", str(CASE_FIT), "--out", str(out), "--cache", str(cache), "--config", str(CONFIG)]
     status = main(arguments + extra(tmp_path))
     error = capsys.readouterr().err
     print(f"{case}: exit {status}, {error.strip()}")
@@ -632,8 +703,14 @@ def test_end_to_end_writes_its_outputs(end_to_end):
         assert figures[f"hd_{name}_ps_{LOW_CORNER}"] == pytest.approx(item.values[name] * 1e12, rel=1e-5)
         assert item.values[name] > 0
     with open(first.out / "results.csv", newline="") as handle:
-        [row] = list(csv.DictReader(handle))
+        rows = list(csv.DictReader(handle))
+    points = {point.line.name for point in first.run.inputs.wire_set.points}
+    assert len(points) == 39
+    assert sorted((row["line"], row["point"]) for row in rows) == \
+        sorted((line, point) for line in ("single", "coupled") for point in points | {"fine"})
+    [row] = [row for row in rows if (row["line"], row["point"]) == ("single", "nominal_direct")]
     assert (row["corner"], row["driver"], float(row["supply_v"])) == (LOW_CORNER, "hd", 1.2)
+    assert float(row["delay_fall_s"]) == item.values["delay_fall"]
     assert "| tt_025C_1v20 | hd | 1.2 | 25 |" in (first.out / "report.md").read_text()
 
 
@@ -679,21 +756,28 @@ def test_end_to_end_rerun_reads_the_cache(end_to_end):
 # Step check
 
 QUANTITIES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise")
-COARSE = Window(rise_at=1.7e-10, ramp=1.7e-10, fall_at=2.3e-9, stop=3.4e-9, step=2.7e-12)
-FINE = Window(rise_at=1.7e-10, ramp=1.7e-10, fall_at=4.4e-9, stop=6.5e-9, step=2.7e-13)
+COARSE = Window(edge_at=1.7e-10, ramp=1.7e-10, stop={"fall": 1.0e-9, "rise": 1.4e-9},
+                step={"fall": 2.7e-12, "rise": 4.1e-12})
+FINE = Window(edge_at=1.7e-10, ramp=1.7e-10, stop={"fall": 1.7e-9, "rise": 2.5e-9},
+              step={"fall": 2.7e-13, "rise": 4.1e-13})
 
 
 def made_up_far_end(corner, driver, values, fine, folder):
     """A far end built from a made-up deck result of VALUES and their FINE rerun, both in ps by quantity."""
-    printed = {f"nominal_{name}": value * 1e-12 for name, value in values.items()}
-    printed.update({f"fine_{name}": value * 1e-12 for name, value in fine.items()})
+    printed = {f"nominal_single_{name}": value * 1e-12 for name, value in values.items()}
+    printed.update({f"fine_single_{name}": value * 1e-12 for name, value in fine.items()})
     result = Result(f"drive_{driver.name}_{corner.name}", printed, 7.0, False, folder)
-    return far_end(result, corner, driver, 1.8, COARSE, 1.0, FINE)
+    return far_end(result, corner, driver, 1.8, made_up_plan(COARSE, FINE, 1.0))
+
+
+def made_up_plan(window, fine, factor):
+    """The plan of a deck of the nominal single line alone, as far_end reads it."""
+    return WirePlan(None, window, fine, factor, None, (LinePoint("nominal", 1.0, 1.0),))
 
 
 def step_run(config, tmp_path, decks):
     """A run of made-up decks, each a (values, fine) pair in ps, at the nominal corner."""
-    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, fit_folder=CASE_FIT)
     run = DriveRun(inputs, COMMAND, "test", str(CONFIG))
     for index, (values, fine) in enumerate(decks):
         run.far_ends.append(made_up_far_end(inputs.corners[0], inputs.drivers[0], values, fine, tmp_path / str(index)))
@@ -744,6 +828,28 @@ def test_step_error_picks_the_worst_over_decks_and_edges(config, tmp_path, order
         assert picked.name == ("delay_rise" if pair[0][0] is first else "slew_fall")
 
 
+@pytest.mark.parametrize("order", ["single worse", "coupled worse"])
+def test_step_error_picks_the_worst_over_the_lines(tmp_path, order):
+    # Give one line a rise delay 0.03 % off its rerun and the other 0.045 %
+    fine = quantities()
+    errors = {"single": 1.0003, "coupled": 1.00045} if order == "coupled worse" else \
+        {"single": 1.00045, "coupled": 1.0003}
+    printed = {}
+    for line, factor in errors.items():
+        printed.update({f"nominal_{line}_{name}": value * 1e-12 for name, value in
+                        quantities(delay_rise=350.0 * factor).items()})
+        printed.update({f"fine_{line}_{name}": value * 1e-12 for name, value in fine.items()})
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+    driver = SimpleNamespace(name="hd")
+    plan = WirePlan(None, COARSE, FINE, 1.0, None, (LinePoint("nominal", 1.0, 1.0, 0.5, 1.5),))
+    item = far_end(Result("drive_hd_x", printed, 7.0, False, tmp_path), corner, driver, 1.8, plan)
+    error = worst(item.step_errors, lambda step: step.error_pct)
+    print(f"{order}: worst step error {error.error_pct:.4f} % on the {error.line} line, {error.name}")
+    assert error.line == ("coupled" if order == "coupled worse" else "single")
+    assert (error.name, round(error.error_pct, 6)) == ("delay_rise", 0.045)
+    assert len(item.step_errors) == 8
+
+
 @pytest.mark.parametrize("fine_ps", [0.0, -5.0])
 def test_fine_value_that_is_not_positive_misses(config, tmp_path, fine_ps):
     run = step_run(config, tmp_path, [(quantities(), quantities(delay_rise=fine_ps))])
@@ -757,74 +863,85 @@ def test_fine_run_without_a_measurement_fails_the_deck(config, tmp_path):
     from suvira.spice.ngspice import NgspiceError, parse_results
 
     # Print every value of the sweep and all but one of the fine run
-    names = tuple(f"nominal_{name}" for name in QUANTITIES) + tuple(f"{FINE_POINT}_{name}" for name in QUANTITIES)
-    output = "\n".join(f"{name} = 2.0e-10" for name in names if name != "fine_slew_rise")
-    with pytest.raises(NgspiceError, match="not printed: fine_slew_rise"):
+    names = tuple(f"nominal_single_{name}" for name in QUANTITIES) + \
+        tuple(f"{FINE_POINT}_single_{name}" for name in QUANTITIES)
+    output = "\n".join(f"{name} = 2.0e-10" for name in names if name != "fine_single_slew_rise")
+    with pytest.raises(NgspiceError, match="not printed: fine_single_slew_rise"):
         parse_results(output, names, tmp_path / "deck.sp", tmp_path / "deck.log")
 
     # Refuse a result that lacks it, as a cached entry of an older deck would
-    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
-    values = {name: 2.0e-10 for name in names if name != "fine_slew_rise"}
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, fit_folder=CASE_FIT)
+    values = {name: 2.0e-10 for name in names if name != "fine_single_slew_rise"}
     result = Result("drive_hd_x", values, 7.0, False, tmp_path)
-    with pytest.raises(DriveError, match="did not print fine_slew_rise"):
-        far_end(result, inputs.corners[0], inputs.drivers[0], 1.8, COARSE, 1.0, FINE)
+    with pytest.raises(DriveError, match="did not print fine_single_slew_rise"):
+        far_end(result, inputs.corners[0], inputs.drivers[0], 1.8, made_up_plan(COARSE, FINE, 1.0))
 
 
-@pytest.mark.parametrize("fall_ps, rise_ps, step_ps", [
-    (200.0, 300.0, 4.0), (300.0, 200.0, 4.0),                   # the smaller estimate rules
-    (1000.0, 1600.0, 8.0), (1600.0, 1000.0, 8.0),               # the input ramp rules
-    (399.0, 900.0, 7.98), (401.0, 900.0, 8.0),                  # just either side of the change-over
+@pytest.mark.parametrize("fastest_ps, step_ps", [
+    ({"fall": 200.0, "rise": 300.0}, {"fall": 4.0, "rise": 6.0}),       # each edge follows its own estimate
+    ({"fall": 300.0, "rise": 200.0}, {"fall": 6.0, "rise": 4.0}),
+    ({"fall": 1000.0, "rise": 1600.0}, {"fall": 8.0, "rise": 8.0}),     # the input ramp rules
+    ({"fall": 399.0, "rise": 401.0}, {"fall": 7.98, "rise": 8.0}),      # just either side of the change-over
+    ({"fall": 401.0, "rise": 399.0}, {"fall": 8.0, "rise": 7.98}),
 ])
-def test_step_is_the_lesser_of_the_estimate_and_ramp_shares(fall_ps, rise_ps, step_ps):
+def test_step_is_the_lesser_of_the_estimate_and_ramp_shares(fastest_ps, step_ps):
     from suvira.drive.decks import drive_window
 
     # Take a ramp of 160 ps, whose twentieth is 8 ps, the step of an estimate of 400 ps
-    window = drive_window(160e-12, fall_ps * 1e-12, rise_ps * 1e-12)
-    fine = drive_window(160e-12, fall_ps * 1e-12, rise_ps * 1e-12, 10, 2)
-    print(f"estimates {fall_ps:g} and {rise_ps:g} ps: step {window.step * 1e12:.4f} ps, fine {fine.step * 1e12:.4f} ps")
-    assert window.step == pytest.approx(step_ps * 1e-12, rel=1e-12)
-    assert fine.step == pytest.approx(step_ps * 1e-13, rel=1e-12)
-    assert window.fall_at == pytest.approx(2 * 160e-12 + 10 * fall_ps * 1e-12, rel=1e-12)
-    assert window.stop == pytest.approx(window.fall_at + 160e-12 + 3 * rise_ps * 1e-12, rel=1e-12)
+    slowest = {"fall": 2100e-12, "rise": 3300e-12}
+    fastest = {edge: value * 1e-12 for edge, value in fastest_ps.items()}
+    window = drive_window(160e-12, slowest, fastest)
+    fine = drive_window(160e-12, slowest, fastest, 10, 2)
+    print(f"least estimates {fastest_ps}: steps {window.step}, fine {fine.step}")
+    for edge in ("fall", "rise"):
+        assert window.step[edge] == pytest.approx(step_ps[edge] * 1e-12, rel=1e-12)
+        assert fine.step[edge] == pytest.approx(step_ps[edge] * 1e-13, rel=1e-12)
+
+        # Hold each window to three of the edge's greatest estimates after the ramp, and the fine one to six
+        assert window.stop[edge] == pytest.approx(2 * 160e-12 + 3 * slowest[edge], rel=1e-12)
+        assert fine.stop[edge] == pytest.approx(2 * 160e-12 + 6 * slowest[edge], rel=1e-12)
+    assert window.edge_at == fine.edge_at == 160e-12
 
 
 def deck_numbers(text):
-    """The input's edges and the transient lines of a rendered drive deck, read from its text."""
+    """The input's parameters and the transient lines of a rendered drive deck by edge, read from its text."""
     params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param vdd=.*$", text, re.MULTILINE).group(0)))
-    sections = text.split("\n* fine: ")
-    assert len(sections) == 2, "the deck holds no step check"
-    sweep, fine = sections
-    transients = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", sweep, re.MULTILINE)
-    [fine_transient] = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", fine, re.MULTILINE)
-    fine_fall = float(re.search(r"^alterparam tfall=(\S+)$", fine, re.MULTILINE).group(1))
-    return params, transients, fine_transient, fine_fall
+    sweep, marker, fine = text.partition("\n* fine: ")
+    assert marker, "the deck holds no step check"
+    falls, rises = sweep.split("\n* far end rises")
+    transient = r"^tran (\S+) (\S+) 0 (\S+)$"
+    found = {"fall": re.findall(transient, falls, re.MULTILINE), "rise": re.findall(transient, rises, re.MULTILINE)}
+    fine_found = re.findall(transient, fine, re.MULTILINE)
+    return params, found, dict(zip(("fall", "rise"), fine_found)), len(fine_found)
 
 
 def test_fine_step_and_windows_are_a_tenth_and_twice_the_decks(config, tmp_path):
-    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, fit_folder=CASE_FIT)
     corner, driver = inputs.corners[0], inputs.drivers[0]
     currents = {(corner.name, driver.name, "n"): Current(corner.name, driver.name, "n", 1.8, 2.4e-3, 2.4e-3),
                 (corner.name, driver.name, "p"): Current(corner.name, driver.name, "p", 1.8, 1.1e-3, 1.1e-3)}
-    plan = wire_plan(inputs, corner, driver, currents, ("nominal", "again"))
+    points = [point.line for point in inputs.wire_set.points[:2]]
+    plan = wire_plan(inputs, corner, driver, currents, points)
     deck, window, fine = plan.deck, plan.window, plan.fine
-    params, transients, fine_transient, fine_fall = deck_numbers(deck.text)
+    params, found, fine_found, fine_count = deck_numbers(deck.text)
+    ramp, edge_at = float(params["tramp"]), float(params["tedge"])
+    assert fine_count == 2
 
-    # Read the windows after each input edge from the deck
-    ramp, rise_at, fall_at = (float(params[name]) for name in ("tramp", "trise", "tfall"))
-    step, stop = float(transients[0][0]), float(transients[0][1])
-    fine_step, fine_stop = float(fine_transient[0]), float(fine_transient[1])
-    first, second = fall_at - rise_at - ramp, stop - fall_at - ramp
-    fine_first, fine_second = fine_fall - rise_at - ramp, fine_stop - fine_fall - ramp
-    print(f"deck: step {step * 1e12:.4f} ps, windows {first * 1e9:.4f} and {second * 1e9:.4f} ns; fine: step "
-          f"{fine_step * 1e12:.4f} ps, windows {fine_first * 1e9:.4f} and {fine_second * 1e9:.4f} ns")
-    assert len(transients) == 2 and len(set(transients)) == 1
-    assert all(transient[0] == transient[2] for transient in transients + [fine_transient])
-    assert fine_step == pytest.approx(step / 10, rel=1e-8)
-    assert fine_first == pytest.approx(2 * first, rel=1e-8)
-    assert fine_second == pytest.approx(2 * second, rel=1e-8)
-    assert (step, stop, fine_step, fine_stop) == pytest.approx((window.step, window.stop, fine.step, fine.stop),
-                                                              rel=1e-8)
-    assert sorted(deck.expected[-4:]) == sorted(f"fine_{name}" for name in QUANTITIES)
+    # Read each edge's step and window after the ramp from the deck
+    for edge in ("fall", "rise"):
+        assert len(found[edge]) == 2 and len(set(found[edge])) == 1
+        step, stop, _ = (float(value) for value in found[edge][0])
+        fine_step, fine_stop, _ = (float(value) for value in fine_found[edge])
+        after, fine_after = stop - edge_at - ramp, fine_stop - edge_at - ramp
+        print(f"{edge}: step {step * 1e12:.4f} ps, window {after * 1e9:.4f} ns; fine: step {fine_step * 1e12:.4f} ps, "
+              f"window {fine_after * 1e9:.4f} ns")
+        assert all(transient[0] == transient[2] for transient in found[edge] + [fine_found[edge]])
+        assert fine_step == pytest.approx(step / 10, rel=1e-8)
+        assert fine_after == pytest.approx(2 * after, rel=1e-8)
+        assert (step, stop, fine_step, fine_stop) == pytest.approx(
+            (window.step[edge], window.stop[edge], fine.step[edge], fine.stop[edge]), rel=1e-8)
+    assert sorted(deck.expected[-8:]) == sorted(f"fine_{line}_{name}" for line in ("single", "coupled")
+                                                for name in QUANTITIES)
 
 
 def test_slew_is_divided_by_the_library_derate():
@@ -832,10 +949,11 @@ def test_slew_is_divided_by_the_library_derate():
     from suvira.kit.liberty import Thresholds
 
     thresholds = Thresholds(50, 50, 50, 50, 30, 30, 70, 70, 0.5)
-    lines = measurements(LinePoint("nominal", 1.0, 1.0), thresholds, 1.2)
+    lines = measurements("nominal", "single", thresholds, 1.2, "fall") + \
+        measurements("nominal", "single", thresholds, 1.2, "rise")
     print("\n".join(lines))
-    assert "let nominal_slew_fall = m_nominal_slew_fall / 0.5" in lines
-    assert "let nominal_slew_rise = m_nominal_slew_rise / 0.5" in lines
+    assert "let nominal_single_slew_fall = m_nominal_single_slew_fall / 0.5" in lines
+    assert "let nominal_single_slew_rise = m_nominal_single_slew_rise / 0.5" in lines
 
     # Check the slew thresholds at 30 and 70 % of 1.2 V
     assert any("trig v(far) val=0.84 fall=1 targ v(far) val=0.36 fall=1" in line for line in lines)
@@ -848,9 +966,10 @@ KIT_INVERTER_DECK = """* hd far end, second deck: the kit's inv_4 and inv_1 arou
 .lib "{spice_lib}" {process}
 .include "{cells}"
 .temp {temp}
+.param vstart=0 vend={supply}
 
 vsupply vdd 0 {supply}
-vin in 0 pwl(0 0 {rise_at} 0 {rise_end} {supply} {fall_at} {supply} {fall_end} 0)
+vin in 0 pwl(0 {{vstart}} {edge_at} {{vstart}} {edge_end} {{vend}})
 xdriver in 0 0 vdd vdd near sky130_fd_sc_hd__inv_4
 {line}
 xload far 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
@@ -858,16 +977,21 @@ xload far 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 set numdgt=9
-tran {step} {stop} 0 {step}
+tran {fall_step} {fall_stop} 0 {fall_step}
 meas tran fall trig v(in) val={half} rise=1 targ v(far) val={half} fall=1
-meas tran rise trig v(in) val={half} fall=1 targ v(far) val={half} rise=1
 meas tran slew_fall trig v(far) val={upper} fall=1 targ v(far) val={lower} fall=1
-meas tran slew_rise trig v(far) val={lower} rise=1 targ v(far) val={upper} rise=1
 let hand_delay_fall = fall
-let hand_delay_rise = rise
 let hand_slew_fall = slew_fall
+print hand_delay_fall hand_slew_fall
+alterparam vstart={supply}
+alterparam vend=0
+reset
+tran {rise_step} {rise_stop} 0 {rise_step}
+meas tran rise trig v(in) val={half} fall=1 targ v(far) val={half} rise=1
+meas tran slew_rise trig v(far) val={lower} rise=1 targ v(far) val={upper} rise=1
+let hand_delay_rise = rise
 let hand_slew_rise = slew_rise
-print hand_delay_fall hand_delay_rise hand_slew_fall hand_slew_rise
+print hand_delay_rise hand_slew_rise
 .endc
 .end
 """
@@ -884,9 +1008,9 @@ def kit_inverter_deck(inputs, corner, point, window, files):
                      f"{r_section!r}\nc{index}b {nodes[index + 1]} 0 {c_half_f!r}" for index in range(sections))
     return KIT_INVERTER_DECK.format(
         spice_lib=files["spice_lib"], process=corner.process, cells=files["cell_netlist"], temp=corner.temp,
-        supply=supply, rise_at=window.rise_at, rise_end=window.rise_at + window.ramp, fall_at=window.fall_at,
-        fall_end=window.fall_at + window.ramp, line=line, step=window.step, stop=window.stop,
-        half=supply / 2, lower=0.2 * supply, upper=0.8 * supply)
+        supply=supply, edge_at=window.edge_at, edge_end=window.edge_at + window.ramp, line=line,
+        fall_step=window.step["fall"], fall_stop=window.stop["fall"], rise_step=window.step["rise"],
+        rise_stop=window.stop["rise"], half=supply / 2, lower=0.2 * supply, upper=0.8 * supply)
 
 
 @pytest.fixture(scope="module")
@@ -894,12 +1018,12 @@ def second_decks(config, files, cache, tmp_path_factory):
     """hd at the nominal corner: the project's deck of two points and its step check, and a second deck of each."""
     from suvira.drive.decks import drive_deck
 
-    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK)
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, fit_folder=CASE_FIT)
     corner, driver = inputs.corners[0], inputs.drivers[0]
     folder = tmp_path_factory.mktemp("second_decks")
     results = run_decks([current_plan(inputs, corner)], folder / "runs", cache, files["spinit"], workers=1)
     currents = read_currents(results, inputs, inputs.corners)
-    plan = wire_plan(inputs, corner, driver, currents)
+    plan = wire_plan(inputs, corner, driver, currents, [inputs.point])
     window, fine, factor = plan.window, plan.fine, plan.factor
 
     # Sweep the nominal line and a second one, which the deck reaches by altering the line's elements
@@ -914,8 +1038,7 @@ def second_decks(config, files, cache, tmp_path_factory):
               for point in (nominal, other)]
     start = time.perf_counter()
     results = run_decks(decks, folder / "runs", cache, files["spinit"], workers=2)
-    print(f"second decks ran in {time.perf_counter() - start:.1f} s; step {window.step * 1e12:.4f} ps, stop "
-          f"{window.stop * 1e9:.3f} ns")
+    print(f"second decks ran in {time.perf_counter() - start:.1f} s; steps {window.step}, stops {window.stop}")
     return results
 
 
@@ -926,8 +1049,111 @@ def test_far_end_equals_a_second_deck_of_the_kit_inverters(second_decks, point):
     project = second_decks["project"].values
     kit = second_decks[f"kit_{'nominal' if point == 'fine' else point}"].values
     for name in QUANTITIES:
-        ours, theirs = project[f"{point}_{name}"], kit[f"hand_{name}"]
+        ours, theirs = project[f"{point}_single_{name}"], kit[f"hand_{name}"]
         error = abs(ours - theirs) / theirs * 100
         print(f"{point} {name}: project {ours * 1e12:.4f} ps, second deck of inv_4 {theirs * 1e12:.4f} ps, "
               f"{error:.4f} %")
         assert error < 0.05
+
+
+# Coupled line by hand
+
+def grounded_neighbour(text):
+    """TEXT with the quiet neighbour's driver and load taken out and every node of its line tied to ground."""
+    kept = [line for line in text.splitlines() if not line.startswith(("xquiet ", "xqload "))]
+    return re.sub(r"\bq(near|far|\d+)\b", "0", "\n".join(kept) + "\n")
+
+
+@pytest.fixture(scope="module")
+def coupled_hand_runs(config, files, cache, tmp_path_factory):
+    """hd at the nominal corner: Cp set to zero, and the neighbour tied to ground beside a single line of Cg + Cp."""
+    from suvira.drive.decks import drive_deck
+
+    inputs = read_inputs(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, CASE_STACK, fit_folder=CASE_FIT)
+    corner, driver = inputs.corners[0], inputs.drivers[0]
+    folder = tmp_path_factory.mktemp("coupled_hand")
+    results = run_decks([current_plan(inputs, corner)], folder / "runs", cache, files["spinit"], workers=1)
+    currents = read_currents(results, inputs, inputs.corners)
+    nominal = inputs.wire_set.nominal.line
+    supply = inputs.supplies[(corner.name, driver.name)]
+
+    # Take both decks' windows from the plan of the wire as it is, coupled line included
+    plan = wire_plan(inputs, corner, driver, currents, [nominal], step_check=False)
+    no_coupling = LinePoint("no_coupling", nominal.r_ohm_per_um, nominal.c_af_per_um, nominal.c_af_per_um, 0.0)
+    grounded = LinePoint("grounded", nominal.r_ohm_per_um, nominal.pair_c_af_per_um + nominal.cp_af_per_um,
+                         nominal.pair_c_af_per_um, nominal.cp_af_per_um)
+    decks = []
+    for point, edit in ((no_coupling, None), (grounded, grounded_neighbour)):
+        text, names = drive_deck(driver, corner, supply, files["spice_lib"], inputs.thresholds, [point],
+                                 inputs.wire.length_um, inputs.setup.sections, plan.window)
+        decks.append(Deck(point.name, edit(text) if edit else text, names))
+    start = time.perf_counter()
+    results = run_decks(decks, folder / "runs", cache, files["spinit"], workers=2)
+    print(f"coupled-line hand decks ran in {time.perf_counter() - start:.1f} s; Cg {nominal.pair_c_af_per_um:.4g} "
+          f"and Cp {nominal.cp_af_per_um:.4g} aF/um of the pair, Cg {nominal.c_af_per_um:.4g} aF/um of the single")
+    return results, decks
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("point, tolerance_pct", [("no_coupling", 0.1), ("grounded", 0.5)])
+def test_coupled_line_by_hand(coupled_hand_runs, point, tolerance_pct):
+    # Hold the victim to the single line of the same deck: with Cp zero, and with the neighbour at ground
+    results, decks = coupled_hand_runs
+    values = results[point].values
+    for edge in ("fall", "rise"):
+        coupled, single = values[f"{point}_coupled_delay_{edge}"], values[f"{point}_single_delay_{edge}"]
+        error = abs(coupled - single) / single * 100
+        print(f"{point} {edge}: coupled victim {coupled * 1e12:.4f} ps, single line {single * 1e12:.4f} ps, "
+              f"{error:.5f} % (limit {tolerance_pct} %)")
+        assert error < tolerance_pct
+
+    # Check that the grounded deck holds no neighbour node, and the other still drives its neighbour
+    text = {deck.name: deck.text for deck in decks}
+    assert re.search(r"\bq(near|far|\d+)\b", text["grounded"]) is None
+    assert "xquiet 0 qnear vdd 0 drv_hd" in text["no_coupling"]
+
+
+# A model that reproduces the direct solves
+
+def exact_stack(folder):
+    """The case stack with the wire's values at the nominal and held-out points set to the case fit's order 2."""
+    from suvira.drive.points import model_entry, polynomial
+
+    model = json.loads((CASE_FIT / "model.json").read_text())
+    columns = {"R": "r_ohm_per_um", "Cg": "cg_af_per_um", "Cp": "cp_af_per_um"}
+    wanted = {"met1_single_w1": ("R", "Cg"), "met1_pair_w1_s1": ("Cg", "Cp")}
+    entries = {(structure, quantity): model_entry(model, structure, quantity, CASE_FIT / "model.json")
+               for structure, quantities in wanted.items() for quantity in quantities}
+
+    def edit(row):
+        if row["structure"] not in wanted or row["set"] not in ("nominal", "held_out"):
+            return row
+        at = tuple(float(row[name]) for name in ("dw", "dtm", "dtox"))
+        for quantity in wanted[row["structure"]]:
+            row[columns[quantity]] = repr(polynomial(entries[(row["structure"], quantity)], 2, at))
+        return row
+
+    return copy_stack(folder, edit_row=edit)
+
+
+@pytest.mark.tools
+def test_exact_model_gives_no_error(config, cache, tmp_path):
+    stack = exact_stack(tmp_path / "stack")
+    run = run_drive(config, ("wire",), list(HD), WIRE, [NOMINAL_CORNER], None, stack, tmp_path / "out", cache,
+                    COMMAND, "test", workers=2, log=io.StringIO(), fit_folder=CASE_FIT)
+    figures = figures_of(tmp_path / "out" / "figures.txt")
+    print(f"order 2 reproducing the direct values: delay_error_pct {figures['delay_error_pct']}, slew_error_pct "
+          f"{figures['slew_error_pct']}; order 1 {figures['delay_error_order1_pct']:.4g} and "
+          f"{figures['slew_error_order1_pct']:.4g}")
+
+    # Check the points before the far ends: order 2 and direct are the same lines
+    points = {(point.point, point.source): point.line for point in run.inputs.wire_set.points}
+    for (label, source), line in points.items():
+        if source == "order2":
+            direct = points[(label, "direct")]
+            assert (line.r_ohm_per_um, line.c_af_per_um, line.pair_c_af_per_um, line.cp_af_per_um) == \
+                (direct.r_ohm_per_um, direct.c_af_per_um, direct.pair_c_af_per_um, direct.cp_af_per_um)
+    assert figures["delay_error_pct"] == 0.0
+    assert figures["slew_error_pct"] == 0.0
+    assert figures["delay_error_order1_pct"] > 0.0
+    assert len([error for error in run.errors if error.source == "order2"]) == 12 * 2 * 2 * 2

@@ -133,11 +133,15 @@ def _figures(path):
 
 
 def _drive_in(folders, arguments, tmp_path, cache, pdk_root):
-    """figures.txt of suvira drive in each copy. The copies run side by side, which keeps both cores busy."""
+    """figures.txt of suvira drive in each copy. The copies run side by side, which keeps both cores busy.
+
+    ARGUMENTS is one list for every copy, or a list per copy by label.
+    """
     started = {}
     for label, folder in folders.items():
         out = tmp_path / f"drive_{label}"
-        command = [sys.executable, "-m", "suvira", "drive", *arguments, "--out", str(out), "--cache", str(cache),
+        own = arguments[label] if isinstance(arguments, dict) else arguments
+        command = [sys.executable, "-m", "suvira", "drive", *own, "--out", str(out), "--cache", str(cache),
                    "--config", str(ROOT / "suvira.toml")]
         environment = dict(os.environ, PDK_ROOT=str(pdk_root), PYTHONPATH=str(folder))
         started[label] = out, subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
@@ -180,3 +184,27 @@ def test_g5_length_patch_fails_the_on_current_check(tmp_path, pdk_root, drive_ca
     for name in ("g5_n_fingers_ua_tt_025C_1v80", "g5_p_driver_ua_tt_025C_1v80", "g5_p_fingers_ua_tt_025C_1v80"):
         assert faulty[name] == pytest.approx(clean[name], rel=1e-6), name
     assert faulty["g5_n_driver_ua_tt_025C_1v80"] < clean["g5_n_driver_ua_tt_025C_1v80"]
+
+
+@pytest.mark.tools
+def test_dR_tm_patch_fails_the_drive_gate(tmp_path, pdk_root, drive_cache):
+    # Fit the case stack in a clean and a patched copy, then run hd at one corner on met2 in each
+    folders = {"clean": _copy(tmp_path / "clean"), "faulty": _patched(tmp_path / "faulty", "flip_dR_tm.patch")}
+    stack = ROOT / "tests" / "cases" / "fit" / "stack"
+    fits = {label: tmp_path / f"fit_{label}" for label in folders}
+    for label, folder in folders.items():
+        _fit_in(folder, fits[label])
+    arguments = {label: ["--part", "wire", "--devices", HD_DEVICES, "--wire", "met2:1500um", "--stack", str(stack),
+                         "--fit", str(fits[label]), "--corner", "tt_025C_1v80"] for label in folders}
+    figures = _drive_in(folders, arguments, tmp_path, drive_cache, pdk_root)
+    clean, faulty = figures["clean"], figures["faulty"]
+    print(f"hd on met2 at tt_025C_1v80: delay_error_pct clean {clean['delay_error_pct']:.4g}, patched "
+          f"{faulty['delay_error_pct']:.4g}; slew_error_pct clean {clean['slew_error_pct']:.4g}, patched "
+          f"{faulty['slew_error_pct']:.4g}")
+    assert clean["delay_error_pct"] < 5.0
+    assert faulty["delay_error_pct"] > 5.0
+
+    # Check the directly solved nominal far end of both copies; the faulty points widen the deck's windows and
+    # narrow its step, so it moves within the step check's bound
+    for name in ("hd_delay_fall_ps_tt_025C_1v80", "hd_coupled_delay_rise_ps_tt_025C_1v80"):
+        assert faulty[name] == pytest.approx(clean[name], rel=5e-4), name

@@ -22,6 +22,30 @@ def test_left_out_layers_stand_on_the_pending_list():
     assert left_out == listed
 
 
+def _pending_drive(text):
+    """(driver, line, corner) of every plan:drive_DRIVER_LINE_CORNER row."""
+    found = set()
+    for match in re.finditer(r"^plan:drive_(\w+?)_(single|coupled)_(\w+)\s", text, re.MULTILINE):
+        found.add((match.group(1), match.group(2), match.group(3)))
+    return found
+
+
+def test_left_out_drive_combinations_stand_on_the_pending_list():
+    from suvira.drive.drivers import read_drive
+
+    left_out = set(read_drive(load_config(ROOT / "suvira.toml")).left_out)
+    listed = _pending_drive((ROOT / "signoff" / "pending").read_text())
+    print(f"drive left out: {sorted(left_out)}, pending: {sorted(listed)}")
+    assert left_out == listed
+
+
+def test_pending_reader_sees_drive_rows():
+    text = "plan:drive_g5_coupled_ss_125C_1v20  7.5 % delay\nplan:drive  not built\nplan:layer_met3  x\n"
+    assert _pending_drive(text) == {("g5", "coupled", "ss_125C_1v20")}
+    assert _pending_drive("plan:drive_lvt_hvt_single_tt_025C_1v80  x\n") == {("lvt_hvt", "single", "tt_025C_1v80")}
+    assert _pending_drive("# plan:drive_g5_single_tt_025C_1v80 in a comment\n") == set()
+
+
 def test_pending_reader_sees_rows_in_both_directions():
     assert _pending_layers("plan:layer_met1   left out\nplan:fit  not built\n") == {"met1"}
     assert _pending_layers("# plan:layer_met1 in a comment\n") == set()

@@ -9,6 +9,8 @@ from suvira.errors import SuviraError
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 DRIVER_KEYS = ("name", "n", "p", "fingers", "n_w_um", "p_w_um", "l_um", "load_n_w_um", "load_p_w_um")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
+LEFT_OUT_KEYS = ("driver", "line", "corner", "delay_pct", "slew_pct", "reason")
+LINE_NAMES = ("single", "coupled")
 FILE_ROLES = ("spice_lib", "fet_models", "spinit", "rc_models", "cell_netlist", "thresholds")
 
 
@@ -53,6 +55,8 @@ class DriveSetup:
     line_hand_max_pct: float
     on_current_max_pct: float
     step_error_max_pct: float
+    error_max_pct: dict           # "delay" and "slew" -> bound of the drive gate
+    left_out: dict                # (driver, line, corner) -> record of a combination the gate leaves out
     low_v: float
     core_v: float
     drivers: tuple
@@ -124,6 +128,9 @@ def read_drive(config):
         corners.append(Corner(name, entry["process"], _number(entry["vdd"], f"{where}: corner {name} vdd"),
                               _number(entry["temp"], f"{where}: corner {name} temp", positive=False)))
 
+    left_out = read_left_out(raw.get("left_out", []), where, {driver.name for driver in drivers},
+                             {corner.name for corner in corners})
+
     sections = raw.get("sections")
     if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
         raise DriveError(f"{where}: [drive] sections must be a whole number above 0, not {sections!r}")
@@ -133,6 +140,10 @@ def read_drive(config):
         line_hand_max_pct=_number(raw.get("line_hand_max_pct"), f"{where}: [drive] line_hand_max_pct"),
         on_current_max_pct=_number(raw.get("on_current_max_pct"), f"{where}: [drive] on_current_max_pct"),
         step_error_max_pct=_number(raw.get("step_error_max_pct"), f"{where}: [drive] step_error_max_pct"),
+        error_max_pct={quantity: _number(raw.get(f"{quantity}_error_max_pct"),
+                                         f"{where}: [drive] {quantity}_error_max_pct")
+                       for quantity in ("delay", "slew")},
+        left_out=left_out,
         low_v=_number(supply.get("low_v"), f"{where}: [drive.supply] low_v"),
         core_v=_number(supply.get("core_v"), f"{where}: [drive.supply] core_v"),
         drivers=tuple(drivers),
@@ -143,6 +154,36 @@ def read_drive(config):
         raise DriveError(f"{where}: no drive corner runs at the low supply {setup.low_v} V (supply.low_v); "
                          f"the corners are {', '.join(f'{c.name} ({c.vdd} V)' for c in setup.corners)}")
     return setup
+
+
+def read_left_out(entries, where, drivers, corners):
+    """The [[drive.left_out]] records, by (driver, line, corner)."""
+    if not isinstance(entries, list):
+        raise DriveError(f"{where}: drive.left_out must be a list of [[drive.left_out]] records")
+    records = {}
+    for number, entry in enumerate(entries, start=1):
+        if not isinstance(entry, dict):
+            raise DriveError(f"{where}: drive.left_out {number} is not a table")
+        missing = [name for name in LEFT_OUT_KEYS if name not in entry]
+        unknown = sorted(set(entry) - set(LEFT_OUT_KEYS))
+        if missing or unknown:
+            raise DriveError(f"{where}: drive.left_out {number} lacks {', '.join(missing) or 'nothing'}"
+                             f" and has unknown keys {', '.join(unknown) or 'none'}")
+        key = (entry["driver"], entry["line"], entry["corner"])
+        if not all(isinstance(part, str) for part in key) or key[0] not in drivers or key[1] not in LINE_NAMES or key[2] not in corners:
+            raise DriveError(f"{where}: drive.left_out {number} names driver {key[0]!r}, line {key[1]!r} and "
+                             f"corner {key[2]!r}; the drivers are {', '.join(sorted(drivers))}, the lines "
+                             f"{', '.join(LINE_NAMES)} and the corners {', '.join(sorted(corners))}")
+        if key in records:
+            raise DriveError(f"{where}: drive.left_out names {', '.join(key)} twice")
+        if not isinstance(entry["reason"], str) or not entry["reason"].strip():
+            raise DriveError(f"{where}: drive.left_out {number} gives no reason")
+        record = {name: _number(entry[name], f"{where}: drive.left_out {number} {name}", positive=False)
+                  for name in ("delay_pct", "slew_pct")}
+        if any(value < 0 for value in record.values()):
+            raise DriveError(f"{where}: drive.left_out {number} records a negative error")
+        records[key] = {**record, "reason": entry["reason"]}
+    return records
 
 
 # Drivers named by their devices

@@ -7,10 +7,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from suvira.drive.decks import (EDGES, FINE, FINE_STEP, FINE_WINDOW, LinePoint, Window, current_deck,
+from suvira.drive.decks import (EDGES, FINE, FINE_STEP, FINE_WINDOW, LinePoint, Window, current_deck, deck_lines,
                                 drive_deck, drive_window, line_deck, result_names)
 from suvira.drive.drivers import (DriveError, driver_supply, parse_temps, parse_wire, pick_corners, pick_drivers,
                             read_drive)
+from suvira.drive.gate import judge, point_errors
 from suvira.errors import SuviraError
 from suvira.folders import staged
 
@@ -39,6 +40,7 @@ class Inputs:
     point: LinePoint = None       # nominal line at the stack's nominal R and Cg
     structure: str = ""
     stack_folder: Path = None
+    wire_set: object = None       # every point of the wire decks, from the stack and the fit
     stack_info: dict = None
     tc: tuple = None              # (tc1, tc2, tnom) of the wire's layer
     thresholds: object = None
@@ -68,28 +70,37 @@ class FarEnd:
     temp: float
     extrapolated: bool
     r_factor: float
-    values: dict                  # "delay_fall" and so on -> seconds
+    lines: dict                   # line -> point name -> "delay_fall" and so on -> seconds
     window: Window
     deck_seconds: float
     cached: bool
-    fine_values: dict = None      # the same at the step check's finer step and longer windows
+    first: str                    # name of the deck's first point, which the step check runs again
+    fine_values: dict = None      # line -> the first point's values at the step check's finer step and longer windows
     fine_window: Window = None
-    estimates: dict = None        # "fall" and "rise" -> hand estimate of the delay, seconds
+    estimates: dict = None        # (line, edge) -> hand estimate of the first point's delay, seconds
+
+    @property
+    def values(self):
+        """The first point's far end on the single line."""
+        return self.lines["single"][self.first]
 
     @property
     def least_estimate_share(self):
-        """The smaller of the two edges' hand estimates over their measured delays."""
-        shares = [self.estimates[edge] / self.values[f"delay_{edge}"] if self.values[f"delay_{edge}"] > 0 else 0.0
-                  for edge in EDGES]
+        """The least of the hand estimates over their measured delays, at the first point."""
+        shares = []
+        for (line, edge), estimate in self.estimates.items():
+            delay = self.lines[line][self.first][f"delay_{edge}"]
+            shares.append(estimate / delay if delay > 0 else 0.0)
         return min(shares)
 
     @property
     def step_errors(self):
-        """The nominal point's delays and slews against the step check's rerun, one per quantity and edge."""
+        """The first point's delays and slews against the step check's rerun, one per line, quantity and edge."""
         if self.fine_values is None:
             raise DriveError(f"the deck of {self.driver} at {self.corner} has no step check")
-        return [StepError(self.corner, self.driver, name, self.values[name], self.fine_values[name])
-                for edge in EDGES for name in (f"delay_{edge}", f"slew_{edge}")]
+        return [StepError(self.corner, self.driver, line, name, self.lines[line][self.first][name],
+                          self.fine_values[line][name])
+                for line in self.lines for edge in EDGES for name in (f"delay_{edge}", f"slew_{edge}")]
 
 
 @dataclass(frozen=True)
@@ -98,6 +109,7 @@ class StepError:
 
     corner: str
     driver: str
+    line: str
     name: str                     # "delay_fall" and so on
     value: float
     fine: float
@@ -154,7 +166,7 @@ def read_wire_point(stack_folder, wire):
         raise DriveError(f"{folder}/samples.csv holds no single wire of {wire.layer}; rerun {STACK_MAKER}")
     single = min(singles, key=lambda structure: structure.width)
     nominal = single.nominal().values
-    return single.name, LinePoint("nominal", nominal["R"], nominal["Cg"]), data.info
+    return single, LinePoint("nominal", nominal["R"], nominal["Cg"]), data
 
 
 def check_expected_corner(corners, expect):
@@ -176,7 +188,8 @@ def check_expected_corner(corners, expect):
                          f"configuration, but the caller runs it as {words[0]}, {vdd:g} V, {temp:g} C")
 
 
-def read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect=None):
+def read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect=None,
+                fit_folder=None):
     from suvira.kit.devices import check_devices, device_class
     from suvira.kit.liberty import read_thresholds
     from suvira.kit.rc_models import read_temperature_coefficients
@@ -200,10 +213,16 @@ def read_inputs(config, parts, devices, wire_text, corner_names, temps_text, sta
         if wire_text is None:
             raise DriveError("--wire is needed for the line and wire parts, like --wire met2:1500um")
         inputs.wire = parse_wire(wire_text)
-        inputs.structure, inputs.point, inputs.stack_info = read_wire_point(stack_folder, inputs.wire)
+        single, inputs.point, data = read_wire_point(stack_folder, inputs.wire)
+        inputs.structure, inputs.stack_info = single.name, data.info
         inputs.stack_folder = Path(stack_folder)
         inputs.tc = read_temperature_coefficients(files["rc_models"], inputs.wire.layer)
     if "wire" in parts:
+        from suvira.drive.points import wire_points
+
+        if fit_folder is None:
+            raise DriveError("--fit is needed for the wire part, like --fit fit")
+        inputs.wire_set = wire_points(data, single, fit_folder, stack_folder)
         inputs.thresholds = read_thresholds(files["thresholds"])
     return inputs
 
@@ -252,31 +271,49 @@ class WirePlan:
     window: Window
     fine: Window                  # None without the step check
     factor: float                 # R(T) / R
-    estimates: dict               # "fall" and "rise" -> seconds
+    estimates: dict               # (line, edge) -> seconds, at the first point
+    points: tuple                 # LinePoints as the deck runs them, R at the corner's temperature
 
 
-def wire_plan(inputs, corner, driver, currents, names=("nominal",), step_check=True):
-    """DRIVER's deck at CORNER, sweeping the nominal line once under each of NAMES, with its windows and R factor.
+def line_estimates(point, length, supply, currents, load_f):
+    """Hand estimates of the far-end delay of each line and edge at POINT, by (line, edge)."""
+    capacitances = {"single": point.c_af_per_um}
+    if point.coupled:
+        # Hold the quiet neighbour as ground, so the victim sees its own Cg and Cp
+        capacitances["coupled"] = point.pair_c_af_per_um + point.cp_af_per_um
+    r_ohm = point.r_ohm_per_um * length
+    return {(line, edge): expected_delay(supply, currents[polarity].driver_a, r_ohm, c_af * 1e-18 * length, load_f)
+            for line, c_af in capacitances.items() for edge, polarity in (("fall", "n"), ("rise", "p"))}
 
-    With STEP_CHECK the first point is run again at the fine step and windows.
+
+def wire_plan(inputs, corner, driver, currents, points=None, step_check=True):
+    """DRIVER's deck at CORNER, sweeping POINTS (default: the run's wire points), with its windows and R factor.
+
+    Each edge's window holds its slowest point and line, and its step follows the fastest. With STEP_CHECK
+    the first point is run again at the fine step and windows.
     """
     from suvira.spice.ngspice import Deck
 
     supply = inputs.supplies[(corner.name, driver.name)]
     factor = r_factor(inputs.tc, corner.temp)
-    points = [LinePoint(name, inputs.point.r_ohm_per_um * factor, inputs.point.c_af_per_um) for name in names]
+    if points is None:
+        points = [point.line for point in inputs.wire_set.points]
+    points = tuple(point.scaled(factor) for point in points)
     length = inputs.wire.length_um
-    r_ohm, c_f = points[0].r_ohm_per_um * length, points[0].c_af_per_um * 1e-18 * length
     load_f = LOAD_GATE_FF_PER_UM * 1e-15 * (driver.load_n_w_um + driver.load_p_w_um)
-    estimate = {edge: expected_delay(supply, currents[(corner.name, driver.name, polarity)].driver_a, r_ohm, c_f,
-                                     load_f)
-                for edge, polarity in (("fall", "n"), ("rise", "p"))}
+    sides = {polarity: currents[(corner.name, driver.name, polarity)] for polarity in ("n", "p")}
+    every = [line_estimates(point, length, supply, sides, load_f) for point in points]
+    slowest = {edge: max(value for estimates in every for (line, side), value in estimates.items() if side == edge)
+               for edge in EDGES}
+    fastest = {edge: min(value for estimates in every for (line, side), value in estimates.items() if side == edge)
+               for edge in EDGES}
     ramp = full_ramp(inputs.setup, inputs.thresholds)
-    window = drive_window(ramp, estimate["fall"], estimate["rise"])
-    fine = drive_window(ramp, estimate["fall"], estimate["rise"], FINE_STEP, FINE_WINDOW) if step_check else None
+    window = drive_window(ramp, slowest, fastest)
+    fine = drive_window(ramp, slowest, fastest, FINE_STEP, FINE_WINDOW) if step_check else None
     text, printed = drive_deck(driver, corner, supply, inputs.files["spice_lib"], inputs.thresholds, points,
                                length, inputs.setup.sections, window, fine)
-    return WirePlan(Deck(f"drive_{driver.name}_{corner.name}", text, printed), window, fine, factor, estimate)
+    return WirePlan(Deck(f"drive_{driver.name}_{corner.name}", text, printed), window, fine, factor, every[0],
+                    points)
 
 
 # Judging
@@ -323,20 +360,23 @@ def line_check(result, hand, inputs):
                      inputs.point.c_af_per_um * 1e-18 * length, inputs.setup.sections, inputs.setup.line_hand_max_pct)
 
 
-def point_values(result, name):
-    """Far-end delays and slews that RESULT printed for the point NAME, by quantity and edge."""
-    missing = [printed for printed in result_names(name) if printed not in result.values]
+def point_values(result, name, line):
+    """Far-end delays and slews that RESULT printed for LINE at the point NAME, by quantity and edge."""
+    names = result_names(name, line)
+    missing = [printed for printed in names if printed not in result.values]
     if missing:
         raise DriveError(f"deck {result.deck} did not print {', '.join(missing)}; see {result.folder}")
-    return {printed.removeprefix(f"{name}_"): result.values[printed] for printed in result_names(name)}
+    return {printed.removeprefix(f"{name}_{line}_"): result.values[printed] for printed in names}
 
 
-def far_end(result, corner, driver, supply, window, factor, fine_window=None, estimates=None):
+def far_end(result, corner, driver, supply, plan):
     from suvira.kit.rc_models import is_extrapolated
 
-    fine = point_values(result, FINE) if fine_window is not None else None
-    return FarEnd(corner.name, driver.name, supply, corner.temp, is_extrapolated(corner.temp), factor,
-                  point_values(result, "nominal"), window, result.seconds, result.cached, fine, fine_window, estimates)
+    lines = deck_lines(plan.points)
+    values = {line: {point.name: point_values(result, point.name, line) for point in plan.points} for line in lines}
+    fine = {line: point_values(result, FINE, line) for line in lines} if plan.fine is not None else None
+    return FarEnd(corner.name, driver.name, supply, corner.temp, is_extrapolated(corner.temp), plan.factor, values,
+                  plan.window, result.seconds, result.cached, plan.points[0].name, fine, plan.fine, plan.estimates)
 
 
 # Running
@@ -350,6 +390,8 @@ class DriveRun:
     line: LineCheck = None
     currents: dict = None
     far_ends: list = field(default_factory=list)
+    errors: list = field(default_factory=list)        # PointError of every held-out point, both orders
+    gate: object = None                               # GateResult over the far ends
     deck_times: dict = field(default_factory=dict)    # deck name -> (seconds, cached)
     seconds: float = 0.0
 
@@ -374,13 +416,14 @@ class DriveRun:
 
 
 def run_drive(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, out, cache, command,
-              commit, workers=None, expect=None, log=sys.stdout):
+              commit, workers=None, expect=None, log=sys.stdout, fit_folder=None):
     """Run the asked parts into OUT; the folder appears only when every deck ran and parsed."""
     from suvira.drive.report import write_outputs
     from suvira.spice.ngspice import run_decks
 
     started = time.monotonic()
-    inputs = read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect)
+    inputs = read_inputs(config, parts, devices, wire_text, corner_names, temps_text, stack_folder, expect,
+                         fit_folder)
     workers = workers or config.workers or len(os.sched_getaffinity(0))
     run = DriveRun(inputs, command, commit, config.source)
     print(f"drive: parts {', '.join(inputs.parts)}; drivers {', '.join(d.name for d in inputs.drivers)}; corners "
@@ -419,8 +462,10 @@ def run_drive(config, parts, devices, wire_text, corner_names, temps_text, stack
             for name, (plan, corner, driver) in plans.items():
                 result = results[name]
                 run.deck_times[name] = (result.seconds, result.cached)
-                run.far_ends.append(far_end(result, corner, driver, inputs.supplies[(corner.name, driver.name)],
-                                            plan.window, plan.factor, plan.fine, plan.estimates))
+                item = far_end(result, corner, driver, inputs.supplies[(corner.name, driver.name)], plan)
+                run.far_ends.append(item)
+                run.errors += point_errors(corner.name, driver.name, item.lines, inputs.wire_set.points)
+            run.gate = judge(run.errors, inputs.setup.left_out, inputs.setup.error_max_pct)
         run.seconds = time.monotonic() - started
         write_outputs(run, folder)
     return run

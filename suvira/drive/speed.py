@@ -1,6 +1,7 @@
 """Drive deck speed: model load and time per line point."""
 
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 from suvira.drive.drivers import DriveError
@@ -21,8 +22,9 @@ def _deck_seconds(inputs, corner, driver, currents, count, step_check, folder):
     """Least wall time of SESSIONS uncached ngspice sessions of DRIVER's deck with COUNT copies of the nominal point."""
     from suvira.spice.ngspice import run_deck
 
-    names = [f"copy{index}" for index in range(1, count + 1)]
-    deck = wire_plan(inputs, corner, driver, currents, names, step_check=step_check).deck
+    nominal = inputs.wire_set.nominal.line
+    points = [replace(nominal, name=f"copy{index}") for index in range(1, count + 1)]
+    deck = wire_plan(inputs, corner, driver, currents, points, step_check=step_check).deck
     label = f"{count}{'_check' if step_check else ''}"
     seconds = []
     for session in range(SESSIONS):
@@ -41,10 +43,11 @@ def per_point(one_s, many_s, points=POINTS):
     return value
 
 
-def speed_rows(config, stack_folder, wire_text):
+def speed_rows(config, stack_folder, fit_folder, wire_text):
     from suvira.spice.ngspice import run_decks
 
-    inputs = read_inputs(config, ("wire",), list(DEVICES), wire_text, [CORNER], None, stack_folder)
+    inputs = read_inputs(config, ("wire",), list(DEVICES), wire_text, [CORNER], None, stack_folder,
+                         fit_folder=fit_folder)
     corner, driver = inputs.corners[0], inputs.drivers[0]
     with tempfile.TemporaryDirectory(prefix="suvira-drive-speed-") as scratch:
         folder = Path(scratch)
@@ -59,18 +62,20 @@ def speed_rows(config, stack_folder, wire_text):
             "per_point_s": point, "load_s": one - point, "check_s": checked - one}
 
 
-def run_drive_speed(config, stack_folder, wire_text, out):
-    command = f"suvira drive-speed --stack {stack_folder} --wire {wire_text} --out {out} --config {config.source}"
+def run_drive_speed(config, stack_folder, fit_folder, wire_text, out):
+    command = (f"suvira drive-speed --stack {stack_folder} --fit {fit_folder} --wire {wire_text} --out {out} "
+               f"--config {config.source}")
     print(f"drive-speed: timing the {DEVICES[0]}/{DEVICES[1]} deck at {CORNER} with 1 and {POINTS} points, and with "
           f"1 point and the step check", flush=True)
-    row = speed_rows(config, stack_folder, wire_text)
+    row = speed_rows(config, stack_folder, fit_folder, wire_text)
     table = markdown_table(
         ["driver", "corner", "deck of 1 point (s)", f"deck of {POINTS} points (s)", "1 point and step check (s)",
          "per point (s)", "model load and set-up (s)", "step check (s)"],
         [[row["driver"], row["corner"], f"{row['one_s']:.2f}", f"{row['many_s']:.2f}", f"{row['checked_s']:.2f}",
           f"{row['per_point_s']:.3f}", f"{row['load_s']:.2f}", f"{row['check_s']:.2f}"]])
     text = (f"Made by `{command}` at commit {git_commit(Path.cwd())}, uncached. Each deck's time is the least of "
-            f"{SESSIONS} ngspice sessions. The time per point is the difference of the two decks without the step "
+            f"{SESSIONS} ngspice sessions, and every point runs the single and the coupled line at once. The time "
+            f"per point is the difference of the two decks without the step "
             f"check over {POINTS - 1} points, "
             f"and the rest of the one-point deck is the model load and set-up. The step check's rerun of the "
             f"nominal point at a tenth of the step and twice the windows is the third deck's time over the "

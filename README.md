@@ -2,7 +2,7 @@
 
 suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first three steps and the first half of the drive step are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on the nominal wire in ngspice at every sign-off corner, with two one-point checks of its deck writers. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, and that step and the drive step's polynomial points stand in `signoff/pending` until they are built.
+The first four steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, which stands in `signoff/pending` with the other parts not built yet.
 
 ## Tools you need
 
@@ -52,10 +52,10 @@ It reads both folders, solves three structures of each kept layer at every sampl
 ## Running the drive step
 
 ```
-python -m suvira drive --devices nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5,pfet_g5v0d10v5 --wire met2:1500um --stack build/stack --out build/drive
+python -m suvira drive --devices nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5,pfet_g5v0d10v5 --wire met2:1500um --stack build/stack --fit build/fit --out build/drive
 ```
 
-It builds every configured inverter of the named devices, runs it on the nominal met2 line of the stack at every corner of `[drive]` in `suvira.toml`, and writes `build/drive/` (report, results, figures and every deck with its log). Results are cached by deck in `build/cache/ngspice`. `scripts/report_drive` runs it cold and warm, times one deck, and writes the short report `reports/drive.md`.
+It builds every configured inverter of the named devices, runs it on the met2 single line and minimum pair of the stack at every corner of `[drive]` in `suvira.toml`, at the nominal and held-out points with the directly solved values and with orders 1 and 2 of the fit, and writes `build/drive/` (report, results, plots, figures and every deck with its log). Results are cached by deck in `build/cache/ngspice`. `scripts/report_drive` runs it cold and warm, times one deck, and writes the short report `reports/drive.md`.
 
 ## Tests and sign-off
 
