@@ -548,8 +548,10 @@ built.
        the 20 drive decks again.
      - minor
      - Both are counted, and the fault runs come to about 10 minutes.
-     - built for the second dR_tm entry, planned for the kit bench
-     - ``plan:kit_reference``; fault entry ``flip_dR_tm_drive``
+     - built
+     - bench ``kit`` (``minutes = 10``, one current deck and one reference
+       deck of 98 points and 10 step-check reruns; :doc:`drive`); fault
+       entry ``flip_dR_tm_drive``
    * - Drive transient step and windows
      - The rule of a step at most 1/500 of the delay came from a trial with
        no maximum step. At 0.80 s per point it would make the drive gate's

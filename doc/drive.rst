@@ -376,10 +376,59 @@ higher and C 15 % lower, which it reaches by altering the line's elements.
 Both delays and both slews of both points, and of the step check's rerun, must
 agree with the second decks within 0.05 %.
 
+Kit reference
+-------------
+
+The kit reference ties the drivers to an independent source. The ``hd``
+driver, built from devices as ``sky130_fd_sc_hd__inv_4``'s netlist draws it,
+drives a lumped capacitor at every index point of inv_4's ``cell_rise``,
+``cell_fall``, ``rise_transition`` and ``fall_transition`` tables in the kit's
+``sky130_fd_sc_hd__tt_025C_1v80.lib`` (7 input transitions × 7 loads). Run it
+with
+
+.. code-block:: bash
+
+   suvira kit --out build/kit
+
+``[drive.reference]`` of ``suvira.toml`` names the driver, the cell, the
+corner and the bound. The tables and their templates are read with
+liberty-parser from the file's header and the one cell group, because the whole
+file takes about 15 s to parse. The load and time units come from the header
+(``capacitive_load_unit``, ``time_unit``), and the Liberty file's
+``nom_voltage`` and ``nom_temperature`` must be the corner's. A missing cell,
+table or index, a template that does not index input transition and output
+capacitance, a table whose size does not match its indices and a unit the
+reader does not know are errors, and nothing is written.
+
+The input is a ramp whose time between the slew thresholds is the index
+transition. ``slew_derate_from_library`` is 1.0 and the thresholds are 20 and
+80 %, so the full ramp is the transition over 0.6. Delay runs from the input's
+50 % point to the output's, and transition is the output's 20 to 80 % time,
+at the header's thresholds. One deck runs every point of both output edges.
+Each point has its own stop time and step from a hand estimate: the driver's
+resistance (0.75 of supply over the on-current measured at the corner) times
+the load and the driver's own output capacitance (0.6 fF per um of device
+width), plus a thirtieth of the input ramp, because a slow ramp sets the
+output's edge through the inverter's gain. The step is a fiftieth of that, at
+most a twentieth of the ramp, and the window after the ramp five times it.
+The grid's four corners and middle run again at a tenth of the step and
+twice the window, and ``step_error_pct`` is the greatest change, over the
+larger of the rerun's value and 40 ps (max 0.05 %).
+
+The figure ``median_error_pct`` is the median of |ngspice − table| / |table|
+over the 196 values, and must stay at or below 25 %, the specification's
+bound for a plain netlist: the driver is simulated without the cell's
+parasitics, which the kit's characterisation includes. Only grid points are
+compared, so nothing is interpolated. The magnitude of the table value is the
+denominator, because ``cell_fall`` reads below zero at the slowest ramp into
+the smallest loads (−53.7 ps), where the output moves before the input's
+50 % point. The report prints each table's median and worst point and the four
+tables beside ngspice at every point.
+
 Sign-off benches
 ----------------
 
-Three benches of ``signoff/suvira.toml`` run one part each, so that a fault in
+Four benches of ``signoff/suvira.toml`` run one part each, so that a fault in
 a deck writer fails its own row rather than ending the drive bench in an error.
 
 .. list-table::
@@ -400,6 +449,10 @@ a deck writer fails its own row rather than ending the drive bench in an error.
    * - ``current``
      - ``--part current`` once per corner
      - ``drive_on_current``, max 1 %
+   * - ``kit``
+     - ``suvira kit``, once (``no_corners``), at ``tt_025C_1v80``, the one
+       corner whose tables the kit ships at 1.8 V
+     - ``kit_reference``, max 25 %; ``kit_step``, max 0.05 %
 
 The ``drive`` bench makes ``build/stack`` and ``build/fit`` once per run, and
 the ``line`` bench ``build/stack``, as the other benches do. Their planted

@@ -36,7 +36,7 @@ step alone.
    * - drive
      - delay and slew of driven single and coupled RC lines in ngspice, and
        the polynomial's far ends against the direct solves
-     - built (:doc:`drive`); the kit reference is not, ``plan:kit_reference``
+     - built (:doc:`drive`), with the kit reference against inv_4's tables
    * - wlm
      - wire-load models and ``set_layer_rc`` files per corner
      - not built, ``plan:wlm``
@@ -74,7 +74,7 @@ other (``tests/test_imports.py`` holds this).
    * - ``suvira/drive/``
      - the drive step, its drivers and corners, the deck writers, the wire
        points from the stack and the fit, the drive gate, the worst-corner
-       picker, the report, the plots and the deck speed
+       picker, the kit reference, the reports, the plots and the deck speed
 
 Tools
 -----

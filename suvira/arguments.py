@@ -86,6 +86,13 @@ def build_parser():
     drive_speed.add_argument("--out", default="build/drive_speed", help="output folder (default: build/drive_speed)")
     drive_speed.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
 
+    kit = commands.add_parser("kit", help="run the drive step's kit reference: a driver into lumped loads against "
+                                          "its cell's Liberty tables")
+    kit.add_argument("--out", default="kit", help="output folder (default: kit)")
+    kit.add_argument("--cache", default="build/cache/ngspice", help="ngspice result cache (default: build/cache/ngspice)")
+    kit.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
+    kit.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
     layouts.add_argument("--out", default="tests/cases/stack")
     layouts.add_argument("--config", default="suvira.toml")

@@ -83,6 +83,20 @@ def _drive_speed(args):
     return run_drive_speed(load_config(args.config), Path(args.stack), Path(args.fit), args.wire, Path(args.out))
 
 
+def _kit(args):
+    from suvira.drive.reference import print_result, run_reference
+    from suvira.drive.run import check_workers
+    from suvira.provenance import git_commit
+
+    config = load_config(args.config)
+    check_workers(args.workers)
+    command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
+    run = run_reference(config, Path(args.out), Path(args.cache), command, git_commit(Path.cwd()),
+                        workers=args.workers or None)
+    print_result(run)
+    return 0
+
+
 def _layouts(args):
     from suvira.kit import open_kit
     from suvira.stack.layout import structures_for, write_layouts
@@ -113,6 +127,7 @@ HANDLERS = {
     "mc-speed": _mc_speed,
     "drive": _drive,
     "drive-speed": _drive_speed,
+    "kit": _kit,
     "layouts": _layouts,
     "speed": _speed,
 }

@@ -2,7 +2,7 @@
 
 suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first four steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, which stands in `signoff/pending` with the other parts not built yet.
+The first four steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers, and `suvira kit` holds the `hd` driver to the kit's own tables of sky130_fd_sc_hd__inv_4. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, which stands in `signoff/pending` with the other parts not built yet.
 
 ## Tools you need
 
