@@ -12,7 +12,8 @@ Target      What it makes or reuses                         Bench script
 ``stack``   ``build/stack``                                 ``scripts/bench_stack``
 ``fit``     ``build/stack``, then ``build/fit`` from it     ``scripts/bench_fit``,
                                                             ``scripts/bench_mc``,
-                                                            ``scripts/bench_drive``
+                                                            ``scripts/bench_drive``,
+                                                            ``scripts/bench_wlm``
 ==========  ==============================================  ==============================
 
 The ``drive`` bench (``scripts/bench_drive``) asks for the fit target and runs
@@ -24,6 +25,12 @@ once per corner, each into ``build/drive/PART_CORNER``, and all three share the
 ngspice cache ``build/cache/ngspice``. A lock per deck key makes a bench that
 asks for a deck another bench is running wait and then read its entry, so the
 drive and current benches of one corner run that corner's current deck once.
+
+The ``kit`` bench (``scripts/bench_kit``) reads no stack and runs
+``suvira kit`` into ``build/kit``. The ``wlm`` bench (``scripts/bench_wlm``)
+asks for the fit target and runs ``suvira wlm`` into ``build/wlm``. Two
+``[[rebuilt]]`` entries hold the committed samples under ``lib/`` equal to the
+typical files at 25 C that it builds.
 
 The Monte Carlo bench asks for the fit target and then runs ``suvira mc`` on
 both folders into ``build/mc``, which no other bench reads and which has no

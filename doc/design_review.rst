@@ -133,9 +133,13 @@ built.
    * - m1 no model above met3
      - Routing on met4 and met5 has no layer model.
      - minor
-     - Signal routing is held to met1 to met3.
-     - planned
-     - ``plan:wlm``
+     - Signal routing is held to met1 to met3. The wire-load step routes
+       signal and clock nets on met1 and met2 alone, the layers the stack
+       keeps (met3 is left out, ``plan:layer_met3``).
+     - built
+     - ``suvira/wlm/route.tcl`` (``set_routing_layers -signal met1-met2
+       -clock met1-met2``); ``tests/test_wlm_flow.py`` routes both designs
+       with no overflow and every net's length on met1 and met2 only
    * - m2 hand value of dR_tm
      - The hand value of dR_tm was −1, not the least-squares slope (−1.0706,
        trial figure of the design review).
@@ -336,8 +340,11 @@ built.
      - minor
      - Each file is written per sign-off temperature, with R scaled by the
        PDK's tc1 and tc2 and the temperature in its name and header.
-     - planned
-     - ``plan:wlm``
+     - built
+     - ``tests/test_wlm_fit.py`` (R at 125 and −40 °C against the closed
+       form), ``tests/test_wlm.py`` (group R at 125 °C between the layers'
+       factors, C unchanged); files ``suvira_wlm_CORNER_TEMP.lib`` at 025C,
+       125C and n40C in ``reports/wlm.md``
    * - T1 every fault copy makes the stack again
      - ``signoff`` plants each fault in a copy whose tree always differs, so
        a rule that reuses ``build/stack`` at a matching commit on a clean
@@ -457,8 +464,13 @@ built.
      - Every routed net is recorded with a clock flag, and the sums run over
        all of them. Clock nets are left out of the medians and the held-out
        histogram only.
-     - planned
-     - ``plan:wlm``
+     - built for the fitting designs, planned for the held-out histogram
+     - ``tests/test_wlm_flow.py`` (the per-layer sums with ``clk`` equal the
+       router's totals on both designs), ``tests/test_wlm_fit.py`` (the clock
+       net counted in the sums and left out of the medians); wlm bench row
+       ``wlm_lengths``. In the run of ``reports/wlm.md`` the sums equal the
+       totals to rounding, with ``clk`` 4.3 and 6.3 % of met1 and met2 on the
+       counter. The histogram is ``plan:wlm``
    * - U2 ``wlm_units`` through ``report_layer_rc``
      - ``report_layer_rc`` prints three significant figures, so rounding
        alone moves 1.2376e-3 kΩ/um by +0.19 % and 1.23456e-4 pF/um by
@@ -469,8 +481,12 @@ built.
        ``est::layer_resistance`` and ``est::layer_capacitance``. The
        wire-load group's C is read through a net's wire capacitance in
        OpenSTA and its R with liberty-parser, and the report says so.
-     - planned
-     - ``plan:wlm``
+     - built
+     - ``tests/test_wlm_writers.py`` (OpenSTA's wire capacitance of nets of
+       fanout 1, 2, 3 and 5 within 1.3e-7 of fanout length × C, the slope's
+       extension included; ``est::layer_*`` within float precision; 0.099 and
+       0.101 % around the limit); wlm bench rows ``wlm_read`` and
+       ``wlm_units``
    * - U3 ``paths_delay`` blind to suvira's models
      - Both sides took their nets from the same estimate of suvira's file, so
        doubling met2's C moved both alike and left the figure unchanged. A
@@ -504,8 +520,11 @@ built.
      - The shared OpenROAD script runs ``repair_design`` before global
        routing, as OpenROAD-flow-scripts does. A path with a stage outside
        its tables is left out and listed by name.
-     - planned
-     - ``plan:timed_paths``
+     - repair built, paths planned
+     - ``suvira/wlm/route.tcl`` runs ``repair_design`` after global
+       placement; on the two fitting designs it changed nothing and left no
+       slew, capacitance or fanout violation. The paths are
+       ``plan:timed_paths``
    * - gcd's SDC
      - gcd's constraints are not beside its Verilog.
      - minor
@@ -525,23 +544,31 @@ built.
        whatever the session reads after it.
      - minor
      - The file restores the session's units after setting its own.
-     - planned
-     - ``plan:wlm``
+     - built
+     - ``tests/test_wlm_writers.py`` sources a written file in a session set
+       to fF and reads fF back; every read of the wlm bench does the same and
+       counts a unit left changed as a message in ``wlm_read``
    * - Left-out routing layers and congestion
      - ``wlm`` could run with met1 or met2 left out of the models, and could
        route with ``-allow_congestion``.
      - minor
      - ``wlm`` refuses a left-out met1 or met2 with its reason, and never
        routes with ``-allow_congestion``.
-     - planned
-     - ``plan:wlm``
+     - built
+     - ``tests/test_wlm.py`` (a stack that left out met2 and a fit whose met1
+       bus is left out each stop the step with the reason), and
+       ``tests/test_wlm_flow.py`` (a die too small to route fails, naming the
+       design)
    * - SPEF read back
      - A SPEF file that the project writes was not read by any timer.
      - minor
      - OpenSTA reads back every SPEF file the project writes, and its
        errors and warnings count in ``wlm_read``.
-     - planned
-     - ``plan:wlm``
+     - reader built; the wire-load step writes no SPEF
+     - The lengths come from the router's segments, so no SPEF is written
+       yet. ``suvira/wlm/readback.py`` ``read_spef`` and
+       ``tests/test_wlm_writers.py`` (a renamed net is counted) serve the
+       held-out comparison, ``plan:wlm``
    * - Kit bench and fault budget
      - The budget left out the kit bench's model load, which makes that
        bench 1 to 2 minutes, and the second dR_tm fault entry, which runs

@@ -9,9 +9,8 @@ expansions in drawn width (dw), metal thickness (dtm) and oxide thickness
 dielectric stack derived from the PDK's rules. Each layer's nominal
 capacitances are gated against Magic's extraction of the same test wires.
 OpenRCX also extracts them with the PDK's nominal rules, and its values are
-printed beside Magic's and gate nothing. Nothing is written for a timer yet:
-the Liberty ``wire_load`` groups and ``set_layer_rc`` files come with the
-wlm step.
+printed beside Magic's and gate nothing. The wlm step writes the models for a
+timer, as Liberty ``wire_load`` groups and OpenROAD ``set_layer_rc`` files.
 
 The work is split into steps. Each step is a command that reads the folders
 written by earlier steps and writes a folder of its own, so you can rerun any
@@ -38,8 +37,9 @@ step alone.
        the polynomial's far ends against the direct solves
      - built (:doc:`drive`), with the kit reference against inv_4's tables
    * - wlm
-     - wire-load models and ``set_layer_rc`` files per corner
-     - not built, ``plan:wlm``
+     - wire-load models and ``set_layer_rc`` files per corner and temperature
+     - built (:doc:`wlm`); the held-out comparison on gcd is not,
+       ``plan:wlm``
 
 Every part that is not built yet stands as a row in ``signoff/pending``, with
 what it must do when it is built.
@@ -75,6 +75,14 @@ other (``tests/test_imports.py`` holds this).
      - the drive step, its drivers and corners, the deck writers, the wire
        points from the stack and the fit, the drive gate, the worst-corner
        picker, the kit reference, the reports, the plots and the deck speed
+   * - ``suvira/wlm/``
+     - the wire-load step: the Yosys and OpenROAD scripts, net lengths, the
+       wire-load fit and corners, the Liberty and Tcl writers, the read
+       checks and the report
+   * - ``designs/``
+     - the two fitting designs, each a Verilog file and an SDC
+   * - ``lib/``
+     - committed samples of the written Liberty and Tcl files
 
 Tools
 -----
@@ -91,7 +99,12 @@ that holds ``sky130A``.
    * - Magic
      - extraction of the test wires, with the PDK's ``.magicrc``
    * - OpenROAD
-     - OpenRCX extraction (``extract_parasitics``) with the PDK's nominal rules
+     - OpenRCX extraction (``extract_parasitics``) with the PDK's nominal
+       rules, and placement and global routing of the wire-load designs
+   * - Yosys
+     - mapping of the wire-load designs
+   * - OpenSTA (``sta``)
+     - reading back the written Liberty files
    * - ngspice
      - the drive step
    * - signoff
@@ -128,5 +141,6 @@ signed off only when the last line of the signoff output reads
    fit
    mc
    drive
+   wlm
    benches
    design_review

@@ -93,6 +93,14 @@ def build_parser():
     kit.add_argument("--workers", type=int, help="worker processes (default: the configuration's, 0 for one per core)")
     kit.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
 
+    wlm = commands.add_parser("wlm", help="route the fitting designs and write wire-load groups and set_layer_rc "
+                                          "files for every wire corner and temperature")
+    wlm.add_argument("designs", help="folder of the fitting designs, one folder each with its Verilog and SDC")
+    wlm.add_argument("--out", default="lib", help="output folder (default: lib)")
+    wlm.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
+    wlm.add_argument("--fit", default="fit", help="folder written by suvira fit from that stack (default: fit)")
+    wlm.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
+
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")
     layouts.add_argument("--out", default="tests/cases/stack")
     layouts.add_argument("--config", default="suvira.toml")

@@ -97,6 +97,18 @@ def _kit(args):
     return 0
 
 
+def _wlm(args):
+    from suvira.provenance import git_commit
+    from suvira.wlm.run import print_result, run_wlm
+
+    config = load_config(args.config)
+    command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
+    run = run_wlm(config, Path(args.designs), Path(args.out), Path(args.stack), Path(args.fit), command,
+                  git_commit(Path.cwd()))
+    print_result(run)
+    return 0
+
+
 def _layouts(args):
     from suvira.kit import open_kit
     from suvira.stack.layout import structures_for, write_layouts
@@ -128,6 +140,7 @@ HANDLERS = {
     "drive": _drive,
     "drive-speed": _drive_speed,
     "kit": _kit,
+    "wlm": _wlm,
     "layouts": _layouts,
     "speed": _speed,
 }

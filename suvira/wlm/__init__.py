@@ -1,0 +1,1 @@
+"""Wire-load step."""

@@ -1,0 +1,141 @@
+"""Wire-load report."""
+
+import csv
+
+from suvira.folders import markdown_table
+from suvira.wlm.fit import CORNERS, LAYERS, MIN_NETS
+
+
+def _temp(value):
+    return f"{value:g}"
+
+
+def _what(item):
+    return f"{item.what} of {item.file}"
+
+
+def figure_lines(run):
+    """The figures a bench reads, as name = value, with every digit judged."""
+    lines = [f"read_messages = {run.read_messages}"]
+    lines.append(f"readback_error_pct = {run.worst_readback.error_pct!r}")
+    lines.append(f"length_sum_error_pct = {run.worst_length[1]!r}")
+    for name in CORNERS:
+        for item in run.written:
+            if item.corner == name and item.temp == 25.0:
+                lines.append(f"{name}_r_ohm_per_um = {item.wire_load.r_ohm_per_um!r}")
+                lines.append(f"{name}_c_af_per_um = {item.wire_load.c_af_per_um!r}")
+    lines.append(f"slope_um = {run.table.slope_um!r}")
+    return lines
+
+
+def summary_lines(run):
+    lines = []
+    for design in run.designs:
+        lengths = ", ".join(f"{layer} {sum(net.lengths[layer] for net in design.nets):.1f} um" for layer in LAYERS)
+        lines.append(f"{design.name}: {design.cells} cells, {len(design.nets)} nets, {lengths}")
+    worst = run.worst_length
+    lines.append(f"length_sum_error_pct {worst[1]:.4g} ({worst[0]}, {worst[2]})")
+    lines.append(f"fanout_length {', '.join(f'{row.fanout}: {row.length_um:.2f}' for row in run.table.rows)} um; "
+                 f"slope {run.table.slope_um:.4g} um")
+    for item in run.written:
+        if item.temp == 25.0:
+            lines.append(f"{item.corner} at 25 C: R {item.wire_load.r_ohm_per_um:.6g} ohm/um, C "
+                         f"{item.wire_load.c_af_per_um:.6g} aF/um")
+    readback = run.worst_readback
+    lines.append(f"read_messages {run.read_messages}; readback_error_pct {readback.error_pct:.3g} "
+                 f"({_what(readback)})")
+    return lines
+
+
+def design_rows(run):
+    rows = []
+    for design in run.designs:
+        clocks = [net for net in design.nets if net.clock]
+        sums = {layer: sum(net.lengths[layer] for net in design.nets) for layer in LAYERS}
+        error = next(item for item in run.length_errors if item[0] == design.name)
+        rows.append([design.name, str(design.cells), str(len(design.nets)), str(len(clocks))]
+                    + [f"{sums[layer]:.1f}" for layer in LAYERS]
+                    + [f"{design.router_totals[layer]:.1f}" for layer in LAYERS] + [f"{error[1]:.4f}"])
+    return rows
+
+
+def corner_rows(run):
+    rows = []
+    for item in run.written:
+        corner = run.corners[item.corner]
+        rows.append([item.corner, corner.vertex, _temp(item.temp)]
+                    + [f"{layer.r_ohm_per_um:.6g}" for layer in item.layers]
+                    + [f"{layer.c_af_per_um:.6g}" for layer in item.layers]
+                    + [f"{item.wire_load.r_ohm_per_um:.6g}", f"{item.wire_load.c_af_per_um:.6g}",
+                       item.liberty.name])
+    return rows
+
+
+def write_report(run, path):
+    out = ["# suvira wire-load report\n"]
+    out.append(f"Made by `{run.command}` with configuration `{run.config}` at commit {run.commit}, in "
+               f"{run.seconds:.0f} s, from the stack made by `{run.stack_info['command']}` at commit "
+               f"{run.stack_info['commit']} and the fit made by `{run.fit_info['command']}` at commit "
+               f"{run.fit_info['commit']}.\n")
+    out.append("## Designs\n")
+    out.append("Each design is mapped by Yosys, placed, repaired and routed globally on met1 and met2 by OpenROAD. "
+               "A net's length on a layer is the sum of its routed segments there, and the sums over every net, "
+               "clock nets included, are held to the router's own per-layer totals.\n")
+    out.append(markdown_table(["design", "cells", "nets", "clock nets"] + [f"{layer} (um)" for layer in LAYERS]
+                              + [f"router {layer} (um)" for layer in LAYERS] + ["sum error (%)"],
+                              design_rows(run)))
+    table = run.table
+    out.append("## Fanout table\n")
+    out.append(f"`fanout_length` at fanout f is the median routed length of the signal nets with f sinks over both "
+               f"designs, for every fanout with at least {MIN_NETS} nets. The {table.clock_nets} clock nets are left "
+               f"out, because no clock tree is built. `slope` is the least-squares slope through the tabulated "
+               f"points, {table.slope_um:.4f} um per fanout (intercept {table.intercept_um:.4f} um), and extends "
+               f"the table past fanout {table.rows[-1].fanout}.\n")
+    names = [design.name for design in run.designs]
+    counts = {(design.name, row.fanout): sum(1 for net in design.nets if not net.clock and net.fanout == row.fanout)
+              for design in run.designs for row in table.rows}
+    out.append(markdown_table(["fanout"] + [f"nets of {name}" for name in names] + ["nets", "median length (um)"],
+                              [[str(row.fanout)] + [str(counts[(name, row.fanout)]) for name in names]
+                               + [str(row.nets), f"{row.length_um:.3f}"] for row in table.rows]))
+    if table.skipped:
+        out.append("Fanouts with too few nets: " + ", ".join(f"{fanout} ({count})" for fanout, count in table.skipped)
+                   + ".\n")
+    shares = ", ".join(f"{layer} {share * 100:.2f} %" for layer, share in run.shares.items())
+    out.append(f"The signal nets' routed length is {shares}, and the group's R and C are the layers' values "
+               f"weighted by these shares.\n")
+    out.append("## Corners\n")
+    out.append("A layer's C is its bus total (Cg + 2 Cp of the middle wire) and its R the minimum single's, from "
+               "the fit's order-2 models. `typical` is nominal. `cworst` and `cbest` are the vertices of the box of "
+               "three sigma with the greatest and least group C, and `rcworst` and `rcbest` those of R C, picked by "
+               "the drive step's worst-corner picker. R carries each layer's tc1 and tc2 about the kit's 30 C.\n")
+    out.append(markdown_table(["corner", "vertex", "temperature (C)"] + [f"{layer} R (ohm/um)" for layer in LAYERS]
+                              + [f"{layer} C (aF/um)" for layer in LAYERS]
+                              + ["group R (ohm/um)", "group C (aF/um)", "Liberty file"], corner_rows(run)))
+    out.append("## Read checks\n")
+    readback = run.worst_readback
+    out.append(f"OpenSTA read every Liberty file with the kit's Liberty and a mapped design, and OpenROAD read every "
+               f"Tcl file after the technology LEF. They printed {run.read_messages} errors and warnings "
+               f"(`read_messages`). The greatest difference of a value read back from the one written is "
+               f"{readback.error_pct:.3g} % (`readback_error_pct`, {_what(readback)}). OpenSTA prints no "
+               f"wire-load resistance, so the group's R is read back with liberty-parser, which is not the timer's "
+               f"own reading.\n")
+    worst = run.worst_length
+    out.append(f"The worst per-layer length sum is {worst[1]:.4f} % from the router's total "
+               f"(`length_sum_error_pct`, {worst[0]}, {worst[2]}).\n")
+    path.write_text("\n".join(out), encoding="utf-8")
+
+
+def write_nets(run, path):
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["design", "net", "fanout", "clock"] + [f"{layer}_um" for layer in LAYERS])
+        for design in run.designs:
+            for net in design.nets:
+                writer.writerow([design.name, net.name, net.fanout, net.clock]
+                                + [net.lengths[layer] for layer in LAYERS])
+
+
+def write_outputs(run, folder):
+    write_report(run, folder / "report.md")
+    write_nets(run, folder / "nets.csv")
+    (folder / "figures.txt").write_text("\n".join(figure_lines(run)) + "\n", encoding="utf-8")

@@ -2,15 +2,16 @@
 
 suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first four steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers, and `suvira kit` holds the `hd` driver to the kit's own tables of sky130_fd_sc_hd__inv_4. Nothing is written for a timer yet. The Liberty `wire_load` groups and OpenROAD `set_layer_rc` files come with the wire-load step, which stands in `signoff/pending` with the other parts not built yet.
+The first five steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers, and `suvira kit` holds the `hd` driver to the kit's own tables of sky130_fd_sc_hd__inv_4. `suvira wlm` maps and routes two small designs, fits a wire-load table to their routed lengths, and writes a Liberty `wire_load` group and an OpenROAD `set_layer_rc` file for every wire corner and temperature, each read back by OpenSTA and OpenROAD. Its comparison on a held-out design and the other parts not built yet stand in `signoff/pending`.
 
 ## Tools you need
 
 | Tool | Used for |
 |---|---|
 | Magic 8.3 | extraction of the test wires |
-| OpenROAD (OpenRCX, `extract_parasitics`) | the lateral fit (band permittivity and sidewall liner) and the OpenRCX column of the report |
+| OpenROAD (OpenRCX, `extract_parasitics`) | the lateral fit (band permittivity and sidewall liner) and the OpenRCX column of the report; placement and global routing in the wire-load step |
 | ngspice | the drive step |
+| Yosys, OpenSTA (`sta`) | the wire-load step: mapping the designs, and reading back the written Liberty files |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Python 3.11 with `venv` | the package and the packages in `pyproject.toml` |
 | Debian's `libsuitesparse-dev` | CHOLMOD, which the solver's scikit-sparse binding is built against |
@@ -55,7 +56,15 @@ It reads both folders, solves three structures of each kept layer at every sampl
 python -m suvira drive --devices nfet_01v8,nfet_01v8_lvt,pfet_01v8,pfet_01v8_hvt,nfet_g5v0d10v5,pfet_g5v0d10v5 --wire met2:1500um --stack build/stack --fit build/fit --out build/drive
 ```
 
-It builds every configured inverter of the named devices, runs it on the met2 single line and minimum pair of the stack at every corner of `[drive]` in `suvira.toml`, at the nominal and held-out points with the directly solved values and with orders 1 and 2 of the fit, and writes `build/drive/` (report, results, plots, figures and every deck with its log). Results are cached by deck in `build/cache/ngspice`. `scripts/report_drive` runs it cold and warm, times one deck, and writes the short report `reports/drive.md`.
+It builds every configured inverter of the named devices, runs it on the met2 single line and minimum pair of the stack at every corner of `[drive]` in `suvira.toml`, at the nominal and held-out points with the directly solved values and with orders 1 and 2 of the fit, and writes `build/drive/` (report, results, plots, figures and every deck with its log). Results are cached by deck in `build/cache/ngspice`. `scripts/report_drive` runs it cold and warm, times one deck, and writes the short report `reports/drive.md`. `python -m suvira kit --out build/kit` runs the `hd` driver against the kit's tables of sky130_fd_sc_hd__inv_4, and `scripts/report_kit` writes `reports/kit.md`.
+
+## Running the wire-load step
+
+```
+python -m suvira wlm designs --stack build/stack --fit build/fit --out build/wlm
+```
+
+It maps and routes the designs of `designs/`, and writes `build/wlm/` with a Liberty file and a Tcl file for each wire corner and temperature, the report, every net's lengths and the tools' logs. `lib/` holds committed samples of the typical files at 25 C, and `scripts/report_wlm` writes `reports/wlm.md`.
 
 ## Tests and sign-off
 
