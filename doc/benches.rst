@@ -28,9 +28,11 @@ drive and current benches of one corner run that corner's current deck once.
 
 The ``kit`` bench (``scripts/bench_kit``) reads no stack and runs
 ``suvira kit`` into ``build/kit``. The ``wlm`` bench (``scripts/bench_wlm``)
-asks for the fit target and runs ``suvira wlm`` into ``build/wlm``. Two
-``[[rebuilt]]`` entries hold the committed samples under ``lib/`` equal to the
-typical files at 25 C that it builds.
+asks for the fit target and runs ``suvira wlm`` into ``build/wlm_bench``.
+Two ``[[rebuilt]]`` entries hold the committed samples under ``lib/`` equal to
+the typical files at 25 C in ``build/wlm``. ``signoff`` compares them before
+any bench has run, so ``scripts/check`` makes the stack and the fit and runs
+``suvira wlm`` into ``build/wlm`` before it starts ``signoff run``.
 
 The Monte Carlo bench asks for the fit target and then runs ``suvira mc`` on
 both folders into ``build/mc``, which no other bench reads and which has no

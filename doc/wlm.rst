@@ -172,8 +172,10 @@ Samples and sign-off
 
 ``lib/suvira_wlm_typical_025C.lib`` and ``lib/suvira_layer_rc_typical_025C.tcl``
 are committed samples of the sign-off bench's files, and two ``[[rebuilt]]``
-entries hold them equal to the files the bench builds. The bench ``wlm``
-(``scripts/bench_wlm``) makes or reuses ``build/stack`` and ``build/fit``, runs
-the step into ``build/wlm`` and prints its figures. No corner bears on it,
+entries hold them equal to the files in ``build/wlm``. The sign-off tool
+compares them before any bench runs, so ``scripts/check`` runs the step into
+``build/wlm`` first. The bench ``wlm`` (``scripts/bench_wlm``) makes or reuses
+``build/stack`` and ``build/fit``, runs the step into ``build/wlm_bench`` and
+prints its figures. No corner bears on it,
 because the designs are routed once and every corner's files are written from
 the same lengths.
