@@ -74,7 +74,7 @@ built.
      - serious
      - Per-length C is the bus total Cg + 2 Cp at the routing pitch, gated
        against Magic. The comparison uses the platform's ``setRC.tcl``.
-     - bus built, comparison planned
+     - built
      - Stack bench row ``magic_bus``, with
        ``tests/test_gate.py::test_min_pair_and_bus_limits`` and
        ``tests/test_gate.py::test_layer_without_bus_fails``. The run of
@@ -82,8 +82,11 @@ built.
        and 1.89 % (met2) on the kept layers. The order-2 bus C of each kept layer is held within
        5 % of the direct solves at the held-out points by the fit row
        ``fit_heldout_order2``, which takes the worst over every kept structure
-       and quantity, bus total included (``reports/fit.md``). The comparison
-       is ``plan:wlm``.
+       and quantity, bus total included (``reports/fit.md``). The held-out
+       comparison on gcd sets the typical group against OpenROAD's estimate
+       with the platform's ``setRC.tcl`` and, as a second column, with
+       suvira's own Tcl file (``tests/test_wlm_heldout.py``,
+       ``reports/wlm.md``).
    * - R5 doubled length not caught
      - Doubling L on one finger of inv_4 moves the median of
        ``kit_reference`` by too little, and other drivers are not seen at
@@ -464,13 +467,14 @@ built.
      - Every routed net is recorded with a clock flag, and the sums run over
        all of them. Clock nets are left out of the medians and the held-out
        histogram only.
-     - built for the fitting designs, planned for the held-out histogram
+     - built
      - ``tests/test_wlm_flow.py`` (the per-layer sums with ``clk`` equal the
        router's totals on both designs), ``tests/test_wlm_fit.py`` (the clock
        net counted in the sums and left out of the medians); wlm bench row
        ``wlm_lengths``. In the run of ``reports/wlm.md`` the sums equal the
        totals to rounding, with ``clk`` 4.3 and 6.3 % of met1 and met2 on the
-       counter. The histogram is ``plan:wlm``
+       counter. The held-out comparison leaves gcd's ``clk`` out and counts
+       it (``tests/test_wlm.py::test_held_out_comparison_is_reported``)
    * - U2 ``wlm_units`` through ``report_layer_rc``
      - ``report_layer_rc`` prints three significant figures, so rounding
        alone moves 1.2376e-3 kΩ/um by +0.19 % and 1.23456e-4 pF/um by
@@ -530,8 +534,10 @@ built.
      - minor
      - The SDC is read from ``designs/sky130hd/gcd/constraint.sdc`` of
        OpenROAD-flow-scripts.
-     - planned
-     - ``plan:wlm``
+     - built
+     - ``suvira/wlm/run.py`` ``heldout_sources``; ``tests/test_wlm.py``
+       (a missing ``FLOW_HOME``, Verilog file, SDC or ``setRC.tcl`` is an
+       error that names it)
    * - ``paths_delay`` corner
      - Of the sign-off corners, the kit ships hd tables at ``tt_025C_1v80``
        only.
@@ -564,11 +570,11 @@ built.
      - minor
      - OpenSTA reads back every SPEF file the project writes, and its
        errors and warnings count in ``wlm_read``.
-     - reader built; the wire-load step writes no SPEF
-     - The lengths come from the router's segments, so no SPEF is written
-       yet. ``suvira/wlm/readback.py`` ``read_spef`` and
-       ``tests/test_wlm_writers.py`` (a renamed net is counted) serve the
-       held-out comparison, ``plan:wlm``
+     - built
+     - The held-out comparison writes a SPEF with each of its two estimates,
+       and OpenSTA reads both back into ``wlm_read``
+       (``tests/test_wlm_heldout.py``; ``tests/test_wlm_writers.py`` counts
+       the warning of a renamed net)
    * - Kit bench and fault budget
      - The budget left out the kit bench's model load, which makes that
        bench 1 to 2 minutes, and the second dR_tm fault entry, which runs

@@ -38,8 +38,7 @@ step alone.
      - built (:doc:`drive`), with the kit reference against inv_4's tables
    * - wlm
      - wire-load models and ``set_layer_rc`` files per corner and temperature
-     - built (:doc:`wlm`); the held-out comparison on gcd is not,
-       ``plan:wlm``
+     - built (:doc:`wlm`), with the held-out comparison on gcd
 
 Every part that is not built yet stands as a row in ``signoff/pending``, with
 what it must do when it is built.

@@ -167,6 +167,64 @@ tool's Liberty check, which needs at least one cell in a library.
 value read back from the one written (max 0.1 %, row ``wlm_units``). OpenROAD
 holds layer RC as 32-bit floats, so values come back within about 1e-7.
 
+Held-out design
+---------------
+
+The wire-load group is judged on a design that the fit never saw:
+OpenROAD-flow-scripts' ``gcd``, read where it lies
+(``$FLOW_HOME/designs/src/gcd/gcd.v`` with the SDC
+``$FLOW_HOME/designs/sky130hd/gcd/constraint.sdc``) and never copied into the
+project. ``--heldout DESIGN`` names another design of the flow scripts. A
+missing ``FLOW_HOME``, design or SDC is an error, and nothing is written.
+
+The design is mapped, repaired and routed on met1 and met2 by the same
+scripts. For each signal net the step takes three wire capacitances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Value
+     - Source
+   * - wire load
+     - OpenSTA with the ``typical`` group at 25 °C in top mode
+   * - platform
+     - OpenROAD's ``estimate_parasitics -global_routing`` with the platform's
+       own ``setRC.tcl``, which suvira did not write
+   * - suvira
+     - the same estimate with suvira's typical Tcl file at 25 °C
+
+The suvira column uses suvira's per-um values on the routed segments, so its
+error is the length model's alone. The error of a net is (wire load −
+estimate) / estimate. Pin capacitance is the same on every side, so it is
+printed beside each net and is not part of the error. Clock nets are left out
+and counted, because no clock tree is built. The report gives each column's
+median error, median absolute error and share of nets within ±25 %, a text
+histogram, and every net beyond ±25 % by name with its fanout, length and
+three values. ``plots/heldout_errors.png`` holds both columns' histograms and
+``plots/heldout_nets.png`` the wire load against each estimate per net on log
+axes. ``heldout.csv`` lists every net.
+
+The median absolute error against the platform's estimate is recorded as the
+goal figure ``heldout_median_error_pct``, which has no bound. I/O nets miss
+most: a net from an input pin runs from wherever the pin was placed on the
+die's edge, so its length follows pin placement and not its fanout, and a
+wire-load model, which knows only the fanout, can't see it. On gcd their
+median error against the platform's estimate is −74 %, against −39 % for the
+other nets (``reports/wlm.md``).
+
+Note that the two sides measure length differently. The fanout table comes
+from the router's segments, which run from gcell to gcell, while OpenROAD's
+estimate also draws the wire from each pin to its gcell. On gcd the estimate
+with suvira's own per-um values carries about 1.45 times the segments' length
+on the nets longer than 20 um, and a net whose pins share a gcell has no
+segment at all but does have an estimated wire. The wire-load group therefore
+reads low against the estimate, and the suvira column, which uses the same
+per-um values on both sides, shows that the gap is in the length and not in
+the per-um values. A net with no sink has no wire on either side and counts
+as no error. An estimate of zero against a wire-load value counts as an
+infinite error.
+
 Samples and sign-off
 --------------------
 

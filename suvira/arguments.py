@@ -99,6 +99,9 @@ def build_parser():
     wlm.add_argument("--out", default="lib", help="output folder (default: lib)")
     wlm.add_argument("--stack", default="stack", help="folder written by suvira stack (default: stack)")
     wlm.add_argument("--fit", default="fit", help="folder written by suvira fit from that stack (default: fit)")
+    wlm.add_argument("--heldout", default="gcd", metavar="DESIGN",
+                     help="OpenROAD-flow-scripts design held out of the fit and compared, read under $FLOW_HOME "
+                          "(default: gcd)")
     wlm.add_argument("--config", default="suvira.toml", help="team configuration (default: suvira.toml)")
 
     layouts = commands.add_parser("layouts", help="write the Magic test-wire layouts")

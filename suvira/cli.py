@@ -1,5 +1,6 @@
 """suvira command line."""
 
+import os
 import shlex
 import sys
 from pathlib import Path
@@ -104,7 +105,7 @@ def _wlm(args):
     config = load_config(args.config)
     command = "suvira " + " ".join(shlex.quote(word) for word in args.argv)
     run = run_wlm(config, Path(args.designs), Path(args.out), Path(args.stack), Path(args.fit), command,
-                  git_commit(Path.cwd()))
+                  git_commit(Path.cwd()), heldout=args.heldout, flow_home=os.environ.get("FLOW_HOME"))
     print_result(run)
     return 0
 

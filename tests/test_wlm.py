@@ -2,6 +2,7 @@
 
 import csv
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -163,7 +164,8 @@ def wlm(tmp_path_factory, fit, pdk_root):
     out = tmp_path_factory.mktemp("wlm") / "lib"
     print(f"running the wire-load step into {out}")
     started = time.monotonic()
-    run = run_wlm(load_config(CONFIG), DESIGNS, out, CASE_STACK, fit, COMMAND, "test", log=sys.stdout)
+    run = run_wlm(load_config(CONFIG), DESIGNS, out, CASE_STACK, fit, COMMAND, "test", log=sys.stdout,
+                  flow_home=os.environ.get("FLOW_HOME"))
     print(f"wire-load step done in {time.monotonic() - started:.1f} s")
     return SimpleNamespace(out=out, run=run, fit=fit, figures=figures_of(out / "figures.txt"),
                            nets=nets_of(out / "nets.csv"))
@@ -173,7 +175,7 @@ def wlm(tmp_path_factory, fit, pdk_root):
 
 @pytest.mark.tools
 def test_out_folder_holds_every_corner_file(wlm):
-    expected = {"report.md", "nets.csv", "figures.txt", "runs"}
+    expected = {"report.md", "nets.csv", "figures.txt", "runs", "heldout.csv", "plots"}
     for corner in CORNERS:
         for temp in TEMPERATURES:
             expected |= {liberty_name(corner, temp), tcl_name(corner, temp)}
@@ -181,7 +183,8 @@ def test_out_folder_holds_every_corner_file(wlm):
     print(f"{wlm.out}: {len(found)} entries")
     assert found == expected
     assert (wlm.out / "runs").is_dir()
-    assert all((wlm.out / name).is_file() for name in expected - {"runs"})
+    assert all((wlm.out / name).is_file() for name in expected - {"runs", "plots"})
+    assert sorted(path.name for path in (wlm.out / "plots").iterdir()) == ["heldout_errors.png", "heldout_nets.png"]
     assert not wlm.out.with_name(wlm.out.name + ".partial").exists()
 
 
@@ -518,3 +521,59 @@ def test_a_routing_overflow_is_refused(tmp_path, fit, capsys, monkeypatch, stand
     refused(wlm_arguments(designs, tmp_path / "out", fit=fit), tmp_path / "out", capsys,
             r"global routing of counter16 overflows on met1-met2")
     assert calls == ["counter16"]
+
+
+# Held-out design
+
+def flow_copy(folder, drop=None):
+    """A FLOW_HOME holding gcd's Verilog, SDC and the platform's setRC.tcl, less the file DROP."""
+    flow = Path(os.environ["FLOW_HOME"])
+    files = {"verilog": "designs/src/gcd/gcd.v", "sdc": "designs/sky130hd/gcd/constraint.sdc",
+             "set_rc": "platforms/sky130hd/setRC.tcl"}
+    for name, relative in files.items():
+        if name == drop:
+            continue
+        (folder / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(flow / relative, folder / relative)
+    return folder
+
+
+@pytest.mark.parametrize("drop, pattern", [
+    ("verilog", r"held-out design gcd has no Verilog file at \S+/designs/src/gcd/gcd\.v$"),
+    ("sdc", r"held-out design gcd has no SDC at \S+/designs/sky130hd/gcd/constraint\.sdc$"),
+    ("set_rc", r"held-out design gcd has no platform's setRC\.tcl at \S+/platforms/sky130hd/setRC\.tcl$"),
+])
+def test_a_held_out_design_missing_a_file_is_refused(tmp_path, fit, capsys, stand_ins, monkeypatch, drop,
+                                                     pattern):
+    monkeypatch.setenv("FLOW_HOME", str(flow_copy(tmp_path / "flow", drop)))
+    refused(wlm_arguments(DESIGNS, tmp_path / "out", fit=fit), tmp_path / "out", capsys, pattern)
+
+
+def test_a_missing_flow_home_is_refused(tmp_path, fit, capsys, stand_ins, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    refused(wlm_arguments(DESIGNS, tmp_path / "out", fit=fit), tmp_path / "out", capsys,
+            r"FLOW_HOME is not set, so the held-out design gcd can't be found")
+
+
+def test_an_unknown_held_out_design_is_refused(tmp_path, fit, capsys, stand_ins):
+    refused(wlm_arguments(DESIGNS, tmp_path / "out", fit=fit) + ["--heldout", "nokit"], tmp_path / "out", capsys,
+            r"held-out design nokit has no Verilog file at \S+/designs/src/nokit/nokit\.v$")
+
+
+@pytest.mark.tools
+def test_held_out_comparison_is_reported(wlm):
+    held = wlm.run.heldout
+    platform = held.summaries["platform"]
+    print(f"gcd: {len(held.nets)} signal nets, {held.clock_nets} clock nets; against the platform median "
+          f"{platform.median_error_pct:+.2f} %, absolute {platform.median_abs_error_pct:.2f} %, "
+          f"{len(platform.misses)} misses")
+    assert held.design.name == "gcd"
+    assert held.clock_nets >= 1
+    assert wlm.figures["heldout_median_error_pct"] == platform.median_abs_error_pct
+    report = (wlm.out / "report.md").read_text()
+    assert "## Held-out design" in report
+    for net in platform.misses:
+        assert f"| {net.name} |" in report
+    with open(wlm.out / "heldout.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == len(held.nets)

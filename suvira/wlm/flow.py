@@ -201,7 +201,18 @@ def run_design(design_folder, work, kit_root, utilisation=0.4, log=sys.stdout, d
     x1, y1 in um) replaces the floorplan's utilisation when it is given.
     """
     verilog, sdc = design_sources(design_folder)
-    name = verilog.stem
+    return run_sources(verilog.stem, verilog, sdc, work, kit_root, utilisation, log, die_area)
+
+
+def run_sources(name, verilog, sdc, work, kit_root, utilisation=0.4, log=sys.stdout, die_area=None):
+    """Run the design NAME, whose top module is NAME, from a Verilog file and an SDC that lie anywhere.
+
+    Both files are copied into the run folder, WORK/<name>, and never into the project.
+    """
+    verilog, sdc = Path(verilog), Path(sdc)
+    for path, what in ((verilog, "Verilog file"), (sdc, "SDC")):
+        if not path.is_file():
+            raise FlowError(f"the {what} of {name}, {path}, does not exist")
     files = kit_files(kit_root)
     if not 0 < utilisation < 1:
         raise FlowError(f"utilisation must lie between 0 and 1, not {utilisation}")
@@ -211,9 +222,10 @@ def run_design(design_folder, work, kit_root, utilisation=0.4, log=sys.stdout, d
     folder = Path(work) / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    for source in (SCRIPTS / "synth.tcl", SCRIPTS / "route.tcl", verilog, sdc):
-        shutil.copy2(source, folder / source.name)
-    verilog, sdc = folder / verilog.name, folder / sdc.name
+    for source, target in ((SCRIPTS / "synth.tcl", "synth.tcl"), (SCRIPTS / "route.tcl", "route.tcl"),
+                           (verilog, f"{name}.v"), (sdc, f"{name}.sdc")):
+        shutil.copy2(source, folder / target)
+    verilog, sdc = folder / f"{name}.v", folder / f"{name}.sdc"
     _say(log, f"{name}: run folder {folder}")
 
     # Run the tools

@@ -25,6 +25,14 @@ def figure_lines(run):
                 lines.append(f"{name}_r_ohm_per_um = {item.wire_load.r_ohm_per_um!r}")
                 lines.append(f"{name}_c_af_per_um = {item.wire_load.c_af_per_um!r}")
     lines.append(f"slope_um = {run.table.slope_um!r}")
+    if run.heldout is not None:
+        summaries = run.heldout.summaries
+        lines.append(f"heldout_median_error_pct = {summaries['platform'].median_abs_error_pct!r}")
+        for column, summary in summaries.items():
+            lines.append(f"heldout_{column}_median_signed_error_pct = {summary.median_error_pct!r}")
+            lines.append(f"heldout_{column}_median_abs_error_pct = {summary.median_abs_error_pct!r}")
+            lines.append(f"heldout_{column}_within_25_pct = {summary.share_within * 100!r}")
+            lines.append(f"heldout_{column}_misses = {len(summary.misses)}")
     return lines
 
 
@@ -122,7 +130,59 @@ def write_report(run, path):
     worst = run.worst_length
     out.append(f"The worst per-layer length sum is {worst[1]:.4f} % from the router's total "
                f"(`length_sum_error_pct`, {worst[0]}, {worst[2]}).\n")
+    if run.heldout is not None:
+        out += heldout_text(run)
     path.write_text("\n".join(out), encoding="utf-8")
+
+
+COLUMNS = {"platform": "the platform's setRC.tcl", "suvira": "suvira's typical Tcl file at 25 C"}
+
+
+def _ff(value):
+    return f"{value * 1e15:.3f}"
+
+
+def _pct(value):
+    return f"{value:+.1f}"
+
+
+def heldout_text(run):
+    from suvira.wlm.heldout import text_histogram
+
+    held = run.heldout
+    design = held.design
+    out = ["## Held-out design\n"]
+    out.append(f"`{held.sources.name}` of OpenROAD-flow-scripts (`{held.sources.verilog}` with `{held.sources.sdc}`), "
+               f"which the wire-load fit never saw, was mapped, repaired and routed by the same scripts: "
+               f"{design.cells} cells, {len(held.nets)} signal nets compared and {held.clock_nets} clock net left "
+               f"out. Each net's wire capacitance under the `typical` group at 25 C in OpenSTA is set against "
+               f"OpenROAD's `estimate_parasitics -global_routing` with the platform's own `{held.sources.set_rc.name}`, "
+               f"which suvira did not write (column platform), and with suvira's typical Tcl file at 25 C, which "
+               f"isolates the length model from the per-um values (column suvira). An error is (wire load - "
+               f"estimate) / estimate. Pin capacitance is the same on every side and is not part of the error.\n")
+    rows = [[column, _pct(summary.median_error_pct), f"{summary.median_abs_error_pct:.1f}",
+             f"{summary.share_within * 100:.1f}", str(len(summary.misses))]
+            for column, summary in held.summaries.items()]
+    out.append(markdown_table(["column", "median error (%)", "median absolute error (%)", "within 25 % (%)",
+                               "nets beyond 25 %"], rows))
+    out.append(f"The median absolute error against the platform's estimate is the recorded goal figure "
+               f"`heldout_median_error_pct`, {held.summaries['platform'].median_abs_error_pct:.2f} %.\n")
+    for column in held.summaries:
+        errors = [net.error_pct(column) for net in held.nets]
+        out.append(f"Errors against {COLUMNS[column]}, in bins of 10 %:\n")
+        out.append("```\n" + "\n".join(text_histogram(errors)) + "\n```\n")
+    misses = sorted({net.name: net for summary in held.summaries.values() for net in summary.misses}.values(),
+                    key=lambda net: (-abs(net.error_pct("platform")), net.name))
+    out.append(f"Nets beyond 25 % in either column, by their error against the platform's estimate "
+               f"({len(misses)} nets):\n")
+    out.append(markdown_table(["net", "fanout", "length (um)", "wire load (fF)", "platform (fF)", "suvira (fF)",
+                               "pin (fF)", "against platform (%)", "against suvira (%)"],
+                              [[net.name, str(net.fanout), f"{net.length_um:.1f}", _ff(net.wire_load_f),
+                                _ff(net.platform_f), _ff(net.suvira_f), _ff(net.pin_f), _pct(net.error_pct("platform")),
+                                _pct(net.error_pct("suvira"))] for net in misses]))
+    out.append("The plots `plots/heldout_errors.png` (both columns' histograms) and `plots/heldout_nets.png` (wire "
+               "load against each estimate per net, log axes) are in the output folder.\n")
+    return out
 
 
 def write_nets(run, path):
@@ -135,7 +195,62 @@ def write_nets(run, path):
                                 + [net.lengths[layer] for layer in LAYERS])
 
 
+def write_heldout(run, path):
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["net", "fanout", "length_um", "wire_load_f", "platform_f", "suvira_f", "pin_f",
+                         "error_platform_pct", "error_suvira_pct"])
+        for net in run.heldout.nets:
+            writer.writerow([net.name, net.fanout, net.length_um, net.wire_load_f, net.platform_f, net.suvira_f,
+                             net.pin_f, net.error_pct("platform"), net.error_pct("suvira")])
+
+
+def write_plots(run, folder):
+    """The held-out errors' histograms, and wire load against each estimate per net on log axes."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    held = run.heldout
+    folder.mkdir(parents=True, exist_ok=True)
+    figure, plot = plt.subplots(figsize=(6, 4))
+    for column in held.summaries:
+        errors = [max(-100.0, min(200.0, net.error_pct(column))) for net in held.nets]
+        plot.hist(errors, bins=30, range=(-100, 200), alpha=0.5, label=f"against {column}")
+    plot.axvline(-25, color="grey", linestyle=":")
+    plot.axvline(25, color="grey", linestyle=":")
+    plot.set_xlabel("(wire load - estimate) / estimate (%), clipped to -100..200")
+    plot.set_ylabel("nets")
+    plot.set_title(f"{held.design.name}: wire-load capacitance against the global-route estimates")
+    plot.legend()
+    figure.tight_layout()
+    figure.savefig(folder / "heldout_errors.png", dpi=80)
+    plt.close(figure)
+
+    figure, plot = plt.subplots(figsize=(6, 4))
+    for column in held.summaries:
+        pairs = [(getattr(net, f"{column}_f") * 1e15, net.wire_load_f * 1e15) for net in held.nets
+                 if getattr(net, f"{column}_f") > 0]
+        plot.scatter([x for x, _ in pairs], [y for _, y in pairs], s=8, label=column)
+    low = min(net.wire_load_f for net in held.nets) * 1e15
+    high = max(max(net.wire_load_f, net.platform_f, net.suvira_f) for net in held.nets) * 1e15
+    plot.plot([low, high], [low, high], color="grey", linewidth=0.8)
+    plot.set_xscale("log")
+    plot.set_yscale("log")
+    plot.set_xlabel("global-route estimate (fF)")
+    plot.set_ylabel("wire load, typical at 25 C (fF)")
+    plot.set_title(f"{held.design.name}: wire capacitance per net")
+    plot.legend()
+    figure.tight_layout()
+    figure.savefig(folder / "heldout_nets.png", dpi=80)
+    plt.close(figure)
+
+
 def write_outputs(run, folder):
     write_report(run, folder / "report.md")
     write_nets(run, folder / "nets.csv")
+    if run.heldout is not None:
+        write_heldout(run, folder / "heldout.csv")
+        write_plots(run, folder / "plots")
     (folder / "figures.txt").write_text("\n".join(figure_lines(run)) + "\n", encoding="utf-8")

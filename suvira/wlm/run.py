@@ -48,6 +48,7 @@ class WlmRun:
     shares: dict = None
     corners: dict = None
     written: list = field(default_factory=list)
+    heldout: object = None                               # Heldout comparison, when a held-out design is run
     length_errors: list = field(default_factory=list)    # (design, error_pct, layer)
     reads: list = field(default_factory=list)            # (file, messages) of every read
     readbacks: list = field(default_factory=list)        # Readback
@@ -126,6 +127,40 @@ def check_layers(stack_info, model, stack_folder):
         layer_entries(model, layer)
 
 
+@dataclass(frozen=True)
+class HeldoutSources:
+    name: str
+    verilog: Path
+    sdc: Path
+    set_rc: Path                  # the platform's own set_layer_rc file
+
+
+@dataclass
+class Heldout:
+    sources: HeldoutSources
+    design: object                # flow.Design
+    nets: list                    # heldout.HeldoutNet of the signal nets
+    clock_nets: int
+    summaries: dict               # column -> heldout.ColumnSummary
+    spefs: dict                   # column -> SPEF written by the estimate
+
+
+def heldout_sources(name, flow_home):
+    """gcd, or another design of OpenROAD-flow-scripts, read where it lies under FLOW_HOME."""
+    if not flow_home:
+        raise WireLoadError(f"FLOW_HOME is not set, so the held-out design {name} can't be found; set it to "
+                            f"OpenROAD-flow-scripts' flow folder")
+    flow = Path(flow_home)
+    source = flow / "designs" / "src" / name
+    verilog = source / f"{name}.v"
+    sdc = flow / "designs" / "sky130hd" / name / "constraint.sdc"
+    set_rc = flow / "platforms" / "sky130hd" / "setRC.tcl"
+    for path, what in ((verilog, "Verilog file"), (sdc, "SDC"), (set_rc, "platform's setRC.tcl")):
+        if not path.is_file():
+            raise WireLoadError(f"the held-out design {name} has no {what} at {path}")
+    return HeldoutSources(name, verilog, sdc, set_rc)
+
+
 def design_folders(folder):
     folder = Path(folder)
     if not folder.is_dir():
@@ -136,8 +171,13 @@ def design_folders(folder):
     return found
 
 
-def run_wlm(config, designs_folder, out, stack_folder, fit_folder, command, commit, log=sys.stdout):
-    """Route the designs, fit the wire load, write every corner's files into OUT and read them back."""
+def run_wlm(config, designs_folder, out, stack_folder, fit_folder, command, commit, log=sys.stdout,
+            heldout="gcd", flow_home=None):
+    """Route the designs, fit the wire load, write every corner's files into OUT and read them back.
+
+    With HELDOUT, that design of OpenROAD-flow-scripts under FLOW_HOME is routed too, and its nets' wire
+    capacitance under the typical group is set against OpenROAD's global-route estimates.
+    """
     from suvira.drive.points import read_model
     from suvira.fit.run import read_stack
     from suvira.kit import open_kit
@@ -157,6 +197,10 @@ def run_wlm(config, designs_folder, out, stack_folder, fit_folder, command, comm
         raise WireLoadError(str(error)) from None
     check_layers(data.info, model, stack_folder)
     folders = design_folders(designs_folder)
+    sources = heldout_sources(heldout, flow_home) if heldout else None
+    if sources is not None and 25.0 not in setup.temperatures:
+        raise WireLoadError("the held-out comparison uses the typical files at 25 C, which [wlm] temperatures "
+                            "leaves out")
     coefficients = {layer: read_temperature_coefficients(kit.files["rc_models"], layer) for layer in LAYERS}
     run = WlmRun(command, commit, config.source, data.info, {key: model.get(key) for key in ("command", "commit")},
                  setup)
@@ -168,6 +212,8 @@ def run_wlm(config, designs_folder, out, stack_folder, fit_folder, command, comm
         route_designs(run, folders, partial / "runs", kit, log)
         fit_wire_load(run, model, coefficients, partial, kit, log)
         read_back(run, kit, partial / "runs" / "reads", log)
+        if sources is not None:
+            compare_heldout(run, sources, kit, partial / "runs", log)
         run.seconds = time.monotonic() - started
         write_outputs(run, partial)
     return run
@@ -257,6 +303,40 @@ def read_back(run, kit, work, log):
     print(f"wlm: read back {len(run.written)} Liberty and {len(run.written)} Tcl files: {run.read_messages} "
           f"messages, worst {run.worst_readback.error_pct:.3g} % ({run.worst_readback.what} of "
           f"{run.worst_readback.file})", file=log, flush=True)
+
+
+def compare_heldout(run, sources, kit, work, log):
+    """Route the held-out design and set its nets' wire-load capacitance against the global-route estimates."""
+    from suvira.wlm.flow import run_sources
+    from suvira.wlm.heldout import compare, estimate, summarise
+    from suvira.wlm.readback import read_liberty, read_spef
+
+    design = run_sources(sources.name, sources.verilog, sources.sdc, work, kit.root / kit.pdk,
+                         run.setup.utilisation, log=log)
+    typical = next(item for item in run.written if item.corner == "typical" and item.temp == 25.0)
+    signal = [net for net in design.nets if not net.clock]
+    folder = work / "heldout"
+    read = read_liberty(typical.liberty, kit.files["liberty"], design.routed, design.name, typical.wire_load.name,
+                        tuple(net.name for net in signal), folder=folder / "wire_load")
+    run.reads.append((f"{typical.liberty.name} on {design.name}", read.messages))
+    estimates = {"platform": estimate(design.odb, kit.files["liberty"], design.sdc, sources.set_rc,
+                                      folder / "platform", "platform"),
+                 "suvira": estimate(design.odb, kit.files["liberty"], design.sdc, typical.tcl, folder / "suvira",
+                                    "suvira")}
+    for column, found in estimates.items():
+        run.reads.append((f"estimate of {design.name} with the {column} RC", found.messages))
+        messages = read_spef(found.spef, kit.files["liberty"], design.routed, design.name,
+                             folder=folder / f"spef_{column}")
+        run.reads.append((found.spef.name, messages))
+    nets = compare(signal, read.wire_cap_f, estimates["platform"].wire_f, estimates["suvira"].wire_f,
+                   estimates["platform"].pin_f)
+    summaries = {column: summarise(nets, column) for column in estimates}
+    run.heldout = Heldout(sources, design, nets, len(design.nets) - len(signal), summaries,
+                          {column: found.spef for column, found in estimates.items()})
+    platform = summaries["platform"]
+    print(f"wlm: held-out {design.name}: {len(nets)} signal nets, median absolute error "
+          f"{platform.median_abs_error_pct:.3g} % against the platform's estimate, {platform.share_within * 100:.1f} % "
+          f"within 25 %", file=log, flush=True)
 
 
 def print_result(run, stream=None):

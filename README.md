@@ -2,7 +2,7 @@
 
 suvira turns the sky130A back-end stack into per-unit-length wire models (R, ground capacitance Cg and coupling capacitance Cp) for early timing. The values come from the project's own 2-D field solver on a dielectric stack derived from the kit's rules. Each layer's nominal capacitances are gated against Magic's extraction of the same test wires. OpenRCX, with the kit's nominal rules, extracts the same wires too, and its values are printed beside Magic's and gate nothing.
 
-The first five steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers, and `suvira kit` holds the `hd` driver to the kit's own tables of sky130_fd_sc_hd__inv_4. `suvira wlm` maps and routes two small designs, fits a wire-load table to their routed lengths, and writes a Liberty `wire_load` group and an OpenROAD `set_layer_rc` file for every wire corner and temperature, each read back by OpenSTA and OpenROAD. Its comparison on a held-out design and the other parts not built yet stand in `signoff/pending`.
+The first five steps are built. `suvira stack` reads the kit, draws the test wires, extracts them with Magic and OpenRCX, derives the dielectric stack, solves every structure at the fit, held-out and paper sample points, and gates each layer against Magic. `suvira fit` fits order-1 and order-2 variation models in dw, dtm and dtox to those solves and judges them at the held-out points. `suvira mc` samples the process on the order-2 models and checks their spread against direct solves at the same samples. `suvira drive` runs five inverter drivers built from kit devices on a single and a coupled line in ngspice at every sign-off corner, at the stack's nominal and held-out points, and holds the far ends of the fit's order-2 polynomials to those of the direct solves. Two one-point checks guard its deck writers, and `suvira kit` holds the `hd` driver to the kit's own tables of sky130_fd_sc_hd__inv_4. `suvira wlm` maps and routes two small designs, fits a wire-load table to their routed lengths, and writes a Liberty `wire_load` group and an OpenROAD `set_layer_rc` file for every wire corner and temperature, each read back by OpenSTA and OpenROAD. It then routes OpenROAD-flow-scripts' `gcd`, which the fit never saw, and sets each net's wire-load capacitance against OpenROAD's global-route estimate. The parts not built yet stand in `signoff/pending`.
 
 ## Tools you need
 
@@ -64,7 +64,7 @@ It builds every configured inverter of the named devices, runs it on the met2 si
 python -m suvira wlm designs --stack build/stack --fit build/fit --out build/wlm
 ```
 
-It maps and routes the designs of `designs/`, and writes `build/wlm/` with a Liberty file and a Tcl file for each wire corner and temperature, the report, every net's lengths and the tools' logs. `lib/` holds committed samples of the typical files at 25 C, and `scripts/report_wlm` writes `reports/wlm.md`.
+It maps and routes the designs of `designs/` and the held-out `gcd` (read under `$FLOW_HOME`, which must be set), and writes `build/wlm/` with a Liberty file and a Tcl file for each wire corner and temperature, the report, every net's lengths and the tools' logs. `lib/` holds committed samples of the typical files at 25 C, and `scripts/report_wlm` writes `reports/wlm.md`.
 
 ## Tests and sign-off
 
