@@ -577,3 +577,14 @@ def test_held_out_comparison_is_reported(wlm):
     with open(wlm.out / "heldout.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == len(held.nets)
+
+
+def test_port_nets_are_read_from_the_netlist(tmp_path):
+    from suvira.wlm.report import port_nets
+
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (clk, \\a[1] , \\a[0] , y, z);\n input clk;\n input \\a[1] ;\n input \\a[0] ;\n"
+                       " output [2:0] y;\n output [0:1] z;\n wire _001_;\nendmodule\n")
+    found = port_nets(netlist)
+    print(f"ports: {sorted(found)}")
+    assert found == {"clk", "a[1]", "a[0]", "y[0]", "y[1]", "y[2]", "z[0]", "z[1]"}

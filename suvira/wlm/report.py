@@ -1,6 +1,7 @@
 """Wire-load report."""
 
 import csv
+import statistics
 
 from suvira.folders import markdown_table
 from suvira.wlm.fit import CORNERS, LAYERS, MIN_NETS
@@ -136,6 +137,26 @@ def write_report(run, path):
 
 
 COLUMNS = {"platform": "the platform's setRC.tcl", "suvira": "suvira's typical Tcl file at 25 C"}
+# Nets longer than this show the estimate's length against the routed segments
+LONG_NET_UM = 20.0
+
+
+def port_nets(netlist):
+    """Names of the nets that reach a port of the netlist's module, bits of a bus included."""
+    import re
+
+    names = set()
+    text = netlist.read_text(encoding="utf-8", errors="replace")
+    for match in re.finditer(r"^\s*(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", text, re.MULTILINE):
+        high, low = match.group(2), match.group(3)
+        # Take escaped identifiers, such as \req_msg[0] after splitnets, without their backslash
+        for name in (word.strip().removeprefix("\\") for word in match.group(4).split(",")):
+            if high is None:
+                names.add(name)
+            else:
+                step = 1 if int(high) >= int(low) else -1
+                names |= {f"{name}[{bit}]" for bit in range(int(low), int(high) + step, step)}
+    return names
 
 
 def _ff(value):
@@ -167,6 +188,23 @@ def heldout_text(run):
                                "nets beyond 25 %"], rows))
     out.append(f"The median absolute error against the platform's estimate is the recorded goal figure "
                f"`heldout_median_error_pct`, {held.summaries['platform'].median_abs_error_pct:.2f} %.\n")
+    ports = port_nets(design.routed)
+    groups = {"I/O nets": [net for net in held.nets if net.name in ports],
+              "other nets": [net for net in held.nets if net.name not in ports]}
+    rows = [[label, str(len(nets)), _pct(statistics.median(net.error_pct("platform") for net in nets))]
+            for label, nets in groups.items() if nets]
+    out.append("Nets that reach a port of the design (I/O nets) run from wherever the pin was placed, so their "
+               "length follows pin placement and not their fanout:\n")
+    out.append(markdown_table(["nets", "count", "median error against platform (%)"], rows))
+    typical = next(item for item in run.written if item.corner == "typical" and item.temp == 25.0)
+    ratios = [net.suvira_f / (typical.wire_load.c_af_per_um * 1e-18) / net.length_um for net in held.nets
+              if net.length_um > LONG_NET_UM]
+    if ratios:
+        out.append(f"The estimate also draws the wire from each pin to its gcell, which the router's segments leave "
+                   f"out. With suvira's per-um values, the estimate's wire over the group's C is "
+                   f"{statistics.median(ratios):.2f} times the routed length in the median over the {len(ratios)} "
+                   f"nets longer than {LONG_NET_UM:g} um, and "
+                   f"{sum(1 for net in held.nets if net.length_um == 0)} nets have no routed segment at all.\n")
     for column in held.summaries:
         errors = [net.error_pct(column) for net in held.nets]
         out.append(f"Errors against {COLUMNS[column]}, in bins of 10 %:\n")
