@@ -1,6 +1,6 @@
 # Wire-load step
 
-Made by `suvira wlm designs --stack build/stack --fit build/fit --out build/wlm_report/run` with configuration `suvira.toml` at commit 3e77d610c38a with uncommitted changes, in 26 s, from the stack made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack` at commit a3b5b40c4814 and the fit made by `suvira fit build/stack --out build/fit --stack-key 6b9755ad80c9921e84edfb2ad4b092d265a8b4018239189e7e2d63c10a9aa2ed` at commit a3b5b40c4814.
+Made by `suvira wlm designs --stack build/stack --fit build/fit --out build/wlm_report/run` with configuration `suvira.toml` at commit 858601b07c4b, in 22 s, from the stack made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack` at commit a3b5b40c4814 and the fit made by `suvira fit build/stack --out build/fit --stack-key 6b9755ad80c9921e84edfb2ad4b092d265a8b4018239189e7e2d63c10a9aa2ed` at commit a3b5b40c4814.
 
 ## Designs
 
@@ -345,6 +345,6 @@ Nets beyond 25 % in either column, by their error against the platform's estimat
 
 The plots `plots/heldout_errors.png` (both columns' histograms) and `plots/heldout_nets.png` (wire load against each estimate per net, log axes) are in the output folder.
 
-The run took 28.6 s on cores 6,7.
+The run took 23.6 s on cores 6,7.
 
 This file was written by scripts/report_wlm from build/wlm_report/run/report.md.
