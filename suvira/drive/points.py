@@ -111,15 +111,10 @@ def model_entry(model, structure, quantity, path):
 
 
 def polynomial(entry, order, at):
-    """The value of ENTRY's polynomial of ORDER at AT, (dw, dtm, dtox), as written."""
-    point = dict(zip(PARAMETERS, at))
-    total = 0.0
-    for term, value in entry["coefficients"][str(order)].items():
-        product = float(value)
-        for name in term.split("_")[1:]:
-            product *= point[name]
-        total += product
-    return entry["q0"] * (1.0 + total)
+    """The value of ENTRY's polynomial of ORDER at AT, (dw, dtm, dtox), as written, by the fit's own evaluation."""
+    from suvira.fit.run import evaluate
+
+    return evaluate(entry, order, dict(zip(PARAMETERS, at)))
 
 
 # The stack

@@ -127,7 +127,6 @@ def polynomial(entry, at):
     terms = entry.get("coefficients", {}).get("2")
     if not isinstance(terms, dict) or not terms:
         raise WireLoadError(f"{where} has no order-2 coefficients")
-    total = 0.0
     for term, value in terms.items():
         prefix, _, rest = term.partition("_")
         names = rest.split("_") if rest else []
@@ -136,11 +135,11 @@ def polynomial(entry, at):
                 not isinstance(value, (int, float)) or not math.isfinite(value):
             raise WireLoadError(f"{where} has a term {term} = {value!r} that is not an order-2 term of its "
                                 f"quantity")
-        product = float(value)
-        for name in names:
-            product *= point[name]
-        total += product
-    return entry["q0"] * (1.0 + total)
+
+    # Evaluate the checked terms as the fit does
+    from suvira.fit.run import evaluate
+
+    return evaluate(entry, 2, point)
 
 
 @dataclass(frozen=True)
