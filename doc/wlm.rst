@@ -206,7 +206,9 @@ three values. ``plots/heldout_errors.png`` holds both columns' histograms and
 axes. ``heldout.csv`` lists every net.
 
 The median absolute error against the platform's estimate is recorded as the
-goal figure ``heldout_median_error_pct``, which has no bound. I/O nets miss
+goal figure ``heldout_median_error_pct``, which has no bound. ``signoff`` reads
+a goal from the run's rows, so the stretch row ``wlm_heldout_median``, which
+gates nothing, carries the figure to the goal ``spec.wlm_heldout_median``. I/O nets miss
 most: a net from an input pin runs from wherever the pin was placed on the
 die's edge, so its length follows pin placement and not its fanout, and a
 wire-load model, which knows only the fanout, can't see it. On gcd their
