@@ -72,4 +72,4 @@ It maps and routes the designs of `designs/` and the held-out `gcd` (read under 
 scripts/check
 ```
 
-This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`) and then `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. The sign-off benches make `build/stack` and `build/fit` once per run and reuse them by a key of their content (`doc/benches.rst`), the Monte Carlo bench samples them into `build/mc`, and the drive, line and current benches run `suvira drive` one part each. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
+This sets up `.venv` in the same way, runs the unit tests (`python -m pytest -v tests`), makes `build/stack`, `build/fit` and `build/wlm` (the files that the `[[rebuilt]]` entries compare with the samples in `lib/`, which `signoff` reads before any bench runs), and then runs `signoff run signoff/suvira.toml`, and it fails unless the sign-off's last line is `SIGNOFF PASS` and no accuracy row of the specification stands in `signoff/pending`. The sign-off benches make `build/stack` and `build/fit` once per run and reuse them by a key of their content (`doc/benches.rst`), the Monte Carlo bench samples them into `build/mc`, the drive, line and current benches run `suvira drive` one part each, the kit bench runs `suvira kit`, and the wlm bench runs `suvira wlm`. The wire-load step needs `FLOW_HOME` to point at OpenROAD-flow-scripts' flow folder, where the held-out design gcd lies. Open items, including the layers left out of the models and the parts not built yet, stand in `signoff/pending`. `.ci/run` installs the Debian packages it uses, runs `scripts/check` on a clean clone and prints that list.
