@@ -2,6 +2,7 @@
 
 import fcntl
 import json
+import os
 import shutil
 from contextlib import contextmanager
 from pathlib import Path
@@ -54,3 +55,13 @@ def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines) + "\n"
+
+
+def shown_path(path):
+    """PATH as a report names it: under $PDK_ROOT or $FLOW_HOME when it lies there, so no machine's folder shows."""
+    text = str(path)
+    for variable in ("PDK_ROOT", "FLOW_HOME"):
+        root = os.environ.get(variable)
+        if root and (text == root or text.startswith(root.rstrip("/") + "/")):
+            return f"${variable}{text[len(root.rstrip('/')):]}"
+    return text

@@ -1,6 +1,7 @@
 """Shared test fixtures."""
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -42,3 +43,18 @@ def fake_tool(folder, name, text, monkeypatch, keep_path=False):
     path = f"{folder}:{os.environ['PATH']}" if keep_path else str(folder)
     monkeypatch.setenv("PATH", path)
     return program
+
+
+def kit_coefficients(rc_models, layer):
+    """tc1, tc2 and tnom of a metal layer, read from the kit's .param and .model lines."""
+    text = Path(rc_models).read_text()
+    code = layer.removeprefix("met")
+    found = {}
+    for name, pattern in (("tc1", rf"^\.param\s+tc1rm{code}\s*=\s*(\S+)"),
+                          ("tc2", rf"^\.param\s+tc2rm{code}\s*=\s*(\S+)"),
+                          ("tnom", rf"^\.model\s+sky130_fd_pr__res_generic_m{code}\s+r\s.*\btnom\s*=\s*(\S+)")):
+        match = re.search(pattern, text, re.MULTILINE)
+        if match is None:
+            pytest.fail(f"{rc_models} has no {name} line for {layer}")
+        found[name] = float(match.group(1))
+    return found["tc1"], found["tc2"], found["tnom"]

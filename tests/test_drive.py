@@ -13,7 +13,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import CASES, ROOT, fake_tool
+from conftest import CASES, ROOT, fake_tool, kit_coefficients
 from suvira.cli import main
 from suvira.config import load_config
 from suvira.drive.decks import LinePoint, Window, current_deck, driver_subckt, hand_line_delay, line_deck, load_subckt
@@ -91,21 +91,6 @@ def figures_of(path):
         assert equals, f"{path}: unreadable figure line {line!r}"
         figures[name] = float(value)
     return figures
-
-
-def kit_coefficients(rc_models, layer):
-    """tc1, tc2 and tnom of a metal layer, read straight from the kit's .param and .model lines."""
-    text = Path(rc_models).read_text()
-    code = layer.removeprefix("met")
-    found = {}
-    for name, pattern in (("tc1", rf"^\.param\s+tc1rm{code}\s*=\s*(\S+)"),
-                          ("tc2", rf"^\.param\s+tc2rm{code}\s*=\s*(\S+)"),
-                          ("tnom", rf"^\.model\s+sky130_fd_pr__res_generic_m{code}\s+r\s.*\btnom\s*=\s*(\S+)")):
-        match = re.search(pattern, text, re.MULTILINE)
-        if match is None:
-            pytest.fail(f"{rc_models} has no {name} line for {layer}")
-        found[name] = float(match.group(1))
-    return found["tc1"], found["tc2"], found["tnom"]
 
 
 def copy_stack(folder, edit_info=None, keep_row=None, edit_row=None):
@@ -1056,7 +1041,7 @@ def test_far_end_equals_a_second_deck_of_the_kit_inverters(second_decks, point):
         assert error < 0.05
 
 
-# Coupled line by hand
+# Coupled line against its closed cases
 
 def grounded_neighbour(text):
     """TEXT with the quiet neighbour's driver and load taken out and every node of its line tied to ground."""

@@ -46,3 +46,18 @@ def test_read_json_reads_a_document(tmp_path):
     path = tmp_path / "model.json"
     path.write_text('{"models": [1, 2]}')
     assert read_json(path, SuviraError, "suvira fit") == {"models": [1, 2]}
+
+
+@pytest.mark.parametrize("path, shown", [
+    ("/kits/pdk/sky130A/libs.ref/x.lib", "$PDK_ROOT/sky130A/libs.ref/x.lib"),
+    ("/kits/flow/designs/src/gcd/gcd.v", "$FLOW_HOME/designs/src/gcd/gcd.v"),
+    ("/kits/pdk2/x.lib", "/kits/pdk2/x.lib"),
+    ("build/stack", "build/stack"),
+])
+def test_shown_path_names_the_kit_and_flow_roots(monkeypatch, path, shown):
+    from suvira.folders import shown_path
+
+    monkeypatch.setenv("PDK_ROOT", "/kits/pdk")
+    monkeypatch.setenv("FLOW_HOME", "/kits/flow/")
+    print(f"{path} -> {shown_path(path)}")
+    assert shown_path(path) == shown

@@ -15,7 +15,7 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES, ROOT, fake_tool
+from conftest import CASES, ROOT, fake_tool, kit_coefficients
 from suvira.cli import main
 from suvira.config import load_config
 from suvira.wlm.flow import FlowError
@@ -64,21 +64,6 @@ def tcl_name(corner, temp):
 def kit_path(pdk_root, role):
     raw = tomllib.loads(CONFIG.read_text())
     return pdk_root / raw["kit"]["pdk"] / raw["wlm"]["files"][role]
-
-
-def kit_coefficients(rc_models, layer):
-    """tc1, tc2 and tnom of a metal layer, read from the kit's .param and .model lines."""
-    text = Path(rc_models).read_text()
-    code = layer.removeprefix("met")
-    found = {}
-    for name, pattern in (("tc1", rf"^\.param\s+tc1rm{code}\s*=\s*(\S+)"),
-                          ("tc2", rf"^\.param\s+tc2rm{code}\s*=\s*(\S+)"),
-                          ("tnom", rf"^\.model\s+sky130_fd_pr__res_generic_m{code}\s+r\s.*\btnom\s*=\s*(\S+)")):
-        match = re.search(pattern, text, re.MULTILINE)
-        if match is None:
-            pytest.fail(f"{rc_models} has no {name} line for {layer}")
-        found[name] = float(match.group(1))
-    return found["tc1"], found["tc2"], found["tnom"]
 
 
 def r_factor(coefficients, temp):

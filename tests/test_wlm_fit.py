@@ -61,7 +61,7 @@ def layer_models(layer, r_q0, r_terms, c_q0, c_terms, width=0.14):
 
 
 def hand_model(met1_c_terms=None, met2_c_terms=None):
-    """Two layers with simple order-2 polynomials, so every value can be worked out by hand."""
+    """Two layers with simple order-2 polynomials, so every value has a closed form."""
     met1_c_terms = met1_c_terms or {"w": 0.3, "tm": 0.1, "tox": 0.2}
     met2_c_terms = met2_c_terms or {"w": 0.25, "tm": 0.12, "tox": 0.1, "w_tox": 0.5}
     models = layer_models("met1", 2.0, {"w": -1.0, "tm": -0.8, "w_w": 0.5}, 200.0, met1_c_terms)

@@ -62,7 +62,7 @@ def write_tcl(folder, layers=LAYERS, text=None):
 
 
 def expected_caps(model):
-    """Each net's wire capacitance in F, worked out by hand from the table and the slope."""
+    """Each net's wire capacitance in F, computed in the test from the table and the slope."""
     table = dict(model.fanout_length)
     last_fanout, last_length = model.fanout_length[-1]
     caps = {}

@@ -3,7 +3,7 @@
 import csv
 
 from suvira.drive.reference_deck import FINE_STEP, FINE_WINDOW, STEP_FLOOR_S
-from suvira.folders import markdown_table
+from suvira.folders import markdown_table, shown_path
 
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -72,7 +72,7 @@ def write_report(run, path):
                f"{run.seconds:.0f} s.\n")
     out.append(f"The `{driver.name}` driver, built from {driver.fingers} fingers of {driver.n} and {driver.p} as "
                f"{reference.cell} draws them, drives a lumped load at every index point of the cell's tables in "
-               f"`{run.liberty}`, at {corner.name} ({corner.process}, {run.supply:g} V, {corner.temp:g} C). The "
+               f"`{shown_path(run.liberty)}`, at {corner.name} ({corner.process}, {run.supply:g} V, {corner.temp:g} C). The "
                f"input is a ramp whose time between the slew thresholds is the index transition. Delay runs from "
                f"the input's threshold to the output's, and transition is the output's time between the slew "
                f"thresholds, all from the Liberty header. The netlist has no parasitics, so this is a plain-netlist "

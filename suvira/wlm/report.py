@@ -3,7 +3,7 @@
 import csv
 import statistics
 
-from suvira.folders import markdown_table
+from suvira.folders import markdown_table, shown_path
 from suvira.wlm.fit import CORNERS, LAYERS, MIN_NETS
 
 
@@ -173,7 +173,8 @@ def heldout_text(run):
     held = run.heldout
     design = held.design
     out = ["## Held-out design\n"]
-    out.append(f"`{held.sources.name}` of OpenROAD-flow-scripts (`{held.sources.verilog}` with `{held.sources.sdc}`), "
+    out.append(f"`{held.sources.name}` of OpenROAD-flow-scripts (`{shown_path(held.sources.verilog)}` with "
+               f"`{shown_path(held.sources.sdc)}`), "
                f"which the wire-load fit never saw, was mapped, repaired and routed by the same scripts: "
                f"{design.cells} cells, {len(held.nets)} signal nets compared and {held.clock_nets} clock net left "
                f"out. Each net's wire capacitance under the `typical` group at 25 C in OpenSTA is set against "

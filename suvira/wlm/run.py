@@ -60,11 +60,12 @@ class WlmRun:
 
     @property
     def worst_readback(self):
-        found = None
-        for item in self.readbacks:
-            if found is None or item.error_pct > found.error_pct:
-                found = item
-        return found
+        from suvira.wlm.readback import readback_error_pct
+
+        # Judge by the readers' own comparison, keyed by file and value
+        worst = readback_error_pct({(item.file, item.what): item.expected for item in self.readbacks},
+                                   {(item.file, item.what): item.found for item in self.readbacks})
+        return WorstReadback(*worst.name, worst.expected, worst.found, worst.pct)
 
     @property
     def worst_length(self):
@@ -84,11 +85,10 @@ class Readback:
     expected: float
     found: float
 
-    @property
-    def error_pct(self):
-        if not self.expected > 0 or not math.isfinite(self.found):
-            return math.inf
-        return abs(self.found - self.expected) / self.expected * 100.0
+
+@dataclass(frozen=True)
+class WorstReadback(Readback):
+    error_pct: float = math.inf
 
 
 def read_setup(config):

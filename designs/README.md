@@ -3,10 +3,11 @@
 The wire-load step measures routed net lengths on the designs in this folder. Each design has a folder named after its top module, and the folder contains exactly one Verilog file and one SDC file, both named after it (`alu8/alu8.v` and `alu8/alu8.sdc`). `suvira wlm designs` runs every folder. You can run one design on its own from Python:
 
 ```python
+import os
 from pathlib import Path
 from suvira.wlm.flow import run_design
 
-design = run_design(Path("designs/alu8"), Path("build/wlm_runs"), Path("/opt/pdk/sky130A"))
+design = run_design(Path("designs/alu8"), Path("build/wlm_runs"), Path(os.environ["PDK_ROOT"]) / "sky130A")
 ```
 
 The design is mapped by Yosys to sky130_fd_sc_hd at tt_025C_1v80, and is then placed, repaired and globally routed on met1 and met2 by OpenROAD at 40 % utilisation. Everything is kept in the run folder (`build/wlm_runs/alu8`), including both scripts, `synth.log`, `route.log`, the mapped netlist, the routed database, the router's segments (`alu8.segments`) and the net report (`alu8.nets`). A run takes about 3 s.
