@@ -1,8 +1,8 @@
 # Kit reference
 
-Made by `suvira kit --cache build/kit_report/cache --out build/kit_report/run` with configuration `suvira.toml` at commit 09980da86810, in 36 s.
+Made by `suvira kit --cache build/kit_report/cache --out build/kit_report/run` with configuration `suvira.toml` at commit f5310a707db4, in 37 s.
 
-The `hd` driver, built from 4 fingers of nfet_01v8 and pfet_01v8_hvt as sky130_fd_sc_hd__inv_4 draws them, drives a lumped load at every index point of the cell's tables in `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, at tt_025C_1v80 (tt, 1.8 V, 25 C). The input is a ramp whose time between the slew thresholds is the index transition. Delay runs from the input's threshold to the output's, and transition is the output's time between the slew thresholds, all from the Liberty header. The netlist has no parasitics, so this is a plain-netlist figure. An error is |ngspice - table| / |table|.
+The `hd` driver, built from 4 fingers of nfet_01v8 and pfet_01v8_hvt as sky130_fd_sc_hd__inv_4 draws them, drives a lumped load at every index point of the cell's tables in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, at tt_025C_1v80 (tt, 1.8 V, 25 C). The input is a ramp whose time between the slew thresholds is the index transition. Delay runs from the input's threshold to the output's, and transition is the output's time between the slew thresholds, all from the Liberty header. The netlist has no parasitics, so this is a plain-netlist figure. An error is |ngspice - table| / |table|.
 
 | table | median error (%) | worst error (%) | at | table (ps) | ngspice (ps) |
 |---|---|---|---|---|---|
@@ -71,8 +71,8 @@ The grid's corners and middle ran again at 1/10 of the step and 2 times the wind
 
 ## Decks
 
-The reference deck took 29.7 s of ngspice. The on-currents that size each point's window were 1184.6 uA (n) and 534.9 uA (p).
+The reference deck took 30.0 s of ngspice. The on-currents that size each point's window were 1184.6 uA (n) and 534.9 uA (p).
 
-The whole run took 37.3 s on cores 4,5 with an empty cache, the current deck included.
+The whole run took 37.7 s on cores 4,5 with an empty cache, the current deck included.
 
 This file was written by scripts/report_kit from build/kit_report/run/report.md.

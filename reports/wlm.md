@@ -1,6 +1,6 @@
 # Wire-load step
 
-Made by `suvira wlm designs --stack build/stack --fit build/fit --out build/wlm_report/run` with configuration `suvira.toml` at commit 858601b07c4b, in 22 s, from the stack made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack` at commit a3b5b40c4814 and the fit made by `suvira fit build/stack --out build/fit --stack-key 6b9755ad80c9921e84edfb2ad4b092d265a8b4018239189e7e2d63c10a9aa2ed` at commit a3b5b40c4814.
+Made by `suvira wlm designs --stack build/stack --fit build/fit --out build/wlm_report/run` with configuration `suvira.toml` at commit f5310a707db4, in 26 s, from the stack made by `suvira stack --pdk sky130A --layers li1,met1,met2,met3 --vary w,tm,tox=-20%..+20% --out build/stack` at commit a3b5b40c4814 and the fit made by `suvira fit build/stack --out build/fit --stack-key 6b9755ad80c9921e84edfb2ad4b092d265a8b4018239189e7e2d63c10a9aa2ed` at commit a3b5b40c4814.
 
 ## Designs
 
@@ -61,7 +61,7 @@ The worst per-layer length sum is 0.0000 % from the router's total (`length_sum_
 
 ## Held-out design
 
-`gcd` of OpenROAD-flow-scripts (`/opt/orfs/flow/designs/src/gcd/gcd.v` with `/opt/orfs/flow/designs/sky130hd/gcd/constraint.sdc`), which the wire-load fit never saw, was mapped, repaired and routed by the same scripts: 194 cells, 229 signal nets compared and 1 clock net left out. Each net's wire capacitance under the `typical` group at 25 C in OpenSTA is set against OpenROAD's `estimate_parasitics -global_routing` with the platform's own `setRC.tcl`, which suvira did not write (column platform), and with suvira's typical Tcl file at 25 C, which isolates the length model from the per-um values (column suvira). An error is (wire load - estimate) / estimate. Pin capacitance is the same on every side and is not part of the error.
+`gcd` of OpenROAD-flow-scripts (`$FLOW_HOME/designs/src/gcd/gcd.v` with `$FLOW_HOME/designs/sky130hd/gcd/constraint.sdc`), which the wire-load fit never saw, was mapped, repaired and routed by the same scripts: 194 cells, 229 signal nets compared and 1 clock net left out. Each net's wire capacitance under the `typical` group at 25 C in OpenSTA is set against OpenROAD's `estimate_parasitics -global_routing` with the platform's own `setRC.tcl`, which suvira did not write (column platform), and with suvira's typical Tcl file at 25 C, which isolates the length model from the per-um values (column suvira). An error is (wire load - estimate) / estimate. Pin capacitance is the same on every side and is not part of the error.
 
 | column | median error (%) | median absolute error (%) | within 25 % (%) | nets beyond 25 % |
 |---|---|---|---|---|
@@ -345,6 +345,6 @@ Nets beyond 25 % in either column, by their error against the platform's estimat
 
 The plots `plots/heldout_errors.png` (both columns' histograms) and `plots/heldout_nets.png` (wire load against each estimate per net, log axes) are in the output folder.
 
-The run took 23.6 s on cores 6,7.
+The run took 28.1 s on cores 6,7.
 
 This file was written by scripts/report_wlm from build/wlm_report/run/report.md.
